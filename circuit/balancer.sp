@@ -1,0 +1,31 @@
+* balancer
+.subckt balancer d1 d2 outn outp vb3 vdd vss
+
+* common-gate pair
+* Narrow low-threshold devices: gm3 near half of gm2 makes the swings at d1 and d2 nearly
+* opposite, which cancels the feedthrough of cdb and gds; low Vt keeps vb3 below vdd at ss_cold.
+* Each body is its own source, in an isolated p-well in deep n-well, so no gmb term unbalances the pair.
+xm3 outn g3 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=20
++ ad='int((20+1)/2)*2*0.29' as='int((20+2)/2)*2*0.29' pd='2*int((20+1)/2)*(2+0.29)' ps='2*int((20+2)/2)*(2+0.29)'
+xm4 outp g4 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=20
++ ad='int((20+1)/2)*2*0.29' as='int((20+2)/2)*2*0.29' pd='2*int((20+1)/2)*(2+0.29)' ps='2*int((20+2)/2)*(2+0.29)'
+
+* cross coupling
+* C_C 1 pF, several times the gate capacitance of M3
+xcc3 g3 d2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+xcc4 g4 d1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+
+* gate feeds
+* 5 kohm with 1 pF puts the bias corner near 30 MHz
+xrg3 vb3 g3 vss sky130_fd_pr__res_high_po_0p35 l=4.06
+xrg4 vb3 g4 vss sky130_fd_pr__res_high_po_0p35 l=4.06
+
+* isolated p-wells
+* estimated p-well to deep n-well junction of each device, 14 um x 9 um
+xdw3 d1 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=126 perim=46
+xdw4 d2 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=126 perim=46
+
+* estimated wiring
+cwire_outn outn vss 15f
+cwire_outp outp vss 15f
+.ends balancer

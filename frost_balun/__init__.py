@@ -1,0 +1,1 @@
+"""frost-balun measurement code and model."""
