@@ -32,6 +32,9 @@ let nf_5g_db = nf_db[20]
 echo "nf_max_db = $&nf_max_db"
 echo "nf_4g_db = $&nf_4g_db"
 echo "nf_5g_db = $&nf_5g_db"
+set wr_singlescale
+set wr_vecnames
+wrdata nf.txt nf_db
 
 * list each element at 5 GHz
 noise v(outp,outn) vemf lin 1 5e9 5e9 1

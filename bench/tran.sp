@@ -15,12 +15,15 @@ xlna vdd 0 rfin fb vb1 tapp tapn outp outn lna
 xmixer outp outn 0 mixer_load
 
 .control
-save emf outp outn vdd vdd#branch
 op
 let idd_ma = -i(vdd)*1000
 echo "idd_ma = $&idd_ma"
 let iref_ua = 1e6*@m.xlna.xreference.xmpo.msky130_fd_pr__pfet_01v8[id]
 echo "iref_ua = $&iref_ua"
+let vds_m4 = v(outp)-v(xlna.xcore.d2)
+echo "vout_dc = $&v(outp)"
+echo "vds_m4 = $&vds_m4"
+save emf outp outn vdd vdd#branch
 tran 1p 6n 0 1p
 let pwr = -v(vdd)*i(vdd)*1000
 meas tran power_mw avg pwr from=2n to=6n

@@ -128,7 +128,8 @@ def mu_factor(s):
     return (1 - np.abs(s11) ** 2) / (np.abs(s22 - np.conj(s11) * delta) + np.abs(s12 * s21))
 
 
-def sparam(directory):
+def sparam_curves(directory):
+    # gain, S11, imbalance and mu against frequency from the sparam bench output
     data = read_table(os.path.join(directory, "sparam.txt"), SPARAM_HEADER)
     cblock = read_cblock(directory)
     frequency = data[:, 0]
@@ -165,14 +166,21 @@ def sparam(directory):
         phase = np.abs(np.degrees(np.angle(-ratio)))
     mu = mu_factor(differential_two_port(z))
 
+    curves = {"gain_db": gain_db, "s11_db": s11_db, "amp_imb_db": amplitude, "phase_imb_deg": phase, "mu": mu}
+    return frequency, band, wide, curves
+
+
+def sparam(directory):
+    frequency, band, wide, curves = sparam_curves(directory)
+    gain_db = curves["gain_db"]
     figures = {}
     figures["gain_min_db"], figures["gain_min_at_ghz"] = worst(gain_db, frequency, band, np.argmin)
     figures["gain_4g_db"] = np.interp(4e9, frequency, gain_db)
-    figures["s11_max_db"], figures["s11_max_at_ghz"] = worst(s11_db, frequency, band, np.argmax)
-    figures["amp_imb_max_db"], figures["amp_imb_max_at_ghz"] = worst(amplitude, frequency, band, np.argmax)
-    figures["phase_imb_max_deg"], figures["phase_imb_max_at_ghz"] = worst(phase, frequency, band, np.argmax)
+    figures["s11_max_db"], figures["s11_max_at_ghz"] = worst(curves["s11_db"], frequency, band, np.argmax)
+    figures["amp_imb_max_db"], figures["amp_imb_max_at_ghz"] = worst(curves["amp_imb_db"], frequency, band, np.argmax)
+    figures["phase_imb_max_deg"], figures["phase_imb_max_at_ghz"] = worst(curves["phase_imb_deg"], frequency, band, np.argmax)
     figures["band_low_ghz"], figures["band_high_ghz"] = band_edges(frequency, gain_db, band)
-    figures["mu_min"], figures["mu_min_at_ghz"] = worst(mu, frequency, wide, np.argmin)
+    figures["mu_min"], figures["mu_min_at_ghz"] = worst(curves["mu"], frequency, wide, np.argmin)
     return figures
 
 

@@ -107,3 +107,51 @@ def noise_figure_db(f, p, temperature=290.0, gamma=1.5):
     channel = channel * np.abs(a_closed / z_closed) ** 2
     source = 4 * boltzmann * temperature * SOURCE_OHM * per_emf**2
     return 10 * np.log10(1 + (resistors + channel) / source)
+
+
+def choose_input_network(gm1, cgs1, rd, seed=1, starts=40):
+    """Search equations (7) to (11) for L_g, C_in, R_F, L1, L2 and k giving the flattest S11 in band."""
+    import scipy.optimize
+
+    frequency = np.linspace(3e9, 5e9, 11)
+    names = ("lg", "cin", "rf", "l1", "l2", "k")
+    units = np.array([1e-9, 1e-12, 1.0, 1e-9, 1e-9, 1.0])
+    low = np.array([0.5, 0.5, 50, 1, 0.5, 0.4])
+    high = np.array([4, 5, 3000, 12, 12, 0.9])
+
+    def values(x):
+        p = dict(gm1=gm1, cgs1=cgs1, cgs12=cgs1, rd=rd)
+        p.update(zip(names, np.clip(x, low, high) * units))
+        return p
+
+    # worst S11 in band, with a soft floor on the gain
+    def cost(x):
+        p = values(x)
+        gain_db = 20 * np.log10(np.abs(gain(frequency, p)))
+        return np.max(s11_db(frequency, p)) + 0.2 * np.sum(np.maximum(12 - gain_db, 0))
+
+    generator = np.random.default_rng(seed)
+    best = None
+    for _ in range(starts):
+        start = generator.uniform(low, high)
+        result = scipy.optimize.minimize(cost, start, method="Nelder-Mead", options=dict(maxfev=3000))
+        if best is None or result.fun < best.fun:
+            best = result
+    return values(best.x)
+
+
+def main(arguments):
+    if arguments[:1] != ["derive"] or len(arguments) != 4:
+        raise SystemExit("usage: python3 -m frost_balun.model derive GM1_S CGS1_F RD_OHM")
+    gm1, cgs1, rd = (float(value) for value in arguments[1:])
+    print(f"model: searching equations (7) to (11) with gm1 {gm1 * 1e3:.1f} mS, cgs1 {cgs1 * 1e15:.0f} fF, R_D {rd:g} ohm")
+    p = choose_input_network(gm1, cgs1, rd)
+    frequency = np.array([3e9, 4e9, 5e9])
+    for name in ("lg", "cin", "rf", "l1", "l2", "k"):
+        print(f"{name} = {p[name]:.4g}")
+    for f, value in zip(frequency, s11_db(frequency, p)):
+        print(f"s11 at {f / 1e9:g} GHz = {value:.2f} dB (equations)")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

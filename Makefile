@@ -1,0 +1,20 @@
+# frost-balun
+CONFIG := signoff/frost-balun.toml
+BENCHES := operating sparam noise tran kick startup iip3 resnoise
+PYTHON ?= python3
+
+.PHONY: typ corners test
+
+# whole LNA at 1.8 V, 27 C
+typ:
+	signoff sim $(CONFIG) sparam --corner tt
+	signoff sim $(CONFIG) noise --corner tt
+	$(PYTHON) -m frost_balun.typ
+
+# every bench at the five corners, then the fixed-seed mismatch run at tt
+corners:
+	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench || exit 1; done
+	signoff sim $(CONFIG) mismatch --corner tt --samples 100
+
+test:
+	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,79 @@
+Design review
+=============
+
+The plan of frost-balun was reviewed before design work, and a second set of cases came from reading the plan and the specification later. Each case below held for the plan unless its fix says otherwise. The last column names the row, test or run that covers it now, or says that nothing covers it yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 8 30 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - R1
+     - The reference's input network (L_g 4.31 nH, C_in 1.8 pF) gives S11 of -2 to -6 dB at the band edges with SKY130 devices; the project's equations give -2.7, -5.6 and -2.3 dB at 3, 4 and 5 GHz.
+     - high
+     - Coils, C_in and R_F chosen once from equations (7) to (11) with gm1 and cgs1 of M1, then refined on transistors for noise, and fixed in the bench fixture (design notes, input network).
+     - s11 row at every corner; ``make typ``
+   * - R2
+     - gm1, current and power budgets contradict each other.
+     - high
+     - M1 of 440 um at 3.5 mA gives gm1 of 50 mS at tt; 13.24 mW at tt.
+     - operating bench prints gm1, ID and cgg of M1 at all five corners; power row
+   * - R3
+     - The noise budget left out R_D and R_F at the band edge.
+     - high
+     - Noise bench lists each element's share at 5 GHz; a lone res_high_po is checked against an ideal resistor first.
+     - nf row at ss_hot (5.23 dB); resistor_noise row; noise bench listing
+   * - R4
+     - The S-parameter ports would pull the outputs to 0.55 V at DC.
+     - high
+     - Ports 2 and 3 reach the outputs through 10 nF bench capacitors, which the post step removes.
+     - sparam and tran decks print outp and M4's Vds; equal at tt (design notes)
+   * - R5
+     - The 3-sigma phase row runs on the extracted core and had no margin.
+     - high
+     - R_D of four res_high_po legs, 125 um2 a side; 100 samples.
+     - phase_imbalance_3sigma row (schematic so far); the extracted core is not drawn yet
+   * - R6
+     - The model's gain is not the specification's and misses parasitics.
+     - medium
+     - ``model.py`` computes 2 A_RO,CL / (50 ohm + Z_in); the parasitic terms come with the model bench.
+     - not covered yet: the model bench is pending
+   * - R7
+     - vb3 leaves its PMOS source too little headroom at ss_cold.
+     - medium
+     - M3 and M4 became narrow low-threshold devices with their bodies on their sources (see C3), which keeps vb3 at 1.21 V at ss_cold; a long, wide low-threshold PMOS source. The plan's "as wide as M1" was dropped, because it unbalances the outputs (design notes).
+     - vb3_headroom row at every corner; function row
+   * - R8
+     - The startup and kick rows can pass with a broken reference.
+     - medium
+     - Startup denominator is a second reference stepped in 1 ns; startup_off row holds the start-up current at 1% of iref; kick prints its figure only while the supply current shows the core biased.
+     - planted faults startup_stuck_on (fails startup_off) and startup_missing (fails startup_alive); the kick part is a listed miss
+   * - R9
+     - A supply ramp in every bench would break the CI time.
+     - medium
+     - Only the startup bench ramps; the rest start from the operating point and print iref.
+     - whole ``signoff run`` of the configuration
+   * - C1
+     - Both references can sit in the zero-current state with equal leakage, so iref_ratio reads 1.00 and an open start-up branch reads 0% for startup_ratio.
+     - high
+     - The startup bench prints the two ratios only when both currents exceed 40 uA, and the startup_alive row holds the smaller current at 40 uA or more.
+     - startup_alive row; planted fault startup_missing
+   * - C2
+     - The kit's models have no gate resistance; 27 ohm at M1's gate (10 um fingers contacted at one end) takes the noise figure to 6.71 dB at tt and 8.04 dB at ss_hot on a copy of the schematic.
+     - high
+     - M1 and M2 in 2 um fingers contacted at both ends; their gate and route resistance is estimated in ``cs_stages``. The rule for the layout is on the pending list.
+     - nf and s11 rows (schematic); the layout part is not built yet
+   * - C3
+     - With the bodies of M3 and M4 at vss, the body term unbalances the balancer: 0.34 dB and 4.79 deg at tt on a copy of the schematic, against 0.11 dB and 2.71 deg.
+     - high
+     - Each of M3 and M4 in its own p-well in deep n-well, body on its source, well junction estimated; the balancer has a vdd port for the deep n-well; placed as mirror images in the layout.
+     - amplitude_imbalance and phase_imbalance rows
+   * - C4
+     - Computing mu from the mixed-mode two-port with common mode dropped terminates common mode in 25 ohm, which turns a potentially unstable case (mu below 1) into mu above 1.
+     - high
+     - ``measure.py`` takes mu from the input and differential two-port with no external common-mode current and the mixer load kept.
+     - stability row; pytest case with the worked example (mu -3.61 against +3.61 with 25 ohm)
