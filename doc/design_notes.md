@@ -33,6 +33,8 @@ The kit's MOS models carry no gate resistance. M1 and M2 are drawn as 2 um finge
 
 An L 0.15 um replica at Vds 0.78 V carries about 37% more current per width than M1 at 0.4 V, so a plain diode replica left M1 about 1 mA short. The M1 replica in `mirrors` is therefore cascoded by a copy of M3 whose gate is at vb3, which holds its drain at the voltage of d1.
 
+The branch current was raised from the budget's 3.3 mA to 3.5 mA, and M1 widened from 400 to 440 um, because the scratch search showed the largest in-band noise figure at tt falling from 5.0 dB to 4.6 dB between 3.3 and 3.6 mA a branch, and the noise figure at ss_hot is the row closest to its limit. This puts the power at tt 0.64 mW over the budget's 12.6 mW target, inside the 14 mW limit.
+
 After M1 was widened to 440 um, the replica still trimmed for the earlier size gave 3.73 mA per branch and 14.04 mW at tt. The replica's PMOS source was cut from 460 um to 432 um, which gives 3.50 mA per branch and 13.24 mW (`tran` bench, tt).
 
 The constant-gm reference sets iref near 1/(mu R_S^2), so iref runs from 68.5 uA at ss_cold to 140.8 uA at ff_hot, and the branch currents follow. gm1 stays between 42 and 61 mS (`operating` bench), and R_D tracks R_S, so the gain stays between 18.5 and 19.5 dB. The supply power at ff_hot is 20.9 mW, which the specification does not bound.
