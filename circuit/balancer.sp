@@ -2,8 +2,9 @@
 .subckt balancer d1 d2 outn outp vb3 vdd vss
 
 * common-gate pair
-* Narrow low-threshold devices: gm3 near half of gm2 makes the swings at d1 and d2 nearly
-* opposite, which cancels the feedthrough of cdb and gds; low Vt keeps vb3 below vdd at ss_cold.
+* Narrow low-threshold devices: gm3 of about a third of gm2 makes the swings at d1 and d2 nearly
+* opposite once the C_B divider is counted, which cancels the feedthrough of cdb and gds.
+* Low Vt keeps vb3 well below vdd at ss_cold.
 * Each body is its own source, in an isolated p-well in deep n-well, so no gmb term unbalances the pair.
 xm3 outn g3 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=20
 + ad='int((20+1)/2)*2*0.29' as='int((20+2)/2)*2*0.29' pd='2*int((20+1)/2)*(2+0.29)' ps='2*int((20+2)/2)*(2+0.29)'

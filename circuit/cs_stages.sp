@@ -6,7 +6,7 @@
 xcin rfin g1 sky130_fd_pr__cap_mim_m3_1 w=31.47 l=31.47
 
 * first stage M1
-* 3.5 mA at gm/ID near 15 gives gm1 of about 52 mS; 2 um fingers keep the gate resistance small
+* 3.5 mA at gm/ID near 14 gives gm1 of about 50 mS; 2 um fingers keep the gate resistance small
 xm1 d1 g1m vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=440 nf=220
 + ad='int((220+1)/2)*2*0.29' as='int((220+2)/2)*2*0.29' pd='2*int((220+1)/2)*(2+0.29)' ps='2*int((220+2)/2)*(2+0.29)'
 

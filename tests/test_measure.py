@@ -217,3 +217,19 @@ def test_iip3_missing_file_fails(tmp_path):
     shutil.copy(CASES / "iip3" / "iip3_lo.txt", tmp_path)
     with pytest.raises(SystemExit, match="iip3_hi.txt is missing"):
         measure.iip3(tmp_path, (3.9e9, 4.1e9))
+
+
+def test_noise_shares_ranked(capsys):
+    print("a MOS total of 4 nV and a resistor of 2 nV over a 2e-17 reference give shares 0.8 and 0.2, larger first")
+    measure.noise_shares(str(CASES / "noise_shares"))
+    lines = [line.split() for line in capsys.readouterr().out.splitlines() if line.startswith("  share")]
+    assert [(float(line[1]), line[2]) for line in lines] == [
+        (pytest.approx(0.8), "m.xbig.msky130_fd_pr__nfet_01v8"), (pytest.approx(0.2), "rsmall")]
+
+
+@pytest.mark.parametrize("name, message", [("noise_no_reference", "no usable 'noise reference'"),
+                                           ("missing_ports", "noise_5g.txt is missing")])
+def test_noise_shares_bad_input_fails(name, message):
+    print(f"{name} must fail with '{message}'")
+    with pytest.raises(SystemExit, match=message):
+        measure.noise_shares(str(CASES / name))

@@ -19,7 +19,7 @@ The architecture asked for M3 and M4 as wide as M1. In a scratch run at tt with 
 
 The cause is that the swings at d1 and d2 are far from opposite. M2 must copy M1's current, so d1 swings about as much as the gate of M1, while d2 barely moves when gm2 equals gm3. Every term that depends on the source voltage alone (cdb, gds and any body effect) then feeds the two outputs differently. The swings become opposite when gm2 is about twice gm3.
 
-M3 and M4 were therefore made narrow, 40 um of nfet_01v8_lvt, which brought the scratch result to 0.17 dB and 2.1 deg. The low-threshold device keeps vb3 low enough for its PMOS source at ss_cold. On the schematic, the `operating` bench gives vb3 of 1.21 V at ss_cold and leaves at least 0.25 V across the vb3 source PMOS at every corner.
+M3 and M4 were therefore made narrow, 40 um of nfet_01v8_lvt, which brought the scratch result to 0.17 dB and 2.1 deg. A scratch sweep of their width from 40 to 200 um showed the imbalance rising steadily with width. On the schematic at tt, gm3 is 17.7 mS against 50.3 mS for gm2 (operating point with device probes, not a bench of the project). The low-threshold device keeps vb3 low enough for its PMOS source at ss_cold. On the schematic, the `operating` bench gives vb3 of 1.21 V at ss_cold and leaves at least 0.25 V across the vb3 source PMOS at every corner.
 
 ## Body effect in the balancer
 
