@@ -41,6 +41,10 @@ The constant-gm reference sets iref near 1/(mu R_S^2), so iref runs from 68.5 uA
 
 The 100-sample mismatch run at tt gives a supply current from 5.5 to 9.3 mA (sigma 0.8 mA), mostly from the small replica devices in `mirrors`. No row fails on it, since the power row is judged at tt without mismatch, but the replicas should be enlarged before release.
 
+## Start-up of the bias
+
+The cascode bias of the M1 replica in `mirrors` has a zero-current state. Forced into it at ss_cold, the block stayed dead (vb1 0.018 V) until a start-up leg of about 0.5 uA was added (scratch run of the block). A scratch ramp of the whole LNA's supply over 1 ms reached the operating current at ss_cold and ff_cold, but stopped on 'timestep too small' at tt and ss_hot, so the start-up of the whole bias is not shown yet and stands on the pending list.
+
 ## Checks of the benches
 
 A lone res_high_po gives exactly the noise of an ideal resistor of the same value in `.noise` at every corner (`resnoise` bench, noise_ratio 1.000), so the kit's poly resistors make their thermal noise and the noise figures can be trusted on that count.
