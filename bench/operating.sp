@@ -23,7 +23,6 @@ let cgg1_ff = 1e15*@m.xlna.xcore.xstages.xm1.msky130_fd_pr__nfet_01v8[cgg]
 let id2_ma = 1e3*@m.xlna.xcore.xstages.xm2.msky130_fd_pr__nfet_01v8[id]
 let vds1 = v(xlna.xcore.d1)
 let vds2 = v(xlna.xcore.d2)
-let vgs3 = v(xlna.xcore.vb3)-v(xlna.xcore.d1)
 let vsd_vb3_source = v(vdd)-v(xlna.xcore.xmirrors.stack)
 echo "idd_ma = $&idd_ma"
 echo "iref_ua = $&iref_ua"
