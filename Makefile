@@ -1,9 +1,10 @@
 # frost-balun
 CONFIG := signoff/frost-balun.toml
 BENCHES := operating sparam noise tran kick startup iip3 resnoise
+CROSSING_BENCHES := operating sparam noise startup
 PYTHON ?= python3
 
-.PHONY: typ corners test
+.PHONY: typ corners crossings test
 
 # whole LNA at 1.8 V, 27 C
 typ:
@@ -15,6 +16,10 @@ typ:
 corners:
 	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench || exit 1; done
 	signoff sim $(CONFIG) mismatch --corner tt --samples 100
+
+# each block's shortest bench at the corner crossings, outside CI
+crossings:
+	signoff sim bench/crossings.toml $(CROSSING_BENCHES)
 
 test:
 	$(PYTHON) -m pytest -q tests
