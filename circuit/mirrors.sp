@@ -18,9 +18,9 @@ xcascodediode cascode cascode level level sky130_fd_pr__nfet_01v8 L=1 W=24 nf=1 
 xlevel level level vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of one input finger
 
 * vb1 and vb2 replica
-xpreplica replica pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=432 nf=24 ad=62.6 as=68.2 pd=439 ps=477 ; 45 uA, width trimmed for 3.5 mA in M1
+xpreplica replica pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt L=4 W=450 nf=24 ad=65.3 as=70.7 pd=457 ps=495 ; 47 uA, width trimmed for 3.5 mA in M1 of 210 fingers
 xcascode replica vb3 tail tail sky130_fd_pr__nfet_01v8_lvt L=0.15 W=0.6 nf=1 ad=0.17 as=0.17 pd=1.78 ps=1.78 ; M3 copy at its current density, so tail tracks d1
-xreplica tail replica vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; M1 copy, 3 of its 220 fingers
+xreplica tail replica vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=6 nf=3 ad=1.16 as=1.16 pd=9.16 ps=9.16 ; M1 copy, 3 of its 210 fingers
 
 * vb1 filter
 xr1 replica vb1 vss sky130_fd_pr__res_high_po_1p41 l=20.5 ; 5 kohm, 3 MHz corner
