@@ -5,7 +5,7 @@
 xin iref iref vss vss sky130_fd_pr__nfet_01v8 L=8 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74 ; 66 uA, long for matching
 
 * pmos biases
-* xpdiode1 feeds the vb3 source and the cascode bias; xpdiode2 feeds the bulk of the replica current.
+* xpdiode1 feeds the vb3 source and the cascode bias, and xpdiode2 the bulk of the replica current.
 xsink1 sink1 iref vss vss sky130_fd_pr__nfet_01v8 L=8 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 8 uA, an eighth of xin
 xsink2 pbias2 iref vss vss sky130_fd_pr__nfet_01v8 L=8 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 16 uA, long enough to need no cascode
 xsinkcascode1 pbias1 cascode sink1 sink1 sky130_fd_pr__nfet_01v8 L=1 W=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; holds the sink drain near iref
@@ -21,7 +21,7 @@ xcascodediode cascode cascode level level sky130_fd_pr__nfet_01v8 L=1 W=6 nf=1 a
 xlevel level level vss vss sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; copy of xin at its density
 
 * vb1, vb2 and vb3 replica
-* xpstack's current through xrshift sets vb3 above vb1; both currents flow through the replica.
+* xpstack's current through xrshift sets vb3 above vb1, and both currents flow through the replica.
 xpreplica replica pbias2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=696 nf=58 ad=100.9 as=104.4 pd=712.8 ps=737.4 ; about 500 uA, trimmed for 3.5 mA in M1
 xpstack stack pbias1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=400 nf=20 ad=58 as=63.8 pd=405.8 ps=446.4 ; 20 uA, 2.5 times xpdiode1
 xrshift stack replica vss sky130_fd_pr__res_high_po_1p41 l=104 ; 25 kohm, vb3 about 0.5 V above vb1 so d1 sits near 0.4 V
