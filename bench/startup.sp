@@ -10,9 +10,9 @@ xref2 vddstep 0 iref2 reference
 
 * ammeters and mirror diode loads
 vmeter1 iref1 load1 0
-xload1 load1 load1 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+xload1 load1 load1 0 0 sky130_fd_pr__nfet_01v8 L=8 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 vmeter2 iref2 load2 0
-xload2 load2 load2 0 0 sky130_fd_pr__nfet_01v8 L=0.15 W=12 nf=6 ad=1.74 as=2.32 pd=13.74 ps=18.32
+xload2 load2 load2 0 0 sky130_fd_pr__nfet_01v8 L=8 W=32 nf=4 ad=4.64 as=6.96 pd=33.16 ps=49.74
 
 .control
 save i(vmeter1) i(vmeter2) @m.xref1.xmsu.msky130_fd_pr__nfet_01v8[id] @m.xref1.xmpu3.msky130_fd_pr__pfet_01v8[id]
