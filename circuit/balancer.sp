@@ -23,8 +23,8 @@ xrg4 vb3 g4 vss sky130_fd_pr__res_high_po_0p35 l=4.06
 
 * isolated p-wells
 * estimated p-well to deep n-well junction of each device, 14 um x 9 um
-xdw3 d1 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=126 perim=46
-xdw4 d2 vdd sky130_fd_pr__model__parasitic__diode_pw2dn area=126 perim=46
+cdw3 d1 vdd 44.6f
+cdw4 d2 vdd 44.6f
 
 * estimated wiring
 cwire_outn outn vss 15f
