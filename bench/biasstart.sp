@@ -1,0 +1,53 @@
+frost-balun start-up of the whole bias
+.include bench/fixture.sp
+.include circuit/lna_core.sp
+.include circuit/lna.sp
+
+* source at rest
+vemf emf 0 dc 0
+rsource emf pad 50
+
+* supply and LNA
+* The operating point takes the dc value, the transient the 1 ms ramp from 0 V.
+vdd vdd 0 dc {vdd} pwl(0 0 1m {vdd})
+xcoils pad rfin fb vb1 tapn tapp vdd coils
+xlna vdd 0 rfin fb vb1 tapp tapn outp outn lna
+xmixer outp outn 0 mixer_load
+
+.control
+* operating point at the full supply
+op
+let idd_op_ma = -1000*i(vdd)
+let vb1_op = v(vb1)
+let vb3_op = v(xlna.xcore.vb3)
+echo "idd_op_ma = $&idd_op_ma"
+echo "vb1_op = $&vb1_op"
+echo "vb3_op = $&vb3_op"
+set idd_op = $&idd_op_ma
+set vb1_op = $&vb1_op
+set vb3_op = $&vb3_op
+
+* ramp from 0 V, so every node starts at 0
+save vdd vdd#branch vb1 xlna.xcore.vb3
+tran 1u 1.1m 0 1u uic
+
+* currents and bias voltages as the ramp reaches the full supply
+* A bias loop left in its zero-current state can still be lifted by leakage some time after
+* the ramp (50 us later at ss_cold without the mirrors' start-up leg), so it is judged at 1 ms.
+meas tran idd_ramp find i(vdd) at=1m
+meas tran idd_after find i(vdd) at=1.1m
+meas tran vb1_ramp find v(vb1) at=1m
+meas tran vb3_ramp find v(xlna.xcore.vb3) at=1m
+let idd_ramp_ma = -1000*idd_ramp
+let idd_after_ma = -1000*idd_after
+let idd_ratio = idd_ramp_ma/$idd_op
+let vb1_ratio = vb1_ramp/$vb1_op
+let vb3_ratio = vb3_ramp/$vb3_op
+echo "idd_ramp_ma = $&idd_ramp_ma"
+echo "idd_after_ma = $&idd_after_ma"
+echo "idd_ratio = $&idd_ratio"
+echo "vb1_ratio = $&vb1_ratio"
+echo "vb3_ratio = $&vb3_ratio"
+rusage time
+.endc
+.end
