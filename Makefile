@@ -1,7 +1,7 @@
 # frost-balun
 CONFIG := signoff/frost-balun.toml
-BENCHES := operating sparam noise tran kick startup iip3 resnoise
-CROSSING_BENCHES := operating sparam noise startup
+BENCHES := operating sparam noise tran kick startup biasstart iip3 resnoise
+CROSSING_BENCHES := operating sparam noise tran startup biasstart
 PYTHON ?= python3
 
 .PHONY: typ corners crossings test
