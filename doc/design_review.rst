@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of frost-balun was reviewed before design work, and a second set of cases came from reading the plan and the specification later. Each case below held for the plan unless its fix says otherwise. The last column names the row, test or run that covers it now, or says that nothing covers it yet.
+The plan of frost-balun was reviewed before design work, and a second set of cases came from reading the plan and the specification later. A second review worked cases through the first landing's schematic (D1 to D5). Each case below held for the plan unless its fix says otherwise. The last column names the row, test or run that covers it now, or says that nothing covers it yet.
 
 .. list-table::
    :header-rows: 1
@@ -20,13 +20,13 @@ The plan of frost-balun was reviewed before design work, and a second set of cas
    * - R2
      - gm1, current and power budgets contradict each other.
      - high
-     - M1 of 440 um at 3.5 mA gives gm1 of 50 mS at tt; 13.24 mW at tt.
+     - M1 of 420 um at 3.5 mA gives gm1 of 49.7 mS at tt; 13.70 mW at tt with the larger bias replicas.
      - operating bench prints gm1, ID and cgg of M1 at all five corners; power row
    * - R3
      - The noise budget left out R_D and R_F at the band edge.
      - high
      - Noise bench lists each element's share at 5 GHz; a lone res_high_po is checked against an ideal resistor first.
-     - nf row at ss_hot (5.23 dB); resistor_noise row; noise bench listing
+     - nf row at ss_hot (4.87 dB); resistor_noise row; noise bench listing
    * - R4
      - The S-parameter ports would pull the outputs to 0.55 V at DC.
      - high
@@ -46,7 +46,7 @@ The plan of frost-balun was reviewed before design work, and a second set of cas
      - vb3 leaves its PMOS source too little headroom at ss_cold.
      - medium
      - M3 and M4 became narrow low-threshold devices with their bodies on their sources (see C3), which keeps vb3 at 1.21 V at ss_cold; a long, wide low-threshold PMOS source. The plan's "as wide as M1" was dropped, because it unbalances the outputs (design notes).
-     - vb3_headroom row at every corner; function row
+     - vb3_headroom row at every corner and vb3_headroom_mismatch over 30 samples at ss_hot; function row
    * - R8
      - The startup and kick rows can pass with a broken reference.
      - medium
@@ -77,3 +77,28 @@ The plan of frost-balun was reviewed before design work, and a second set of cas
      - high
      - ``measure.py`` takes mu from the input and differential two-port with no external common-mode current and the mixer load kept.
      - stability row; pytest case with the worked example (mu -3.61 against +3.61 with 25 ohm)
+   * - D1
+     - Mismatch of the small bias replicas breaks noise figure, S11 and power: 30 samples at ss_hot give a noise figure up to 5.88 dB and S11 up to -6.88 dB, and the supply current has a sigma of 10.98% at tt over 100 samples.
+     - high
+     - Reference in weak inversion with L 8 um devices, mirror pairs at L 8 um, and an M1 replica of 31 of M1's 210 fingers at about 517 uA; the vb3 branch is merged into the replica branch to pay for it. Sigma over mean 1.86%, 13.70 mW at tt.
+     - supply_current_spread (100 samples at tt), nf_mismatch and s11_mismatch (30 samples at ss_hot); power row
+   * - D2
+     - The vb3 source PMOS leaves saturation at ss, 1.62 V, 85 C with low resistors: 0.155 V against 0.2 V.
+     - medium
+     - vb3 is vb1 plus the drop of a current set by R_S in a resistor, so the shift no longer follows the resistor corner; its PMOS runs in weak inversion. 0.242 V at that crossing, 0.241 V at the worst of 16 crossings.
+     - vb3_headroom at the five corners; vb3_headroom_mismatch (30 samples at ss_hot); the crossing in ``make crossings``, outside CI, since CI runs the five corners only
+   * - D3
+     - The drawn gate route can spend the whole noise margin, which a capacitance-only extraction cannot see; 5.23 dB at ss_hot left 0.27 dB.
+     - medium
+     - C_in 6 pF, C_B 1.6 pF, M1 and M2 of 210 fingers, R_D 110 ohm, MIM bottom plates estimated: 4.87 dB at ss_hot on the nominal schematic, 0.63 dB of margin. The drawn gate resistance is not computed yet.
+     - nf row; the gate-resistance figure and its cost come with the drawn core (pending)
+   * - D4
+     - The kick bench's window (5 to 10 ns) sees the bias settling, not a slow common-mode tail, which grew after it at ss_cold.
+     - medium
+     - Four LNA copies (at rest, kicked at outp, at vb1 and by a supply dip), each response taken from the copy at rest, the window 600 to 700 ns over 0 to 100 ns after the kick.
+     - kick row at every corner (0.016 at worst); kick at the crossings in ``make crossings``
+   * - D5
+     - The start-up of the whole bias was not shown: a 1 ms ramp stopped on 'timestep too small' at ss_hot and three hot crossings.
+     - medium
+     - The well junctions of M3 and M4 are fixed capacitors in place of the kit's diode, which stalled the ramp. The biasstart bench ramps the whole LNA and also releases a copy from the dead state of the mirrors' cascode-bias loop.
+     - bias_startup, bias_startup_alive and bias_restart rows at every corner; planted fault mirrors_startup_missing fails bias_restart
