@@ -77,7 +77,7 @@ In weak inversion the reference's gm is ln K over R_S, still a constant-gm bias,
 | vb3 source headroom at ss, 1.62 V, 85 C, res and cap low | 0.155 V | 0.242 V | `signoff sim bench/crossings.toml operating --corner ss_hot_1v62_low` |
 | power at tt | 13.24 mW | 13.70 mW | `tran --corner tt` |
 
-Every figure is schematic, from `signoff sim signoff/frost-balun.toml` unless another file is named. The replica still sets most of the spread: a copy with the replica twice as large (and twice the current) gave 1.44%, so the replica's share is about 1.7% and everything else about 0.8%. The replica must stay at L 0.15 um to track M1 over the corners, so a larger one costs current, and 13.70 mW leaves no room for it.
+Every figure is schematic, from `signoff sim signoff/frost-balun.toml` unless another file is named. Note that 10 of the 100 samples at tt draw more than 14 mW from the supply (operating point current times 1.8 V), against the 13.70 mW of the nominal schematic, which the specification's power row judges. The replica still sets most of the spread: a copy with the replica twice as large (and twice the current) gave 1.44%, so the replica's share is about 1.7% and everything else about 0.8%. The replica must stay at L 0.15 um to track M1 over the corners, so a larger one costs current, and 13.70 mW leaves no room for it.
 
 The reference's current is 66.2 uA at tt, 46.8 uA at ss_cold, 65.1 uA at ss_hot and 90.3 uA at ff_hot, and the branch current 3.50, 2.42, 3.36 and 4.96 mA (`operating` bench). Compared with the first landing the branch current at ss_hot rose from 3.30 mA, which helps the noise figure there, and at ss_cold it fell from 2.44 mA, where the noise figure (3.65 dB) and gain are far from their limits. The power at ff_hot is 21.3 mW, which the specification does not bound.
 
