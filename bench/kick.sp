@@ -77,21 +77,9 @@ let dm_supply = abs(dm_supply - dm_supply[0] - dm_rest)
 let cm_supply = abs(cm_supply - cm_supply[0] - cm_rest)
 
 * later peak over earlier peak, the larger of the two modes for each kick
-let ratio_out = vecmax(dm_out*late)/vecmax(dm_out*early)
-let ratio_out_cm = vecmax(cm_out*late)/vecmax(cm_out*early)
-if ratio_out_cm gt ratio_out
-  let ratio_out = ratio_out_cm
-end
-let ratio_bias = vecmax(dm_bias*late)/vecmax(dm_bias*early)
-let ratio_bias_cm = vecmax(cm_bias*late)/vecmax(cm_bias*early)
-if ratio_bias_cm gt ratio_bias
-  let ratio_bias = ratio_bias_cm
-end
-let ratio_supply = vecmax(dm_supply*late)/vecmax(dm_supply*early)
-let ratio_supply_cm = vecmax(cm_supply*late)/vecmax(cm_supply*early)
-if ratio_supply_cm gt ratio_supply
-  let ratio_supply = ratio_supply_cm
-end
+let ratio_out = max(vecmax(dm_out*late)/vecmax(dm_out*early), vecmax(cm_out*late)/vecmax(cm_out*early))
+let ratio_bias = max(vecmax(dm_bias*late)/vecmax(dm_bias*early), vecmax(cm_bias*late)/vecmax(cm_bias*early))
+let ratio_supply = max(vecmax(dm_supply*late)/vecmax(dm_supply*early), vecmax(cm_supply*late)/vecmax(cm_supply*early))
 echo "ratio_out = $&ratio_out"
 echo "ratio_bias = $&ratio_bias"
 echo "ratio_supply = $&ratio_supply"
@@ -107,13 +95,7 @@ echo "idd_ma = $&idd_ma"
 * The ratio means nothing on a dead core, whose passive load alone decays the kick.
 * A dead bias draws about 0.1 mA, the least live corner crossing 4.5 mA.
 if idd_ma gt 2
-  let decay_ratio = ratio_out
-  if ratio_bias gt decay_ratio
-    let decay_ratio = ratio_bias
-  end
-  if ratio_supply gt decay_ratio
-    let decay_ratio = ratio_supply
-  end
+  let decay_ratio = max(max(ratio_out, ratio_bias), ratio_supply)
   echo "decay_ratio = $&decay_ratio"
 else
   echo "kick: core not biased, supply current $&idd_ma mA"
