@@ -21,13 +21,4 @@ xcc4 g4 d1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
 xrg3 vb3 g3 vss sky130_fd_pr__res_high_po_0p35 l=4.06
 xrg4 vb3 g4 vss sky130_fd_pr__res_high_po_0p35 l=4.06
 
-* isolated p-wells
-* Fixed capacitors stand for the p-well to deep n-well junctions (14 um x 9 um, 44.6 fF at 1.4 V reverse),
-* because Magic does not extract them and the kit's diode model stalls the supply ramp.
-cdw3 d1 vdd 44.6f
-cdw4 d2 vdd 44.6f
-
-* estimated wiring
-cwire_outn outn vss 15f
-cwire_outp outp vss 15f
 .ends balancer

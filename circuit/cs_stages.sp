@@ -8,7 +8,7 @@ xcin g1 rfin sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
 
 * first stage M1
 * 3.5 mA at gm/ID near 14; 210 fingers balance the noise figure at 3 and 5 GHz; 2 um fingers keep the gate resistance small
-xm1 d1 g1m vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=420 nf=210
+xm1 d1 g1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=420 nf=210
 + ad='int((210+1)/2)*2*0.29' as='int((210+2)/2)*2*0.29' pd='2*int((210+1)/2)*(2+0.29)' ps='2*int((210+2)/2)*(2+0.29)'
 
 * interstage
@@ -19,17 +19,7 @@ xrb2 vb2 g2 vss sky130_fd_pr__res_high_po_0p35 l=9.1
 
 * second stage M2
 * equal to M1, so one replica biases both branches at the same current
-xm2 d2 g2m vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=420 nf=210
+xm2 d2 g2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=420 nf=210
 + ad='int((210+1)/2)*2*0.29' as='int((210+2)/2)*2*0.29' pd='2*int((210+1)/2)*(2+0.29)' ps='2*int((210+2)/2)*(2+0.29)'
 
-* estimated parasitics
-* Gate resistance: 48 ohm/sq poly, 2 um fingers contacted at both ends, plus the input route.
-rgate1 g1 g1m 0.6
-rgate2 g2 g2m 0.4
-cwire_g1 g1 vss 20f
-cwire_d1 d1 vss 15f
-cwire_d2 d2 vss 15f
-* The MIM model has no bottom-plate parasitic: met3 to substrate at 12.37 aF/um2 and 40.99 aF/um.
-cplate_in rfin vss 46.5f
-cplate_b g2 vss 14.7f
 .ends cs_stages

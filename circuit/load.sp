@@ -24,6 +24,4 @@ xrf4 fb g1 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 xrf5 fb g1 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 xrf6 fb g1 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 
-* estimated wiring
-cwire_fb fb vss 15f
 .ends load
