@@ -29,6 +29,7 @@ class Drawing:
         self.layout.dbu = 1.0 / UM
         self.cell = self.layout.create_cell(name)
         self.ox, self.oy = 0.0, 0.0  # origin of the block being drawn
+        self.figures = {}  # figures computed from the drawn geometry, printed by main
 
     def box(self, layer, x1, y1, x2, y2):
         """A rectangle in the block's frame; returns it in the block's frame."""
