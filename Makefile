@@ -4,7 +4,9 @@ BENCHES := operating sparam noise tran kick startup biasstart mismatch iip3 resn
 CROSSING_BENCHES := operating sparam noise tran kick startup biasstart
 PYTHON ?= python3
 
-.PHONY: typ corners crossings test
+LAYOUT := build/layout/lna_core.gds
+
+.PHONY: typ corners crossings gds layout post test
 
 # whole LNA at 1.8 V, 27 C
 typ:
@@ -12,8 +14,21 @@ typ:
 	signoff sim $(CONFIG) noise --corner tt --samples 0
 	$(PYTHON) -m frost_balun.typ
 
-# every bench at the five corners, with the fixed-seed samples of the sampled rows
+# every bench at the five corners on the schematic, with the fixed-seed samples of the sampled rows
 corners:
+	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench --schematic || exit 1; done
+
+# the drawn core and the figures of its geometry
+gds:
+	$(PYTHON) layout/lna_core.py $(LAYOUT)
+
+# the drawn core through DRC, LVS and extraction (netlist in build/extracted/lna_core.spice)
+layout: gds
+	signoff run -j1 signoff/core.toml --only drc,lvs,pex
+	signoff extract signoff/core.toml lna_core
+
+# every bench at the five corners again, on the extracted core
+post: gds
 	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench || exit 1; done
 
 # each block's shortest bench at the corner crossings, outside CI

@@ -23,7 +23,7 @@ rdead 0 paddead 50
 xcoilsdead paddead rfindead fbdead vb1dead tapndead tappdead vdddead coils
 xdead vdddead 0 rfindead fbdead vb1dead tappdead tapndead outpdead outndead lna
 xmixerdead outpdead outndead 0 mixer_load
-.ic v(xdead.xcore.xmirrors.pbias1)={vdd} v(xdead.xcore.xmirrors.cascode)=0
+.ic v(xdead.xcore.xmirrors_pbias1)={vdd} v(xdead.xcore.xmirrors_cascode)=0
 
 .control
 * operating point at the full supply

@@ -17,19 +17,11 @@ xmixer outp outn 0 mixer_load
 op
 let idd_ma = -i(vdd)*1000
 let iref_ua = 1e6*@m.xlna.xreference.xmpo.msky130_fd_pr__pfet_01v8[id]
-let gm1_ms = 1e3*@m.xlna.xcore.xstages.xm1.msky130_fd_pr__nfet_01v8[gm]
-let id1_ma = 1e3*@m.xlna.xcore.xstages.xm1.msky130_fd_pr__nfet_01v8[id]
-let cgg1_ff = 1e15*@m.xlna.xcore.xstages.xm1.msky130_fd_pr__nfet_01v8[cgg]
-let id2_ma = 1e3*@m.xlna.xcore.xstages.xm2.msky130_fd_pr__nfet_01v8[id]
 let vds1 = v(xlna.xcore.d1)
 let vds2 = v(xlna.xcore.d2)
-let vsd_vb3_source = v(vdd)-v(xlna.xcore.xmirrors.stack)
+let vsd_vb3_source = v(vdd)-v(xlna.xcore.xmirrors_stack)
 echo "idd_ma = $&idd_ma"
 echo "iref_ua = $&iref_ua"
-echo "gm1_ms = $&gm1_ms"
-echo "id1_ma = $&id1_ma"
-echo "cgg1_ff = $&cgg1_ff"
-echo "id2_ma = $&id2_ma"
 echo "vd1 = $&vds1"
 echo "vd2 = $&vds2"
 echo "vb1 = $&v(vb1)"

@@ -15,6 +15,10 @@ EDGE_TOLERANCE = 1e6
 SPARAM_NAMES = [f"S_{row}_{column}" for column in (1, 2, 3) for row in (1, 2, 3)]
 SPARAM_HEADER = ["frequency"] + [name for name in SPARAM_NAMES for part in ("re", "im")]
 TRAN_HEADER = ["time", "v(emf)", "v(outp)", "v(outn)"]
+NF_HEADER = ["frequency", "nf_db"]
+# NF at ss_hot per ohm of gate resistance, charged on M1's and M2's alike (design review, D3)
+GATE_COST_DB_PER_OHM = 0.13
+LAYOUT_FIGURES = os.path.join("build", "layout", "lna_core.figures")
 
 
 def fail(message):
@@ -281,6 +285,42 @@ def noise_shares(directory, listed=12):
     return {}
 
 
+def read_layout_figures(path):
+    # 'name = number' lines that layout/lna_core.py writes beside the GDS
+    if not os.path.isfile(path):
+        fail(f"{path} is missing; 'make gds' draws the core and writes it")
+    figures = {}
+    for number, line in enumerate(open(path), start=1):
+        if not line.strip() or line.startswith("#"):
+            continue
+        fields = line.split()
+        try:
+            value = float(fields[2]) if len(fields) == 3 and fields[1] == "=" else float("nan")
+        except ValueError:
+            value = float("nan")
+        if not np.isfinite(value):
+            fail(f"{path} line {number} is not 'name = number'")
+        figures[fields[0]] = value
+    return figures
+
+
+def gate_cost(directory, figures_path):
+    # the noise row's figure with the cost of M1's and M2's drawn gate resistance added
+    nf = read_table(os.path.join(directory, "nf.txt"), NF_HEADER)
+    layout = read_layout_figures(figures_path)
+    missing = [name for name in ("m1_gate_ohm", "m2_gate_ohm") if name not in layout]
+    if missing:
+        fail(f"{figures_path} gives no {', '.join(missing)}")
+    resistance = layout["m1_gate_ohm"] + layout["m2_gate_ohm"]
+    if resistance <= 0:
+        fail(f"{figures_path} gives a gate resistance of {resistance:g} ohm, which can't be drawn")
+    cost = GATE_COST_DB_PER_OHM * resistance
+    print(f"gate resistance: {resistance:.3f} ohm drawn in M1 and M2, {cost:.3f} dB "
+          f"at {GATE_COST_DB_PER_OHM} dB per ohm")
+    return {"m1_gate_ohm": layout["m1_gate_ohm"], "m2_gate_ohm": layout["m2_gate_ohm"],
+            "nf_gate_db": float(nf[:, 1].max()) + cost}
+
+
 def report(figures):
     bad = [name for name, value in figures.items() if not np.isfinite(value)]
     if bad:
@@ -297,7 +337,10 @@ def main(arguments=None):
                                      description="Print 'name = number' figures from a bench's output files.")
     modes = parser.add_subparsers(dest="mode", required=True)
     modes.add_parser("sparam", parents=[common], help="gain, S11, imbalance, band edges and mu from sparam.txt and ports.txt")
-    modes.add_parser("noise", parents=[common], help="each element's share of F - 1 at 5 GHz from noise_5g.txt")
+    noise = modes.add_parser("noise", parents=[common], help="each element's share of F - 1 at 5 GHz from noise_5g.txt, "
+                             "and the noise figure with the drawn gate resistance's cost from nf.txt")
+    noise.add_argument("--figures", default=LAYOUT_FIGURES,
+                       help=f"figures of the drawn core (default {LAYOUT_FIGURES})")
     tone = modes.add_parser("tran", parents=[common], help="gain and output amplitude of one tone from tran.txt")
     tone.add_argument("--tone", type=float, default=4e9, help="tone frequency in Hz (default 4e9)")
     two_tone = modes.add_parser("iip3", parents=[common], help="IIP3 from iip3_lo.txt and iip3_hi.txt")
@@ -307,7 +350,7 @@ def main(arguments=None):
     if options.mode == "sparam":
         report(sparam(options.dir))
     elif options.mode == "noise":
-        report(noise_shares(options.dir))
+        report({**noise_shares(options.dir), **gate_cost(options.dir, options.figures)})
     elif options.mode == "tran":
         report(tran(options.dir, options.tone))
     else:

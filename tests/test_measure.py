@@ -233,3 +233,19 @@ def test_noise_shares_bad_input_fails(name, message):
     print(f"{name} must fail with '{message}'")
     with pytest.raises(SystemExit, match=message):
         measure.noise_shares(str(CASES / name))
+
+
+def test_gate_cost_adds_drawn_resistance(capsys):
+    print("a largest NF of 4.2 dB and 0.5 + 0.3 ohm of gate resistance give 4.2 + 0.13 * 0.8 = 4.304 dB")
+    figures = measure.gate_cost(str(CASES / "gate_cost"), str(CASES / "gate_cost" / "lna_core.figures"))
+    assert figures["nf_gate_db"] == pytest.approx(4.304, abs=1e-6)
+    assert (figures["m1_gate_ohm"], figures["m2_gate_ohm"]) == (0.5, 0.3)
+
+
+@pytest.mark.parametrize("figures, message", [("gate_cost_garbled", "line 3 is not 'name = number'"),
+                                              ("gate_cost_no_m2", "gives no m2_gate_ohm"),
+                                              ("missing_ports", "is missing; 'make gds' draws the core")])
+def test_gate_cost_bad_figures_fail(figures, message):
+    print(f"{figures} must fail with '{message}'")
+    with pytest.raises(SystemExit, match=message):
+        measure.gate_cost(str(CASES / "gate_cost"), str(CASES / figures / "lna_core.figures"))

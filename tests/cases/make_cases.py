@@ -149,6 +149,18 @@ def main():
         y = a1 * x - a3 * x ** 3
         write_wrdata(HERE / "iip3" / f"iip3_{level}.txt", TRAN_HEADER, [time, x, 0.9 + 0.6 * y, 0.85 - 0.4 * y])
 
+    # noise figure across the band with its largest value 4.2 dB, and the drawn gate resistance
+    frequency = np.linspace(3e9, 5e9, 21)
+    write_wrdata(HERE / "gate_cost" / "nf.txt", ["frequency", "nf_db"], [frequency, 4.0 + 0.1 * np.sin(np.pi * (frequency - 3e9) / 2e9) + 0.1])
+    for name, lines in (("gate_cost", ["m1_gate_ohm = 0.5", "m2_gate_ohm = 0.3"]),
+                        ("gate_cost_garbled", ["m1_gate_ohm = 0.5", "m2_gate_ohm 0.3"]),
+                        ("gate_cost_no_m2", ["m1_gate_ohm = 0.5"])):
+        path = HERE / name / "lna_core.figures"
+        path.parent.mkdir(parents=True, exist_ok=True)
+        path.write_text(f"# {NOTICE}\n" + "".join(f"{line}\n" for line in lines))
+        written.append(path)
+        print(f"wrote {path.relative_to(HERE)}")
+
     # list what was written, since wrdata files can carry no comment line
     listing = HERE / "generated.txt"
     listing.write_text(f"{NOTICE}; ngspice wrdata files hold no comment line, so this list names them\n"
