@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 LAYOUT := build/layout/lna_core.gds
 
-.PHONY: typ corners crossings gds layout post test
+.PHONY: typ corners crossings gds png layout post test
 
 # whole LNA at 1.8 V, 27 C
 typ:
@@ -20,7 +20,11 @@ corners:
 
 # the drawn core and the figures of its geometry
 gds:
-	$(PYTHON) layout/lna_core.py $(LAYOUT)
+	mkdir -p $(dir $(LAYOUT)) && $(PYTHON) layout/lna_core.py $(LAYOUT)
+
+# the picture of the drawn core in doc/
+png: gds
+	$(PYTHON) layout/lna_core.py $(LAYOUT) --png doc/lna_core.png
 
 # the drawn core through DRC, LVS and extraction (netlist in build/extracted/lna_core.spice)
 layout: gds

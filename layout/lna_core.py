@@ -1,5 +1,10 @@
-"""lna_core drawn with klayout.db from the sky130A layers: python3 layout/lna_core.py OUT.gds"""
-import sys
+"""lna_core drawn with klayout.db from the sky130A layers.
+
+    python3 layout/lna_core.py build/layout/lna_core.gds [--png doc/lna_core.png]
+
+writes the GDS, and beside it lna_core.figures with the figures of the drawn geometry."""
+import argparse
+import os
 import klayout.db as db
 
 UM = 1000  # database units per um
@@ -181,10 +186,34 @@ def draw_mirrors(d):
     return (0.0, 0.0), {}
 
 
-def main(out):
+def png(gds, path):
+    """A picture of the drawn core in the kit's layer colours."""
+    import klayout.lay as lay
+    view = lay.LayoutView()
+    view.set_config("background-color", "#ffffff")
+    view.load_layout(gds, True)
+    view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
+    view.max_hier()
+    view.zoom_fit()
+    view.save_image(path, 800, 800)
+
+
+def main():
+    parser = argparse.ArgumentParser(description="Draw lna_core.")
+    parser.add_argument("gds", help="GDS to write; the figures go beside it as lna_core.figures")
+    parser.add_argument("--png", help="also draw a picture of the core to this PNG")
+    options = parser.parse_args()
     d = Drawing("lna_core")
-    d.write(out)
+    d.write(options.gds)
+    figures = os.path.join(os.path.dirname(options.gds), "lna_core.figures")
+    with open(figures, "w") as handle:
+        handle.write("# written by layout/lna_core.py from the drawn geometry\n")
+        for name, value in d.figures.items():
+            handle.write(f"{name} = {value:.4f}\n")
+            print(f"{name} = {value:.4f}")
+    if options.png:
+        png(options.gds, options.png)
 
 
 if __name__ == "__main__":
-    main(sys.argv[1] if len(sys.argv) > 1 else "build/layout/lna_core.gds")
+    main()
