@@ -175,10 +175,218 @@ def draw_rf(d):
     return (0.0, 0.0), {}
 
 
+def _mir_bar(d, strips, y1, y2, x1=None, x2=None):
+    """A met2 bar at y1..y2 over the met1 strips, with a via on each; x1, x2 stretch it."""
+    for s in strips:
+        d.stack(s[0], y1, s[2], y2, "met1", "met2")
+    xs = [s[0] for s in strips] + [s[2] for s in strips] + [x for x in (x1, x2) if x is not None]
+    return d.box("met2", min(xs), y1, max(xs), y2)
+
+
+def _mir_to(d, strips, y):
+    """Stretch met1 strips down to a tap whose top is at y (sources), or up to a bus at y (diodes)."""
+    for s in strips:
+        d.box("met1", s[0], min(y, s[1]), s[2], max(y, s[3]))
+
+
+def _mir_via(d, x, y1, y2, lo="met2", hi="met3", w=0.6):
+    """A via stack lo..hi, w wide, centred on x."""
+    d.stack(x - w / 2, y1, x + w / 2, y2, lo, hi)
+
+
 def draw_mirrors(d):
     """The branch mirrors with their filter capacitors, in their own frame with the lower left at
     (0, 0). Returns its size and its ports as {net: (layer, box)}."""
-    return (0.0, 0.0), {}
+    W, H = 184.0, 142.0
+    ports = {}
+    # supply rails on met4 down both sides; their ends are the four supply ports
+    d.box("met4", 0, 0, 5, H)
+    d.box("met4", W - 5, 0, W, H)
+    ports.update(vss=("met4", (0, H - 2, 5, H)), vss_bottom=("met4", (0, 0, 5, 2)),
+                 vdd=("met4", (W - 5, H - 2, W, H)), vdd_bottom=("met4", (W - 5, 0, W, 2)))
+
+    def to_rail(y1, y2, x1, net):
+        """met1 from x1 to the rail of net, stacked up to it."""
+        if net == "vss":
+            d.box("met1", 0.5, y1, x1, y2)
+            d.stack(0.5, y1, 4.5, y2, "met1", "met4")
+        else:
+            d.box("met1", x1, y1, W - 0.5, y2)
+            d.stack(W - 4.5, y1, W - 0.5, y2, "met1", "met4")
+
+    # ---- pbias2 mirror: xpdiode2 and xpreplica (L 8) in three rows, the diode in the middle of
+    # the middle row, all in one orientation, n-taps along every row (latch-up).
+    xp0, T0, pitch = 8.0, 29.4, 13.7
+    taps = [T0 + k * pitch for k in range(4)]
+    for t in taps:
+        d.tap(7.6, t, 176.6, t + 0.5, kind="n")
+        to_rail(t, t + 0.5, 176.6, "vdd")
+    rows = []
+    for r in range(3):
+        yt = taps[r] + 0.9 + 12.0
+        if r == 1:
+            a = d.mos(xp0, yt - 11.88, 11.88, 8, 9, kind="p", lvt=True)
+            g = d.mos(a["box"][2] + 0.8, yt - 12.0, 12.0, 8, 2, kind="p", lvt=True)
+            b = d.mos(g["box"][2] + 0.8, yt - 11.88, 11.88, 8, 9, kind="p", lvt=True)
+            devs, drains = [a, g, b], a["d"] + b["d"]
+            _mir_to(d, g["d"], yt + 0.21)  # diode
+        else:
+            a = d.mos(xp0, yt - 11.88, 11.88, 8, 20, kind="p", lvt=True)
+            devs, drains = [a], a["d"]
+        for m in devs:
+            _mir_to(d, m["s"], taps[r] + 0.5)
+        right = devs[-1]["box"][2]
+        d.box("lvtn", xp0 - 0.18, yt - 12.31, right + 0.18, yt + 0.67)
+        d.box("met1", xp0 + 0.26, yt + 0.21, right - 0.26, yt + 0.44)  # one gate bus per row
+        rows.append(_mir_bar(d, drains, yt - 6.3, yt - 5.7))  # replica
+        _mir_via(d, 15.435, yt + 0.21, yt + 0.61, "met1", "met3", 0.7)  # pbias2 riser
+    d.box("met3", 15.135, 20.4, 15.735, taps[2] + 12.9 + 0.61)
+    d.box("nwell", 7.3, T0 - 0.18, 178.6, taps[3] + 0.68)
+
+    # ---- pbias1 mirror: xpstack, xpdiode1, xpcascode (L 2, 20 um fingers) side by side
+    yt2 = T0 - 0.8
+    d.tap(99.5, yt2 - 20.9, 176.5, yt2 - 20.4, kind="n")
+    to_rail(yt2 - 20.9, yt2 - 20.4, 97.5, "vdd")
+    ps = d.mos(99.85, yt2 - 20, 20, 2, 20, kind="p", lvt=True)
+    pd = d.mos(ps["box"][2] + 1.0, yt2 - 20, 20, 2, 8, kind="p", lvt=True)
+    pc = d.mos(pd["box"][2] + 1.0, yt2 - 20, 20, 2, 4, kind="p", lvt=True)
+    for m in (ps, pd, pc):
+        _mir_to(d, m["s"], yt2 - 20.4)
+    _mir_to(d, pd["d"], yt2 + 0.21)  # diode
+    d.box("lvtn", 99.67, yt2 - 20.31, pc["box"][2] + 0.18, yt2 + 0.67)
+    d.box("met1", 95.7, yt2 + 0.21, pc["box"][2] - 0.26, yt2 + 0.44)  # pbias1 bus
+    _mir_via(d, 96.0, yt2 + 0.21, yt2 + 0.61, "met1", "met3")
+    d.box("nwell", 99.3, yt2 - 21.08, 178.6, T0)
+    _mir_bar(d, ps["d"], 21.7, 22.3, x1=89.7)  # stack
+    _mir_via(d, 90.0, 21.7, 22.3)
+
+    # ---- nfet mirror row with gate iref (L 8, tops aligned, one gate bus): xsink2, xin,
+    # xsink1, xstart with xstartb (one diffusion, startmid between), then xlevel
+    ytn, tapn = 28.15, 19.25
+    d.tap(0.5, tapn, 86.0, tapn + 0.5)
+    d.box("met1", 0.5, tapn - 1.0, 86.0, tapn + 0.5)  # wide for the currents to vss
+    to_rail(tapn - 1.0, tapn + 0.5, 6.0, "vss")
+    s2 = d.mos(7.0, ytn - 8, 8, 8, 1)
+    xin = d.mos(16.58, ytn - 8, 8, 8, 4)
+    s1 = d.mos(51.03, ytn - 4, 4, 8, 1)
+    st = d.mos(60.61, ytn - 0.42, 0.42, 4, 2)
+    lv = d.mos(70.48, ytn - 2, 2, 8, 1)
+    for m in (s2, xin, s1, lv):
+        _mir_to(d, m["s"], tapn + 0.5)
+    _mir_to(d, [st["s"][1]], tapn + 0.5)  # xstartb source
+    _mir_to(d, xin["d"] + lv["d"], ytn + 0.21)  # diodes
+    d.box("met1", 7.26, ytn + 0.21, st["box"][2] - 0.26, ytn + 0.44)  # iref bus
+    sm = st["d"][0]
+    d.box("met1", sm[0], ytn - 0.53, sm[2], ytn + 0.07)  # startmid, big enough for met1.6
+    _mir_via(d, 15.435, 20.4, 21.0, "met1", "met3")  # xsink2 drain: pbias2
+    _mir_via(d, 30.05, ytn + 0.21, ytn + 0.61, "met1", "met4", 0.7)  # iref to its port
+    d.box("met4", 29.05, 0, 31.05, ytn + 0.61)
+    ports["iref"] = ("met4", (29.05, 0, 31.05, 2))
+
+    # ---- bodies tied to sources: xsinkcascode1 (A), xcascodediode (B), xcascode (C) in isolated
+    # p-wells of one deep n-well, split by n-well strips; an opening pitch of 6.12 um (a multiple
+    # of both contact pitches) lines up the contacts where neighbouring rings overlap. xreplica
+    # sits beside C, the same way up.
+    yi1, yi2, ytc = 2.43, 12.83, 11.43
+    xa, xb, xc = 45.8, 51.92, 58.04
+    for x1 in (xa, xb, xc):
+        ring = d.isowell(x1, yi1, x1 + 4.69, yi2)
+        d.tap(x1 + 0.3, yi1 + 0.3, x1 + 0.8, yi2 - 0.3)
+    d.box("met1", ring[0][0], ring[0][1], 98.0, ring[0][3])  # rings to vdd
+    d.box("met1", 97.5, ring[0][1], 98.0, yt2 - 20.4)
+    A = d.mos(xa + 1.4, ytc - 8, 8, 1, 1)
+    B = d.mos(xb + 1.4, ytc - 6, 6, 1, 1)
+    C = d.mos(xc + 1.4, ytc - 2, 2, 0.15, 3, lvt=True)
+    R = d.mos(65.66, ytc - 2, 2, 0.15, 31)
+    d.box("met1", xa + 0.3, 4.0, A["s"][0][2], 4.6)  # sink1 = A's source and well
+    d.box("met1", xb + 0.3, 6.0, B["s"][0][2], 6.6)  # level = B's source and well
+    d.box("met1", xc + 0.3, 10.7, C["s"][0][2], 11.1)  # tail = C's source and well
+    _mir_to(d, B["d"], ytc + 0.21)  # diode
+    xcg = C["box"][2] + 0.47
+    d.box("met1", C["box"][2] - 0.33, ytc + 0.21, xcg + 0.3, ytc + 0.44)  # C's gate out to its riser
+    d.box("met1", R["box"][2] - 0.33, ytc + 0.21, 80.3, ytc + 0.44)  # xreplica's gate to the replica riser
+    # xreplica's p-tap, tied up to the row tap; the replica branch's 0.5 mA returns this way,
+    # so its met1 is widened below the taps
+    d.tap(65.4, ytc - 2.9, 86.0, ytc - 2.4)
+    d.box("met1", 65.4, ytc - 3.9, 86.0, ytc - 2.4)
+    d.box("met1", 85.0, ytc - 3.9, 86.0, tapn + 0.5)
+    _mir_to(d, R["s"], ytc - 2.4)
+    _mir_bar(d, C["s"] + R["d"], 9.5, 10.25)  # tail, two vias a strip for the 0.5 mA
+    _mir_bar(d, C["d"], 10.5, 11.25, x2=80.7)  # replica
+    _mir_via(d, 80.2, 10.5, 11.25, w=1.0)
+    _mir_via(d, 80.0, ytc + 0.21, ytc + 0.81, "met1", "met3")  # xreplica's gate
+    d.box("met3", 79.7, 10.5, 80.3, rows[0][3])
+    _mir_via(d, 80.2, rows[0][1], rows[0][3], w=1.0)
+    d.box("met2", 79.7, rows[0][1], 80.3, 109.6)  # replica up through the rows to the slot
+
+    # ---- channel between the wells and the nfet row: met2 tracks, met3 risers
+    xad = A["d"][0][0] + 0.13
+    tracks = {"vb3": 14.7, "pbias1": 15.6, "cascode": 16.5, "sink1": 17.4, "level": 18.3}
+    risers = [("sink1", xa + 0.6, 4.0, "met1"), ("pbias1", xad, 4.0, "met1"),
+              ("cascode", xad - 0.935, ytc + 0.21, "met1"), ("level", xb + 0.6, 6.0, "met1"),
+              ("cascode", xb + 2.4, ytc + 0.21, "met1"), ("vb3", xcg, ytc + 0.21, "met1"),
+              ("sink1", s1["d"][0][0] + 0.13, 24.3, "met1"), ("pbias1", st["s"][0][0] + 0.13, ytn - 0.53, "met1"),
+              ("level", lv["d"][0][0] + 0.13, 26.3, "met1"), ("pbias1", 96.0, yt2 + 0.21, None),
+              ("vb3", 92.0, 71.6, None)]
+    for n, x, y, lo in risers:
+        y0 = tracks[n]
+        if lo:
+            _mir_via(d, x, y, y + 0.6, lo, "met3")
+        d.box("met3", x - 0.3, min(y, y0), x + 0.3, max(y + (0.6 if lo else 0.4), y0 + 0.5))
+        _mir_via(d, x, y0, y0 + 0.5)
+    for n, y in tracks.items():
+        xs = [x for m, x, _, _ in risers if m == n]
+        d.box("met2", min(xs) - 0.3, y, max(xs) + 0.3, y + 0.5)
+    d.box("met2", xad - 1.235, tracks["cascode"], pc["box"][2], tracks["cascode"] + 0.5)  # on to xpcascode
+    _mir_bar(d, pc["d"], tracks["cascode"], tracks["cascode"] + 0.5)
+    d.box("met3", 89.7, 21.7, 90.3, 72.2)  # stack riser to the slot
+
+    # ---- filter capacitors: vb1 row below, vb2 and vb3 above with the resistors in the gap
+    # between them; one met3 bottom plate on vss
+    cx = [7.5 + 34 * c for c in range(5)]
+    tops = {}
+    for c, x in enumerate(cx):
+        tops[("vb1", c)] = d.mim(x, 74.5, 32, 32)[0]
+        if c != 2:
+            tops[("vb2" if c < 2 else "vb3", c)] = d.mim(x, 108.5, 32, 32)[0]
+    d.box("met3", 0, 74.3, 7.3, 140.7)
+    d.box("met3", 7.3, 106.5, 76.1, 108.5)
+    d.box("met3", 109.3, 106.5, 178.1, 108.5)
+    d.stack(0.5, 80, 4.5, 100, "met3", "met4")
+    d.stack(0.5, 115, 4.5, 135, "met3", "met4")
+    for c in range(4):  # top plates of one net joined across the gaps
+        d.box("met4", cx[c] + 31.5, 84.5, cx[c] + 34.5, 96.5)
+    d.box("met4", cx[0] + 31.5, 118.5, cx[0] + 34.5, 130.5)
+    d.box("met4", cx[3] + 31.5, 118.5, cx[3] + 34.5, 130.5)
+    for n, x1, y1 in (("vb2", 56.5, 139.0), ("vb3", 124.5, 139.0), ("vb1", 82.5, 100.0)):
+        d.box("met4", x1, y1, x1 + 2, H)
+        ports[n] = ("met4", (x1, H - 2, x1 + 2, H))
+
+    # ---- resistors in the gap: xr2, xr1, xrshift in four legs of 26 in series, xr3
+    yr = 110.98
+    legs = [d.res(78.0 + 1.8 * k, yr, 1.41, 26.0 if 2 <= k <= 5 else 20.5) for k in range(7)]
+    d.box("npc", 77.905, yr - 2.175, 90.305, yr + 22.675)  # legs closer than npc.2 allows
+    d.box("npc", 81.505, yr - 2.175, 88.505, yr + 28.175)
+    (b2, t2), (b1, t1), (l1b, l1t), (l2b, l2t), (l3b, l3t), (l4b, l4t), (b3, t3) = legs
+    d.box("met1", b2[0], b2[1], l1b[2], b2[3])  # replica
+    d.box("met1", l2b[0], l2b[1], l3b[2], l2b[3])
+    d.box("met1", l4b[0], l4b[1], 90.3, l4b[3])  # stack
+    d.box("met1", l1t[0], l1t[1], l2t[2], l1t[3])
+    d.box("met1", l3t[0], l3t[1], l4t[2], l3t[3])
+    _mir_via(d, 80.0, 109.0, 109.6, "met1", "met2")
+    _mir_via(d, 90.0, 109.0, 109.6, "met1", "met2")
+    d.box("met2", 89.7, 71.6, 90.3, 109.6)
+    _mir_via(d, 90.0, 71.6, 72.2)
+    for t in (t2, t1, t3):
+        d.stack(t[0], t[1], t[2], t[3], "met1", "met4")
+    d.box("met4", tops[("vb2", 1)][2] - 1, t2[1], t2[2], t2[3])
+    d.box("met4", t1[0], t1[1], 84.5, t1[3])
+    d.box("met4", t3[0], t3[1], tops[("vb3", 3)][0] + 1, t3[3])
+    d.box("met1", t3[0], t3[1], 92.3, t3[3])  # vb3 down to xcascode's gate
+    _mir_via(d, 92.0, t3[1], t3[1] + 0.6, "met1", "met2")
+    d.box("met2", 91.7, 71.6, 92.3, t3[1] + 0.6)
+    _mir_via(d, 92.0, 71.6, 72.2)
+    return (W, H), ports
 
 
 def main(out):
