@@ -169,10 +169,281 @@ class Drawing:
         self.layout.write(path)
 
 
+def _rf_ncut(length, size, space):
+    """Cuts in a row of this length, as Drawing.cuts places them."""
+    return max(1, int((length - size) / (size + space) + 1e-6) + 1)
+
+
+def _rf_gate2(d, m):
+    """A second licon and mcon row on both gate buses of d.mos(..., both=True, gate_width=0.6): the
+    poly bus grows 0.34 outward, which halves the contacts' share of the gate resistance."""
+    x0, y0, xr, yt = m["box"]
+    a, b = x0 + 0.29, xr - 0.29
+    for base, s in ((yt, 1), (y0, -1)):
+        d.box("poly", a, base + s * 0.49, b, base + s * 0.83)
+        d.box("npc", a - 0.05, base + s * 0.51, b + 0.05, base + s * 0.85)
+        d.box("li", a, base + s * 0.41, b, base + s * 0.77)
+        lo, hi = sorted((base + s * 0.58, base + s * 0.75))
+        d.cuts("licon", a + 0.08, lo, b - 0.08, hi, 0.17, 0.17)
+        lo, hi = sorted((base + s * 0.60, base + s * 0.77))
+        d.cuts("mcon", a + 0.03, lo, b - 0.03, hi, 0.17, 0.19)
+
+
+def _rf_cs(d, x0, y0, nrow, nf):
+    """M1 or M2: nrow rows of nf 2 um fingers (L 0.15), 4 um apart, from the lower left (x0, y0) of
+    the first diffusion. Gates contacted at both ends and fed by met1-met4 stacks at both ends of
+    the rows; a p-tap at each row end tied to the end sources (latch-up); met2 straps over the
+    sources (low) and drains (high), 0.5 mA a row. Returns the diffusion's right edge and the
+    feeders' bottom and top."""
+    for r in range(nrow):
+        y = y0 + 4.0 * r
+        m = d.mos(x0, y, 2.0, 0.15, nf, both=True, gate_width=0.6, gate_ext=1.3)
+        _rf_gate2(d, m)
+        xr = m["box"][2]
+        d.tap(x0 - 0.95, y, x0 - 0.45, y + 2.0)
+        d.tap(xr + 0.45, y, xr + 0.95, y + 2.0)
+        d.box("met1", x0 - 0.95, y + 0.6, x0 + 0.275, y + 1.4)
+        d.box("met1", xr - 0.275, y + 0.6, xr + 0.95, y + 1.4)
+        for strips, ys in ((m["s"], y + 0.2), (m["d"], y + 1.1)):
+            for s in strips:
+                d.stack(s[0], ys, s[2], ys + 0.7, "met1", "met2")
+            d.box("met2", strips[0][0], ys, strips[-1][2], ys + 0.7)
+    yb, yt = y0 - 0.81, y0 + 4.0 * (nrow - 1) + 2.81
+    for fx in (x0 - 2.3, xr + 1.2):
+        d.stack(fx, yb, fx + 1.1, yt, "met1", "met4")
+    return xr, yb, yt
+
+
+def _rf_cg(d, x0, y0, inner):
+    """M3 or M4: 20 low-Vt fingers of 2 um from (x0, y0) in an isolated p-well whose p-taps, one at
+    each end, are tied to the end sources (the body is the source). Sources run down on met2 combs
+    to a 3 um bar below, drains up to a bar above, so no thin strap carries the branch current.
+    Both gate buses meet in a met1-met4 feeder at the inner end (inner = 1: right, -1: left).
+    Returns the diffusion's right edge and the deep n-well ring's met1 strips."""
+    m = d.mos(x0, y0, 2.0, 0.15, 20, lvt=True, both=True, gate_ext=1.3)
+    xr, yt = m["box"][2], y0 + 2.0
+    d.tap(x0 - 0.95, y0, x0 - 0.45, yt)
+    d.tap(xr + 0.45, y0, xr + 0.95, yt)
+    d.box("met1", x0 - 0.95, y0 + 0.6, x0 + 0.275, y0 + 1.4)
+    d.box("met1", xr - 0.275, y0 + 0.6, xr + 0.95, y0 + 1.4)
+    for s in m["s"] + m["d"]:
+        d.stack(s[0], y0 + 0.2, s[2], yt - 0.2, "met1", "met2")
+    for s in m["s"]:                           # teeth 0.6 wide off the diffusion
+        d.box("met2", s[0], y0 - 0.6, s[2], yt - 0.2)
+        d.box("met2", s[0] - 0.17, y0 - 0.6, s[2] + 0.17, y0 + 0.05)
+    for s in m["d"]:
+        d.box("met2", s[0], y0 + 0.2, s[2], yt + 0.6)
+        d.box("met2", s[0] - 0.17, yt - 0.05, s[2] + 0.17, yt + 0.6)
+    d.box("met2", m["s"][0][0], y0 - 3.6, m["s"][-1][2], y0 - 0.6)
+    d.box("met2", m["d"][0][0], yt + 0.6, m["d"][-1][2], yt + 3.6)
+    fx = xr + 1.2 if inner > 0 else x0 - 2.3
+    d.stack(fx, y0 - 0.44, fx + 1.1, yt + 0.44, "met1", "met4")
+    gl, gr = (1.25, 2.6) if inner > 0 else (2.6, 1.25)
+    ring = d.isowell(x0 - gl, y0 - 1.3, xr + gr, yt + 1.3)
+    return xr, ring
+
+
+def _rf_gate_ohm(nrow, nf, feed, route):
+    """Whole gate resistance (ohm) of a _rf_cs array from its drawn sizes with Magic's sky130A
+    values (poly 48.2 ohm/sq, licon on poly 152 ohm, mcon 9.3 ohm, met1 0.125 ohm/sq, via 4.5 ohm,
+    via2 and via3 3.41 ohm); feed is the feeder stacks' height, route the resistance of the way
+    from the capacitor plate to the feeders.
+      R = Rsh W / (12 L) / (nrow nf)       every finger fed at both ends, all in parallel
+        + bus / (2 nrow)                   the 2 nrow gate buses in parallel; on one bus the two
+                                           contact rows in parallel, each 152 / nlicon + 9.3 / nmcon
+                                           + 48.2 dy / span for the poly from the finger ends to the
+                                           row (dy 0.165 and 0.505 um); li left out, since each mcon
+                                           row lies on a licon row; plus the 0.6 um met1 bus fed at
+                                           both ends with its load spread along it: 0.125 L / 0.6 / 12
+        + feeder / 2                       the via1, via2 and via3 cuts of one feeder stack in series;
+                                           each of the two feeders carries half the current
+        + route"""
+    span = nf * 0.44 - 0.29
+    nl, nm = _rf_ncut(span - 0.16, 0.17, 0.17), _rf_ncut(span - 0.06, 0.17, 0.19)
+    row = lambda dy: 152 / nl + 9.3 / nm + 48.2 * dy / span
+    bus = 1 / (1 / row(0.165) + 1 / row(0.505)) + 0.125 * (span + 3.18) / 0.6 / 12
+    cuts = lambda size, space, side, end: (_rf_ncut(1.1 - 2 * side, size, space)
+                                           * _rf_ncut(feed - 2 * end, size, space))
+    feeder = (4.5 / cuts(0.15, 0.17, 0.055, 0.085) + 3.41 / cuts(0.2, 0.2, 0.065, 0.085)
+              + 3.41 / cuts(0.2, 0.2, 0.065, 0.09))
+    return 48.2 * 2.0 / (12 * 0.15) / (nrow * nf) + bus / (2 * nrow) + feeder / 2 + route
+
+
 def draw_rf(d):
     """cs_stages, balancer and load, mirror images about one vertical axis. Drawn in its own frame
-    with its lower left at (0, 0). Returns its size and its ports as {net: (layer, box)}."""
-    return (0.0, 0.0), {}
+    with its lower left at (0, 0). Returns its size and its ports as {net: (layer, box)}.
+    Rows from the bottom: rails and stubs; C_B; M1 | C_in | M2; M3, C_C3 | C_C4, M4; R_D with R_F
+    to its left; the tap buses and the pins. x < 8 is kept free of met4 and met5 for vb1."""
+    A = 60.0                                   # the mirror axis, x = width / 2
+    W, H = 2 * A, 153.0
+    X = lambda x: 2 * A - x
+
+    def mb(layer, x1, y1, x2, y2):             # a box and its mirror image
+        d.box(layer, x1, y1, x2, y2)
+        d.box(layer, X(x2), y1, X(x1), y2)
+
+    def ms(x1, y1, x2, y2, lo, hi):            # a via stack and its mirror image
+        d.stack(x1, y1, x2, y2, lo, hi)
+        d.stack(X(x2), y1, X(x1), y2, lo, hi)
+
+    def pin(net, x, y, lo, yr):                # a 4 um met5 pin on the top edge, a met4 riser from yr
+        d.stack(x, y, x + 4.0, y + 2.5 if lo == "met3" else y + 3.0, lo, "met4")   # fed from lo at y
+        d.box("met4", x, yr, x + 4.0, H)
+        d.stack(x, H - 4.0, x + 4.0, H, "met4", "met5")
+        ports[net] = ("met5", d.box("met5", x, H - 4.0, x + 4.0, H))
+
+    ports = {}
+    # bottom rails: vss (3.5 mA from each side), vb3 and vdd, with met4 stubs down to y = 0
+    d.box("met3", 9.5, 1.0, W - 9.5, 4.0)
+    d.box("met2", 2.0, 5.0, W - 2.0, 5.8)
+    d.box("met2", 3.5, 6.6, W - 3.5, 7.4)
+    d.stack(A - 2.5, 1.0, A + 2.5, 4.0, "met3", "met4")
+    ports["vss"] = ("met4", d.box("met4", A - 2.5, 0.0, A + 2.5, 4.0))
+    d.stack(A - 12.0, 5.0, A - 10.0, 5.8, "met2", "met4")
+    ports["vb3"] = ("met4", d.box("met4", A - 12.0, 0.0, A - 10.0, 5.8))
+    d.stack(A + 10.0, 6.6, A + 15.0, 7.4, "met2", "met4")
+    ports["vdd"] = ("met4", d.box("met4", A + 10.0, 0.0, A + 15.0, 7.4))
+    # a vss spine on the axis up to the substrate taps under R_D
+    d.stack(A - 0.5, 1.0, A + 0.5, 4.0, "met1", "met3")
+    d.box("met1", A - 0.25, 1.0, A + 0.25, 123.1)
+
+    # C_B, its bottom plate (g2) tab under M2's inner feeder; R_B2 beside it
+    cb, cbt = d.mim(A + 1.0, 11.0, 28.13, 28.13)
+    d.res(97.5, 14.0, 0.35, 9.1)
+    d.stack(96.6, 12.0, 98.6, 14.0, "met1", "met4")
+    ports["vb2"] = ("met4", d.box("met4", 96.6, 0.0, 98.6, 14.0))
+    d.stack(96.6, 23.1, 98.6, 25.1, "met1", "met3")
+    d.box("met3", cbt[0], 23.1, 98.6, 25.1)
+
+    # C_in between M1 and M2; M1 next to its top plate (g1)
+    y2 = 42.13
+    cin, _ = d.mim(A - 27.31, y2, 54.62, 54.62)
+    nr, nf, x1, ycs = 7, 30, 10.8, y2 + 1.5
+    xr1, yb, yt = _rf_cs(d, x1, ycs, nr, nf)
+    _rf_cs(d, X(xr1), ycs, nr, nf)
+    for r in range(nr):                        # 3 um met3 collectors: sources to vss, drains to d1 / d2
+        y = ycs + 4.0 * r
+        ms(11.3, y + 0.2, 14.3, y + 0.9, "met2", "met3")
+        ms(20.5, y + 1.1, 23.5, y + 1.8, "met2", "met3")
+    mb("met3", 11.3, 1.0, 14.3, yt)
+    y3s = 117.4 - 0.6                          # top of M3's source bar
+    d.box("met3", 20.5, 35.5, 23.5, y3s)
+    d.box("met3", X(23.5), ycs + 1.0, X(20.5), y3s)
+    # met4 gate sheets over M1 and M2 with a slot over the drain collector (less Miller
+    # capacitance), bridged at the top and bottom; M1's runs into C_in's top plate
+    mb("met4", x1 - 2.3, yb, 20.1, yt)
+    mb("met4", 20.1, yb, 23.9, yb + 2.0)
+    mb("met4", 20.1, yt - 2.0, 23.9, yt)
+    mb("met4", 23.9, yb, xr1 + 2.3, yt)
+    d.box("met4", xr1 + 2.3, yb, cin[0] + 1.0, yt)
+    # g2: from C_B's tab along a met3 strip under M2, up into its sheet
+    d.box("met3", cbt[0], 39.0, X(15.0), 42.2)
+    d.stack(X(29.0), 39.0, X(15.0), 42.2, "met3", "met4")
+    d.box("met4", X(29.0), 39.0, X(15.0), yb + 0.5)
+    # d1 to C_B's top plate
+    d.stack(20.5, 35.5, 23.5, 38.5, "met3", "met4")
+    d.box("met4", 20.5, 35.5, cb[0] + 1.0, 38.5)
+    # rfin: met5 from its pin down the left, onto C_in's bottom plate above M1
+    d.box("met3", 27.5, 80.0, cin[0], 84.0)
+    d.stack(27.5, 80.0, 31.5, 84.0, "met3", "met5")
+    d.box("met5", 8.5, 80.0, 31.5, 84.0)
+    d.box("met5", 8.5, 80.0, 12.5, H)
+    ports["rfin"] = ("met5", (8.5, H - 4.0, 12.5, H))
+
+    # the two C_C side by side, each bottom plate 2.6 past both sides
+    y3 = y2 + 54.62 + 3.0
+    for x in (A - 25.0, A + 2.8):
+        d.mim(x, y3, 22.2, 22.2)
+    mb("met3", A - 27.6, y3 - 0.2, A - 0.2, y3 + 22.4)
+    # d1 to C_C4's bottom plate and d2 to C_C3's, on met2 under the caps at two heights
+    d.stack(20.5, 101.0, 23.5, 102.0, "met2", "met3")
+    d.box("met2", 20.5, 101.0, A + 2.4, 102.0)
+    d.stack(A + 0.4, 101.0, A + 2.4, 102.0, "met2", "met3")
+    d.stack(X(23.5), 103.0, X(20.5), 104.0, "met2", "met3")
+    d.box("met2", A - 2.4, 103.0, X(20.5), 104.0)
+    d.stack(A - 2.4, 103.0, A - 0.4, 104.0, "met2", "met3")
+
+    # M3 and M4 in their isolated p-wells
+    y0 = 117.4
+    xr3, ring = _rf_cg(d, 17.0, y0, 1)
+    _rf_cg(d, X(xr3), y0, -1)
+    ms(20.5, y0 - 3.6, 23.5, y0 - 0.6, "met2", "met3")          # sources: d1, d2
+    ms(17.3, y0 + 2.6, 19.8, y0 + 5.6, "met2", "met3")          # drains: outn, outp
+    mb("met3", 17.3, y0 + 2.6, 19.8, 130.5)
+    d.stack(17.3, 124.0, 19.8, 127.0, "met2", "met3")
+    d.stack(X(19.8), 127.5, X(17.3), 130.5, "met2", "met3")
+    mb("met2", 3.5, 118.0, ring[2][2], 118.8)                   # vdd to the rings
+    ms(ring[2][0], 118.0, ring[2][2], 118.8, "met1", "met2")
+    mb("met2", 3.5, 6.6, 4.3, 118.8)
+    # R_G3 and R_G4 under M3 and M4: vb3 from the side on met1, g3 / g4 on met4 to the C_C top plates
+    for x in (29.3, X(29.65)):
+        d.res(x, 107.2, 0.35, 4.06)
+    mb("met1", 2.0, 105.4, 29.6, 106.4)
+    ms(2.0, 105.4, 2.8, 106.4, "met1", "met2")
+    mb("met2", 2.0, 5.0, 2.8, 106.4)
+    ms(28.9, 111.3, 30.9, 113.3, "met1", "met4")
+    mb("met4", 28.9, 111.3, 30.9, 118.0)
+    mb("met4", xr3 + 1.2, y0 - 0.44, A - 24.0, y0 + 2.44)
+
+    # substrate taps under R_D, on the vss spine
+    d.tap(31.0, 122.6, X(31.0), 123.1)
+    # R_D: D n p n p n p n p D, one row; outn and outp buses below it, tapn and tapp above
+    yr = 133.1
+    legs = [A - 30.45 + 6.13 * i for i in range(10)]
+    for x in legs:
+        d.res(x, yr, 5.73, 6.5)
+    for layer, g in (("rpm", 0.2), ("psdm", 0.2), ("npc", 0.095)):    # merged over the gaps
+        d.box(layer, legs[0] - g, yr - 2.08 - g, legs[-1] + 5.73 + g, yr + 8.58 + g)
+    for x in (legs[0], legs[-1]):              # dummies: heads and body shorted, down to the taps
+        d.box("met1", x + 0.02, 122.6, x + 5.71, yr + 8.55)
+    for i in range(1, 9):
+        x, n = legs[i] + 0.865, i % 2 == 1
+        yo, yp = (124.0, 145.5) if n else (127.5, 148.5)
+        d.box("met1", x, yo, x + 4.0, yr)
+        d.stack(x, yo, x + 4.0, yo + 3.0, "met1", "met2")
+        d.stack(x, yr + 6.5, x + 4.0, yr + 8.5, "met1", "met2")
+        d.box("met2", x, yr + 6.5, x + 4.0, yp)
+        d.stack(x, yp - 2.5, x + 4.0, yp, "met2", "met3")
+    d.box("met2", 17.3, 124.0, legs[7] + 4.865, 127.0)
+    d.box("met2", legs[2] + 0.865, 127.5, X(17.3), 130.5)
+    d.box("met3", legs[1] + 0.865, 143.0, legs[7] + 4.865, 145.5)
+    d.box("met3", legs[2] + 0.865, 146.0, legs[8] + 4.865, 148.5)
+    pin("tapn", legs[1] + 0.865, 143.0, "met3", 143.0)
+    pin("tapp", X(legs[1] + 4.865), 146.0, "met3", 143.0)
+    pin("outn", A - 12.0, 124.0, "met2", 124.0)
+    pin("outp", A + 8.0, 127.5, "met2", 124.0)
+
+    # R_F: two rows of three legs left of R_D; fb in the middle, g1 above and below, down to M1
+    for y in (130.5, 135.57):
+        for k in range(3):
+            d.res(8.7 + 6.13 * k, y, 5.73, 0.51)
+    for layer, g in (("rpm", 0.2), ("psdm", 0.2), ("npc", 0.095)):
+        d.box(layer, 8.7 - g, 128.42 - g, 26.69 + g, 138.16 + g)
+    d.box("met1", 8.72, 130.96, 26.67, 135.62)
+    d.box("met1", 8.72, 128.45, 26.67, 130.55)
+    d.box("met1", 8.72, 136.03, 26.67, 138.13)
+    d.stack(8.72, 128.5, 12.72, 130.5, "met1", "met4")
+    d.stack(8.72, 136.08, 12.72, 138.08, "met1", "met4")
+    d.box("met4", x1 - 2.3, yt - 1.0, 13.5, 138.13)            # g1 down the left on met4 and met3
+    d.stack(x1 - 2.3, yt + 0.5, 13.5, 127.5, "met3", "met4")
+    d.box("met3", x1 - 2.3, yt + 0.5, 13.5, 138.13)
+    d.stack(16.0, 131.2, 20.0, 135.4, "met1", "met5")
+    d.box("met5", 16.0, 131.2, 20.0, H)
+    ports["fb"] = ("met5", (16.0, H - 4.0, 20.0, H))
+
+    # gate resistance: M1 fed from C_in's plate by its sheet, the inner feeder 6.8 um away and the
+    # outer 23.8 um away (3.8 um of it across the slot, over the two 2 um bridges); each feeder
+    # carries half, so (R_in + R_out) / 4. M2 fed from C_B's tab along the 3.2 um met3 strip that
+    # gives its current up along 14 um (a third of its length counts), the strip's via3 cuts, and
+    # the sheet spreading the current up its height (a third of height / width counts).
+    h = yt - yb
+    r_in = 0.047 * (cin[0] - (xr1 + 1.75)) / h
+    r_out = 0.047 * (3.8 / 4.0 + (cin[0] - (x1 - 1.75) - 3.8) / h)
+    d.figures["m1_gate_ohm"] = round(_rf_gate_ohm(nr, nf, h, (r_in + r_out) / 4), 3)
+    via3 = _rf_ncut(14.0 - 0.18, 0.2, 0.2) * _rf_ncut(3.2 - 0.13, 0.2, 0.2)
+    route = 0.047 * 14.0 / 3.2 / 3 + 3.41 / via3 + 0.047 * h / (xr1 + 2.3 - x1 + 2.3) / 3
+    d.figures["m2_gate_ohm"] = round(_rf_gate_ohm(nr, nf, h, route), 3)
+    return (W, H), ports
 
 
 def draw_mirrors(d):
