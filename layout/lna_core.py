@@ -665,6 +665,43 @@ def draw_mirrors(d):
     return (W, H), ports
 
 
+def draw_core(d):
+    """The mirrors at the bottom and the RF block above them, its vb1 channel over the mirrors'
+    vb1 stub; vb2, vb3, vdd and vss cross the gap on met3 tracks between met4 risers."""
+    (wm, hm), mp = draw_mirrors(d)
+    gap = 20.0
+    d.ox, d.oy = 80.0, hm + gap
+    (wr, hr), rp = draw_rf(d)
+    xr, yr = d.ox, d.oy
+    d.ox, d.oy = 0.0, 0.0
+    rp = {net: (layer, (b[0] + xr, b[1] + yr, b[2] + xr, b[3] + yr)) for net, (layer, b) in rp.items()}
+
+    # gap: one met3 track a net, met4 from each stub down or up to it
+    tracks = {"vss": (hm + 2.0, 5.0), "vdd": (hm + 8.0, 3.0), "vb2": (hm + 12.0, 2.0), "vb3": (hm + 15.0, 2.0)}
+    for net, (y, w) in tracks.items():
+        lo, hi = mp[net][1], rp[net][1]
+        d.box("met4", lo[0], hm, lo[2], y + w)
+        d.box("met4", hi[0], y, hi[2], yr)
+        d.box("met3", min(lo[0], hi[0]), y, max(lo[2], hi[2]), y + w)
+        for b in (lo, hi):
+            d.stack(b[0], y, b[2], y + w, "met3", "met4")
+
+    # vb1: up the RF block's free channel to a pin on the top edge
+    vb1 = mp["vb1"][1]
+    top = yr + hr
+    d.box("met4", vb1[0], hm, vb1[2], top)
+    d.stack(vb1[0] - 1.0, top - 4.0, vb1[2] + 1.0, top, "met4", "met5")
+    ports = {"vb1": ("met5", (vb1[0] - 1.0, top - 4.0, vb1[2] + 1.0, top))}
+
+    # every port labelled on its metal: coil pins, rfin and outputs on the top edge,
+    # iref and the supplies at the bottom
+    ports.update({net: rp[net] for net in ("rfin", "fb", "tapn", "tapp", "outn", "outp")})
+    ports.update({"iref": mp["iref"], "vdd": mp["vdd_bottom"], "vss": mp["vss_bottom"]})
+    for net, (layer, b) in ports.items():
+        d.label(layer, (b[0] + b[2]) / 2, (b[1] + b[3]) / 2, net)
+    return (max(wm, xr + wr), top), ports
+
+
 def png(gds, path):
     """A picture of the drawn core in the kit's layer colours."""
     import klayout.lay as lay
@@ -683,6 +720,7 @@ def main():
     parser.add_argument("--png", help="also draw a picture of the core to this PNG")
     options = parser.parse_args()
     d = Drawing("lna_core")
+    draw_core(d)
     d.write(options.gds)
     figures = os.path.join(os.path.dirname(options.gds), "lna_core.figures")
     with open(figures, "w") as handle:
