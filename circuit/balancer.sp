@@ -2,14 +2,15 @@
 .subckt balancer d1 d2 outn outp vb3 vdd vss
 
 * common-gate pair
-* Narrow low-threshold devices: gm3 of about a third of gm2 makes the swings at d1 and d2 nearly
-* opposite once the C_B divider is counted, which cancels the feedthrough of cdb and gds.
+* Low-threshold devices in 3 um fingers: 60 um was chosen on the extracted core, where the drawn
+* capacitance at d1 and d2 made the first 40 um cost 0.3 dB of noise figure at ss_hot; the phase
+* imbalance grows with the width, and stays near 3 degrees at 60 um.
 * Low Vt keeps vb3 well below vdd at ss_cold.
 * Each body is its own source, in an isolated p-well in deep n-well, so no gmb term unbalances the pair.
-xm3 outn g3 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=20
-+ ad='int((20+1)/2)*2*0.29' as='int((20+2)/2)*2*0.29' pd='2*int((20+1)/2)*(2+0.29)' ps='2*int((20+2)/2)*(2+0.29)'
-xm4 outp g4 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=40 nf=20
-+ ad='int((20+1)/2)*2*0.29' as='int((20+2)/2)*2*0.29' pd='2*int((20+1)/2)*(2+0.29)' ps='2*int((20+2)/2)*(2+0.29)'
+xm3 outn g3 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=60 nf=20
++ ad='int((20+1)/2)*3*0.29' as='int((20+2)/2)*3*0.29' pd='2*int((20+1)/2)*(3+0.29)' ps='2*int((20+2)/2)*(3+0.29)'
+xm4 outp g4 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=60 nf=20
++ ad='int((20+1)/2)*3*0.29' as='int((20+2)/2)*3*0.29' pd='2*int((20+1)/2)*(3+0.29)' ps='2*int((20+2)/2)*(3+0.29)'
 
 * cross coupling
 * C_C 1 pF, several times the gate capacitance of M3

@@ -13,7 +13,8 @@ xm1 d1 g1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=420 nf=210
 
 * interstage
 * C_B 1.6 pF against about 0.35 pF at the gate of M2, so M2's noise leaks less through d1
-xcb d1 g2 sky130_fd_pr__cap_mim_m3_1 w=28.13 l=28.13
+* Bottom plate (second pin) on d1, where its substrate capacitance meets the low impedance of M3's source.
+xcb g2 d1 sky130_fd_pr__cap_mim_m3_1 w=28.13 l=28.13
 * R_B2 10 kohm, far above the reactance of C_B in band
 xrb2 vb2 g2 vss sky130_fd_pr__res_high_po_0p35 l=9.1
 
