@@ -225,8 +225,8 @@ def _rf_cg(d, x0, y0, inner):
     to a 3 um bar below, drains up to a bar above, so no thin strap carries the branch current.
     Both gate buses meet in a met1-met4 feeder at the inner end (inner = 1: right, -1: left).
     Returns the diffusion's right edge and the deep n-well ring's met1 strips."""
-    m = d.mos(x0, y0, 2.0, 0.15, 20, lvt=True, both=True, gate_ext=1.3)
-    xr, yt = m["box"][2], y0 + 2.0
+    m = d.mos(x0, y0, 3.0, 0.15, 20, lvt=True, both=True, gate_ext=1.3)
+    xr, yt = m["box"][2], y0 + 3.0
     d.tap(x0 - 0.95, y0, x0 - 0.45, yt)
     d.tap(xr + 0.45, y0, xr + 0.95, yt)
     d.box("met1", x0 - 0.95, y0 + 0.6, x0 + 0.275, y0 + 1.4)
@@ -317,8 +317,8 @@ def draw_rf(d):
     d.res(97.5, 14.0, 0.35, 9.1)
     d.stack(96.6, 12.0, 98.6, 14.0, "met1", "met4")
     ports["vb2"] = ("met4", d.box("met4", 96.6, 0.0, 98.6, 14.0))
-    d.stack(96.6, 23.1, 98.6, 25.1, "met1", "met3")
-    d.box("met3", cbt[0], 23.1, 98.6, 25.1)
+    d.stack(96.6, 23.1, 98.6, 25.1, "met1", "met4")
+    d.box("met4", cb[2] - 1.0, 23.1, 98.6, 25.1)
 
     # C_in between M1 and M2; M1 next to its top plate (g1)
     y2 = 42.13
@@ -331,7 +331,7 @@ def draw_rf(d):
         ms(11.3, y + 0.2, 14.3, y + 0.9, "met2", "met3")
         ms(20.5, y + 1.1, 23.5, y + 1.8, "met2", "met3")
     mb("met3", 11.3, 1.0, 14.3, yt)
-    y3s = 117.4 - 0.6                          # top of M3's source bar
+    y3s = 116.4 - 0.6                          # top of M3's source bar
     d.box("met3", 20.5, 35.5, 23.5, y3s)
     d.box("met3", X(23.5), ycs + 1.0, X(20.5), y3s)
     # met4 gate sheets over M1 and M2 with a slot over the drain collector (less Miller
@@ -342,12 +342,10 @@ def draw_rf(d):
     mb("met4", 23.9, yb, xr1 + 2.3, yt)
     d.box("met4", xr1 + 2.3, yb, cin[0] + 1.0, yt)
     # g2: from C_B's tab along a met3 strip under M2, up into its sheet
-    d.box("met3", cbt[0], 39.0, X(15.0), 42.2)
-    d.stack(X(29.0), 39.0, X(15.0), 42.2, "met3", "met4")
+    d.box("met4", cb[2] - 1.0, cb[3] - 1.0, X(15.0), 42.2)
     d.box("met4", X(29.0), 39.0, X(15.0), yb + 0.5)
-    # d1 to C_B's top plate
-    d.stack(20.5, 35.5, 23.5, 38.5, "met3", "met4")
-    d.box("met4", 20.5, 35.5, cb[0] + 1.0, 38.5)
+    # d1 to C_B's bottom plate
+    d.box("met3", 20.5, 35.5, cb[0], 38.5)
     # rfin: met5 from its pin down the left, onto C_in's bottom plate above M1
     d.box("met3", 27.5, 80.0, cin[0], 84.0)
     d.stack(27.5, 80.0, 31.5, 84.0, "met3", "met5")
@@ -369,12 +367,12 @@ def draw_rf(d):
     d.stack(A - 2.4, 103.0, A - 0.4, 104.0, "met2", "met3")
 
     # M3 and M4 in their isolated p-wells
-    y0 = 117.4
+    y0 = 116.4
     xr3, ring = _rf_cg(d, 17.0, y0, 1)
     _rf_cg(d, X(xr3), y0, -1)
     ms(20.5, y0 - 3.6, 23.5, y0 - 0.6, "met2", "met3")          # sources: d1, d2
-    ms(17.3, y0 + 2.6, 19.8, y0 + 5.6, "met2", "met3")          # drains: outn, outp
-    mb("met3", 17.3, y0 + 2.6, 19.8, 130.5)
+    ms(17.3, y0 + 3.6, 19.8, y0 + 6.6, "met2", "met3")          # drains: outn, outp
+    mb("met3", 17.3, y0 + 3.6, 19.8, 130.5)
     d.stack(17.3, 124.0, 19.8, 127.0, "met2", "met3")
     d.stack(X(19.8), 127.5, X(17.3), 130.5, "met2", "met3")
     mb("met2", 3.5, 118.0, ring[2][2], 118.8)                   # vdd to the rings
@@ -388,7 +386,7 @@ def draw_rf(d):
     mb("met2", 2.0, 5.0, 2.8, 106.4)
     ms(28.9, 111.3, 30.9, 113.3, "met1", "met4")
     mb("met4", 28.9, 111.3, 30.9, 118.0)
-    mb("met4", xr3 + 1.2, y0 - 0.44, A - 24.0, y0 + 2.44)
+    mb("met4", xr3 + 1.2, y0 - 0.44, A - 24.0, y0 + 3.44)
 
     # substrate taps under R_D, on the vss spine
     d.tap(31.0, 122.6, X(31.0), 123.1)
@@ -420,13 +418,13 @@ def draw_rf(d):
 
     # R_F: two rows of three legs left of R_D; fb in the middle, g1 above and below, down to M1
     for y in (130.5, 135.57):
-        for k in range(3):
+        for k in range(2):
             d.res(8.7 + 6.13 * k, y, 5.73, 0.51)
     for layer, g in (("rpm", 0.2), ("psdm", 0.2), ("npc", 0.095)):
-        d.box(layer, 8.7 - g, 128.42 - g, 26.69 + g, 138.16 + g)
-    d.box("met1", 8.72, 130.96, 26.67, 135.62)
-    d.box("met1", 8.72, 128.45, 26.67, 130.55)
-    d.box("met1", 8.72, 136.03, 26.67, 138.13)
+        d.box(layer, 8.7 - g, 128.42 - g, 20.56 + g, 138.16 + g)
+    d.box("met1", 8.72, 130.96, 20.54, 135.62)
+    d.box("met1", 8.72, 128.45, 20.54, 130.55)
+    d.box("met1", 8.72, 136.03, 20.54, 138.13)
     d.stack(8.72, 128.5, 12.72, 130.5, "met1", "met4")
     d.stack(8.72, 136.08, 12.72, 138.08, "met1", "met4")
     d.box("met4", x1 - 2.3, yt - 1.0, 13.5, 138.13)            # g1 down the left on met4 and met3
