@@ -179,44 +179,90 @@ def _rf_ncut(length, size, space):
     return max(1, int((length - size) / (size + space) + 1e-6) + 1)
 
 
-def _rf_gate2(d, m):
-    """A second licon and mcon row on both gate buses of d.mos(..., both=True, gate_width=0.6): the
-    poly bus grows 0.34 outward, which halves the contacts' share of the gate resistance."""
-    x0, y0, xr, yt = m["box"]
-    a, b = x0 + 0.29, xr - 0.29
-    for base, s in ((yt, 1), (y0, -1)):
-        d.box("poly", a, base + s * 0.49, b, base + s * 0.83)
-        d.box("npc", a - 0.05, base + s * 0.51, b + 0.05, base + s * 0.85)
-        d.box("li", a, base + s * 0.41, b, base + s * 0.77)
-        lo, hi = sorted((base + s * 0.58, base + s * 0.75))
-        d.cuts("licon", a + 0.08, lo, b - 0.08, hi, 0.17, 0.17)
-        lo, hi = sorted((base + s * 0.60, base + s * 0.77))
-        d.cuts("mcon", a + 0.03, lo, b - 0.03, hi, 0.17, 0.19)
-
-
-def _rf_cs(d, x0, y0, nrow, nf):
-    """M1 or M2: nrow rows of nf 2 um fingers (L 0.15), 4 um apart, from the lower left (x0, y0) of
-    the first diffusion. Gates contacted at both ends and fed by met1-met4 stacks at both ends of
-    the rows; a p-tap at each row end tied to the end sources (latch-up); met2 straps over the
-    sources (low) and drains (high), 0.5 mA a row. Returns the diffusion's right edge and the
-    feeders' bottom and top."""
+def _rf_rows(d, x0, y0, nrow, nf, w=2.0, lvt=False, two=True, ext=(2.3, 2.3), so=0.1, sh=0.5, dli=False, sli=False, short=False, taps=True):
+    """nrow rows of nf nfet fingers (L 0.15, width w) from the lower left (x0, y0) of the first
+    diffusion, the poly fingers running through all rows. Alternate rows are mirror images, so
+    neighbouring rows share the gate bus between them (nrow + 1 buses, two contact rows each when
+    two) and face each other with their sources across one bus and their drains across the next.
+    Each source and drain strip has its mcons and met1 only over the half of the finger where its
+    met2 strap runs (so, sh: the strap's distance from the row's edge and height), which keeps
+    the source and drain metal apart. A p-tap at each row end is tied to the end sources
+    (latch-up). The met1 buses run ext past the diffusion to the feeders. Returns the diffusion's
+    right edge and top, the rows ({"y", "s", "d", "ss", "ds": strap y ranges}) and the buses'
+    met1 y ranges."""
+    sd, l = 0.29, 0.15
+    G = 0.99 if two else 0.65
+    pitch = w + G
+    xr = x0 + nf * l + (nf + 1) * sd
+    ytop = y0 + (nrow - 1) * pitch + w
+    d.box("nsdm", x0 - 0.125, y0 - 0.125, xr + 0.125, ytop + 0.125)
+    if lvt:
+        d.box("lvtn", x0 - 0.18, y0 - 0.67, xr + 0.18, ytop + 0.67)
+    for i in range(nf):
+        xg = x0 + sd + i * (sd + l)
+        d.box("poly", xg, y0 - G + 0.16, xg + l, ytop + G - 0.16)
+    buses = []
+    for k in range(nrow + 1):
+        yb = y0 - G + k * pitch
+        a, b = x0 + sd, xr - sd
+        d.box("poly", a, yb + 0.16, b, yb + G - 0.16)
+        d.box("npc", a - 0.05, yb + 0.14, b + 0.05, yb + G - 0.14)
+        d.box("li", a, yb + 0.23, b, yb + G - 0.23)
+        for lo in sorted({0.24, G - 0.41}):
+            d.cuts("licon", a + 0.08, yb + lo, b - 0.08, yb + lo + 0.17, 0.17, 0.17)
+        for lo in sorted({0.23 if two else 0.24, G - 0.40 if two else 0.24}):
+            d.cuts("mcon", a + 0.03, yb + lo, b - 0.03, yb + lo + 0.17, 0.17, 0.19)
+        buses.append(d.box("met1", x0 - ext[0], yb + 0.20, xr + ext[1], yb + G - 0.20)[1::2])
+    rows = []
     for r in range(nrow):
-        y = y0 + 4.0 * r
-        m = d.mos(x0, y, 2.0, 0.15, nf, both=True, gate_width=0.6, gate_ext=1.3)
-        _rf_gate2(d, m)
-        xr = m["box"][2]
-        d.tap(x0 - 0.95, y, x0 - 0.45, y + 2.0)
-        d.tap(xr + 0.45, y, xr + 0.95, y + 2.0)
-        d.box("met1", x0 - 0.95, y + 0.6, x0 + 0.275, y + 1.4)
-        d.box("met1", xr - 0.275, y + 0.6, xr + 0.95, y + 1.4)
-        for strips, ys in ((m["s"], y + 0.2), (m["d"], y + 1.1)):
-            for s in strips:
-                d.stack(s[0], ys, s[2], ys + 0.7, "met1", "met2")
-            d.box("met2", strips[0][0], ys, strips[-1][2], ys + 0.7)
-    yb, yt = y0 - 0.81, y0 + 4.0 * (nrow - 1) + 2.81
-    for fx in (x0 - 2.3, xr + 1.2):
-        d.stack(fx, yb, fx + 1.1, yt, "met1", "met4")
-    return xr, yb, yt
+        y = y0 + r * pitch
+        d.box("diff", x0, y, xr, y + w)
+        lo_half, hi_half = (y + 0.05, y + w / 2 - 0.07), (y + w / 2 + 0.07, y + w - 0.05)
+        lo_strap, hi_strap = (y + so, y + so + sh), (y + w - so - sh, y + w - so)
+        src_lo = r % 2 == 0
+        row = {"y": y, "s": [], "d": [], "ss": lo_strap if src_lo else hi_strap,
+               "ds": hi_strap if src_lo else lo_strap}
+        for i in range(nf + 1):
+            xs = x0 + i * (sd + l)
+            kind = "s" if i % 2 == 0 else "d"
+            lo = (kind == "s") == src_lo
+            h1, h2 = lo_half if lo else hi_half
+            c1, c2 = (y, y + w)
+            if (kind == "d" and dli) or (kind == "s" and sli):
+                c1, c2 = (y, y + w / 2 - 0.02) if lo else (y + w / 2 + 0.02, y + w)
+            if short:
+                h1, h2 = row["ss" if kind == "s" else "ds"]
+            d.cuts("licon", xs + 0.06, c1 + 0.08, xs + 0.23, c2 - 0.08, 0.17, 0.17)
+            d.box("li", xs + 0.06, c1, xs + 0.23, c2)
+            d.cuts("mcon", xs + 0.06, h1 + 0.06, xs + 0.23, h2 - 0.06, 0.17, 0.19)
+            row[kind].append(d.box("met1", xs + 0.015, h1, xs + 0.275, h2))
+        for kind, (s1, s2) in (("s", row["ss"]), ("d", row["ds"])):
+            for st in row[kind]:
+                d.stack(st[0], s1, st[2], s2, "met1", "met2")
+            d.box("met2", row[kind][0][0], s1, row[kind][-1][2], s2)
+        h1, h2 = row["ss"]
+        for tx, sx in ((x0 - 0.95, row["s"][0][2]), (xr + 0.95, row["s"][-1][0])) if taps else ():
+            d.tap(min(tx, tx + (0.5 if tx < x0 else -0.5)), y, max(tx, tx + (0.5 if tx < x0 else -0.5)), y + w)
+            d.box("met1", tx, h1, sx, h2)
+        rows.append(row)
+    return xr, ytop, rows, buses
+
+
+def _rf_cs(d, x0, y0, nrow, nf, inner):
+    """M1 or M2: nrow rows of nf 2 um fingers (L 0.15) sharing gate buses, from the lower left
+    (x0, y0) of the first diffusion. The buses are fed from the inner end only (inner = 1: right,
+    -1: left) by a 1.5 um met1-met4 feeder the height of the array, so no gate metal runs over the
+    device. P-tap strips 1 um below and above the array tie the substrate (latch-up: every row
+    within 15 um). Returns the diffusion's right edge, the rows and the buses."""
+    ext = (0.3, 1.8) if inner > 0 else (1.8, 0.3)
+    xr, ytop, rows, buses = _rf_rows(d, x0, y0, nrow, nf, so=0.4, sh=0.4, dli=True, short=True,
+                                     taps=False, ext=ext)
+    yb, yt = buses[0][0], buses[-1][1]
+    fx = xr + 0.3 if inner > 0 else x0 - 1.8
+    d.stack(fx, yb, fx + 1.5, yt, "met1", "met4")
+    for y in (yb - 1.5, yt + 1.0):
+        d.tap(x0, y, xr, y + 0.5)
+    return xr, rows, buses
 
 
 def _rf_cg(d, x0, y0, inner):
@@ -251,27 +297,29 @@ def _rf_cg(d, x0, y0, inner):
 def _rf_gate_ohm(nrow, nf, feed, route):
     """Whole gate resistance (ohm) of a _rf_cs array from its drawn sizes with Magic's sky130A
     values (poly 48.2 ohm/sq, licon on poly 152 ohm, mcon 9.3 ohm, met1 0.125 ohm/sq, via 4.5 ohm,
-    via2 and via3 3.41 ohm); feed is the feeder stacks' height, route the resistance of the way
-    from the capacitor plate to the feeders.
-      R = Rsh W / (12 L) / (nrow nf)       every finger fed at both ends, all in parallel
-        + bus / (2 nrow)                   the 2 nrow gate buses in parallel; on one bus the two
-                                           contact rows in parallel, each 152 / nlicon + 9.3 / nmcon
-                                           + 48.2 dy / span for the poly from the finger ends to the
-                                           row (dy 0.165 and 0.505 um); li left out, since each mcon
-                                           row lies on a licon row; plus the 0.6 um met1 bus fed at
-                                           both ends with its load spread along it: 0.125 L / 0.6 / 12
-        + feeder / 2                       the via1, via2 and via3 cuts of one feeder stack in series;
-                                           each of the two feeders carries half the current
+    via2 and via3 3.41 ohm); feed is the feeder's height, route the resistance of the way from the
+    capacitor plate into the feeder's met4.
+      R = Rsh W / (12 L) / (nrow nf)     every finger fed at both ends, all in parallel
+        + bus (nrow - 0.5) / nrow^2      nrow + 1 buses: the inner ones carry a row's current, the
+                                         outer two half a row's, so sum (I_k / I)^2 R_bus. On one
+                                         bus the two contact rows in parallel, each 152 / nlicon
+                                         + 9.3 / nmcon + 48.2 dy / span for the poly from the finger
+                                         ends to the row (dy 0.165 and 0.505 um); li left out, since
+                                         each mcon row lies on a licon row; plus the 0.59 um met1
+                                         fed at the inner end, its load spread along the span:
+                                         0.125 (span / 3 + 0.59) / 0.59
+        + feeder                         the via1, via2 and via3 cuts of the 1.5 um feeder stack in
+                                         series, all sharing the current
         + route"""
     span = nf * 0.44 - 0.29
     nl, nm = _rf_ncut(span - 0.16, 0.17, 0.17), _rf_ncut(span - 0.06, 0.17, 0.19)
     row = lambda dy: 152 / nl + 9.3 / nm + 48.2 * dy / span
-    bus = 1 / (1 / row(0.165) + 1 / row(0.505)) + 0.125 * (span + 3.18) / 0.6 / 12
-    cuts = lambda size, space, side, end: (_rf_ncut(1.1 - 2 * side, size, space)
+    bus = 1 / (1 / row(0.165) + 1 / row(0.505)) + 0.125 * (span / 3 + 0.59) / 0.59
+    cuts = lambda size, space, side, end: (_rf_ncut(1.5 - 2 * side, size, space)
                                            * _rf_ncut(feed - 2 * end, size, space))
     feeder = (4.5 / cuts(0.15, 0.17, 0.055, 0.085) + 3.41 / cuts(0.2, 0.2, 0.065, 0.085)
               + 3.41 / cuts(0.2, 0.2, 0.065, 0.09))
-    return 48.2 * 2.0 / (12 * 0.15) / (nrow * nf) + bus / (2 * nrow) + feeder / 2 + route
+    return 48.2 * 2.0 / (12 * 0.15) / (nrow * nf) + bus * (nrow - 0.5) / nrow ** 2 + feeder + route
 
 
 def draw_rf(d):
@@ -324,28 +372,27 @@ def draw_rf(d):
     y2 = 42.13
     cin, _ = d.mim(A - 27.31, y2, 54.62, 54.62)
     nr, nf, x1, ycs = 7, 30, 10.8, y2 + 1.5
-    xr1, yb, yt = _rf_cs(d, x1, ycs, nr, nf)
-    _rf_cs(d, X(xr1), ycs, nr, nf)
-    for r in range(nr):                        # 3 um met3 collectors: sources to vss, drains to d1 / d2
-        y = ycs + 4.0 * r
-        ms(11.3, y + 0.2, 14.3, y + 0.9, "met2", "met3")
-        ms(20.5, y + 1.1, 23.5, y + 1.8, "met2", "met3")
-    mb("met3", 11.3, 1.0, 14.3, yt)
+    xr1, rows, buses = _rf_cs(d, x1, ycs, nr, nf, 1)
+    _rf_cs(d, X(xr1), ycs, nr, nf, -1)
+    yb, yt = buses[0][0], buses[-1][1]
+    # 2 um met3 collectors: the sources to vss from the middle of the rows (less source
+    # resistance), the drains to d1 and d2 near the inner end
+    xs1, xd1 = (x1 + xr1) / 2 - 1.0, xr1 - 2.3
+    for r in rows:
+        ms(xs1, r["ss"][0], xs1 + 2.0, r["ss"][1], "met2", "met3")
+        ms(xd1, r["ds"][0], xd1 + 2.0, r["ds"][1], "met2", "met3")
+    for y in (yb - 1.5, yt + 1.0):
+        ms(xs1, y, xs1 + 2.0, y + 0.5, "met1", "met3")
+    mb("met3", xs1, 1.0, xs1 + 2.0, yt + 1.5)
     y3s = 116.4 - 0.6                          # top of M3's source bar
-    d.box("met3", 20.5, 35.5, 23.5, y3s)
-    d.box("met3", X(23.5), ycs + 1.0, X(20.5), y3s)
-    # met4 gate sheets over M1 and M2 with a slot over the drain collector (less Miller
-    # capacitance), bridged at the top and bottom; M1's runs into C_in's top plate
-    mb("met4", x1 - 2.3, yb, 20.1, yt)
-    mb("met4", 20.1, yb, 23.9, yb + 2.0)
-    mb("met4", 20.1, yt - 2.0, 23.9, yt)
-    mb("met4", 23.9, yb, xr1 + 2.3, yt)
-    d.box("met4", xr1 + 2.3, yb, cin[0] + 1.0, yt)
-    # g2: from C_B's tab along a met3 strip under M2, up into its sheet
-    d.box("met4", cb[2] - 1.0, cb[3] - 1.0, X(15.0), 42.2)
-    d.box("met4", X(29.0), 39.0, X(15.0), yb + 0.5)
+    d.box("met3", xd1, 36.5, xd1 + 2.0, y3s)
+    d.box("met3", X(xd1 + 2.0), yb, X(xd1), y3s)
+    # g1: a met4 band from C_in's top plate onto M1's feeder; g2 from C_B's top plate onto M2's
+    d.box("met4", xr1 + 0.3, yb, cin[0] + 1.0, yt + 4.0)
+    d.box("met4", cb[2] - 1.0, cb[3] - 1.0, X(xr1 + 0.3), yb + 1.0)
+    d.box("met4", 90.2, yb, X(xr1 + 0.3), yt)
     # d1 to C_B's bottom plate
-    d.box("met3", 20.5, 35.5, cb[0], 38.5)
+    d.box("met3", xd1, 36.5, cb[0], 38.5)
     # rfin: met5 from its pin down the left, onto C_in's bottom plate above M1
     d.box("met3", 27.5, 80.0, cin[0], 84.0)
     d.stack(27.5, 80.0, 31.5, 84.0, "met3", "met5")
@@ -427,24 +474,20 @@ def draw_rf(d):
     d.box("met1", 8.72, 136.03, 20.54, 138.13)
     d.stack(8.72, 128.5, 12.72, 130.5, "met1", "met4")
     d.stack(8.72, 136.08, 12.72, 138.08, "met1", "met4")
-    d.box("met4", x1 - 2.3, yt - 1.0, 13.5, 138.13)            # g1 down the left on met4 and met3
-    d.stack(x1 - 2.3, yt + 0.5, 13.5, 127.5, "met3", "met4")
-    d.box("met3", x1 - 2.3, yt + 0.5, 13.5, 138.13)
+    d.box("met4", 8.5, yt + 2.0, 13.5, 138.13)                 # g1 down the left on met4 and met3
+    d.stack(8.5, yt + 2.0, 13.5, 127.5, "met3", "met4")
+    d.box("met3", 8.5, yt + 2.0, 13.5, 138.13)
+    d.box("met4", 8.5, yt + 2.0, xr1 + 1.8, yt + 4.0)           # and over to M1's feeder
     d.stack(16.0, 131.2, 20.0, 135.4, "met1", "met5")
     d.box("met5", 16.0, 131.2, 20.0, H)
     ports["fb"] = ("met5", (16.0, H - 4.0, 20.0, H))
 
-    # gate resistance: M1 fed from C_in's plate by its sheet, the inner feeder 6.8 um away and the
-    # outer 23.8 um away (3.8 um of it across the slot, over the two 2 um bridges); each feeder
-    # carries half, so (R_in + R_out) / 4. M2 fed from C_B's tab along the 3.2 um met3 strip that
-    # gives its current up along 14 um (a third of its length counts), the strip's via3 cuts, and
-    # the sheet spreading the current up its height (a third of height / width counts).
+    # gate resistance: M1 fed from C_in's plate across the met4 band, 7.3 um over the feeder's
+    # height; M2 from C_B's plate corner through a met4 box 7.5 um wide and 5 um long, then up the
+    # 5.2 um band beside its feeder, whose load is spread along it (a third of height / width counts)
     h = yt - yb
-    r_in = 0.047 * (cin[0] - (xr1 + 1.75)) / h
-    r_out = 0.047 * (3.8 / 4.0 + (cin[0] - (x1 - 1.75) - 3.8) / h)
-    d.figures["m1_gate_ohm"] = round(_rf_gate_ohm(nr, nf, h, (r_in + r_out) / 4), 3)
-    via3 = _rf_ncut(14.0 - 0.18, 0.2, 0.2) * _rf_ncut(3.2 - 0.13, 0.2, 0.2)
-    route = 0.047 * 14.0 / 3.2 / 3 + 3.41 / via3 + 0.047 * h / (xr1 + 2.3 - x1 + 2.3) / 3
+    d.figures["m1_gate_ohm"] = round(_rf_gate_ohm(nr, nf, h, 0.047 * (cin[0] - xr1 - 1.8) / h), 3)
+    route = 0.047 * 5.0 / 7.5 + 0.047 * h / 5.2 / 3
     d.figures["m2_gate_ohm"] = round(_rf_gate_ohm(nr, nf, h, route), 3)
     return (W, H), ports
 
