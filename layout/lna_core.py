@@ -179,7 +179,7 @@ def _rf_ncut(length, size, space):
     return max(1, int((length - size) / (size + space) + 1e-6) + 1)
 
 
-def _rf_rows(d, x0, y0, nrow, nf, w=2.0, lvt=False, two=True, ext=(2.3, 2.3), so=0.1, sh=0.5, dli=False, sli=False, short=False, taps=True):
+def _rf_rows(d, x0, y0, nrow, nf, w=2.0, lvt=False, two=True, ext=(2.3, 2.3), so=0.1, sh=0.5, dli=False, sli=False, short=False, taps="both"):
     """nrow rows of nf nfet fingers (L 0.15, width w) from the lower left (x0, y0) of the first
     diffusion, the poly fingers running through all rows. Alternate rows are mirror images, so
     neighbouring rows share the gate bus between them (nrow + 1 buses, two contact rows each when
@@ -241,57 +241,76 @@ def _rf_rows(d, x0, y0, nrow, nf, w=2.0, lvt=False, two=True, ext=(2.3, 2.3), so
                 d.stack(st[0], s1, st[2], s2, "met1", "met2")
             d.box("met2", row[kind][0][0], s1, row[kind][-1][2], s2)
         h1, h2 = row["ss"]
-        for tx, sx in ((x0 - 0.95, row["s"][0][2]), (xr + 0.95, row["s"][-1][0])) if taps else ():
+        ends = {"left": [(x0 - 0.95, row["s"][0][2])], "right": [(xr + 0.95, row["s"][-1][0])]}
+        for tx, sx in ends.get(taps, ends["left"] + ends["right"] if taps == "both" else []):
             d.tap(min(tx, tx + (0.5 if tx < x0 else -0.5)), y, max(tx, tx + (0.5 if tx < x0 else -0.5)), y + w)
             d.box("met1", tx, h1, sx, h2)
         rows.append(row)
     return xr, ytop, rows, buses
 
 
+def _rf_column(d, x, y, n, w=5.73, l=0.51):
+    """n res_high_po legs of width w and body length l in one poly column from the lower left
+    (x, y) of the first body, each head (2.08 um) shared by the legs on both sides of it, so
+    n + 1 heads in all. Drawn as Drawing.res draws one leg, with the licon slots of a shared head
+    centred in it. Returns the met1 of the heads from the bottom."""
+    head, pitch = 2.08, l + 2.08
+    y1, y2 = y - head, y + (n - 1) * pitch + l + head
+    d.box("poly", x, y1, x + w, y2)
+    d.box("npc", x - 0.095, y1 - 0.095, x + w + 0.095, y2 + 0.095)
+    for layer in ("rpm", "psdm"):
+        d.box(layer, x - 0.2, y1 - 0.2, x + w + 0.2, y2 + 0.2)
+    heads = []
+    for k in range(n + 1):
+        if k < n:
+            d.box("polyres", x, y + k * pitch, x + w, y + k * pitch + l)
+        hb = y1 + k * pitch
+        ys = hb if k == n else hb + head - 2.0 if k == 0 else hb + 0.04
+        for j in range(int(w / 0.71)):
+            xc = x + w / 2 + (j - (int(w / 0.71) - 1) / 2) * 0.71
+            d.box("licon", xc - 0.095, ys, xc + 0.095, ys + 2.0)
+        ylo, yhi = ys - 0.08, ys + 2.08
+        d.box("li", x, ylo, x + w, yhi)
+        d.cuts("mcon", x + 0.04, ylo + 0.1, x + w - 0.04, yhi - 0.1, 0.17, 0.19)
+        heads.append(d.box("met1", x + 0.02, ylo + 0.03, x + w - 0.02, yhi - 0.03))
+    return heads
+
+
 def _rf_cs(d, x0, y0, nrow, nf, inner):
     """M1 or M2: nrow rows of nf 2 um fingers (L 0.15) sharing gate buses, from the lower left
     (x0, y0) of the first diffusion. The buses are fed from the inner end only (inner = 1: right,
-    -1: left) by a 1.5 um met1-met4 feeder the height of the array, so no gate metal runs over the
+    -1: left) by a 2.5 um met1-met4 feeder the height of the array, so no gate metal runs over the
     device. P-tap strips 1 um below and above the array tie the substrate (latch-up: every row
     within 15 um). Returns the diffusion's right edge, the rows and the buses."""
-    ext = (0.3, 1.8) if inner > 0 else (1.8, 0.3)
+    ext = (0.3, 2.8) if inner > 0 else (2.8, 0.3)
     xr, ytop, rows, buses = _rf_rows(d, x0, y0, nrow, nf, so=0.4, sh=0.4, dli=True, short=True,
-                                     taps=False, ext=ext)
+                                     taps=None, ext=ext)
     yb, yt = buses[0][0], buses[-1][1]
-    fx = xr + 0.3 if inner > 0 else x0 - 1.8
-    d.stack(fx, yb, fx + 1.5, yt, "met1", "met4")
+    fx = xr + 0.3 if inner > 0 else x0 - 2.8
+    d.stack(fx, yb, fx + 2.5, yt, "met1", "met4")
     for y in (yb - 1.5, yt + 1.0):
         d.tap(x0, y, xr, y + 0.5)
     return xr, rows, buses
 
 
 def _rf_cg(d, x0, y0, inner):
-    """M3 or M4: 20 low-Vt fingers of 2 um from (x0, y0) in an isolated p-well whose p-taps, one at
-    each end, are tied to the end sources (the body is the source). Sources run down on met2 combs
-    to a 3 um bar below, drains up to a bar above, so no thin strap carries the branch current.
-    Both gate buses meet in a met1-met4 feeder at the inner end (inner = 1: right, -1: left).
-    Returns the diffusion's right edge and the deep n-well ring's met1 strips."""
-    m = d.mos(x0, y0, 3.0, 0.15, 20, lvt=True, both=True, gate_ext=1.3)
-    xr, yt = m["box"][2], y0 + 3.0
-    d.tap(x0 - 0.95, y0, x0 - 0.45, yt)
-    d.tap(xr + 0.45, y0, xr + 0.95, yt)
-    d.box("met1", x0 - 0.95, y0 + 0.6, x0 + 0.275, y0 + 1.4)
-    d.box("met1", xr - 0.275, y0 + 0.6, xr + 0.95, y0 + 1.4)
-    for s in m["s"] + m["d"]:
-        d.stack(s[0], y0 + 0.2, s[2], yt - 0.2, "met1", "met2")
-    for s in m["s"]:                           # teeth 0.6 wide off the diffusion
-        d.box("met2", s[0], y0 - 0.6, s[2], yt - 0.2)
-        d.box("met2", s[0] - 0.17, y0 - 0.6, s[2] + 0.17, y0 + 0.05)
-    for s in m["d"]:
-        d.box("met2", s[0], y0 + 0.2, s[2], yt + 0.6)
-        d.box("met2", s[0] - 0.17, yt - 0.05, s[2] + 0.17, yt + 0.6)
-    d.box("met2", m["s"][0][0], y0 - 3.6, m["s"][-1][2], y0 - 0.6)
-    d.box("met2", m["d"][0][0], yt + 0.6, m["d"][-1][2], yt + 3.6)
-    fx = xr + 1.2 if inner > 0 else x0 - 2.3
-    d.stack(fx, y0 - 0.44, fx + 1.1, yt + 0.44, "met1", "met4")
-    gl, gr = (1.25, 2.6) if inner > 0 else (2.6, 1.25)
-    ring = d.isowell(x0 - gl, y0 - 1.3, xr + gr, yt + 1.3)
-    return xr, ring
+    """M3 or M4: 20 low-Vt fingers of 3 um from (x0, y0) in one row, staggered like M1, its two gate
+    buses (one contact row each) fed at the inner end (inner = 1: right, -1: left) by a met1-met4
+    feeder. In an isolated p-well just big enough for the row, the feeder and the p-tap at the
+    outer end, which is tied to the end source (the body is the source). A via2 row along each
+    strap lifts it to met3, where the caller's bars take the branch current. Returns the
+    diffusion's right edge, the row and the ring's met1 strips."""
+    ext = (0.3, 1.7) if inner > 0 else (1.7, 0.3)
+    xr, yt, rows, buses = _rf_rows(d, x0, y0, 1, 20, w=3.0, lvt=True, two=False, so=0.4, sh=0.4,
+                                   dli=True, short=True, taps="left" if inner > 0 else "right", ext=ext)
+    row = rows[0]
+    for key, kind in (("ss", "s"), ("ds", "d")):
+        d.stack(row[kind][0][0], row[key][0], row[kind][-1][2], row[key][1], "met2", "met3")
+    fx = xr + 0.5 if inner > 0 else x0 - 1.7
+    d.stack(fx, buses[0][0], fx + 1.2, buses[1][1], "met1", "met4")
+    gl, gr = (1.25, 2.0) if inner > 0 else (2.0, 1.25)
+    ring = d.isowell(x0 - gl, y0 - 0.55, xr + gr, yt + 0.55)
+    return xr, row, ring
 
 
 def _rf_gate_ohm(nrow, nf, feed, route):
@@ -308,14 +327,14 @@ def _rf_gate_ohm(nrow, nf, feed, route):
                                          each mcon row lies on a licon row; plus the 0.59 um met1
                                          fed at the inner end, its load spread along the span:
                                          0.125 (span / 3 + 0.59) / 0.59
-        + feeder                         the via1, via2 and via3 cuts of the 1.5 um feeder stack in
+        + feeder                         the via1, via2 and via3 cuts of the 2.5 um feeder stack in
                                          series, all sharing the current
         + route"""
     span = nf * 0.44 - 0.29
     nl, nm = _rf_ncut(span - 0.16, 0.17, 0.17), _rf_ncut(span - 0.06, 0.17, 0.19)
     row = lambda dy: 152 / nl + 9.3 / nm + 48.2 * dy / span
     bus = 1 / (1 / row(0.165) + 1 / row(0.505)) + 0.125 * (span / 3 + 0.59) / 0.59
-    cuts = lambda size, space, side, end: (_rf_ncut(1.5 - 2 * side, size, space)
+    cuts = lambda size, space, side, end: (_rf_ncut(2.5 - 2 * side, size, space)
                                            * _rf_ncut(feed - 2 * end, size, space))
     feeder = (4.5 / cuts(0.15, 0.17, 0.055, 0.085) + 3.41 / cuts(0.2, 0.2, 0.065, 0.085)
               + 3.41 / cuts(0.2, 0.2, 0.065, 0.09))
@@ -325,10 +344,11 @@ def _rf_gate_ohm(nrow, nf, feed, route):
 def draw_rf(d):
     """cs_stages, balancer and load, mirror images about one vertical axis. Drawn in its own frame
     with its lower left at (0, 0). Returns its size and its ports as {net: (layer, box)}.
-    Rows from the bottom: rails and stubs; C_B; M1 | C_in | M2; M3, C_C3 | C_C4, M4; R_D with R_F
-    to its left; the tap buses and the pins. x < 8 is kept free of met4 and met5 for vb1."""
+    Rows from the bottom: rails and stubs; C_in with R_F at its upper left corner; M1 | C_B | M2;
+    M3, C_C4 | C_C3, M4; the g3 and g4 crossings; R_D; the tap buses and the pins. x < 8 is kept
+    free of met4 and met5 for vb1."""
     A = 60.0                                   # the mirror axis, x = width / 2
-    W, H = 2 * A, 153.0
+    W, H = 2 * A, 166.0
     X = lambda x: 2 * A - x
 
     def mb(layer, x1, y1, x2, y2):             # a box and its mirror image
@@ -356,139 +376,140 @@ def draw_rf(d):
     ports["vb3"] = ("met4", d.box("met4", A - 12.0, 0.0, A - 10.0, 5.8))
     d.stack(A + 10.0, 6.6, A + 15.0, 7.4, "met2", "met4")
     ports["vdd"] = ("met4", d.box("met4", A + 10.0, 0.0, A + 15.0, 7.4))
-    # a vss spine on the axis up to the substrate taps under R_D
-    d.stack(A - 0.5, 1.0, A + 0.5, 4.0, "met1", "met3")
-    d.box("met1", A - 0.25, 1.0, A + 0.25, 123.1)
 
-    # C_B, its bottom plate (g2) tab under M2's inner feeder; R_B2 beside it
-    cb, cbt = d.mim(A + 1.0, 11.0, 28.13, 28.13)
-    d.res(97.5, 14.0, 0.35, 9.1)
-    d.stack(96.6, 12.0, 98.6, 14.0, "met1", "met4")
-    ports["vb2"] = ("met4", d.box("met4", 96.6, 0.0, 98.6, 14.0))
-    d.stack(96.6, 23.1, 98.6, 25.1, "met1", "met4")
-    d.box("met4", cb[2] - 1.0, 23.1, 98.6, 25.1)
+    # C_in low in the middle, its bottom plate (rfin) fed at its right tab from the pin down the
+    # right edge on met5; its top plate (g1) meets R_F and M1's feeder at its upper left corner
+    cin, cint = d.mim(A - 27.31, 10.5, 54.62, 54.62)
+    d.box("met3", cint[0], 44.5, 94.0, 47.5)
+    d.stack(91.5, 44.5, 94.0, 47.5, "met3", "met5")
+    d.box("met5", 91.5, 45.0, 113.5, 47.0)
+    d.box("met5", 111.5, 45.0, 113.5, H)
+    ports["rfin"] = ("met5", d.box("met5", 109.5, H - 4.0, 113.5, H))
 
-    # C_in between M1 and M2; M1 next to its top plate (g1)
-    y2 = 42.13
-    cin, _ = d.mim(A - 27.31, y2, 54.62, 54.62)
-    nr, nf, x1, ycs = 7, 30, 10.8, y2 + 1.5
+    # R_F: four legs in one column sharing their heads, fb / g1 / fb / g1 / fb, so only two heads
+    # are g1; the g1 heads go on met4 into C_in's top plate, the fb heads join on met2 to the left
+    # and up the left edge on met5 to the fb pin
+    xf, yf = 24.8, 51.64
+    for k, hd in enumerate(_rf_column(d, xf, yf, 4)):
+        if k % 2:
+            d.stack(27.5, hd[1], 30.5, hd[3], "met1", "met4")
+            d.box("met4", 27.5, hd[1], cin[0] + 1.0, hd[3])
+        else:
+            d.stack(24.82, hd[1], 26.5, hd[3], "met1", "met2")
+    d.box("met2", 24.82, yf - 2.08, 26.5, yf + 10.36)
+    d.box("met2", 8.5, yf + 3.1, 26.5, yf + 4.6)
+    d.stack(8.5, yf + 2.6, 11.0, yf + 5.1, "met2", "met5")
+    d.box("met5", 8.5, yf + 2.6, 10.5, H)
+    ports["fb"] = ("met5", d.box("met5", 8.5, H - 4.0, 12.5, H))
+
+    # M1 | C_B | M2: C_B's top plate (g2) beside M2's inner feeder, its bottom plate (d1) reached
+    # from C_C4's above; each array's gate fed at its inner end
+    cb, cbt = d.mim(60.5, 71.5, 28.13, 28.13)
+    nr, nf, x1, ycs = 7, 30, 10.8, 75.5
     xr1, rows, buses = _rf_cs(d, x1, ycs, nr, nf, 1)
     _rf_cs(d, X(xr1), ycs, nr, nf, -1)
     yb, yt = buses[0][0], buses[-1][1]
     # 2 um met3 collectors: the sources to vss from the middle of the rows (less source
-    # resistance), the drains to d1 and d2 near the inner end
-    xs1, xd1 = (x1 + xr1) / 2 - 1.0, xr1 - 2.3
+    # resistance), the drains to d1 and d2 a quarter in from the inner end, clear of the feeder
+    xs1, xd1 = (x1 + xr1) / 2 - 1.0, xr1 - 4.0
     for r in rows:
         ms(xs1, r["ss"][0], xs1 + 2.0, r["ss"][1], "met2", "met3")
         ms(xd1, r["ds"][0], xd1 + 2.0, r["ds"][1], "met2", "met3")
     for y in (yb - 1.5, yt + 1.0):
         ms(xs1, y, xs1 + 2.0, y + 0.5, "met1", "met3")
     mb("met3", xs1, 1.0, xs1 + 2.0, yt + 1.5)
-    y3s = 116.4 - 0.6                          # top of M3's source bar
-    d.box("met3", xd1, 36.5, xd1 + 2.0, y3s)
-    d.box("met3", X(xd1 + 2.0), yb, X(xd1), y3s)
-    # g1: a met4 band from C_in's top plate onto M1's feeder; g2 from C_B's top plate onto M2's
-    d.box("met4", xr1 + 0.3, yb, cin[0] + 1.0, yt + 4.0)
-    d.box("met4", cb[2] - 1.0, cb[3] - 1.0, X(xr1 + 0.3), yb + 1.0)
-    d.box("met4", 90.2, yb, X(xr1 + 0.3), yt)
-    # d1 to C_B's bottom plate
-    d.box("met3", xd1, 36.5, cb[0], 38.5)
-    # rfin: met5 from its pin down the left, onto C_in's bottom plate above M1
-    d.box("met3", 27.5, 80.0, cin[0], 84.0)
-    d.stack(27.5, 80.0, 31.5, 84.0, "met3", "met5")
-    d.box("met5", 8.5, 80.0, 31.5, 84.0)
-    d.box("met5", 8.5, 80.0, 12.5, H)
-    ports["rfin"] = ("met5", (8.5, H - 4.0, 12.5, H))
+    mb("met3", xd1, yb, xd1 + 2.0, 101.8)
+    # g1: C_in's top plate to M1's feeder; g2: C_B's top plate across to M2's feeder
+    d.box("met4", xr1 + 0.3, 60.0, cin[0] + 3.0, yb + 1.3)
+    d.box("met4", cb[2] - 1.0, 70.5, X(xr1 + 0.3), yt)
+    # R_B2 under M2's feeder: g2 at the top, vb2 at the bottom down to its stub
+    d.res(95.5, 61.2, 0.35, 9.1)
+    d.stack(94.7, 70.4, 96.7, 72.3, "met1", "met4")
+    d.stack(94.7, 59.2, 96.7, 61.2, "met1", "met4")
+    ports["vb2"] = ("met4", d.box("met4", 94.7, 0.0, 96.7, 61.2))
 
-    # the two C_C side by side, each bottom plate 2.6 past both sides
-    y3 = y2 + 54.62 + 3.0
+    # C_C4 (d1 below, g4 above) left of the axis and C_C3 (d2, g3) right of it, each beside the
+    # device whose drain feeds its bottom plate; the gates cross over above them
+    ycc = 104.1
     for x in (A - 25.0, A + 2.8):
-        d.mim(x, y3, 22.2, 22.2)
-    mb("met3", A - 27.6, y3 - 0.2, A - 0.2, y3 + 22.4)
-    # d1 to C_C4's bottom plate and d2 to C_C3's, on met2 under the caps at two heights
-    d.stack(20.5, 101.0, 23.5, 102.0, "met2", "met3")
-    d.box("met2", 20.5, 101.0, A + 2.4, 102.0)
-    d.stack(A + 0.4, 101.0, A + 2.4, 102.0, "met2", "met3")
-    d.stack(X(23.5), 103.0, X(20.5), 104.0, "met2", "met3")
-    d.box("met2", A - 2.4, 103.0, X(20.5), 104.0)
-    d.stack(A - 2.4, 103.0, A - 0.4, 104.0, "met2", "met3")
+        d.mim(x, ycc, 22.2, 22.2)
+    mb("met3", A - 27.6, ycc - 0.2, A - 0.2, ycc + 22.4)
+    # M3 and M4 above M1 and M2, their sources on met3 bars that meet the drain collectors and
+    # run over to the C_C bottom plates; d1 on down to C_B's corner
+    y3 = ycc + 0.5
+    xr3, row3, ring = _rf_cg(d, 13.0, y3, 1)
+    _rf_cg(d, X(xr3), y3, -1)
+    mb("met3", 13.0, 101.8, xr3, row3["ss"][1])
+    mb("met3", xr3 - 2.0, 101.8, 33.0, 103.6)
+    mb("met3", 30.0, 101.8, 33.0, 104.5)
+    d.box("met3", 57.5, 99.0, 62.0, 101.0)
+    d.box("met3", 57.5, 99.0, 59.8, 104.5)
+    # drains (outn, outp) up on met3 to R_D
+    mb("met3", 13.0, row3["ds"][0], xr3 - 0.2, row3["ds"][0] + 2.0)
+    # vdd to the rings
+    mb("met2", 3.5, 105.5, ring[2][2], 106.3)
+    ms(ring[2][0], 105.5, ring[2][2], 106.3, "met1", "met2")
+    mb("met2", 3.5, 6.6, 4.3, 106.3)
+    # R_G3 and R_G4 beside the feeders: g3 / g4 at the bottom, vb3 on met1 from the sides at the top
+    for x in (27.2, X(27.55)):
+        d.res(x, 110.9, 0.35, 4.06)
+    ms(26.4, 108.8, 28.4, 110.9, "met1", "met4")
+    mb("met1", 2.0, 115.5, 27.6, 116.5)
+    ms(2.0, 115.5, 2.8, 116.5, "met1", "met2")
+    mb("met2", 2.0, 5.0, 2.8, 116.5)
+    mb("met4", xr3 + 0.5, 106.5, 28.0, y3 + 3.45)
+    # g3 from C_C3's top plate over to M3 on met4; g4 from C_C4's over to M4, hopping on met5
+    # over g3
+    d.box("met4", 64.0, 126.0, 66.0, 131.1)
+    d.box("met4", 26.0, 129.6, 66.0, 131.1)
+    mb("met4", 26.0, 106.5, 28.0, 131.1)
+    d.box("met4", 54.0, 126.0, 56.0, 129.0)
+    d.stack(53.6, 126.9, 56.4, 129.0, "met4", "met5")
+    d.box("met5", 53.6, 126.9, 56.4, 134.1)
+    d.stack(53.6, 131.7, 56.4, 134.1, "met4", "met5")
+    d.box("met4", 53.6, 132.6, 94.0, 134.1)
+    d.box("met4", 92.0, 106.5, 94.0, 134.1)
 
-    # M3 and M4 in their isolated p-wells
-    y0 = 116.4
-    xr3, ring = _rf_cg(d, 17.0, y0, 1)
-    _rf_cg(d, X(xr3), y0, -1)
-    ms(20.5, y0 - 3.6, 23.5, y0 - 0.6, "met2", "met3")          # sources: d1, d2
-    ms(17.3, y0 + 3.6, 19.8, y0 + 6.6, "met2", "met3")          # drains: outn, outp
-    mb("met3", 17.3, y0 + 3.6, 19.8, 130.5)
-    d.stack(17.3, 124.0, 19.8, 127.0, "met2", "met3")
-    d.stack(X(19.8), 127.5, X(17.3), 130.5, "met2", "met3")
-    mb("met2", 3.5, 118.0, ring[2][2], 118.8)                   # vdd to the rings
-    ms(ring[2][0], 118.0, ring[2][2], 118.8, "met1", "met2")
-    mb("met2", 3.5, 6.6, 4.3, 118.8)
-    # R_G3 and R_G4 under M3 and M4: vb3 from the side on met1, g3 / g4 on met4 to the C_C top plates
-    for x in (29.3, X(29.65)):
-        d.res(x, 107.2, 0.35, 4.06)
-    mb("met1", 2.0, 105.4, 29.6, 106.4)
-    ms(2.0, 105.4, 2.8, 106.4, "met1", "met2")
-    mb("met2", 2.0, 5.0, 2.8, 106.4)
-    ms(28.9, 111.3, 30.9, 113.3, "met1", "met4")
-    mb("met4", 28.9, 111.3, 30.9, 118.0)
-    mb("met4", xr3 + 1.2, y0 - 0.44, A - 24.0, y0 + 3.44)
-
-    # substrate taps under R_D, on the vss spine
-    d.tap(31.0, 122.6, X(31.0), 123.1)
+    # substrate taps under R_D
+    dy = 12.9
+    d.tap(31.0, 122.6 + dy, X(31.0), 123.1 + dy)
     # R_D: D n p n p n p n p D, one row; outn and outp buses below it, tapn and tapp above
-    yr = 133.1
+    yr = 133.1 + dy
     legs = [A - 30.45 + 6.13 * i for i in range(10)]
     for x in legs:
         d.res(x, yr, 5.73, 6.5)
     for layer, g in (("rpm", 0.2), ("psdm", 0.2), ("npc", 0.095)):    # merged over the gaps
         d.box(layer, legs[0] - g, yr - 2.08 - g, legs[-1] + 5.73 + g, yr + 8.58 + g)
     for x in (legs[0], legs[-1]):              # dummies: heads and body shorted, down to the taps
-        d.box("met1", x + 0.02, 122.6, x + 5.71, yr + 8.55)
+        d.box("met1", x + 0.02, 122.6 + dy, x + 5.71, yr + 8.55)
     for i in range(1, 9):
         x, n = legs[i] + 0.865, i % 2 == 1
-        yo, yp = (124.0, 145.5) if n else (127.5, 148.5)
+        yo, yp = (124.0 + dy, 145.5 + dy) if n else (127.5 + dy, 148.5 + dy)
         d.box("met1", x, yo, x + 4.0, yr)
         d.stack(x, yo, x + 4.0, yo + 3.0, "met1", "met2")
         d.stack(x, yr + 6.5, x + 4.0, yr + 8.5, "met1", "met2")
         d.box("met2", x, yr + 6.5, x + 4.0, yp)
         d.stack(x, yp - 2.5, x + 4.0, yp, "met2", "met3")
-    d.box("met2", 17.3, 124.0, legs[7] + 4.865, 127.0)
-    d.box("met2", legs[2] + 0.865, 127.5, X(17.3), 130.5)
-    d.box("met3", legs[1] + 0.865, 143.0, legs[7] + 4.865, 145.5)
-    d.box("met3", legs[2] + 0.865, 146.0, legs[8] + 4.865, 148.5)
-    pin("tapn", legs[1] + 0.865, 143.0, "met3", 143.0)
-    pin("tapp", X(legs[1] + 4.865), 146.0, "met3", 143.0)
-    pin("outn", A - 12.0, 124.0, "met2", 124.0)
-    pin("outp", A + 8.0, 127.5, "met2", 124.0)
+    mb("met3", 17.3, row3["ds"][0], 19.8, 130.5 + dy)
+    d.stack(17.3, 124.0 + dy, 19.8, 127.0 + dy, "met2", "met3")
+    d.stack(X(19.8), 127.5 + dy, X(17.3), 130.5 + dy, "met2", "met3")
+    d.box("met2", 17.3, 124.0 + dy, legs[7] + 4.865, 127.0 + dy)
+    d.box("met2", legs[2] + 0.865, 127.5 + dy, X(17.3), 130.5 + dy)
+    d.box("met3", legs[1] + 0.865, 143.0 + dy, legs[7] + 4.865, 145.5 + dy)
+    d.box("met3", legs[2] + 0.865, 146.0 + dy, legs[8] + 4.865, 148.5 + dy)
+    pin("tapn", legs[1] + 0.865, 143.0 + dy, "met3", 143.0 + dy)
+    pin("tapp", X(legs[1] + 4.865), 146.0 + dy, "met3", 143.0 + dy)
+    pin("outn", A - 12.0, 124.0 + dy, "met2", 124.0 + dy)
+    pin("outp", A + 8.0, 127.5 + dy, "met2", 124.0 + dy)
 
-    # R_F: two rows of three legs left of R_D; fb in the middle, g1 above and below, down to M1
-    for y in (130.5, 135.57):
-        for k in range(2):
-            d.res(8.7 + 6.13 * k, y, 5.73, 0.51)
-    for layer, g in (("rpm", 0.2), ("psdm", 0.2), ("npc", 0.095)):
-        d.box(layer, 8.7 - g, 128.42 - g, 20.56 + g, 138.16 + g)
-    d.box("met1", 8.72, 130.96, 20.54, 135.62)
-    d.box("met1", 8.72, 128.45, 20.54, 130.55)
-    d.box("met1", 8.72, 136.03, 20.54, 138.13)
-    d.stack(8.72, 128.5, 12.72, 130.5, "met1", "met4")
-    d.stack(8.72, 136.08, 12.72, 138.08, "met1", "met4")
-    d.box("met4", 8.5, yt + 2.0, 13.5, 138.13)                 # g1 down the left on met4 and met3
-    d.stack(8.5, yt + 2.0, 13.5, 127.5, "met3", "met4")
-    d.box("met3", 8.5, yt + 2.0, 13.5, 138.13)
-    d.box("met4", 8.5, yt + 2.0, xr1 + 1.8, yt + 4.0)           # and over to M1's feeder
-    d.stack(16.0, 131.2, 20.0, 135.4, "met1", "met5")
-    d.box("met5", 16.0, 131.2, 20.0, H)
-    ports["fb"] = ("met5", (16.0, H - 4.0, 20.0, H))
-
-    # gate resistance: M1 fed from C_in's plate across the met4 band, 7.3 um over the feeder's
-    # height; M2 from C_B's plate corner through a met4 box 7.5 um wide and 5 um long, then up the
-    # 5.2 um band beside its feeder, whose load is spread along it (a third of height / width counts)
+    # gate resistance: M1 fed from C_in's plate corner through the met4 box (about 8 um by 11 um)
+    # into the foot of its feeder, which spreads the current up its height (a third of the
+    # stack's height / width counts, its four metals in parallel, 0.0172 ohm/sq); M2 from C_B's
+    # plate edge 5.5 um across the met4 box that runs the feeder's height
     h = yt - yb
-    d.figures["m1_gate_ohm"] = round(_rf_gate_ohm(nr, nf, h, 0.047 * (cin[0] - xr1 - 1.8) / h), 3)
-    route = 0.047 * 5.0 / 7.5 + 0.047 * h / 5.2 / 3
-    d.figures["m2_gate_ohm"] = round(_rf_gate_ohm(nr, nf, h, route), 3)
+    feed = 0.0172 * h / 2.5 / 3
+    d.figures["m1_gate_ohm"] = round(_rf_gate_ohm(nr, nf, h, 0.047 * 8.0 / 11.0 + feed), 3)
+    d.figures["m2_gate_ohm"] = round(_rf_gate_ohm(nr, nf, h, 0.047 * 5.5 / h), 3)
     return (W, H), ports
 
 
