@@ -572,7 +572,7 @@ def draw_mirrors(d):
     d.box("met1", 97.5, ring[0][1], 98.0, yt2 - 20.4)
     A = d.mos(xa + 1.4, ytc - 8, 8, 1, 1)
     B = d.mos(xb + 1.4, ytc - 6, 6, 1, 1)
-    C = d.mos(xc + 1.4, ytc - 2, 2, 0.15, 3, lvt=True)
+    C = d.mos(xc + 1.4, ytc - 3, 3, 0.15, 3, lvt=True)
     R = d.mos(65.66, ytc - 2, 2, 0.15, 31)
     d.box("met1", xa + 0.3, 4.0, A["s"][0][2], 4.6)  # sink1 = A's source and well
     d.box("met1", xb + 0.3, 6.0, B["s"][0][2], 6.6)  # level = B's source and well
