@@ -9,7 +9,7 @@ LAYOUT := build/layout/lna_core.gds
 .PHONY: typ corners crossings gds png layout post test
 
 # whole LNA at 1.8 V, 27 C
-typ:
+typ: gds
 	signoff sim $(CONFIG) sparam --corner tt --samples 0
 	signoff sim $(CONFIG) noise --corner tt --samples 0
 	$(PYTHON) -m frost_balun.typ
@@ -36,7 +36,7 @@ post: gds
 	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench || exit 1; done
 
 # each block's shortest bench at the corner crossings, outside CI
-crossings:
+crossings: gds
 	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --samples 0
 
 test:
