@@ -348,7 +348,8 @@ def draw_rf(d):
     M3, C_C4 | C_C3, M4; the g3 and g4 crossings; R_D; the tap buses and the pins. x < 8 is kept
     free of met4 and met5 for vb1."""
     A = 60.0                                   # the mirror axis, x = width / 2
-    W, H = 2 * A, 166.0
+    W = 2 * A
+    H = 160.6                                  # the top edge, checked against R_D's below
     X = lambda x: 2 * A - x
 
     def mb(layer, x1, y1, x2, y2):             # a box and its mirror image
@@ -358,12 +359,6 @@ def draw_rf(d):
     def ms(x1, y1, x2, y2, lo, hi):            # a via stack and its mirror image
         d.stack(x1, y1, x2, y2, lo, hi)
         d.stack(X(x2), y1, X(x1), y2, lo, hi)
-
-    def pin(net, x, y, lo, yr):                # a 4 um met5 pin on the top edge, a met4 riser from yr
-        d.stack(x, y, x + 4.0, y + 2.5 if lo == "met3" else y + 3.0, lo, "met4")   # fed from lo at y
-        d.box("met4", x, yr, x + 4.0, H)
-        d.stack(x, H - 4.0, x + 4.0, H, "met4", "met5")
-        ports[net] = ("met5", d.box("met5", x, H - 4.0, x + 4.0, H))
 
     ports = {}
     # bottom rails: vss (3.5 mA from each side), vb3 and vdd, with met4 stubs down to y = 0
@@ -444,8 +439,6 @@ def draw_rf(d):
     mb("met3", 30.0, 101.8, 33.0, 104.5)
     d.box("met3", 57.5, 99.0, 62.0, 101.0)
     d.box("met3", 57.5, 99.0, 59.8, 104.5)
-    # drains (outn, outp) up on met3 to R_D
-    mb("met3", 13.0, row3["ds"][0], xr3 - 0.2, row3["ds"][0] + 2.0)
     # vdd to the rings
     mb("met2", 3.5, 105.5, ring[2][2], 106.3)
     ms(ring[2][0], 105.5, ring[2][2], 106.3, "met1", "met2")
@@ -458,49 +451,53 @@ def draw_rf(d):
     ms(2.0, 115.5, 2.8, 116.5, "met1", "met2")
     mb("met2", 2.0, 5.0, 2.8, 116.5)
     mb("met4", xr3 + 0.5, 106.5, 28.0, y3 + 3.45)
-    # g3 from C_C3's top plate over to M3 on met4; g4 from C_C4's over to M4, hopping on met5
-    # over g3
-    d.box("met4", 64.0, 126.0, 66.0, 131.1)
-    d.box("met4", 26.0, 129.6, 66.0, 131.1)
-    mb("met4", 26.0, 106.5, 28.0, 131.1)
-    d.box("met4", 54.0, 126.0, 56.0, 129.0)
-    d.stack(53.6, 126.9, 56.4, 129.0, "met4", "met5")
-    d.box("met5", 53.6, 126.9, 56.4, 134.1)
-    d.stack(53.6, 131.7, 56.4, 134.1, "met4", "met5")
-    d.box("met4", 53.6, 132.6, 94.0, 134.1)
-    d.box("met4", 92.0, 106.5, 94.0, 134.1)
+    # g3 from C_C3's top plate over to M3 on met4; g4 from C_C4's over to M4 on met5 above it
+    d.box("met4", 64.0, 126.0, 66.0, 129.8)
+    d.box("met4", 26.0, 128.6, 66.0, 129.8)
+    mb("met4", 26.0, 106.5, 28.0, 129.8)
+    d.stack(53.6, 126.0, 56.4, 127.9, "met4", "met5")
+    d.box("met5", 53.6, 126.0, 56.4, 131.8)
+    d.box("met5", 53.6, 130.2, 94.0, 131.8)
+    d.stack(92.0, 130.2, 94.0, 131.8, "met4", "met5")
+    d.box("met4", 92.0, 106.5, 94.0, 131.8)
 
-    # substrate taps under R_D
-    dy = 12.9
-    d.tap(31.0, 122.6 + dy, X(31.0), 123.1 + dy)
-    # R_D: D n p n p n p n p D, one row; outn and outp buses below it, tapn and tapp above
-    yr = 133.1 + dy
-    legs = [A - 30.45 + 6.13 * i for i in range(10)]
+    # R_D: D n p n p n p n p D, legs 1.77 um apart; outputs at the bottom heads, on met4 buses
+    # 4 um apart below the row (outp lower, its links on met1 under the outn bus), taps at the
+    # top heads on met2 buses; the dummies shorted on p-taps beside them
+    yp, yn = 133.3, 139.3
+    yr = yn + 2.0 + 0.6 + 2.08
+    ytop = yr + 6.5 + 2.08
+    assert abs(H - (ytop + 8.0)) < 0.05
+    legs = [A - 36.585 + 7.5 * i for i in range(10)]
     for x in legs:
         d.res(x, yr, 5.73, 6.5)
-    for layer, g in (("rpm", 0.2), ("psdm", 0.2), ("npc", 0.095)):    # merged over the gaps
-        d.box(layer, legs[0] - g, yr - 2.08 - g, legs[-1] + 5.73 + g, yr + 8.58 + g)
-    for x in (legs[0], legs[-1]):              # dummies: heads and body shorted, down to the taps
-        d.box("met1", x + 0.02, 122.6 + dy, x + 5.71, yr + 8.55)
+    d.box("met1", legs[0] + 0.02, yr - 2.05, legs[0] + 5.71, yr + 8.55)
+    d.box("met1", legs[-1] + 0.02, yr - 2.05, legs[-1] + 5.71, yr + 8.55)
+    mb("met1", legs[0] - 1.3, yr - 2.05, legs[0] + 1.0, yr - 1.0)
+    for x in (legs[0] - 1.3, X(legs[0] - 0.8)):
+        d.tap(x, yr - 2.05, x + 0.5, yr + 8.55)
     for i in range(1, 9):
-        x, n = legs[i] + 0.865, i % 2 == 1
-        yo, yp = (124.0 + dy, 145.5 + dy) if n else (127.5 + dy, 148.5 + dy)
-        d.box("met1", x, yo, x + 4.0, yr)
-        d.stack(x, yo, x + 4.0, yo + 3.0, "met1", "met2")
-        d.stack(x, yr + 6.5, x + 4.0, yr + 8.5, "met1", "met2")
-        d.box("met2", x, yr + 6.5, x + 4.0, yp)
-        d.stack(x, yp - 2.5, x + 4.0, yp, "met2", "met3")
-    mb("met3", 17.3, row3["ds"][0], 19.8, 130.5 + dy)
-    d.stack(17.3, 124.0 + dy, 19.8, 127.0 + dy, "met2", "met3")
-    d.stack(X(19.8), 127.5 + dy, X(17.3), 130.5 + dy, "met2", "met3")
-    d.box("met2", 17.3, 124.0 + dy, legs[7] + 4.865, 127.0 + dy)
-    d.box("met2", legs[2] + 0.865, 127.5 + dy, X(17.3), 130.5 + dy)
-    d.box("met3", legs[1] + 0.865, 143.0 + dy, legs[7] + 4.865, 145.5 + dy)
-    d.box("met3", legs[2] + 0.865, 146.0 + dy, legs[8] + 4.865, 148.5 + dy)
-    pin("tapn", legs[1] + 0.865, 143.0 + dy, "met3", 143.0 + dy)
-    pin("tapp", X(legs[1] + 4.865), 146.0 + dy, "met3", 143.0 + dy)
-    pin("outn", A - 12.0, 124.0 + dy, "met2", 124.0 + dy)
-    pin("outp", A + 8.0, 127.5 + dy, "met2", 124.0 + dy)
+        x, n = legs[i] + 2.065, i % 2 == 1
+        yo, yq = (yn, ytop + 0.5) if n else (yp, ytop + 4.0)
+        d.box("met1", x, yo, x + 1.6, yr - 1.0)
+        d.stack(x, yo, x + 1.6, yo + 2.0, "met1", "met4")
+        d.box("met1", legs[i] + 0.865, yr + 6.6, legs[i] + 4.865, yq + 1.5)
+        d.stack(legs[i] + 0.865, yq, legs[i] + 4.865, yq + 1.5, "met1", "met2")
+    d.box("met4", 19.9, yn, legs[7] + 3.665, yn + 2.0)
+    d.box("met4", legs[2] + 2.065, yp, X(19.9), yp + 2.0)
+    d.box("met2", legs[1] + 0.865, ytop + 0.5, legs[7] + 4.865, ytop + 2.0)
+    d.box("met2", legs[2] + 0.865, ytop + 4.0, legs[8] + 4.865, ytop + 5.5)
+    # outputs: M3's and M4's drain bars straight up on met4 to their pins
+    ms(19.9, row3["ds"][0], 21.9, row3["ds"][0] + 2.0, "met3", "met4")
+    mb("met4", 19.9, row3["ds"][0], 21.9, H)
+    for net, x in (("outn", 18.9), ("outp", X(22.9))):
+        d.stack(x, H - 4.0, x + 4.0, H, "met4", "met5")
+        ports[net] = ("met5", d.box("met5", x, H - 4.0, x + 4.0, H))
+    for net, x, yq in (("tapn", legs[1] + 0.865, ytop + 0.5), ("tapp", X(legs[1] + 4.865), ytop + 4.0)):
+        d.stack(x, yq, x + 4.0, yq + 1.5, "met2", "met3")
+        d.box("met3", x, yq, x + 4.0, H)
+        d.stack(x, H - 4.0, x + 4.0, H, "met3", "met5")
+        ports[net] = ("met5", d.box("met5", x, H - 4.0, x + 4.0, H))
 
     # gate resistance: M1 fed from C_in's plate corner through the met4 box (about 8 um by 11 um)
     # into the foot of its feeder, which spreads the current up its height (a third of the
