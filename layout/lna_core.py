@@ -179,7 +179,7 @@ def _rf_ncut(length, size, space):
     return max(1, int((length - size) / (size + space) + 1e-6) + 1)
 
 
-def _rf_rows(d, x0, y0, nrow, nf, w=2.0, lvt=False, two=True, ext=(2.3, 2.3), so=0.1, sh=0.5, dli=False, sli=False, short=False, taps="both"):
+def _rf_rows(d, x0, y0, nrow, nf, w=2.0, lvt=False, two=True, ext=(2.3, 2.3), so=0.1, sh=0.5, dli=False, sli=False, short=False, taps="both", dlen=None):
     """nrow rows of nf nfet fingers (L 0.15, width w) from the lower left (x0, y0) of the first
     diffusion, the poly fingers running through all rows. Alternate rows are mirror images, so
     neighbouring rows share the gate bus between them (nrow + 1 buses, two contact rows each when
@@ -230,6 +230,9 @@ def _rf_rows(d, x0, y0, nrow, nf, w=2.0, lvt=False, two=True, ext=(2.3, 2.3), so
             c1, c2 = (y, y + w)
             if (kind == "d" and dli) or (kind == "s" and sli):
                 c1, c2 = (y, y + w / 2 - 0.02) if lo else (y + w / 2 + 0.02, y + w)
+            if kind == "d" and dlen:
+                m = sum(row["ds"]) / 2
+                c1, c2 = m - dlen / 2, m + dlen / 2
             if short:
                 h1, h2 = row["ss" if kind == "s" else "ds"]
             d.cuts("licon", xs + 0.06, c1 + 0.08, xs + 0.23, c2 - 0.08, 0.17, 0.17)
@@ -283,7 +286,7 @@ def _rf_cs(d, x0, y0, nrow, nf, inner):
     device. P-tap strips 1 um below and above the array tie the substrate (latch-up: every row
     within 15 um). Returns the diffusion's right edge, the rows and the buses."""
     ext = (0.3, 2.8) if inner > 0 else (2.8, 0.3)
-    xr, ytop, rows, buses = _rf_rows(d, x0, y0, nrow, nf, so=0.4, sh=0.4, dli=True, short=True,
+    xr, ytop, rows, buses = _rf_rows(d, x0, y0, nrow, nf, so=0.4, sh=0.4, dli=True, short=True, dlen=0.6,
                                      taps=None, ext=ext)
     yb, yt = buses[0][0], buses[-1][1]
     fx = xr + 0.3 if inner > 0 else x0 - 2.8
@@ -302,7 +305,7 @@ def _rf_cg(d, x0, y0, inner):
     diffusion's right edge, the row and the ring's met1 strips."""
     ext = (0.3, 1.7) if inner > 0 else (1.7, 0.3)
     xr, yt, rows, buses = _rf_rows(d, x0, y0, 1, 20, w=3.0, lvt=True, two=False, so=0.4, sh=0.4,
-                                   dli=True, short=True, taps="left" if inner > 0 else "right", ext=ext)
+                                   dli=True, short=True, dlen=0.6, taps="left" if inner > 0 else "right", ext=ext)
     row = rows[0]
     for key, kind in (("ss", "s"), ("ds", "d")):
         d.stack(row[kind][0][0], row[key][0], row[kind][-1][2], row[key][1], "met2", "met3")
