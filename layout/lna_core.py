@@ -279,6 +279,16 @@ def _rf_column(d, x, y, n, w=5.73, l=0.51):
     return heads
 
 
+def _rf_mim(d, x, y, w, l):
+    """cap_mim_m3_1 as Drawing.mim draws it but without the 2.4 um met3 tab: the bottom plate is
+    reached at its edge, and the tab's area would only add to its capacitance to the substrate.
+    Returns the top plate and the bottom plate's met3."""
+    d.box("capm", x, y, x + w, y + l)
+    top = d.box("met4", x + 0.195, y + 0.195, x + w - 0.195, y + l - 0.195)
+    d.cuts("via3", x + 0.26, y + 0.26, x + w - 0.26, y + l - 0.26, 0.2, 0.2)
+    return top, d.box("met3", x - 0.2, y - 0.2, x + w + 0.2, y + l + 0.2)
+
+
 def _rf_cs(d, x0, y0, nrow, nf, inner):
     """M1 or M2: nrow rows of nf 2 um fingers (L 0.15) sharing gate buses, from the lower left
     (x0, y0) of the first diffusion. The buses are fed from the inner end only (inner = 1: right,
@@ -377,8 +387,8 @@ def draw_rf(d):
 
     # C_in low in the middle, its bottom plate (rfin) fed at its right tab from the pin down the
     # right edge on met5; its top plate (g1) meets R_F and M1's feeder at its upper left corner
-    cin, cint = d.mim(A - 27.31, 10.5, 54.62, 54.62)
-    d.box("met3", cint[0], 44.5, 94.0, 47.5)
+    cin, cint = _rf_mim(d, A - 27.31, 10.5, 54.62, 54.62)
+    d.box("met3", cint[2] - 0.5, 44.5, 94.0, 47.5)
     d.stack(91.5, 44.5, 94.0, 47.5, "met3", "met5")
     d.box("met5", 91.5, 45.0, 113.5, 47.0)
     d.box("met5", 111.5, 45.0, 113.5, H)
@@ -402,7 +412,7 @@ def draw_rf(d):
 
     # M1 | C_B | M2: C_B's top plate (g2) beside M2's inner feeder, its bottom plate (d1) reached
     # from C_C4's above; each array's gate fed at its inner end
-    cb, cbt = d.mim(60.5, 71.5, 28.13, 28.13)
+    cb, cbt = _rf_mim(d, 60.5, 71.5, 28.13, 28.13)
     nr, nf, x1, ycs = 7, 30, 10.8, 75.5
     xr1, rows, buses = _rf_cs(d, x1, ycs, nr, nf, 1)
     _rf_cs(d, X(xr1), ycs, nr, nf, -1)
@@ -430,8 +440,7 @@ def draw_rf(d):
     # device whose drain feeds its bottom plate; the gates cross over above them
     ycc = 104.1
     for x in (A - 25.0, A + 2.8):
-        d.mim(x, ycc, 22.2, 22.2)
-    mb("met3", A - 27.6, ycc - 0.2, A - 0.2, ycc + 22.4)
+        _rf_mim(d, x, ycc, 22.2, 22.2)
     # M3 and M4 above M1 and M2, their sources on met3 bars that meet the drain collectors and
     # run over to the C_C bottom plates; d1 on down to C_B's corner
     y3 = ycc + 0.5
@@ -439,9 +448,9 @@ def draw_rf(d):
     _rf_cg(d, X(xr3), y3, -1)
     mb("met3", 13.0, 101.8, xr3, row3["ss"][1])
     mb("met3", xr3 - 2.0, 101.8, 33.0, 103.6)
-    mb("met3", 30.0, 101.8, 33.0, 104.5)
-    d.box("met3", 57.5, 99.0, 62.0, 101.0)
-    d.box("met3", 57.5, 99.0, 59.8, 104.5)
+    mb("met3", 30.0, 101.8, 35.2, 104.5)
+    d.box("met3", 55.4, 99.0, 62.0, 101.0)
+    d.box("met3", 55.4, 99.0, 57.4, 104.5)
     # vdd to the rings
     mb("met2", 3.5, 105.5, ring[2][2], 106.3)
     ms(ring[2][0], 105.5, ring[2][2], 106.3, "met1", "met2")
