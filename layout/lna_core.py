@@ -474,7 +474,8 @@ def draw_rf(d):
     d.box("met4", 92.0, 106.5, 94.0, 131.8)
 
     # R_D: D n p n p n p n p D, legs 1.77 um apart; outputs at the bottom heads, on met4 buses
-    # 4 um apart below the row (outp lower, its links on met1 under the outn bus), taps at the
+    # 4 um apart below the row (outn lower, its links on met1 under the outp bus, which gives
+    # outn the few fF more than outp that make up for M2's delay in the outp path), taps at the
     # top heads on met2 buses; the dummies shorted on p-taps beside them
     yp, yn = 133.3, 139.3
     yr = yn + 2.0 + 0.6 + 2.08
@@ -490,13 +491,13 @@ def draw_rf(d):
         d.tap(x, yr - 2.05, x + 0.5, yr + 8.55)
     for i in range(1, 9):
         x, n = legs[i] + 2.065, i % 2 == 1
-        yo, yq = (yn, ytop + 0.5) if n else (yp, ytop + 4.0)
+        yo, yq = (yp, ytop + 0.5) if n else (yn, ytop + 4.0)
         d.box("met1", x, yo, x + 1.6, yr - 1.0)
         d.stack(x, yo, x + 1.6, yo + 2.0, "met1", "met4")
         d.box("met1", legs[i] + 0.865, yr + 6.6, legs[i] + 4.865, yq + 1.5)
         d.stack(legs[i] + 0.865, yq, legs[i] + 4.865, yq + 1.5, "met1", "met2")
-    d.box("met4", 19.9, yn, legs[7] + 3.665, yn + 2.0)
-    d.box("met4", legs[2] + 2.065, yp, X(19.9), yp + 2.0)
+    d.box("met4", 19.9, yp, legs[7] + 3.665, yp + 2.0)
+    d.box("met4", legs[2] + 2.065, yn, X(19.9), yn + 2.0)
     d.box("met2", legs[1] + 0.865, ytop + 0.5, legs[7] + 4.865, ytop + 2.0)
     d.box("met2", legs[2] + 0.865, ytop + 4.0, legs[8] + 4.865, ytop + 5.5)
     # outputs: M3's and M4's drain bars straight up on met4 to their pins
