@@ -179,17 +179,19 @@ def _rf_ncut(length, size, space):
     return max(1, int((length - size) / (size + space) + 1e-6) + 1)
 
 
-def _rf_rows(d, x0, y0, nrow, nf, w=2.0, lvt=False, two=True, ext=(2.3, 2.3), so=0.1, sh=0.5, dli=False, sli=False, short=False, taps="both", dlen=None):
+def _rf_rows(d, x0, y0, nrow, nf, w=2.0, lvt=False, two=True, ext=(0.3, 0.3), taps=None):
     """nrow rows of nf nfet fingers (L 0.15, width w) from the lower left (x0, y0) of the first
     diffusion, the poly fingers running through all rows. Alternate rows are mirror images, so
     neighbouring rows share the gate bus between them (nrow + 1 buses, two contact rows each when
-    two) and face each other with their sources across one bus and their drains across the next.
-    Each source and drain strip has its mcons and met1 only over the half of the finger where its
-    met2 strap runs (so, sh: the strap's distance from the row's edge and height), which keeps
-    the source and drain metal apart. A p-tap at each row end is tied to the end sources
-    (latch-up). The met1 buses run ext past the diffusion to the feeders. Returns the diffusion's
-    right edge and top, the rows ({"y", "s", "d", "ss", "ds": strap y ranges}) and the buses'
-    met1 y ranges."""
+    two, else one) and face each other with their sources across one bus and their drains across
+    the next. In each row a 0.4 um met2 strap runs 0.4 um in from each edge, the sources' on one
+    side and the drains' on the other, and each source and drain strip has its mcon and met1 only
+    under its own strap (staggered, which keeps the source and drain metal apart); a drain's li
+    and licon cover only 0.6 um around its strap, since the drain's series resistance costs
+    nothing and its capacitance to the gate and source does. The met1 buses run ext (left, right)
+    past the diffusion. taps ("left", "right" or "both"): a p-tap at that row end tied to the end
+    source. Returns the diffusion's right edge and top, the rows ({"y", "s", "d": met1 strips,
+    "ss", "ds": the straps' y ranges}) and the buses' met1 y ranges."""
     sd, l = 0.29, 0.15
     G = 0.99 if two else 0.65
     pitch = w + G
@@ -208,33 +210,21 @@ def _rf_rows(d, x0, y0, nrow, nf, w=2.0, lvt=False, two=True, ext=(2.3, 2.3), so
         d.box("poly", a, yb + 0.16, b, yb + G - 0.16)
         d.box("npc", a - 0.05, yb + 0.14, b + 0.05, yb + G - 0.14)
         d.box("li", a, yb + 0.23, b, yb + G - 0.23)
-        for lo in sorted({0.24, G - 0.41}):
-            d.cuts("licon", a + 0.08, yb + lo, b - 0.08, yb + lo + 0.17, 0.17, 0.17)
-        for lo in sorted({0.23 if two else 0.24, G - 0.40 if two else 0.24}):
-            d.cuts("mcon", a + 0.03, yb + lo, b - 0.03, yb + lo + 0.17, 0.17, 0.19)
+        for lc, mc in ((0.24, 0.23), (G - 0.41, G - 0.40)) if two else ((0.24, 0.24),):
+            d.cuts("licon", a + 0.08, yb + lc, b - 0.08, yb + lc + 0.17, 0.17, 0.17)
+            d.cuts("mcon", a + 0.03, yb + mc, b - 0.03, yb + mc + 0.17, 0.17, 0.19)
         buses.append(d.box("met1", x0 - ext[0], yb + 0.20, xr + ext[1], yb + G - 0.20)[1::2])
     rows = []
     for r in range(nrow):
         y = y0 + r * pitch
         d.box("diff", x0, y, xr, y + w)
-        lo_half, hi_half = (y + 0.05, y + w / 2 - 0.07), (y + w / 2 + 0.07, y + w - 0.05)
-        lo_strap, hi_strap = (y + so, y + so + sh), (y + w - so - sh, y + w - so)
-        src_lo = r % 2 == 0
-        row = {"y": y, "s": [], "d": [], "ss": lo_strap if src_lo else hi_strap,
-               "ds": hi_strap if src_lo else lo_strap}
+        lo, hi = (y + 0.4, y + 0.8), (y + w - 0.8, y + w - 0.4)
+        row = {"y": y, "s": [], "d": [], "ss": lo if r % 2 == 0 else hi, "ds": hi if r % 2 == 0 else lo}
         for i in range(nf + 1):
             xs = x0 + i * (sd + l)
             kind = "s" if i % 2 == 0 else "d"
-            lo = (kind == "s") == src_lo
-            h1, h2 = lo_half if lo else hi_half
-            c1, c2 = (y, y + w)
-            if (kind == "d" and dli) or (kind == "s" and sli):
-                c1, c2 = (y, y + w / 2 - 0.02) if lo else (y + w / 2 + 0.02, y + w)
-            if kind == "d" and dlen:
-                m = sum(row["ds"]) / 2
-                c1, c2 = m - dlen / 2, m + dlen / 2
-            if short:
-                h1, h2 = row["ss" if kind == "s" else "ds"]
+            h1, h2 = row["ss" if kind == "s" else "ds"]
+            c1, c2 = (y, y + w) if kind == "s" else (h1 - 0.1, h2 + 0.1)
             d.cuts("licon", xs + 0.06, c1 + 0.08, xs + 0.23, c2 - 0.08, 0.17, 0.17)
             d.box("li", xs + 0.06, c1, xs + 0.23, c2)
             d.cuts("mcon", xs + 0.06, h1 + 0.06, xs + 0.23, h2 - 0.06, 0.17, 0.19)
@@ -243,11 +233,12 @@ def _rf_rows(d, x0, y0, nrow, nf, w=2.0, lvt=False, two=True, ext=(2.3, 2.3), so
             for st in row[kind]:
                 d.stack(st[0], s1, st[2], s2, "met1", "met2")
             d.box("met2", row[kind][0][0], s1, row[kind][-1][2], s2)
-        h1, h2 = row["ss"]
-        ends = {"left": [(x0 - 0.95, row["s"][0][2])], "right": [(xr + 0.95, row["s"][-1][0])]}
-        for tx, sx in ends.get(taps, ends["left"] + ends["right"] if taps == "both" else []):
-            d.tap(min(tx, tx + (0.5 if tx < x0 else -0.5)), y, max(tx, tx + (0.5 if tx < x0 else -0.5)), y + w)
-            d.box("met1", tx, h1, sx, h2)
+        if taps in ("left", "both"):
+            d.tap(x0 - 0.95, y, x0 - 0.45, y + w)
+            d.box("met1", x0 - 0.95, row["ss"][0], row["s"][0][2], row["ss"][1])
+        if taps in ("right", "both"):
+            d.tap(xr + 0.45, y, xr + 0.95, y + w)
+            d.box("met1", row["s"][-1][0], row["ss"][0], xr + 0.95, row["ss"][1])
         rows.append(row)
     return xr, ytop, rows, buses
 
@@ -296,8 +287,7 @@ def _rf_cs(d, x0, y0, nrow, nf, inner):
     device. P-tap strips 1 um below and above the array tie the substrate (latch-up: every row
     within 15 um). Returns the diffusion's right edge, the rows and the buses."""
     ext = (0.3, 2.8) if inner > 0 else (2.8, 0.3)
-    xr, ytop, rows, buses = _rf_rows(d, x0, y0, nrow, nf, so=0.4, sh=0.4, dli=True, short=True, dlen=0.6,
-                                     taps=None, ext=ext)
+    xr, ytop, rows, buses = _rf_rows(d, x0, y0, nrow, nf, ext=ext)
     yb, yt = buses[0][0], buses[-1][1]
     fx = xr + 0.3 if inner > 0 else x0 - 2.8
     d.stack(fx, yb, fx + 2.5, yt, "met1", "met4")
@@ -314,8 +304,8 @@ def _rf_cg(d, x0, y0, inner):
     strap lifts it to met3, where the caller's bars take the branch current. Returns the
     diffusion's right edge, the row and the ring's met1 strips."""
     ext = (0.3, 1.7) if inner > 0 else (1.7, 0.3)
-    xr, yt, rows, buses = _rf_rows(d, x0, y0, 1, 20, w=3.0, lvt=True, two=False, so=0.4, sh=0.4,
-                                   dli=True, short=True, dlen=0.6, taps="left" if inner > 0 else "right", ext=ext)
+    xr, yt, rows, buses = _rf_rows(d, x0, y0, 1, 20, w=3.0, lvt=True, two=False, ext=ext,
+                                   taps="left" if inner > 0 else "right")
     row = rows[0]
     for key, kind in (("ss", "s"), ("ds", "d")):
         d.stack(row[kind][0][0], row[key][0], row[kind][-1][2], row[key][1], "met2", "met3")
