@@ -403,7 +403,7 @@ def draw_rf(d):
     # M1 | C_B | M2: C_B's top plate (g2) beside M2's inner feeder, its bottom plate (d1) reached
     # from C_C4's above; each array's gate fed at its inner end
     cb, cbt = _rf_mim(d, 60.5, 71.5, 28.13, 28.13)
-    nr, nf, x1, ycs = 7, 30, 10.8, 75.5
+    nr, nf, x1, ycs = 7, 30, 10.8, 70.0
     xr1, rows, buses = _rf_cs(d, x1, ycs, nr, nf, 1)
     _rf_cs(d, X(xr1), ycs, nr, nf, -1)
     yb, yt = buses[0][0], buses[-1][1]
@@ -419,12 +419,13 @@ def draw_rf(d):
     mb("met3", xd1, yb, xd1 + 2.0, 101.8)
     # g1: C_in's top plate to M1's feeder; g2: C_B's top plate across to M2's feeder
     d.box("met4", xr1 + 0.3, 60.0, cin[0] + 3.0, yb + 1.3)
-    d.box("met4", cb[2] - 1.0, 70.5, X(xr1 + 0.3), yt)
+    d.box("met4", cb[2] - 1.0, yb + 1.3, X(xr1 + 0.3), yt)
     # R_B2 under M2's feeder: g2 at the top, vb2 at the bottom down to its stub
-    d.res(95.5, 61.2, 0.35, 9.1)
-    d.stack(94.7, 70.4, 96.7, 72.3, "met1", "met4")
-    d.stack(94.7, 59.2, 96.7, 61.2, "met1", "met4")
-    ports["vb2"] = ("met4", d.box("met4", 94.7, 0.0, 96.7, 61.2))
+    d.res(95.5, 55.2, 0.35, 9.1)
+    d.stack(94.7, 64.4, 96.7, 66.3, "met1", "met4")
+    d.box("met4", 93.0, 64.4, X(xr1 + 0.3), yb + 1.3)
+    d.stack(94.7, 53.2, 96.7, 55.2, "met1", "met4")
+    ports["vb2"] = ("met4", d.box("met4", 94.7, 0.0, 96.7, 55.2))
 
     # C_C4 (d1 below, g4 above) left of the axis and C_C3 (d2, g3) right of it, each beside the
     # device whose drain feeds its bottom plate; the gates cross over above them
@@ -502,13 +503,13 @@ def draw_rf(d):
         d.stack(x, H - 4.0, x + 4.0, H, "met3", "met5")
         ports[net] = ("met5", d.box("met5", x, H - 4.0, x + 4.0, H))
 
-    # gate resistance: M1 fed from C_in's plate corner through the met4 box (about 8 um by 11 um)
-    # into the foot of its feeder, which spreads the current up its height (a third of the
-    # stack's height / width counts, its four metals in parallel, 0.0172 ohm/sq); M2 from C_B's
-    # plate edge 5.5 um across the met4 box that runs the feeder's height
+    # gate resistance: M1 fed from C_in's plate corner through the met4 box, about 1.4 squares
+    # from the corner to the foot of its feeder, which spreads the current up its height (a third
+    # of the stack's height / width counts, its four metals in parallel, 0.0172 ohm/sq); M2 from
+    # C_B's plate edge 5.5 um across the met4 box that runs the feeder's height
     h = yt - yb
     feed = 0.0172 * h / 2.5 / 3
-    d.figures["m1_gate_ohm"] = round(_rf_gate_ohm(nr, nf, h, 0.047 * 8.0 / 11.0 + feed), 3)
+    d.figures["m1_gate_ohm"] = round(_rf_gate_ohm(nr, nf, h, 0.047 * 1.4 + feed), 3)
     d.figures["m2_gate_ohm"] = round(_rf_gate_ohm(nr, nf, h, 0.047 * 5.5 / h), 3)
     return (W, H), ports
 
