@@ -380,8 +380,8 @@ def draw_rf(d):
     cin, cint = _rf_mim(d, A - 27.31, 10.5, 54.62, 54.62)
     d.box("met3", cint[2] - 0.5, 44.5, 94.0, 47.5)
     d.stack(91.5, 44.5, 94.0, 47.5, "met3", "met5")
-    d.box("met5", 91.5, 45.0, 113.5, 47.0)
-    d.box("met5", 111.5, 45.0, 113.5, H)
+    d.box("met5", 91.5, 45.2, 113.5, 46.8)
+    d.box("met5", 111.9, 45.2, 113.5, H)
     ports["rfin"] = ("met5", d.box("met5", 109.5, H - 4.0, 113.5, H))
 
     # R_F: four legs in one column sharing their heads, fb / g1 / fb / g1 / fb, so only two heads
@@ -395,9 +395,9 @@ def draw_rf(d):
         else:
             d.stack(24.82, hd[1], 26.5, hd[3], "met1", "met2")
     d.box("met2", 24.82, yf - 2.08, 26.5, yf + 10.36)
-    d.box("met2", 8.5, yf + 3.1, 26.5, yf + 4.6)
+    d.box("met2", 8.5, yf + 3.35, 26.5, yf + 4.35)
     d.stack(8.5, yf + 2.6, 11.0, yf + 5.1, "met2", "met5")
-    d.box("met5", 8.5, yf + 2.6, 10.5, H)
+    d.box("met5", 8.5, yf + 2.6, 10.1, H)
     ports["fb"] = ("met5", d.box("met5", 8.5, H - 4.0, 12.5, H))
 
     # M1 | C_B | M2: C_B's top plate (g2) beside M2's inner feeder, its bottom plate (d1) reached
