@@ -375,10 +375,11 @@ def draw_rf(d):
     d.stack(A + 10.0, 6.6, A + 15.0, 7.4, "met2", "met4")
     ports["vdd"] = ("met4", d.box("met4", A + 10.0, 0.0, A + 15.0, 7.4))
 
-    # C_in low in the middle, its bottom plate (rfin) fed at its right tab from the pin down the
-    # right edge on met5; its top plate (g1) meets R_F and M1's feeder at its upper left corner
-    cin, cint = _rf_mim(d, A - 27.31, 10.5, 54.62, 54.62)
-    d.box("met3", cint[2] - 0.5, 44.5, 94.0, 47.5)
+    # C_in low in the middle, its bottom plate (rfin) fed at its right edge from the pin down the
+    # right edge of the block on met5; its top plate (g1) meets R_F and M1's feeder at its upper
+    # left corner
+    cin, cin3 = _rf_mim(d, A - 27.31, 10.5, 54.62, 54.62)
+    d.box("met3", cin3[2] - 0.5, 44.5, 94.0, 47.5)
     d.stack(91.5, 44.5, 94.0, 47.5, "met3", "met5")
     d.box("met5", 91.5, 45.2, 113.5, 46.8)
     d.box("met5", 111.9, 45.2, 113.5, H)
@@ -402,7 +403,7 @@ def draw_rf(d):
 
     # M1 | C_B | M2: C_B's top plate (g2) beside M2's inner feeder, its bottom plate (d1) reached
     # from C_C4's above; each array's gate fed at its inner end
-    cb, cbt = _rf_mim(d, 60.5, 71.5, 28.13, 28.13)
+    cb, _ = _rf_mim(d, 60.5, 71.5, 28.13, 28.13)
     nr, nf, x1, ycs = 7, 30, 10.8, 70.0
     xr1, rows, buses = _rf_cs(d, x1, ycs, nr, nf, 1)
     _rf_cs(d, X(xr1), ycs, nr, nf, -1)
