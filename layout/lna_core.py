@@ -135,14 +135,16 @@ class Drawing:
                                   x + w - (0.05 if w < 0.4 else 0.02), yhi - 0.03))
         return heads
 
-    def mim(self, x, y, w, l):
+    def mim(self, x, y, w, l, tab=True):
         """cap_mim_m3_1 of w by l with its capm lower left at (x, y). The top plate is met4 inside
-        the capm; met3 runs 2 um past its right edge for the bottom plate. Returns top, bottom tab."""
+        the capm; with tab, met3 runs 2 um past its right edge for the bottom plate, else the bottom
+        plate is reached at its edge, and no tab adds to its capacitance to the substrate.
+        Returns the top plate and the tab (or the bottom plate's met3)."""
         self.box("capm", x, y, x + w, y + l)
-        self.box("met3", x - 0.2, y - 0.2, x + w + 2.6, y + l + 0.2)
+        plate = self.box("met3", x - 0.2, y - 0.2, x + w + (2.6 if tab else 0.2), y + l + 0.2)
         top = self.box("met4", x + 0.195, y + 0.195, x + w - 0.195, y + l - 0.195)
         self.cuts("via3", x + 0.26, y + 0.26, x + w - 0.26, y + l - 0.26, 0.2, 0.2)
-        return top, (x + w + 1.2, y - 0.2, x + w + 2.6, y + l + 0.2)
+        return top, (x + w + 1.2, y - 0.2, x + w + 2.6, y + l + 0.2) if tab else plate
 
     def tap(self, x1, y1, x2, y2, kind="p", well=False, trim=0.0):
         """Substrate (p) or n-well (n) tap strip with its contacts up to met1; trim keeps the
@@ -270,16 +272,6 @@ def _rf_column(d, x, y, n, w=5.73, l=0.51):
     return heads
 
 
-def _rf_mim(d, x, y, w, l):
-    """cap_mim_m3_1 as Drawing.mim draws it but without the 2.4 um met3 tab: the bottom plate is
-    reached at its edge, and the tab's area would only add to its capacitance to the substrate.
-    Returns the top plate and the bottom plate's met3."""
-    d.box("capm", x, y, x + w, y + l)
-    top = d.box("met4", x + 0.195, y + 0.195, x + w - 0.195, y + l - 0.195)
-    d.cuts("via3", x + 0.26, y + 0.26, x + w - 0.26, y + l - 0.26, 0.2, 0.2)
-    return top, d.box("met3", x - 0.2, y - 0.2, x + w + 0.2, y + l + 0.2)
-
-
 def _rf_cs(d, x0, y0, nrow, nf, inner):
     """M1 or M2: nrow rows of nf 2 um fingers (L 0.15) sharing gate buses, from the lower left
     (x0, y0) of the first diffusion. The buses are fed from the inner end only (inner = 1: right,
@@ -378,7 +370,7 @@ def draw_rf(d):
     # C_in low in the middle, its bottom plate (rfin) fed at its right edge from the pin down the
     # right edge of the block on met5; its top plate (g1) meets R_F and M1's feeder at its upper
     # left corner
-    cin, cin3 = _rf_mim(d, A - 27.31, 10.5, 54.62, 54.62)
+    cin, cin3 = d.mim(A - 27.31, 10.5, 54.62, 54.62, tab=False)
     d.box("met3", cin3[2] - 0.5, 44.5, 94.0, 47.5)
     d.stack(91.5, 44.5, 94.0, 47.5, "met3", "met5")
     d.box("met5", 91.5, 45.2, 113.5, 46.8)
@@ -403,7 +395,7 @@ def draw_rf(d):
 
     # M1 | C_B | M2: C_B's top plate (g2) beside M2's inner feeder, its bottom plate (d1) reached
     # from C_C4's above; each array's gate fed at its inner end
-    cb, _ = _rf_mim(d, 60.5, 71.5, 28.13, 28.13)
+    cb, _ = d.mim(60.5, 71.5, 28.13, 28.13, tab=False)
     nr, nf, x1, ycs = 7, 30, 10.8, 70.0
     xr1, rows, buses = _rf_cs(d, x1, ycs, nr, nf, 1)
     _rf_cs(d, X(xr1), ycs, nr, nf, -1)
@@ -432,7 +424,7 @@ def draw_rf(d):
     # device whose drain feeds its bottom plate; the gates cross over above them
     ycc = 104.1
     for x in (A - 25.0, A + 2.8):
-        _rf_mim(d, x, ycc, 22.2, 22.2)
+        d.mim(x, ycc, 22.2, 22.2, tab=False)
     # M3 and M4 above M1 and M2, their sources on met3 bars that meet the drain collectors and
     # run over to the C_C bottom plates; d1 on down to C_B's corner
     y3 = ycc + 0.5
