@@ -189,8 +189,10 @@ def _rf_rows(d, x0, y0, nrow, nf, w=2.0, lvt=False, two=True, ext=(0.3, 0.3), ta
     the next. In each row a 0.4 um met2 strap runs 0.4 um in from each edge, the sources' on one
     side and the drains' on the other, and each source and drain strip has its mcon and met1 only
     under its own strap (staggered, which keeps the source and drain metal apart); a drain's li
-    and licon cover only 0.6 um around its strap, since the drain's series resistance costs
-    nothing and its capacitance to the gate and source does. The met1 buses run ext (left, right)
+    and licon cover only 0.6 um around its strap: the diffusion's series resistance this leaves
+    (about 0.45 ohm for M1, 14 ohm for M3, by hand) is in series with the drain current and costs
+    only a DC drop, while the drain's capacitance to the gate and source costs noise figure. The
+    met1 buses run ext (left, right)
     past the diffusion. taps ("left", "right" or "both"): a p-tap at that row end tied to the end
     source. Returns the diffusion's right edge and top, the rows ({"y", "s", "d": met1 strips,
     "ss", "ds": the straps' y ranges}) and the buses' met1 y ranges."""

@@ -19,31 +19,38 @@ L_g and the transformer are off the core, as lumped coils with Q = 10 at 4 GHz, 
 
 ## Results
 
-Every figure below is from the schematic (no layout is drawn yet), with estimated wiring capacitance, gate resistance, MIM bottom plates and well junctions, the coils of `bench/fixture.sp` and the mixer load on both outputs. The worst corner of the five is given. Each comes from `signoff sim signoff/frost-balun.toml BENCH`, which runs the bench at every corner of the specification, and the sampled rows from the same command with the fixed-seed samples that the configuration gives (100 at tt, 30 at ss_hot).
+The core is drawn (`layout/lna_core.py`), and every row below is judged on its capacitance extraction, with the reference from its schematic, the coils of `bench/fixture.sp` and the mixer load on both outputs. The view column says which netlist gave the figure: "extracted" is the drawn core under `signoff run signoff/frost-balun.toml` (five corners, and the fixed-seed samples that the configuration gives: 100 at tt, 30 at ss_hot), "schematic" the same command with `--schematic`. The worst corner of the five is given. The core's own configuration, `signoff/core.toml`, passes DRC (the KLayout deck and Magic's full rules), LVS and its gain row (21.4 dB at tt, 20.7 dB at ff_cold, extracted core fed an ideal reference current).
 
-| figure | limit | result | corner | bench |
-|---|---|---|---|---|
-| differential gain, least in 3.0 to 5.0 GHz | at least 8 dB | 19.98 dB | ff_cold | sparam |
-| S11, largest in band | at most -7 dB | -7.77 dB | ss_hot | sparam |
-| S11, worst of 30 mismatch samples | at most -7 dB | -7.62 dB | ss_hot | sparam |
-| noise figure, largest in band | at most 5.5 dB | 4.87 dB | ss_hot | noise |
-| noise figure, worst of 30 mismatch samples | at most 5.5 dB | 4.96 dB | ss_hot | noise |
-| noise figure at tt (stretch) | at most 4 dB | 3.85 dB | tt | noise |
-| amplitude imbalance, largest in band | at most 0.5 dB | 0.25 dB | ss_hot | sparam |
-| phase imbalance, largest in band | at most 5 deg | 2.32 deg | ff_cold | sparam |
-| phase imbalance at 4 GHz, mean plus and minus 3 sigma, 100 samples | within 6 deg | -1.90 to -1.49 deg | tt | mismatch |
-| total power | at most 14 mW | 13.70 mW | tt | tran |
-| supply current, sigma over mean of 100 samples | at most 2% | 1.86% | tt | operating |
-| transient gain of a 4 GHz tone | at least 8 dB | 21.31 dB at tt, 20.60 dB worst | tt, ff_cold | tran |
-| stability factor mu, 0.1 to 20 GHz | above 1 | 1.46 | ss_hot | sparam |
-| kick decay ratio (600 to 700 ns over 0 to 100 ns after the kick) | at most 0.1 | 0.016 | ss_hot | kick |
-| reference current after a 1 ms ramp over a 1 ns step | 0.95 to 1.05 | 0.988 to 1.002 | all | startup |
-| supply current after a 1 ms ramp of the whole LNA over its operating point | 0.98 to 1.02 | 1.0001 to 1.0002 | all | biasstart |
-| vb3 200 us after a start from the dead cascode-bias loop, over its operating point | 0.98 to 1.02 | 1.000 | all | biasstart |
-| headroom across the vb3 source PMOS | at least 0.2 V | 0.276 V nominal, 0.264 V worst of 30 samples | ss_hot | operating |
-| IIP3 (stretch) | at least -10 dBm | -3.74 dBm | tt | iip3 |
+| figure | limit | result | corner | view | bench |
+|---|---|---|---|---|---|
+| differential gain, least in 3.0 to 5.0 GHz | at least 8 dB | 20.08 dB | ff_cold | extracted | sparam |
+| S11, largest in band | at most -7 dB | -8.18 dB | ss_hot | extracted | sparam |
+| S11, worst of 30 mismatch samples | at most -7 dB | -7.80 dB | ss_hot | extracted | sparam |
+| noise figure, largest in band | at most 5.5 dB | 5.11 dB | ss_hot | extracted | noise |
+| noise figure with 0.13 dB per ohm of drawn gate resistance | at most 5.5 dB | 5.33 dB | ss_hot | extracted | noise |
+| noise figure, worst of 30 mismatch samples | at most 5.5 dB | 5.27 dB | ss_hot | extracted | noise |
+| noise figure at tt (stretch) | at most 4 dB | 3.92 dB | tt | extracted | noise |
+| M1's whole gate resistance, from the drawn geometry | at most 1 ohm | 0.898 ohm (M2 0.795 ohm) | all | drawn | noise |
+| amplitude imbalance, largest in band | at most 0.5 dB | 0.31 dB | ss_hot | extracted | sparam |
+| phase imbalance, largest in band | at most 5 deg | 3.29 deg | ff_cold | extracted | sparam |
+| phase imbalance at 4 GHz, mean plus and minus 3 sigma, 100 samples | within 6 deg | -2.71 to -2.04 deg | tt | extracted | mismatch |
+| total power | at most 14 mW | 13.70 mW | tt | extracted | tran |
+| supply current, sigma over mean of 100 samples | at most 2% | 2.76%, not met (1.86% on the schematic) | tt | extracted | operating |
+| transient gain of a 4 GHz tone | at least 8 dB | 21.43 dB at tt, 20.78 dB worst | tt, ff_cold | extracted | tran |
+| stability factor mu, 0.1 to 20 GHz | above 1 | 1.49 | ss_hot | extracted | sparam |
+| kick decay ratio (600 to 700 ns over 0 to 100 ns after the kick) | at most 0.1 | 0.020 | ss_hot | extracted | kick |
+| reference current after a 1 ms ramp over a 1 ns step | 0.95 to 1.05 | 0.988 to 1.002 | all | schematic (reference only) | startup |
+| supply current after a 1 ms ramp of the whole LNA over its operating point | 0.98 to 1.02 | 1.0001 to 1.0002 | all | extracted | biasstart |
+| vb3 200 us after a start from the dead cascode-bias loop, over its operating point | 0.98 to 1.02 | 1.000 | all | extracted | biasstart |
+| headroom across the vb3 source PMOS | at least 0.2 V | 0.257 V nominal, 0.245 V worst of 30 samples | ss_hot | extracted | operating |
+| IIP3 (stretch) | at least -10 dBm | -3.13 dBm | tt | extracted | iip3 |
+| area of the drawn core (stretch, not bound) | none | 63,875 um2 | | drawn | |
 
-The same benches were run at 16 corner crossings outside CI (`make crossings`), where every row holds; the design notes give the figures. The model agreement row is not met yet, because the model bench is not written. The core is not drawn yet. `signoff/pending` lists what is still open.
+The supply-current spread is the one row missed: the extraction gives each drawn finger of the M1 replica its own mismatch, and a large enough replica would need more power than the 14 mW limit leaves; the design notes give three attempts. The model agreement row is not met yet, because the model bench is not written. `signoff/pending` lists what is still open. The design notes give the figures at the 16 corner crossings (`make crossings`).
+
+![The drawn core: the mirrors with their filter capacitors below, the RF block above with its pins on the top edge](doc/lna_core.png)
+
+The picture is the drawn core from `make png`: the mirrors and their nine filter MIMs at the bottom, and above them the RF block, a mirror image about its vertical axis, with C_in at its foot, M1, C_B and M2 above it, M3 and M4 over M1 and M2, the two C_C, the R_D row and the pins on the top edge.
 
 ## Getting started
 
@@ -53,7 +60,7 @@ You need ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with the packag
     make typ        # S-parameters, .noise and imbalance of the whole LNA at 1.8 V, 27 C, as a table
     make test       # the measurement code's tests
 
-`make corners` runs every bench at the five corners, with the fixed-seed mismatch samples of the sampled rows. `make crossings` runs the benches of each block at the corner crossings of `bench/crossings.toml`, which CI does not run, since CI holds to the specification's five corners. `make layout`, `make post`, `make model` and `make datasheet` are not written yet. `.ci/run` is what CI runs: it installs the packages, runs `make test`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
+`make gds` draws the core into `build/layout/lna_core.gds` and writes the figures of its geometry (M1's and M2's gate resistance) beside it; every run that simulates the LNA needs it. `make layout` draws the core and runs signoff's DRC, LVS and extraction on it (`signoff/core.toml`), leaving the extracted netlist in `build/extracted/lna_core.spice`. `make post` runs every bench at the five corners on the extracted core, and `make corners` the same on the schematic. `make png` draws `doc/lna_core.png`. `make crossings` runs the benches of each block at the corner crossings of `bench/crossings.toml`, which CI does not run, since CI holds to the specification's five corners. `make model` and `make datasheet` are not written yet. `.ci/run` is what CI runs: it installs the packages, runs `make test` and `make gds`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
 
 ## Ports
 
@@ -64,7 +71,10 @@ You need ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with the packag
 | fb | in | top of the transformer secondary |
 | vb1 | out | bias and AC ground of the secondary's other end (10 pF to vss inside) |
 | tapp, tapn | out | ends of the transformer primary, whose center tap is vdd |
-| vdd, vss | supply | 1.62 to 1.98 V |
+| iref | in | 66 uA from the reference into the mirrors' input diode |
+| vdd, vss | supply | 1.62 to 1.98 V; vss is the only ground and taps the substrate |
+
+The drawn core has rfin, fb, vb1, tapn, outn, outp and tapp on met5 at its top edge, and iref, vdd and vss on met4 at its bottom edge, each labelled on its metal.
 
 ## Layout of the repository
 
@@ -72,7 +82,8 @@ You need ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with the packag
 |---|---|
 | circuit | one SPICE subcircuit a block: cs_stages, balancer, load, mirrors, reference, and lna_core and lna above them |
 | bench | the ngspice decks that signoff runs, `fixture.sp` with the coils and the mixer load, and `crossings.toml`, the corner crossings of `make crossings` |
+| layout | `lna_core.py`, the klayout.db script that draws the core |
 | frost_balun | measurement code (`measure.py`), the input-network equations (`model.py`) and the `make typ` table |
-| signoff | the locked limits, the project's configuration and `pending` |
+| signoff | the locked limits, the project's configuration of the whole LNA, `core.toml` for the drawn core's DRC, LVS and extraction, and `pending` |
 | tests | pytest cases of the measurement code, their inputs in `tests/cases`, planted faults in `tests/faults` |
 | doc | design notes and the design review table |

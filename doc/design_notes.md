@@ -19,7 +19,7 @@ The architecture asked for M3 and M4 as wide as M1. In a scratch run at tt with 
 
 The cause is that the swings at d1 and d2 are far from opposite. M2 must copy M1's current, so d1 swings about as much as the gate of M1, while d2 barely moves when gm2 equals gm3. Every term that depends on the source voltage alone (cdb, gds and any body effect) then feeds the two outputs differently. The swings become opposite when gm2 is about twice gm3.
 
-M3 and M4 were therefore made narrow, 40 um of nfet_01v8_lvt, which brought the scratch result to 0.17 dB and 2.1 deg. A scratch sweep of their width from 40 to 200 um showed the imbalance rising steadily with width. On the schematic at tt, gm3 is 17.7 mS against 50.3 mS for gm2 (operating point with device probes, not a bench of the project). The low-threshold device keeps vb3 low enough for its PMOS source at ss_cold. With the present bias, the `operating` bench gives vb3 of 1.20 V at ss_cold and leaves at least 0.276 V across the vb3 source PMOS at the five corners (schematic).
+M3 and M4 were therefore made narrow, 40 um of nfet_01v8_lvt, which brought the scratch result to 0.17 dB and 2.1 deg. A scratch sweep of their width from 40 to 200 um showed the imbalance rising steadily with width. On the schematic at tt, gm3 is 17.7 mS against 50.3 mS for gm2 (operating point with device probes, not a bench of the project). The low-threshold device keeps vb3 low enough for its PMOS source at ss_cold. With the bias of that time, the `operating` bench gave vb3 of 1.20 V at ss_cold and left at least 0.276 V across the vb3 source PMOS at the five corners (schematic). Once the core was drawn, M3 and M4 went to 60 um in 3 um fingers (see "Extracted capacitance of the first drawn core").
 
 ## Body effect in the balancer
 
@@ -27,7 +27,7 @@ With the bodies of M3 and M4 at vss, the scratch run at tt gave 28.6 deg of phas
 
 ## Gate resistance
 
-The kit's MOS models carry no gate resistance. M1 and M2 are drawn as 2 um fingers contacted at both ends, and `cs_stages` carries the estimated gate and route resistance (0.6 ohm for M1, 0.4 ohm for M2). With 27 ohm in place of the 0.6 ohm, as for 10 um fingers contacted at one end, a copy of the schematic gave a noise figure of 6.71 dB at tt and 8.04 dB at ss_hot (`signoff sim ... noise`), against 4.13 dB and 5.23 dB.
+The kit's MOS models carry no gate resistance. M1 and M2 are 2 um fingers contacted at both ends. Until the core was drawn, `cs_stages` carried an estimated gate and route resistance (0.6 ohm for M1, 0.4 ohm for M2); the drawn figures and how they are judged are in "Gate resistance of the drawn core". With 27 ohm in place of the 0.6 ohm, as for 10 um fingers contacted at one end, a copy of the schematic gave a noise figure of 6.71 dB at tt and 8.04 dB at ss_hot (`signoff sim ... noise`), against 4.13 dB and 5.23 dB.
 
 ## Noise margin at ss_hot
 
@@ -51,9 +51,9 @@ Failures met on the way, each from copies of the schematic under `signoff sim`:
 
 ## R_F legs and well junctions
 
-Magic's rules reject a res_high_po body shorter than 0.51 um, and R_F had legs of 0.35 um. R_F is now six legs of 5.73 um by 0.51 um, 16.9 ohm in all (a lone-resistor operating point at tt), which keeps every row.
+Magic's rules reject a res_high_po body shorter than 0.51 um, and R_F had legs of 0.35 um. R_F became six legs of 5.73 um by 0.51 um, 16.9 ohm in all (a lone-resistor operating point at tt), which kept every row. It is four such legs now, 25.4 ohm (see "Extracted capacitance of the first drawn core").
 
-Magic does not extract the p-well to deep n-well junction, so the drawn core's schematic can hold no diode_pw2dn, and the kit's diode model stalled the supply ramp of the whole LNA. With the diodes, the biasstart bench stopped on 'timestep too small' at 5 us at ss_hot and at 551 us at tt, and at 7.1 us and 548 us with gear integration. Each junction is now a fixed capacitor from d1 or d2 to vdd of 44.6 fF, the kit's diode at 1.4 V of reverse bias for 126 um2 and 46 um of perimeter (a plain ngspice AC run of the lone diode at tt). With them every ramp completes, at the five corners and the crossings. Magic's extraction gives about 2.65 fF for 20 um2 of well, so the extracted core will carry less junction capacitance than the schematic.
+Magic does not extract the p-well to deep n-well junction as a diode, so the drawn core's schematic can hold no diode_pw2dn, and the kit's diode model stalled the supply ramp of the whole LNA. With the diodes, the biasstart bench stopped on 'timestep too small' at 5 us at ss_hot and at 551 us at tt, and at 7.1 us and 548 us with gear integration. Each junction then became a fixed capacitor from d1 or d2 to vdd of 44.6 fF, the kit's diode at 1.4 V of reverse bias for 126 um2 and 46 um of perimeter (a plain ngspice AC run of the lone diode at tt). With them every ramp completed, at the five corners and the crossings. Now that the core is drawn, the schematic that LVS compares holds no junction, and Magic's extraction carries each as 7.9 fF from d1 or d2 to vdd (the drawn wells are smaller than the estimate's), with which every ramp completes too.
 
 ## Bias
 
@@ -122,6 +122,79 @@ Each block's benches were run at 16 crossings of the specification's ranges (slo
 | startup_alive | 46.7 uA, ss_cold | 46.1 uA, ff_cold_1v62_high |
 
 CI runs only the specification's five corners, so the crossings are not gated and are run again by hand after a change to a block.
+
+## The drawn core
+
+`layout/lna_core.py` draws lna_core with klayout.db (`make gds`): a few device shapes (MOS rows, res_high_po legs, MIMs, taps, isolated p-wells and via stacks), each first passed through signoff's DRC and LVS on a small test cell, then the RF block (cs_stages, balancer and load) above the mirrors, joined by met3 tracks between met4 risers. `make layout` runs signoff's DRC (the KLayout deck and Magic's full rules), LVS and extraction on it (`signoff/core.toml`), and both pass; the core is 200 um by 330 um in its bounding box, 63,875 um2. The schematic that LVS compares holds kit devices only: the estimated wire loads, gate resistances and well junctions left `cs_stages`, `balancer` and `load`, and every row is now simulated on the capacitance extraction of the core with the reference from its schematic.
+
+What the drawing does for matching and noise:
+- The RF block is a mirror image about its vertical axis: M1 and M2, M3 and M4 (each in its own isolated p-well in deep n-well, body tied to source), the two C_C side by side, outn and outp on met4 and met5 to pins on the top edge.
+- M1 and M2 are seven rows of 30 fingers of 2 um, with every finger contacted at both ends. Neighbouring rows are mirrored so that they share a gate bus (8 buses, not 14), and no gate metal runs over the devices.
+- The source and drain strips are staggered: each strip's mcons and met1 lie only under its own strap, and the drain li covers 0.6 um around the drain strap. The contacts sit 0.3 um from one end of the finger, so this adds drain resistance that the capacitance extraction does not carry. By hand, with the kit's 120 ohm/sq n+ diffusion, a 0.29 um drain and the current entering uniformly along each finger, it is about 47 ohm for each drain region of M1 and 0.45 ohm for its 105 in parallel, and about 142 ohm for each of M3's 3 um fingers' regions, 14 ohm for its ten. Each sits in series with a transistor's drain current, which it does not change, so its cost is the DC drop: 1.6 mV at M1, and 50 mV at M3 out of the 0.92 V between outp and d2 at tt (vds_m4 of the sparam bench, which does not see the drop).
+- The R_D legs of both sides alternate in one row (n p n p n p n p) between two dummies shorted to vss, 1.77 um apart.
+- Taps run beside every device row for Magic's latch-up rules, and vss is the only ground that taps the substrate.
+
+## Extracted capacitance of the first drawn core
+
+The first drawing passed DRC and LVS but failed three rows at ss_hot on the extraction (`signoff run signoff/frost-balun.toml`): noise figure 5.96 dB, S11 -5.56 dB and amplitude imbalance 0.56 dB, against 4.87 dB, -7.77 dB and 0.25 dB on the schematic with its estimates. The 30 mismatch samples gave 6.10 dB and -5.48 dB. The cause was the drawn capacitance on the RF nets, well above the estimates: for example 104 fF from g1 to vss (20 fF estimated), 122 fF from d1 to vss (15 fF) and 14 fF from outn to outp (none).
+
+Copies of the extracted netlist with one capacitance removed at a time, simulated through the configuration's `extracted` key at ss_hot, showed where it cost. Removing g1 to vss took 0.56 dB off the noise figure, d1 to g1 0.44 dB, d1 to vss 0.27 dB and g2 to vss 0.24 dB; removing outn to outp took S11 from -5.56 to -6.29 dB. A test row of 30 fingers of 2 um, extracted alone, had 12.8 fF from drain to source, 10.7 fF from gate to source and substrate and 2.5 fF from drain to gate; staggering the source and drain met1 cut the first to 7.2 fF.
+
+The fix was in two parts:
+1. The RF block was redrawn for less capacitance: shared gate buses, staggered strips, no gate metal over the devices, C_B between M1 and M2, M3 and M4 straight above them, R_F at C_in's corner, the R_D legs spaced and the output buses apart. The drawn capacitance on the RF nets, in fF (`signoff extract signoff/core.toml lna_core`, summed by net pair):
+
+| pair | first drawing | now |
+|---|---|---|
+| g1 to vss | 104.1 | 55.5 |
+| d1 to g1 | 30.2 | 12.5 |
+| d1 to vss | 121.6 | 52.1 |
+| d2 to vss | 114.8 | 37.4 |
+| g2 to vss | 103.4 | 50.8 |
+| outn to outp | 13.9 | 2.5 |
+| outn to vss | 21.7 | 20.4 |
+| outp to vss | 17.6 | 18.0 |
+| d1 to d2 | 11.5 | 0.8 |
+| fb to vss | 3.8 | 15.3 |
+
+2. The circuit was retuned on the extraction. Widening M3 and M4 took the noise figure at ss_hot from 6.28 dB (30 um) through 5.96 dB (40 um) to 5.66 dB (70 um) and 5.56 dB (100 um) on the first drawing, while the phase imbalance rose from 1.1 to 5.1 deg; 60 um in 3 um fingers was taken, with the vb3 replica in 3 um fingers to match. R_F of four legs (25.4 ohm) in place of six took S11 from -5.56 to -6.13 dB for 0.06 dB of noise figure. C_B's bottom plate moved to d1, where its substrate capacitance meets the low impedance of M3's source, not the gate of M2.
+
+Outn needs a few fF more than outp to make up for M2's delay: drawing outn's capacitance below outp's during the redraw took the phase imbalance to 4.75 deg at ss_cold, and placing the outn bus below the outp bus brought it back to about 3 deg.
+
+With both, every binding row passes on the extracted core at the five corners (`signoff run signoff/frost-balun.toml`): noise figure 5.11 dB and S11 -8.18 dB at ss_hot, 5.27 dB and -7.80 dB at worst over the 30 samples there, amplitude imbalance 0.31 dB (ss_hot) and phase imbalance 3.29 deg (ff_cold). The noise figure at tt is 3.92 dB, so the stretch row still holds.
+
+## Gate resistance of the drawn core
+
+`layout/lna_core.py` computes M1's and M2's whole gate resistance from the sizes it draws, with Magic's sky130A values (poly 48.2 ohm/sq, 152 ohm a poly contact, 9.3 ohm an mcon, 0.125 ohm/sq on met1 and met2, 0.047 ohm/sq on met3 and met4, 4.5 and 3.41 ohm a via): the fingers in parallel, each contacted at both ends (R_sh W / 12 L), the shared buses with their two contact rows, the feeder's vias and the route from the capacitor plate. `make gds` prints and writes them to `build/layout/lna_core.figures`: 0.898 ohm for M1 and 0.795 ohm for M2.
+
+The capacitance extraction carries no resistance, so the cost is kept as project rows, not in the netlist: `nf_gate_resistance` adds 0.13 dB for each ohm of M1's and M2's together to the noise row's figure at every corner and holds it to 5.5 dB (5.33 dB at ss_hot), and `gate_resistance` holds M1's to 1 ohm. The noise bench's post step reads the figures file. This was chosen over a resistor in the netlist because the extracted netlist is Magic's and must match the schematic that LVS compares, which can hold no such resistor. The rate is the larger of the design review's 0.13 dB per ohm and what a copy of the schematic gave at ss_hot with 1 ohm in series with one gate (`signoff sim ... noise --corner ss_hot`, no other estimates): 0.089 dB per ohm for M1's gate and 0.002 dB per ohm for M2's. The same copies moved S11 by 0.03 dB or less per ohm, inside its margin of 1.2 dB at ss_hot, so S11 carries no such row.
+
+The architecture feeds M1's gate bus from both sides. The drawing feeds each gate bus from the inner end of its row only, by a 2.5 um feeder: feeding both ends and joining them with met4 added 9.8 fF from gate to vss on a test cell for about 0.1 ohm less, and 9.8 fF costs more noise figure than 0.1 ohm. Every finger is still contacted at both ends, and M1's whole gate resistance stays below 1 ohm.
+
+## Supply-current spread on the drawn core
+
+The supply-current spread row (sigma over mean at most 2%, 100 samples at tt) gives 2.76% on the extracted core, against 1.86% on the schematic, and stays pending. The extraction writes each finger as its own device, and the kit gives each its own mismatch: 31 separate fingers of 2 um carrying 0.5 mA spread their gate voltage by 1.82 to 1.86 mV over 100 samples, against 1.50 mV for one device of 62 um in 31 fingers (a scratch deck through `signoff sim --samples 100` at tt). On the extraction vb1 spreads by 2.2 mV, against 1.5 mV on the schematic, and the supply current follows vb1 (correlation 0.97). Three attempts, each on a copy of the extracted netlist and its schematic (`signoff sim signoff/frost-balun.toml operating --corner tt --samples 100`):
+1. As drawn, 31 replica fingers: 2.76%.
+2. The replica's area doubled at the same current (4 um fingers): 2.09%. The replica's gate voltage is most of the spread, and twice its area is still not enough; at M1's current density twice the area draws 0.52 mA more, which puts the power at about 14.6 mW.
+3. 39 replica fingers with the replica's PMOS source widened to match: 2.13%, at 14.28 mW of power at tt, over the 14 mW limit.
+
+The power row leaves 0.30 mW (13.70 mW at tt), which buys about 0.17 mA, so the row is out of reach with this bias while the replica sets vb1 directly. A bias that senses the branch current (for example the output common mode against a scaled R_D) would take the replica out of the spread, at the cost of a loop to keep stable.
+
+## Layout rules met
+
+- Two via stacks drawn over each other put their via3 arrays at different offsets, and the merged cuts failed KLayout's via3.1 and via3.2. A stack is never drawn over another.
+- A riser with no via2 onto its bus left M3's drain unconnected; LVS said "port outn lacks 1 nfet_01v8_lvt source/drain".
+- Resistor legs drawn side by side merge their rpm, but their npc boxes ended 0.2 um apart, under npc.2's 0.27 um. Each bank of legs has one npc, rpm and psdm box.
+- Where two isolated p-well rings overlap, each tap centred its own contact array and the arrays collided (licon.2, mcon.2). The mirrors' wells are 6.12 um apart, a multiple of both contact pitches, so the contacts coincide.
+- Legs sharing a resistor head put their licon slots 0.08 um out of step (ct.1_b, ct.2); the shared-head column draws each head once.
+- A resistor's psdm and a tap's psdm need 0.38 um between them (psdm.1); met3 wider than 3 um needs 0.4 um of space (met3.3c/d); a via4 stack at a MIM's top plate must overlap the plate's met4 (met4.5b).
+- The 3 um fingers made M3's p-well ring taller, and it touched a dummy's met1: vdd shorted to vss in LVS until M3 moved down.
+- Resistor legs in series (xrshift as four legs of 26 um) and in parallel merge against the schematic's single devices in LVS.
+
+## Planted faults in the drawn core
+
+Once the core is simulated from its layout, a fault in a block's schematic alone no longer reaches the simulation, and the extraction fails to match. The planted fault that leaves the mirrors' start-up leg out (`mirrors_startup_missing`) now removes it from the schematic and the drawing, and the configuration redraws the core with `make gds` before the run. It fails `bias_restart` again.
+
+The layout fault `m4_deep_nwell_missing` (`signoff/core.toml`) leaves the deep n-well out under M4, so M4's p-well is the substrate and the tap that ties its body to d2 ties d2 to vss. LVS catches it: d2 merges with vss.
 
 ## Checks of the benches
 
