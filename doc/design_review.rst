@@ -90,8 +90,8 @@ The plan of frost-balun was reviewed before design work, and a second set of cas
    * - D3
      - The drawn gate route can spend the whole noise margin, which a capacitance-only extraction cannot see; 5.23 dB at ss_hot left 0.27 dB.
      - medium
-     - C_in 6 pF, C_B 1.6 pF, M1 and M2 of 210 fingers, R_D 110 ohm, MIM bottom plates estimated: 4.87 dB at ss_hot on the nominal schematic, 0.63 dB of margin. The drawn gate resistance is not computed yet.
-     - nf row; the gate-resistance figure and its cost come with the drawn core (pending)
+     - C_in 6 pF, C_B 1.6 pF, M1 and M2 of 210 fingers, R_D 110 ohm: 4.87 dB at ss_hot on the nominal schematic. Drawn: the script computes M1's whole gate resistance (0.898 ohm) and M2's (0.795 ohm) from the drawn geometry with the kit's sheet and contact resistances, and the cost of 0.13 dB per ohm is added to the extracted core's noise figure: 5.33 dB at ss_hot.
+     - project rows nf_gate_resistance and gate_resistance on the extracted core; nf row
    * - D4
      - The kick bench's window (5 to 10 ns) sees the bias settling, not a slow common-mode tail, which grew after it at ss_cold.
      - medium
