@@ -106,22 +106,22 @@ decay_ratio is 0.016 at worst, at ss_hot (`signoff sim signoff/frost-balun.toml 
 
 ## Corner crossings
 
-Each block's benches were run at 16 crossings of the specification's ranges (slow and fast transistors at both supply ends and both temperatures, the passives opposite the transistors, sf, fs and tt), with `make crossings`, which runs `signoff sim bench/crossings.toml operating sparam noise tran kick startup biasstart --samples 0`. Every row holds at every crossing, on the schematic. The figures nearest their limits:
+Each block's benches were run at 16 crossings of the specification's ranges (slow and fast transistors at both supply ends and both temperatures, the passives opposite the transistors, sf, fs and tt), with `make crossings`, which runs `signoff sim bench/crossings.toml operating sparam noise tran kick startup biasstart --samples 0`. Every row holds at every crossing, first on the schematic with its estimates and again on the extracted core (the drawing of "Extracted capacitance of the first drawn core", about 13 minutes). The figures nearest their limits:
 
-| row | worst of the five corners | worst crossing |
-|---|---|---|
-| noise figure | 4.87 dB, ss_hot | 4.71 dB, ss_hot_1v98_high |
-| S11 | -7.77 dB, ss_hot | -7.99 dB, fs_hot_1v62_high |
-| gain | 19.98 dB, ff_cold | 19.25 dB, ss_cold_1v62_low |
-| amplitude imbalance | 0.254 dB, ss_hot | 0.258 dB, ff_hot_1v62_low |
-| phase imbalance | 2.32 deg, ff_cold | 3.33 deg, ff_cold_1v62_high |
-| mu | 1.46, ss_hot | 1.43, fs_hot_1v98_low |
-| vb3 source headroom | 0.276 V, ss_hot | 0.241 V, fs_hot_1v62_high |
-| kick decay_ratio | 0.016, ss_hot | 0.025, ff_hot_1v98_high |
-| reference start-up ratio | 0.988 to 1.002 | 0.988 to 1.015 |
-| startup_alive | 46.7 uA, ss_cold | 46.1 uA, ff_cold_1v62_high |
+| row | schematic: five corners | schematic: worst crossing | extracted: five corners | extracted: worst crossing |
+|---|---|---|---|---|
+| noise figure | 4.87 dB, ss_hot | 4.71 dB, ss_hot_1v98_high | 5.11 dB, ss_hot | below ss_hot's |
+| S11 | -7.77 dB, ss_hot | -7.99 dB, fs_hot_1v62_high | -8.18 dB, ss_hot | below ss_hot's |
+| gain | 19.98 dB, ff_cold | 19.25 dB, ss_cold_1v62_low | 20.08 dB, ff_cold | 19.36 dB, ss_cold_1v62_low |
+| amplitude imbalance | 0.254 dB, ss_hot | 0.258 dB, ff_hot_1v62_low | 0.307 dB, ss_hot | below ss_hot's |
+| phase imbalance | 2.32 deg, ff_cold | 3.33 deg, ff_cold_1v62_high | 3.29 deg, ff_cold | 4.80 deg, ff_cold_1v62_high |
+| mu | 1.46, ss_hot | 1.43, fs_hot_1v98_low | 1.49, ss_hot | 1.47, ss_hot_1v98_high |
+| vb3 source headroom | 0.276 V, ss_hot | 0.241 V, fs_hot_1v62_high | 0.257 V, ss_hot | 0.218 V, fs_hot_1v62_high |
+| kick decay_ratio | 0.016, ss_hot | 0.025, ff_hot_1v98_high | 0.020, ss_hot | 0.031, ff_hot_1v98_high |
+| reference start-up ratio | 0.988 to 1.002 | 0.988 to 1.015 | 0.988 to 1.002 | 0.988 to 1.015 |
+| startup_alive | 46.7 uA, ss_cold | 46.1 uA, ff_cold_1v62_high | 46.7 uA, ss_cold | 46.1 uA, ff_cold_1v62_high |
 
-CI runs only the specification's five corners, so the crossings are not gated and are run again by hand after a change to a block.
+The phase imbalance at ff_cold_1v62_high (fast transistors, 1.62 V, -40 C, passives high) is the crossing with the least margin, 0.2 deg. CI runs only the specification's five corners, so the crossings are not gated and are run again by hand after a change to a block.
 
 ## The drawn core
 
