@@ -16,9 +16,9 @@ def main():
     frequency, _, _, curves = sparam_curves(sparam_dir)
     noise = read_table(os.path.join(noise_dir, "nf.txt"), ["frequency", "nf_db"])
 
-    # one row per frequency, schematic at tt
+    # one row per frequency, extracted core at tt
     print()
-    print("frost-balun at tt (1.8 V, 27 C), schematic, from the sparam and noise benches")
+    print("frost-balun at tt (1.8 V, 27 C), extracted core with the reference from its schematic, from the sparam and noise benches")
     print(f"{'f (GHz)':>8} {'gain (dB)':>10} {'S11 (dB)':>9} {'NF (dB)':>8} {'amp imb (dB)':>13} {'phase imb (deg)':>16}")
     for point in POINTS_GHZ:
         index = int(np.argmin(np.abs(frequency - point * 1e9)))
