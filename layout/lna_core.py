@@ -26,6 +26,11 @@ CUTS = [("mcon", 0.17, 0.19, 0.03, 0.06), ("via", 0.15, 0.17, 0.055, 0.085),
         ("via4", 0.8, 0.8, 0.31, 0.31)]
 
 
+def ncut(length, size, space):
+    """Cuts of this size and space in a row of this length, at least one, as Drawing.cuts places them."""
+    return max(1, int((length - size) / (size + space) + 1e-6) + 1)
+
+
 class Drawing:
     """One cell and the few shapes the core needs."""
 
@@ -52,8 +57,7 @@ class Drawing:
     def cuts(self, layer, x1, y1, x2, y2, size, space):
         """As many square cuts as fit in the box, centred in it."""
         pitch = size + space
-        nx = max(1, int((x2 - x1 - size) / pitch + 1e-6) + 1)
-        ny = max(1, int((y2 - y1 - size) / pitch + 1e-6) + 1)
+        nx, ny = ncut(x2 - x1, size, space), ncut(y2 - y1, size, space)
         ox = (x1 + x2 - (nx - 1) * pitch - size) / 2
         oy = (y1 + y2 - (ny - 1) * pitch - size) / 2
         for i in range(nx):
@@ -70,18 +74,17 @@ class Drawing:
             ex, ey = (side, end) if x2 - x1 < y2 - y1 else (end, side)
             self.cuts(name, x1 + ex, y1 + ey, x2 - ex, y2 - ey, size, space)
 
-    def mos(self, x0, y0, w, l, nf, kind="n", lvt=False, both=False, gate_width=0.23, gate_ext=0.0):
+    def mos(self, x0, y0, w, l, nf, kind="n", lvt=False):
         """nf fingers of width w and length l, gates vertical, from (x0, y0) at the lower left of
-        the diffusion. The poly bus above (and below when both) contacts every finger; its met1 runs
-        gate_ext past the diffusion's ends. Returns the met1 strips of the sources and drains (even index: source) and the gate buses."""
+        the diffusion. The poly bus above contacts every finger. Returns the met1 strips of the
+        sources and drains (even index: source) and the gate bus."""
         sd = 0.29
         xr = x0 + nf * l + (nf + 1) * sd
         yt = y0 + w
         self.box("diff", x0, y0, xr, yt)
         self.box("nsdm" if kind == "n" else "psdm", x0 - 0.125, y0 - 0.125, xr + 0.125, yt + 0.125)
-        ends = [1, -1] if both else [1]
         if lvt:
-            self.box("lvtn", x0 - 0.18, y0 - (0.67 if both else 0.31), xr + 0.18, yt + 0.67)
+            self.box("lvtn", x0 - 0.18, y0 - 0.31, xr + 0.18, yt + 0.67)
         strips = []
         for i in range(nf + 1):
             xs = x0 + i * (sd + l)
@@ -92,24 +95,17 @@ class Drawing:
             ym = (y0 + yt) / 2
             strips.append(self.box("met1", xs + 0.015, ym - (n * 0.36 - 0.19) / 2 - 0.06,
                                    xs + 0.275, ym + (n * 0.36 - 0.19) / 2 + 0.06))
-        buses = []
-        for s in ends:
-            base = yt if s > 0 else y0
-            for i in range(nf):
-                xg = x0 + sd + i * (sd + l)
-                self.box("poly", xg, y0 - (0.16 if s < 0 else 0), xg + l, yt + (0.16 if s > 0 else 0))
-            self.box("poly", x0 + sd, base + s * 0.16, xr - sd, base + s * 0.49)
-            self.cuts("licon", x0 + sd + 0.08, base + s * 0.24, xr - sd - 0.08, base + s * 0.41, 0.17, 0.17)
-            self.box("npc", x0 + sd - 0.05, base + s * 0.14, xr - sd + 0.05, base + s * 0.51)
-            self.box("li", x0 + sd, base + s * 0.24, xr - sd, base + s * 0.41)
-            self.cuts("mcon", x0 + sd + 0.03, base + s * 0.24, xr - sd - 0.03, base + s * 0.41, 0.17, 0.19)
-            buses.append(self.box("met1", min(x0 + sd - 0.03, x0 - gate_ext), base + s * 0.21,
-                                  max(xr - sd + 0.03, xr + gate_ext), base + s * (0.21 + gate_width)))
-        if not both:
-            for i in range(nf):
-                xg = x0 + sd + i * (sd + l)
-                self.box("poly", xg, y0 - 0.13, xg + l, y0)
-        return {"s": strips[0::2], "d": strips[1::2], "g": buses, "box": (x0, y0, xr, yt)}
+        for i in range(nf):
+            xg = x0 + sd + i * (sd + l)
+            self.box("poly", xg, y0, xg + l, yt + 0.16)
+            self.box("poly", xg, y0 - 0.13, xg + l, y0)
+        self.box("poly", x0 + sd, yt + 0.16, xr - sd, yt + 0.49)
+        self.cuts("licon", x0 + sd + 0.08, yt + 0.24, xr - sd - 0.08, yt + 0.41, 0.17, 0.17)
+        self.box("npc", x0 + sd - 0.05, yt + 0.14, xr - sd + 0.05, yt + 0.51)
+        self.box("li", x0 + sd, yt + 0.24, xr - sd, yt + 0.41)
+        self.cuts("mcon", x0 + sd + 0.03, yt + 0.24, xr - sd - 0.03, yt + 0.41, 0.17, 0.19)
+        bus = self.box("met1", x0, yt + 0.21, xr, yt + 0.44)
+        return {"s": strips[0::2], "d": strips[1::2], "g": [bus], "box": (x0, y0, xr, yt)}
 
     def res(self, x, y, w, l):
         """res_high_po leg of width w (0.35, 1.41 or 5.73) and body length l, vertical from (x, y),
@@ -146,13 +142,11 @@ class Drawing:
         self.cuts("via3", x + 0.26, y + 0.26, x + w - 0.26, y + l - 0.26, 0.2, 0.2)
         return top, (x + w + 1.2, y - 0.2, x + w + 2.6, y + l + 0.2) if tab else plate
 
-    def tap(self, x1, y1, x2, y2, kind="p", well=False, trim=0.0):
+    def tap(self, x1, y1, x2, y2, kind="p", trim=0.0):
         """Substrate (p) or n-well (n) tap strip with its contacts up to met1; trim keeps the
         contacts off the strip's ends where it abuts another."""
         self.box("tap", x1, y1, x2, y2)
         self.box("psdm" if kind == "p" else "nsdm", x1 - 0.125, y1 - 0.125, x2 + 0.125, y2 + 0.125)
-        if well:
-            self.box("nwell", x1 - 0.18, y1 - 0.18, x2 + 0.18, y2 + 0.18)
         tx, ty = (trim, 0) if x2 - x1 > y2 - y1 else (0, trim)
         self.cuts("licon", x1 + 0.12 + tx, y1 + 0.12 + ty, x2 - 0.12 - tx, y2 - 0.12 - ty, 0.17, 0.17)
         self.box("li", x1, y1, x2, y2)
@@ -174,11 +168,6 @@ class Drawing:
 
     def write(self, path):
         self.layout.write(path)
-
-
-def _rf_ncut(length, size, space):
-    """Cuts in a row of this length, as Drawing.cuts places them."""
-    return max(1, int((length - size) / (size + space) + 1e-6) + 1)
 
 
 def _rf_rows(d, x0, y0, nrow, nf, w=2.0, lvt=False, two=True, ext=(0.3, 0.3), taps=None):
@@ -328,11 +317,11 @@ def _rf_gate_ohm(nrow, nf, feed, route):
                                          series, all sharing the current
         + route"""
     span = nf * 0.44 - 0.29
-    nl, nm = _rf_ncut(span - 0.16, 0.17, 0.17), _rf_ncut(span - 0.06, 0.17, 0.19)
+    nl, nm = ncut(span - 0.16, 0.17, 0.17), ncut(span - 0.06, 0.17, 0.19)
     row = lambda dy: 152 / nl + 9.3 / nm + 48.2 * dy / span
     bus = 1 / (1 / row(0.165) + 1 / row(0.505)) + 0.125 * (span / 3 + 0.59) / 0.59
-    cuts = lambda size, space, side, end: (_rf_ncut(2.5 - 2 * side, size, space)
-                                           * _rf_ncut(feed - 2 * end, size, space))
+    cuts = lambda size, space, side, end: (ncut(2.5 - 2 * side, size, space)
+                                           * ncut(feed - 2 * end, size, space))
     feeder = (4.5 / cuts(0.15, 0.17, 0.055, 0.085) + 3.41 / cuts(0.2, 0.2, 0.065, 0.085)
               + 3.41 / cuts(0.2, 0.2, 0.065, 0.09))
     return 48.2 * 2.0 / (12 * 0.15) / (nrow * nf) + bus * (nrow - 0.5) / nrow ** 2 + feeder + route
