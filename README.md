@@ -82,7 +82,7 @@ The drawn core has rfin, fb, vb1, tapn, outn, outp and tapp on met5 at its top e
 |---|---|
 | circuit | one SPICE subcircuit a block: cs_stages, balancer, load, mirrors, reference, and lna_core and lna above them |
 | bench | the ngspice decks that signoff runs, `fixture.sp` with the coils and the mixer load, and `crossings.toml`, the corner crossings of `make crossings` |
-| layout | `lna_core.py`, the klayout.db script that draws the core |
+| layout | `lna_core.py`, the klayout.db script that draws the core, and `lna_core.cell.toml`, the drawn core's views that both signoff configurations include |
 | frost_balun | measurement code (`measure.py`), the input-network equations (`model.py`) and the `make typ` table |
 | signoff | the locked limits, the project's configuration of the whole LNA, `core.toml` for the drawn core's DRC, LVS and extraction, and `pending` |
 | tests | pytest cases of the measurement code, their inputs in `tests/cases`, planted faults in `tests/faults` |
