@@ -1,12 +1,13 @@
 # frost-balun
 CONFIG := signoff/frost-balun.toml
 BENCHES := operating sparam noise tran kick startup biasstart mismatch iip3 resnoise
+POST_BENCHES := $(BENCHES) model
 CROSSING_BENCHES := operating sparam noise tran kick startup biasstart
 PYTHON ?= python3
 
 LAYOUT := build/layout/lna_core.gds
 
-.PHONY: typ corners crossings gds png layout post test
+.PHONY: typ corners crossings gds png layout post model test
 
 # whole LNA at 1.8 V, 27 C
 typ: gds
@@ -33,11 +34,18 @@ layout: gds
 
 # every bench at the five corners again, on the extracted core
 post: gds
-	for bench in $(BENCHES); do signoff sim $(CONFIG) $$bench || exit 1; done
+	for bench in $(POST_BENCHES); do signoff sim $(CONFIG) $$bench || exit 1; done
 
 # each block's shortest bench at the corner crossings, outside CI
 crossings: gds
 	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --samples 0
+
+# the model against the transistors at tt, and its long mismatch spread of the imbalance
+# (fixed seed; the sample count is printed)
+model: gds
+	signoff sim $(CONFIG) model --corner tt --samples 2 -j 3
+	signoff sim $(CONFIG) mismatch --corner tt --samples 100 -j 4
+	$(PYTHON) -m frost_balun.spread --samples 10000 --copies 200 --seed 1
 
 test:
 	$(PYTHON) -m pytest -q tests
