@@ -65,6 +65,12 @@ def fail(message):
     raise SystemExit(f"modelbench: error: {message}")
 
 
+def text_of(path):
+    if not Path(path).is_file():
+        fail(f"{path} is missing")
+    return Path(path).read_text()
+
+
 # ---------------------------------------------------------------------------------------------
 # The extracted netlist
 # ---------------------------------------------------------------------------------------------
@@ -72,7 +78,7 @@ def fail(message):
 def core_lines(path):
     """Lines of the lna_core subcircuit, continuation lines joined."""
     lines, inside = [], False
-    for raw in Path(path).read_text().splitlines():
+    for raw in text_of(path).splitlines():
         words = raw.split()
         if not words:
             continue
@@ -218,7 +224,9 @@ def run_ngspice(directory, deck, outputs):
 def read_params(path):
     """'.param name=value' lines of bias.sp."""
     values = {}
-    for number, line in enumerate(Path(path).read_text().splitlines(), start=1):
+    for number, line in enumerate(text_of(path).splitlines(), start=1):
+        if line.startswith("*"):
+            continue
         match = re.fullmatch(r"\.param (\w+)=(\S+)", line.strip())
         try:
             value = float(match.group(2)) if match else float("nan")
@@ -236,7 +244,7 @@ def read_params(path):
 def read_show(path):
     """Device parameters from ngspice 'show' tables: {device name: {parameter: value}}."""
     devices, columns = {}, []
-    for line in Path(path).read_text().splitlines():
+    for line in text_of(path).splitlines():
         words = line.split()
         if not words:
             columns = []
@@ -245,12 +253,15 @@ def read_show(path):
             columns = words[1:]
             for name in columns:
                 devices.setdefault(name, {})
-        elif columns and words[0] != "model" and len(words) == len(columns) + 1:
-            for name, text in zip(columns, words[1:]):
-                try:
-                    devices[name][words[0]] = float(text)
-                except ValueError:
-                    pass
+        elif columns and words[0] != "model":
+            try:
+                numbers = [float(text) for text in words[1:]]
+            except ValueError:
+                numbers = []
+            if len(numbers) != len(columns) or not all(np.isfinite(numbers)):
+                fail(f"{path}: the row '{line.strip()}' does not give a number for each of {len(columns)} devices")
+            for name, value in zip(columns, numbers):
+                devices[name][words[0]] = value
     if not devices:
         fail(f"{path} holds no device table")
     return devices
@@ -259,13 +270,15 @@ def read_show(path):
 def read_noise(path):
     """Each element's output noise density from 'print all' of a noise run."""
     values = {}
-    for line in Path(path).read_text().splitlines():
+    for line in text_of(path).splitlines():
         words = line.split()
         if len(words) == 3 and words[1] == "=":
             try:
                 values[words[0]] = float(words[2])
             except ValueError:
                 fail(f"{path}: '{line}' is not 'name = number'")
+            if not np.isfinite(values[words[0]]):
+                fail(f"{path}: '{line}' is not a finite number")
     if "onoise_spectrum" not in values:
         fail(f"{path} has no onoise_spectrum")
     return values
