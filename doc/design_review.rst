@@ -36,12 +36,12 @@ The plan of frost-balun was reviewed before design work, and a second set of cas
      - The 3-sigma phase row runs on the extracted core and had no margin.
      - high
      - R_D of four res_high_po legs, 125 um2 a side; 100 samples.
-     - phase_imbalance_3sigma row (schematic so far); the extracted core is not drawn yet
+     - phase_imbalance_3sigma row on the extracted core (-2.71 to -2.04 deg at tt); the model's spread of the 100-sample statistic in ``make model`` (sigma 0.028 deg at each end)
    * - R6
      - The model's gain is not the specification's and misses parasitics.
      - medium
-     - ``model.py`` computes 2 A_RO,CL / (50 ohm + Z_in); the parasitic terms come with the model bench.
-     - not covered yet: the model bench is pending
+     - ``model.py`` computes 2 A_RO,CL / (50 ohm + Z_in) by nodal analysis of the whole network, with C_B, cgd, cdb, the coil losses, the mixer load and the extracted wiring from block runs and the extracted netlist.
+     - model_agreement row at every corner on the extracted core (0.44 dB at worst, ss_hot); ``tests/test_model.py`` with Z_in far from 50 ohm
    * - R7
      - vb3 leaves its PMOS source too little headroom at ss_cold.
      - medium

@@ -11,7 +11,7 @@ The coils, C_in and R_F were chosen once, at tt, and are now fixed in `bench/fix
 3. On transistors (scratch, tt) those values gave S11 of -14.0 dB or better and at least 17.4 dB of gain, but a noise figure of 5.7 to 5.8 dB, which leaves nothing for the corners against the 5.5 dB limit.
 4. The values were then refined by a Nelder-Mead search on the transistor-level core (scratch, tt), which minimised the largest noise figure in band while holding S11 at -11.5 dB or better and the gain at 13 dB or more. It moved the design into the regime where R_F is small against the secondary's reactance, so the secondary returns a current close to M/L2 times the primary current. This is current feedback with no lossy element, which sets Re(Z_in) near 1/(gm1 n k) for a broadband resistive input.
 
-The first landing fixed L_g 1.73 nH, L1 1.55 nH, L2 7.0 nH, k 0.574, C_in 2.0 pF and R_F 18.5 ohm, and the schematic at tt gave S11 of -10.3 dB or better in band (`make typ`). The coils are still those values. C_in and R_F were changed later, for noise margin and for Magic's resistor rule (see the two sections below). The equations of the reference do not hold in this regime, because equation (8) takes the split of the input current between R_F and cgs as a high-pass of R_F and cgs, which vanishes for small R_F. The model bench will need the fuller network of the architecture's model section.
+The first landing fixed L_g 1.73 nH, L1 1.55 nH, L2 7.0 nH, k 0.574, C_in 2.0 pF and R_F 18.5 ohm, and the schematic at tt gave S11 of -10.3 dB or better in band (`make typ`). The coils are still those values. C_in and R_F were changed later, for noise margin and for Magic's resistor rule (see the two sections below). The equations of the reference do not hold in this regime, because equation (8) takes the split of the input current between R_F and cgs as a high-pass of R_F and cgs, which vanishes for small R_F. The model bench solves the fuller network instead (see "The gain and noise model").
 
 ## Balancer width
 
@@ -195,6 +195,40 @@ The power row leaves 0.30 mW (13.70 mW at tt), which buys about 0.17 mA, so the 
 Once the core is simulated from its layout, a fault in a block's schematic alone no longer reaches the simulation, and the extraction fails to match. The planted fault that leaves the mirrors' start-up leg out (`mirrors_startup_missing`) now removes it from the schematic and the drawing, and the configuration redraws the core with `make gds` before the run. It fails `bias_restart` again.
 
 The layout fault `m4_deep_nwell_missing` (`signoff/core.toml`) leaves the deep n-well out under M4, so M4's p-well is the substrate and the tap that ties its body to d2 ties d2 to vss. LVS catches it: d2 merges with vss.
+
+## The gain and noise model
+
+`frost_balun/model.py` solves the LNA's whole small-signal network at one frequency by nodal analysis: the coils and their losses as `bench/fixture.sp` draws them (each primary half coupled to L2 by k/sqrt(2)), C_in, C_B, C_C, R_F, R_D, R_B2 and the balancer's gate resistors, each RF transistor as gm, gds, gmbs, cgs, cgd, cgb, cdb and csb, the mixer load on each output (its coupling MIM, gate and drain resistors and transistor), each resistor's body capacitance and the extracted wiring capacitance between RF nets. The bias nets (vb1, vb2, vb3, vdd) are AC grounds. Its gain is the specification's, 2 A_RO,CL / (50 ohm + Z_in). Its noise figure adds 4kT/R of every resistor at the corner's temperature, the coil losses included, and each transistor's drain noise as its block run gives it, through one adjoint solve; the mixer pair's channel noise is left out.
+
+The model bench (`python3 -m frost_balun.modelbench`, the `model` bench of `signoff/frost-balun.toml`) runs two decks through signoff's header and cells at each corner. `bench/model_lna.sp` is the LNA with the extracted core: its operating point, and the transistors' gain and noise figure. `bench/model_blocks.sp` holds one finger of each kind of M1, M2, M3 and M4 (the extracted core has 196 inner and 14 end fingers of each of M1 and M2, 18 and 2 of M3 and M4), one leg of each resistor, each MIM and the mixer load, with every port held at the LNA's operating point. It gives their small-signal values from ngspice's `show` and each finger's drain noise from one `.noise` run at 5 GHz. The bench multiplies each finger by its count from the extracted netlist.
+
+Blocks held at the operating point are simulated finger by finger because the kit bins a MOS by its whole width. The schematic's M1 (W = 420 um, nf = 210) takes another bin than one 2 um finger, and at the LNA's gate and drain voltages (0.774 V, 0.488 V at tt) it carries 4.63 mA, against 3.49 mA for 210 single fingers (a plain ngspice deck at tt with signoff's header). A first block run of the schematic cs_stages at the extracted LNA's voltages therefore gave M1 4.65 mA against the 3.6 mA that the LNA draws. The same binning sits under every schematic figure of the earlier notes; the rows are judged on the extraction, which is finger by finger.
+
+Results (`signoff sim signoff/frost-balun.toml model`, extracted core, model against transistors):
+
+| corner | model gain at 4 GHz | transistors | gain_error_db | model NF at 5 GHz | transistors |
+|---|---|---|---|---|---|
+| tt | 21.31 dB | 21.43 dB | 0.12 | 3.89 dB | 3.92 dB |
+| ss_cold | 21.08 dB | 21.12 dB | 0.04 | 3.87 dB | 3.88 dB |
+| ss_hot | 21.50 dB | 21.94 dB | 0.44 | 5.10 dB | 5.11 dB |
+| ff_cold | 20.97 dB | 20.78 dB | 0.19 | 2.63 dB | 2.67 dB |
+| ff_hot | 21.02 dB | 21.28 dB | 0.26 | 3.74 dB | 3.77 dB |
+
+At 5 GHz and tt the model gives M1 0.60 of F - 1, M2 0.35, M3 0.17, R_Lg 0.09, and R_D 0.09 on the outn side and 0.07 on the outp side.
+
+Section II's closed forms stay in `model.py` beside the nodal model. With the devices as ideal as Section II takes them (gm and cgs only, C_B and C_C far larger than the devices, lossless coils, no mixer), the nodal model meets equations (7) to (13) to 0.1% at R_F = 100 kohm and to 2% at 1 kohm; at 100 ohm the closed forms give less than half the nodal gain at 4 GHz (5.95 against 12.2), because equation (8)'s split of the input current between R_F and cgs vanishes for small R_F. The design's R_F is 25.4 ohm. The tests hold both ends (`tests/test_model.py`).
+
+## Long mismatch spread
+
+`make model` runs the model bench at tt with two mismatch samples (for signoff's mismatch header), the mismatch bench at tt with its 100 fixed-seed samples, and `python3 -m frost_balun.spread --samples 10000 --copies 200 --seed 1`. The spread holds 200 copies of each finger kind, resistor leg, MIM and mixer load at the LNA's operating point in one ngspice run under the mismatch header, so each copy draws the kit's mismatch as each drawn finger of the extraction does. Each of 10,000 model samples then draws every finger, leg and MIM of each role from those copies and solves the network at 4 GHz. M3 and M4 carry the current that M1 and M2 set, so their conductances follow that current along their own gm-Id slope (0.25 for gm, fitted over the copies), and the replica's 31 fingers, drawn the same way, move the gate voltage of M1 and M2 together.
+
+Result of `make model` (model samples against the transistors' 100 samples, both at tt on the extracted core):
+- model: mean -2.229 deg, sigma 0.106 deg, 3-sigma -2.547 to -1.912 deg, against 6 deg;
+- transistors (mismatch bench): mean -2.376 deg, sigma 0.113 deg, 3-sigma -2.713 to -2.038 deg;
+- amplitude imbalance: model sigma 0.038 dB, transistors 0.032 dB;
+- the 100-sample 3-sigma statistic over 100 groups of the model's samples: lower end -2.545 deg with a sigma of 0.028 deg (-2.614 to -2.488), upper end -1.913 deg with 0.028 deg; no group comes near 6 deg.
+
+The first spread held the bias voltages fixed and left the mixer load nominal, and gave a sigma of 0.067 deg. In the transistors' samples the phase follows the supply current (0.027 deg per 1%, correlation 0.67), and the residual after that is 0.083 deg, so the common bias was the missing part: the replica's fingers, drawn as M1's are, and the mixer pair's own mismatch brought the model to 0.106 deg. The mirrors' PMOS and the reference are still not drawn in the model's spread.
 
 ## Checks of the benches
 
