@@ -6,7 +6,7 @@ PYTHON ?= python3
 
 LAYOUT := build/layout/lna_core.gds
 
-.PHONY: typ corners crossings gds png layout post test
+.PHONY: typ corners crossings gds png layout post datasheet test
 
 # whole LNA at 1.8 V, 27 C
 typ: gds
@@ -38,6 +38,10 @@ post: gds
 # each block's shortest bench at the corner crossings, outside CI
 crossings: gds
 	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --samples 0
+
+# doc/datasheet.md and its plots from the last signoff run of $(CONFIG), which it does not rerun
+datasheet:
+	$(PYTHON) -m frost_balun.datasheet
 
 test:
 	$(PYTHON) -m pytest -q tests

@@ -255,7 +255,7 @@ def iip3(directory, tones):
             "im3_slope": (levels["hi"][1] - levels["lo"][1]) / rise}
 
 
-def noise_shares(directory, listed=12):
+def noise_ranking(directory):
     # rank each element's share of F - 1 from an ngspice noise summary at one frequency
     path = os.path.join(directory, "noise_5g.txt")
     if not os.path.isfile(path):
@@ -278,10 +278,16 @@ def noise_shares(directory, listed=12):
     # keep each element's total, not its parts (name.id, name_thermal and so on)
     totals = {name: value for name, value in elements.items()
               if not any(name != other and name.startswith(other) for other in elements)}
-    shares = sorted(((value**2 / reference, name) for name, value in totals.items()), reverse=True)
+    shares = sorted(((value**2 / reference, name.removeprefix("onoise").lstrip("._"))
+                     for name, value in totals.items()), reverse=True)
+    return shares
+
+
+def noise_shares(directory, listed=12):
+    shares = noise_ranking(directory)
     print(f"noise at 5 GHz: F - 1 = {sum(share for share, _ in shares):.4f} from {len(shares)} elements")
     for share, name in shares[:listed]:
-        print(f"  share {share:.4f}  {name.removeprefix('onoise').lstrip('._')}")
+        print(f"  share {share:.4f}  {name}")
     return {}
 
 

@@ -1,0 +1,912 @@
+"""Datasheet of frost-balun from the last signoff run."""
+
+import argparse
+import contextlib
+import csv
+import io
+import json
+import math
+import os
+import re
+import shutil
+import sys
+import tempfile
+import time
+import tomllib
+
+import numpy as np
+from matplotlib.backends.backend_agg import FigureCanvasAgg
+from matplotlib.figure import Figure
+
+from frost_balun import measure
+
+CONFIG = os.path.join("signoff", "frost-balun.toml")
+RUN = os.path.join("build", "signoff", "frost-balun")
+OUTPUT = os.path.join("doc", "datasheet.md")
+SPREAD = os.path.join("build", "model", "phase_spread.txt")
+PENDING = os.path.join("signoff", "pending")
+README = "README.md"
+FIXTURE = os.path.join("bench", "fixture.sp")
+TOP = os.path.join("circuit", "lna.sp")
+CORE_NETLIST = os.path.join("circuit", "lna_core.sp")
+COMMAND = "make datasheet"
+GENERATOR = "python3 -m frost_balun.datasheet"
+
+TABLE_HEADER = ["Row", "Limit", "Worst", "Unit", "Where", "Least", "Greatest", "Status"]
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+MODEL_FIGURES = ["gain_model_db", "gain_lna_db", "gain_error_db", "nf_model_5g_db", "nf_lna_5g_db"]
+PARASITICS = {"c": "C only", "rc": "R and C", "r": "R only"}
+NOISE_ROWS = 8
+PLOT_BAND = (1e9, 8e9)
+DPI = 100
+
+LABELS = {
+    "gain": "Differential gain, least in 3.0 to 5.0 GHz",
+    "s11": "S11, largest in band",
+    "nf": "Noise figure, largest in band",
+    "amplitude_imbalance": "Amplitude imbalance, largest in band",
+    "phase_imbalance": "Phase imbalance, largest in band",
+    "phase_imbalance_3sigma": "Phase imbalance at 4 GHz, mean and 3 sigma of the samples",
+    "power": "Total power, bias included",
+    "function_typ": "Transient gain of a 4 GHz tone at tt",
+    "function": "Transient gain of a 4 GHz tone",
+    "stability": "Stability factor mu, 0.1 to 20 GHz",
+    "kick": "Decay after a current kick into outp",
+    "startup": "Reference current after a 1 ms supply ramp, over a 1 ns step",
+    "model_agreement": "Model gain at 4 GHz less the transistors' gain",
+    "nf_typ": "Noise figure at tt",
+    "iip3": "IIP3 at tt",
+    "area": "Area of the drawn core",
+    "startup_off": "Start-up branch current over iref at 1 ms",
+    "startup_alive": "Smaller reference current at 1 ms",
+    "bias_startup": "Supply current after a 1 ms ramp, over the operating point's",
+    "bias_startup_alive": "Supply current after a 1 ms ramp",
+    "bias_restart": "vb3 after a dead cascode-bias start, over the operating point's",
+    "vb3_headroom": "Headroom across the vb3 source PMOS",
+    "supply_current_spread": "Supply current, sigma over mean of the samples",
+    "nf_mismatch": "Noise figure, worst mismatch sample",
+    "s11_mismatch": "S11, worst mismatch sample",
+    "vb3_headroom_mismatch": "vb3 headroom, worst mismatch sample",
+    "nf_gate_resistance": "Noise figure with 0.13 dB per ohm of drawn gate resistance",
+    "gate_resistance": "M1's whole gate resistance",
+    "resistor_noise": "Noise of a lone res_high_po over 4kTR",
+}
+
+# figures that the drawn geometry gives, not a simulation of the core alone
+GEOMETRY_VIEWS = {
+    "noise.m1_gate_ohm": "drawn layout (gate geometry)",
+    "noise.nf_gate_db": "{view}, plus the drawn gate resistance",
+}
+
+# the extracted core's devices by gate and channel nets, or by the two ends of a resistor
+DEVICE_NAMES = {
+    ("g1", ("d1", "vss")): "M1",
+    ("xstages_g2", ("d2", "vss")): "M2",
+    ("xbalancer_g3", ("d1", "outn")): "M3",
+    ("xbalancer_g4", ("d2", "outp")): "M4",
+    ("outn", "tapn"): "R_D, outn side",
+    ("outp", "tapp"): "R_D, outp side",
+    ("fb", "g1"): "R_F",
+}
+BENCH_NAMES = {
+    "xcoils.rlg": "loss of L_g",
+    "xcoils.rl2": "loss of L2",
+    "xcoils.rl1n": "loss of L1",
+    "xcoils.rl1p": "loss of L1",
+    "xlna.xreference": "reference",
+    "xmixer": "mixer load",
+}
+
+PINS = {
+    "rfin": ("in", "RF input, 50 ohm in band", "antenna pad through L_g ({lg})"),
+    "fb": ("in", "feedback return to M1's gate through R_F", "top of the transformer secondary L2 ({l2})"),
+    "vb1": ("out", "bias of M1, decoupled to vss inside the core", "other end of L2, which carries M1's bias to fb"),
+    "tapp": ("out", "load of outp, through R_D", "one end of the transformer primary L1 ({l1} in all, k {k} to L2)"),
+    "tapn": ("out", "load of outn, through R_D", "other end of L1, whose center tap is vdd"),
+    "outp": ("out", "differential output, positive", "one gate of the mixer RF pair through a 1 pF MIM"),
+    "outn": ("out", "differential output, negative", "other gate of the mixer RF pair through a 1 pF MIM"),
+    "vdd": ("supply", "{vdd_low:g} to {vdd_high:g} V", "supply, and the center tap of L1"),
+    "vss": ("ground", "the only ground, taps the substrate", "ground"),
+    "iref": ("inside", "{iref} from the reference into the mirrors' input diode at tt",
+             "reference to lna_core, inside the IP"),
+}
+
+
+def fail(message):
+    raise SystemExit(f"datasheet: error: {message}")
+
+
+def say(message):
+    print(f"datasheet: {message}", flush=True)
+
+
+# configuration
+
+def read_toml(path):
+    if not os.path.isfile(path):
+        fail(f"{path} is missing")
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except tomllib.TOMLDecodeError as error:
+        fail(f"{path} can't be read: {error}")
+
+
+def read_config(path):
+    # the configuration with its included files, each spec row marked with the file that holds it
+    top = read_toml(path)
+    included = top.get("include", [])
+    included = [included] if isinstance(included, str) else included
+    config = {"corners": [], "specs": [], "cells": [], "vars": top.get("vars", {})}
+    for source in included + [path]:
+        data = top if source == path else read_toml(source)
+        config["corners"] += data.get("corner", [])
+        config["cells"] += data.get("cell", [])
+        config["specs"] += [dict(row, source=source) for row in data.get("spec", [])]
+    if not config["corners"] or not config["specs"]:
+        fail(f"{path} and its included files give no corner or no spec row")
+    for row in config["specs"]:
+        if "name" not in row or "figure" not in row:
+            fail(f"a spec row in {row['source']} has no name or no figure")
+    return config
+
+
+# signoff's outputs
+
+def read_report(run):
+    path = os.path.join(run, "report.json")
+    if not os.path.isfile(path):
+        fail(f"{path} is missing; 'signoff run {CONFIG}' writes it")
+    try:
+        with open(path) as handle:
+            report = json.load(handle)
+    except json.JSONDecodeError as error:
+        fail(f"{path} can't be read ({error})")
+    if not isinstance(report, dict) or not {"verdict", "version"} <= report.keys():
+        fail(f"{path} gives no verdict or no signoff version")
+    report["time"] = time.strftime("%Y-%m-%d %H:%M UTC", time.gmtime(os.path.getmtime(path)))
+    return report
+
+
+def split_cells(line):
+    # one line of a markdown table, without its outer bars
+    line = line.strip()
+    if not (line.startswith("|") and line.endswith("|")):
+        return None
+    return [cell.strip() for cell in line[1:-1].split("|")]
+
+
+def read_results_table(path):
+    # signoff's spec/table.md: one line a row, in the order of the configuration
+    if not os.path.isfile(path):
+        fail(f"{path} is missing; 'signoff run {CONFIG}' writes it")
+    lines = [line for line in open(path).read().splitlines() if line.strip()]
+    if len(lines) < 3 or split_cells(lines[0]) != TABLE_HEADER:
+        fail(f"{path} does not begin with the header '| {' | '.join(TABLE_HEADER)} |'")
+    rows = []
+    for number, line in enumerate(lines[2:], start=3):
+        cells = split_cells(line)
+        if cells is None or len(cells) != len(TABLE_HEADER):
+            fail(f"{path} line {number} is not a table line of {len(TABLE_HEADER)} cells")
+        row = dict(zip(TABLE_HEADER, cells))
+        for key in ("Worst", "Least", "Greatest"):
+            if row[key]:
+                try:
+                    float(row[key])
+                except ValueError:
+                    fail(f"{path} line {number} gives '{row[key]}' as {key}, which is not a number")
+        rows.append(row)
+    return rows
+
+
+def read_values(path):
+    # signoff's spec/values.csv: row, where, value, unit, netlist
+    if not os.path.isfile(path):
+        fail(f"{path} is missing; 'signoff run {CONFIG}' writes it")
+    with open(path, newline="") as handle:
+        lines = list(csv.reader(handle))
+    if not lines or lines[0] != VALUES_HEADER:
+        fail(f"{path} does not begin with the header '{','.join(VALUES_HEADER)}'")
+    values = []
+    for number, fields in enumerate(lines[1:], start=2):
+        if len(fields) != len(VALUES_HEADER):
+            fail(f"{path} line {number} has {len(fields)} fields, expected {len(VALUES_HEADER)}")
+        try:
+            value = float(fields[2])
+        except ValueError:
+            value = float("nan")
+        if not math.isfinite(value):
+            fail(f"{path} line {number} gives '{fields[2]}' as the value of {fields[0]}")
+        values.append({"row": fields[0], "where": fields[1], "value": value, "unit": fields[3], "netlist": fields[4]})
+    return values
+
+
+FIGURE_LINE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(?=\s|$)")
+
+
+def read_figures(folder):
+    # 'name = number' lines of a bench run's run.log and post.log, as signoff reads them
+    path = os.path.join(folder, "run.log")
+    if not os.path.isfile(path):
+        fail(f"{path} is missing")
+    figures = {}
+    for name in ("run.log", "post.log"):
+        log = os.path.join(folder, name)
+        if os.path.isfile(log):
+            for line in open(log, errors="replace"):
+                match = FIGURE_LINE.match(line)
+                if match:
+                    figures.setdefault(match.group(1), []).append(float(match.group(2)))
+    return figures
+
+
+def figure(folder, name):
+    values = read_figures(folder).get(name, [])
+    if not values:
+        fail(f"{folder} prints no {name} in run.log or post.log")
+    if len(set(values)) > 1 or not math.isfinite(values[0]):
+        fail(f"{folder} prints {name} as {', '.join(f'{value:g}' for value in values)}")
+    return values[0]
+
+
+def run_folder(run, bench, where):
+    # the bench's run folder (or folders) that a table.md 'Where' names
+    spec = os.path.join(run, "spec", bench)
+    statistic = re.fullmatch(r"(\w+), \S+ of (\d+) samples", where)
+    sample = re.fullmatch(r"(\w+) sample (\d+)", where)
+    if statistic:
+        corner, count = statistic.group(1), int(statistic.group(2))
+        folders = [os.path.join(spec, f"{corner}_sample_{index}") for index in range(1, count + 1)]
+        label = f"{bench}/{corner}_sample_1..{count}"
+    elif sample:
+        folders = [os.path.join(spec, f"{sample.group(1)}_sample_{sample.group(2)}")]
+        label = f"{bench}/{sample.group(1)}_sample_{sample.group(2)}"
+    elif re.fullmatch(r"\w+", where):
+        folders = [os.path.join(spec, where)]
+        label = f"{bench}/{where}"
+    else:
+        fail(f"table.md gives '{where}' as a corner, which names no run folder")
+    missing = [folder for folder in folders if not os.path.isdir(folder)]
+    if missing:
+        fail(f"{missing[0]} is missing ({len(missing)} of {len(folders)} run folders of {bench} at {where})")
+    return folders, label
+
+
+def netlist_view(folder, config):
+    # which netlists a run simulated, from the headers of its cells.spice
+    path = os.path.join(folder, "cells.spice")
+    if not os.path.isfile(path):
+        fail(f"{path} is missing, so the run's view can't be told")
+    headers = [line[2:].strip() for line in open(path) if line.startswith("* ")][1:]
+    parts = []
+    for header in headers:
+        cell = header.split(",")[0]
+        if header.endswith("extracted by Magic"):
+            parasitics = next((entry.get("parasitics", "") for entry in config["cells"] if entry["name"] == cell), "")
+            parts.append(f"extracted {'core' if cell == 'lna_core' else cell} ({PARASITICS.get(parasitics, parasitics)})")
+        elif cell == "lna_core":
+            parts.append("core as schematic")
+        else:
+            parts.append(f"{cell} as schematic")
+    return ", ".join(parts) if parts else "bench devices only, no IP netlist"
+
+
+# the results table
+
+def number(text):
+    return float(text) if text else None
+
+
+def results(run, config):
+    # each spec row with its limit, worst value, corner, view and run folder
+    table = read_results_table(os.path.join(run, "spec", "table.md"))
+    values = read_values(os.path.join(run, "spec", "values.csv"))
+    if len(table) != len(config["specs"]):
+        fail(f"{run}/spec/table.md has {len(table)} rows, the configuration {len(config['specs'])}; "
+             f"the run is older than the configuration, so run 'signoff run {CONFIG}' again")
+    names = {row["name"] for row in config["specs"]}
+    stray = sorted({entry["row"] for entry in values} - names)
+    if stray:
+        fail(f"{run}/spec/values.csv holds row {stray[0]}, which the configuration does not have")
+
+    rows = []
+    for spec, line in zip(config["specs"], table):
+        name = spec["name"]
+        if line["Row"] not in (spec.get("about", name), name):
+            fail(f"{run}/spec/table.md has '{line['Row']}' where the configuration has row {name}")
+        entries = [entry for entry in values if entry["row"] == name]
+        worst = number(line["Worst"])
+        bench = spec["figure"].split(".")[0]
+        if bench.startswith("$"):
+            bench = config["vars"].get(bench[1:], bench)
+        row = {"name": name, "label": LABELS.get(name, line["Row"]), "limit": line["Limit"], "unit": line["Unit"],
+               "worst": line["Worst"], "where": line["Where"], "status": line["Status"].replace(" on the schematic", ""),
+               "least": line["Least"], "greatest": line["Greatest"], "values": entries, "figure": spec["figure"],
+               "stretch": spec.get("stretch", False), "statistic": spec.get("statistic"),
+               "project": not spec["source"].endswith(".limits.toml"), "run": "not run", "view": "none"}
+
+        # the worst value must be one that values.csv holds
+        if worst is None:
+            if entries:
+                fail(f"{run}/spec/table.md gives no worst value of {name}, but values.csv holds {len(entries)}")
+        elif not any(math.isclose(worst, entry["value"], rel_tol=2e-4, abs_tol=1e-12) for entry in entries):
+            fail(f"{run}/spec/table.md gives {worst:g} as the worst of {name}, which values.csv does not hold")
+
+        # view and run folder
+        if spec["figure"].startswith("model."):
+            row["view"] = "model"
+        if worst is not None:
+            if bench in {entry["name"] for entry in config["cells"]}:
+                if not os.path.isdir(os.path.join(run, "cells", bench)):
+                    fail(f"{run}/cells/{bench} is missing, though values.csv holds the area of {bench}")
+                row["view"], row["run"] = "drawn layout", f"cells/{bench}"
+            elif row["view"] != "model":
+                folders, row["run"] = run_folder(run, bench, line["Where"])
+                view = netlist_view(folders[0], config)
+                row["view"] = GEOMETRY_VIEWS.get(spec["figure"], "{view}").format(view=view)
+            else:
+                row["run"] = run_folder(run, bench, line["Where"])[1]
+        rows.append(row)
+    return rows, values
+
+
+def worst_text(row):
+    if not row["worst"]:
+        return "not measured"
+    if row["statistic"] == "3sigma" and row["least"] and row["greatest"]:
+        text = f"{row['least']} to {row['greatest']}"
+    else:
+        text = row["worst"]
+    return f"{text} {row['unit']}".strip()
+
+
+def limit_text(row):
+    return f"{row['limit']} {row['unit']}".strip() if row["limit"] != "no limit" else "none"
+
+
+def result_line(row):
+    label = row["label"] + (" (stretch)" if row["stretch"] and "stretch" not in row["label"] else "")
+    return (f"| {label} | {limit_text(row)} | {worst_text(row)} | {row['where'] or 'none'} | "
+            f"{row['view']} | {row['run']} | {row['status']} |")
+
+
+# bench outputs at each corner
+
+def corner_names(config):
+    return [corner["name"] for corner in config["corners"]]
+
+
+def sparam_by_corner(run, corners):
+    # gain, S11 and imbalance curves from each corner's sparam.txt, read from a copy of the run folder
+    curves = {}
+    for corner in corners:
+        folder = os.path.join(run, "spec", "sparam", corner)
+        with tempfile.TemporaryDirectory(prefix="datasheet_") as scratch:
+            for name in ("sparam.txt", "ports.txt"):
+                if not os.path.isfile(os.path.join(folder, name)):
+                    fail(f"{os.path.join(folder, name)} is missing")
+                shutil.copy(os.path.join(folder, name), scratch)
+            try:
+                with contextlib.redirect_stdout(io.StringIO()):
+                    frequency, _, _, found = measure.sparam_curves(scratch)
+            except SystemExit as error:
+                raise SystemExit(str(error).replace(scratch, folder)) from None
+        curves[corner] = (frequency, found)
+        say(f"read {folder}/sparam.txt ({len(frequency)} points)")
+    return curves
+
+
+def nf_by_corner(run, corners):
+    curves = {}
+    for corner in corners:
+        path = os.path.join(run, "spec", "noise", corner, "nf.txt")
+        curves[corner] = measure.read_table(path, measure.NF_HEADER)
+        say(f"read {path}")
+    return curves
+
+
+def extracted_devices(folder):
+    # the extracted core's devices as (model, nets) by instance name, from the run's cells.spice
+    path = os.path.join(folder, "cells.spice")
+    if not os.path.isfile(path):
+        fail(f"{path} is missing")
+    devices = {}
+    inside = False
+    for line in open(path).read().replace("\n+", " ").splitlines():
+        fields = line.split()
+        if fields[:2] == [".subckt", "lna_core"]:
+            inside = True
+        elif inside and fields[:1] and fields[0].lower() == ".ends":
+            break
+        elif inside and fields and fields[0][0] in "Xx":
+            nodes = [field for field in fields[1:] if "=" not in field]
+            devices[fields[0].lower()] = (nodes[-1].removeprefix("sky130_fd_pr__"), nodes[:-1])
+    return devices
+
+
+def noise_group(name, devices):
+    # the part of the design that one element of the noise summary belongs to
+    parts = name.split(".")[1:]
+    if parts[:2] == ["xlna", "xcore"] and len(parts) > 2 and parts[2] in devices:
+        model, nodes = devices[parts[2]]
+        key = (nodes[1], tuple(sorted((nodes[0], nodes[2])))) if len(nodes) == 4 else tuple(sorted(nodes[:2]))
+        plain = (f"{model}, gate {nodes[1]}, {key[1][0]} to {key[1][1]}" if len(nodes) == 4
+                 else f"{model}, {key[0]} to {key[1]}")
+        return DEVICE_NAMES.get(key, plain), model
+    path = ".".join(parts)
+    for prefix, label in BENCH_NAMES.items():
+        if path == prefix or path.startswith(prefix + "."):
+            return label, None
+    # a schematic core: its block and instance
+    keep = [part for part in parts if not part.startswith(("msky130", "rbody")) and part != "x0"]
+    return ".".join(keep[2:] if keep[:2] == ["xlna", "xcore"] else keep), None
+
+
+def noise_by_corner(run, corners):
+    # each group's share of F - 1 at 5 GHz, checked against the NF that nf.txt gives there
+    breakdown = {}
+    for corner in corners:
+        folder = os.path.join(run, "spec", "noise", corner)
+        shares = measure.noise_ranking(folder)
+        devices = extracted_devices(folder)
+        groups = {}
+        for share, name in shares:
+            label, model = noise_group(name, devices)
+            total, count, models = groups.get(label, (0.0, 0, set()))
+            groups[label] = (total + share, count + 1, models | ({model} if model else set()))
+        excess = sum(share for share, _ in shares)
+        nf = measure.read_table(os.path.join(folder, "nf.txt"), measure.NF_HEADER)
+        nf_5g = float(np.interp(5e9, nf[:, 0], nf[:, 1]))
+        if abs(10 * np.log10(1 + excess) - nf_5g) > 0.02:
+            fail(f"{folder}/noise_5g.txt adds up to {10 * np.log10(1 + excess):.3f} dB, nf.txt gives "
+                 f"{nf_5g:.3f} dB at 5 GHz; one of them is cut short")
+        breakdown[corner] = {"groups": groups, "excess": excess, "nf_5g": nf_5g}
+        say(f"read {folder}/noise_5g.txt ({len(shares)} elements, F - 1 = {excess:.3f})")
+    return breakdown
+
+
+def phase_samples(run, row):
+    # the signed phase imbalance of every sample of the 3-sigma row
+    folders, label = run_folder(run, row["figure"].split(".")[0], row["where"])
+    samples = np.array([figure(folder, row["figure"].split(".")[1]) for folder in folders])
+    low, high = samples.mean() - 3 * samples.std(ddof=1), samples.mean() + 3 * samples.std(ddof=1)
+    bounds = sorted(entry["value"] for entry in row["values"])
+    if len(bounds) != 2 or not np.allclose([low, high], bounds, rtol=1e-6, atol=1e-9):
+        fail(f"the {len(samples)} samples of {label} give {low:.4f} to {high:.4f}, values.csv gives "
+             f"{', '.join(f'{bound:.4f}' for bound in bounds)}")
+    say(f"read {len(samples)} samples of {label}")
+    return samples, label
+
+
+def read_spread(path):
+    # the model's long spread of the phase imbalance: a header line, then one number a line
+    if not os.path.isfile(path):
+        return None
+    lines = open(path).read().splitlines()
+    if not lines or lines[0].split() != ["phase_imb_deg"]:
+        fail(f"{path} does not begin with the header 'phase_imb_deg'")
+    values = []
+    for number, line in enumerate(lines[1:], start=2):
+        try:
+            value = float(line)
+        except ValueError:
+            value = float("nan")
+        if not math.isfinite(value):
+            fail(f"{path} line {number} is not a number")
+        values.append(value)
+    if len(values) < 100:
+        fail(f"{path} holds {len(values)} values, too few for a spread")
+    return np.array(values)
+
+
+def model_figures(run, rows):
+    # the model bench's figures at each corner of its rows, or None when the run had no model rows
+    model_rows = [row for row in rows if row["figure"].startswith("model.") and row["values"]]
+    if not model_rows:
+        return None
+    corners = []
+    for row in model_rows:
+        corners += [entry["where"] for entry in row["values"] if entry["where"] not in corners]
+    table = {}
+    for corner in corners:
+        folder = os.path.join(run, "spec", "model", corner)
+        if not os.path.isdir(folder):
+            fail(f"{folder} is missing, though values.csv holds model rows at {corner}")
+        table[corner] = {name: figure(folder, name) for name in MODEL_FIGURES}
+    return table
+
+
+# the project's own files
+
+def subckt_ports(path, name):
+    if not os.path.isfile(path):
+        fail(f"{path} is missing")
+    for line in open(path):
+        fields = line.split()
+        if fields[:2] == [".subckt", name]:
+            return [field for field in fields[2:] if "=" not in field]
+    fail(f"{path} has no .subckt {name}")
+
+
+def spice_number(text):
+    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.lower())
+    if not match:
+        fail(f"'{text}' is not a SPICE number")
+    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def fixture_params(path):
+    if not os.path.isfile(path):
+        fail(f"{path} is missing")
+    params = {}
+    for line in open(path):
+        if line.lower().startswith(".param"):
+            for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line):
+                params[name] = value
+    missing = [name for name in ("lg", "l1", "l2", "kcoil", "qcoil", "fqcoil") if name not in params]
+    if missing:
+        fail(f"{path} gives no .param {', '.join(missing)}")
+    return {name: spice_number(value) for name, value in params.items() if name in ("lg", "l1", "l2", "kcoil", "qcoil", "fqcoil")}
+
+
+def readme_overview(path):
+    # the README's first paragraph and its block diagram
+    if not os.path.isfile(path):
+        fail(f"{path} is missing")
+    text = open(path).read()
+    paragraphs = [block.strip() for block in text.split("\n\n") if block.strip()]
+    intro = next((block for block in paragraphs if not block.startswith(("#", "```"))), None)
+    diagram = re.search(r"```\n(.*?)```", text, re.S)
+    if intro is None or diagram is None:
+        fail(f"{path} has no first paragraph or no block diagram")
+    return intro, diagram.group(1).rstrip("\n")
+
+
+def read_pending(path):
+    if not os.path.isfile(path):
+        fail(f"{path} is missing")
+    return [line for line in open(path).read().splitlines() if line.strip()]
+
+
+# plots
+
+def corner_colors(corners):
+    palette = ["black", "tab:blue", "tab:red", "tab:cyan", "tab:orange", "tab:green", "tab:purple"]
+    return {corner: palette[index % len(palette)] for index, corner in enumerate(corners)}
+
+
+def save(figure_handle, path):
+    # one legend above the axes, where no curve or limit runs
+    handles, labels = figure_handle.axes[0].get_legend_handles_labels()
+    figure_handle.legend(handles, labels, loc="upper center", ncol=len(labels), fontsize=8, frameon=False)
+    figure_handle.tight_layout(rect=(0, 0, 1, 0.94))
+    FigureCanvasAgg(figure_handle).print_png(path, metadata={"Software": None})
+    size = os.path.getsize(path)
+    if size > 200_000:
+        fail(f"{path} is {size // 1000} kB, over the 200 kB that a plot may take")
+    say(f"wrote {path} ({size // 1000} kB)")
+
+
+def plot_sparam(curves, colors, path, pairs, limits):
+    figure_handle = Figure(figsize=(7, 2.6 * len(pairs)), dpi=DPI)
+    axes = figure_handle.subplots(len(pairs), 1, sharex=True)
+    for axis, (key, label), limit in zip(axes, pairs, limits):
+        for corner, (frequency, found) in curves.items():
+            keep = (frequency >= PLOT_BAND[0]) & (frequency <= PLOT_BAND[1])
+            axis.plot(frequency[keep] / 1e9, found[key][keep], color=colors[corner], label=corner, linewidth=1.2)
+        axis.axvspan(3, 5, color="0.92", zorder=0)
+        axis.hlines(limit, 3, 5, colors="0.3", linestyles="dashed", linewidth=1)
+        axis.set_ylabel(label)
+        axis.grid(True, linewidth=0.3)
+    axes[-1].set_xlabel("frequency (GHz)")
+    save(figure_handle, path)
+
+
+def plot_nf(curves, colors, path, limit, stretch):
+    figure_handle = Figure(figsize=(7, 3.4), dpi=DPI)
+    axis = figure_handle.subplots()
+    for corner, data in curves.items():
+        axis.plot(data[:, 0] / 1e9, data[:, 1], color=colors[corner], label=corner, linewidth=1.2, marker=".")
+    axis.axhline(limit, color="0.3", linestyle="dashed", linewidth=1)
+    if stretch is not None:
+        axis.axhline(stretch, color="0.5", linestyle="dotted", linewidth=1)
+    axis.set_xlabel("frequency (GHz)")
+    axis.set_ylabel("NF (dB)")
+    axis.grid(True, linewidth=0.3)
+    save(figure_handle, path)
+
+
+def plot_histogram(samples, spread, path):
+    figure_handle = Figure(figsize=(7, 3.4), dpi=DPI)
+    axis = figure_handle.subplots()
+    mean, sigma = samples.mean(), samples.std(ddof=1)
+    low, high = min(samples.min(), mean - 3.2 * sigma), max(samples.max(), mean + 3.2 * sigma)
+    if spread is not None:
+        low, high = min(low, np.percentile(spread, 0.05)), max(high, np.percentile(spread, 99.95))
+    bins = np.linspace(low, high, 26)
+    axis.hist(samples, bins=bins, color="tab:blue", alpha=0.7, label=f"{len(samples)} samples")
+    if spread is not None:
+        counts, _ = np.histogram(spread, bins=bins)
+        axis.stairs(counts * len(samples) / len(spread), bins, color="tab:red", linewidth=1.4,
+                    label=f"model, {len(spread)} draws scaled to {len(samples)}")
+    axis.vlines([mean - 3 * sigma, mean + 3 * sigma], 0, 1, transform=axis.get_xaxis_transform(),
+                colors="0.3", linestyles="dashed", linewidth=1, label="mean and 3 sigma of the samples")
+    axis.set_xlabel("phase imbalance at 4 GHz (deg)")
+    axis.set_ylabel("samples per bin")
+    axis.grid(True, linewidth=0.3)
+    save(figure_handle, path)
+
+
+# the document
+
+def table(header, lines):
+    return "\n".join(["| " + " | ".join(header) + " |", "|" + "---|" * len(header)] + lines)
+
+
+def corner_table(config):
+    lines = []
+    for corner in config["corners"]:
+        passives = corner.get("res", "typical")
+        lines.append(f"| {corner['name']} | {corner['process']} | {corner['vdd']:g} V | {corner['temp']:g} C | "
+                     f"{passives} |")
+    return table(["corner", "process", "vdd", "temperature", "resistors and MIMs"], lines)
+
+
+def per_corner_table(rows, corners):
+    lines = []
+    for row in rows:
+        where = {entry["where"]: entry["value"] for entry in row["values"]}
+        if sorted(where) == sorted(corners) and len(row["values"]) == len(corners):
+            cells = " | ".join(f"{where[corner]:.4g}" for corner in corners)
+            lines.append(f"| {row['label']} | {cells} | {row['unit']} |")
+    return table(["figure"] + corners + ["unit"], lines)
+
+
+def noise_table(breakdown, corners):
+    # the largest groups at any corner, then the rest, F - 1 and the NF at 5 GHz
+    largest = {}
+    for corner in corners:
+        for label, (share, _, _) in breakdown[corner]["groups"].items():
+            largest[label] = max(largest.get(label, 0.0), share)
+    shown = sorted(largest, key=largest.get, reverse=True)[:NOISE_ROWS]
+    lines = []
+    for label in shown:
+        counts = {breakdown[corner]["groups"].get(label, (0, 0, set()))[1] for corner in corners}
+        models = set().union(*(breakdown[corner]["groups"].get(label, (0, 0, set()))[2] for corner in corners))
+        pieces = "fingers" if any(model.startswith(("nfet", "pfet")) for model in models) else "devices"
+        detail = f" ({', '.join(sorted(models))}, {max(counts)} {pieces})" if models else ""
+        cells = " | ".join(f"{breakdown[corner]['groups'].get(label, (0.0,))[0]:.3f}" for corner in corners)
+        lines.append(f"| {label}{detail} | {cells} |")
+    rest = " | ".join(f"{breakdown[corner]['excess'] - sum(breakdown[corner]['groups'].get(label, (0.0,))[0] for label in shown):.3f}"
+                      for corner in corners)
+    lines.append(f"| all others | {rest} |")
+    lines.append("| F - 1 | " + " | ".join(f"{breakdown[corner]['excess']:.3f}" for corner in corners) + " |")
+    lines.append("| NF at 5 GHz (dB) | " + " | ".join(f"{breakdown[corner]['nf_5g']:.2f}" for corner in corners) + " |")
+    return table(["share of F - 1"] + corners, lines)
+
+
+def bound(config, name, key):
+    spec = next((spec for spec in config["specs"] if spec["name"] == name), {})
+    if key not in spec:
+        fail(f"the configuration has no row {name} with a {key}, which the plots need")
+    return spec[key]
+
+
+def find_row(rows, name):
+    row = next((row for row in rows if row["name"] == name), None)
+    if row is None:
+        fail(f"the configuration has no row {name}, which the datasheet needs")
+    return row
+
+
+def changed_inputs(report):
+    # source files that differ from those the run hashed (the drawn GDS carries a time stamp, so it is left out)
+    import hashlib
+    changed = []
+    for path, digest in sorted(report.get("inputs", {}).items()):
+        if path.startswith("build" + os.sep):
+            continue
+        if not os.path.isfile(path) or hashlib.sha256(open(path, "rb").read()).hexdigest() != digest:
+            changed.append(path)
+    return changed
+
+
+def write_datasheet(options):
+    run = options.run
+    config = read_config(options.config)
+    corners = corner_names(config)
+    report = read_report(run)
+    rows, values = results(run, config)
+    say(f"read {len(rows)} rows and {len(values)} values from {run}/spec (signoff {report['version']}, "
+        f"{report['verdict']}, {report['time']})")
+    pending = read_pending(PENDING)
+    intro, diagram = readme_overview(README)
+    coils = fixture_params(FIXTURE)
+    ports = subckt_ports(TOP, "lna")
+    core_ports = subckt_ports(CORE_NETLIST, "lna_core")
+    pins = ports + [port for port in core_ports if port not in ports]
+    unknown = [pin for pin in pins if pin not in PINS] + [pin for pin in PINS if pin not in pins]
+    if unknown:
+        fail(f"the ports of {TOP} and {CORE_NETLIST} and the datasheet's pin table differ in {', '.join(unknown)}")
+
+    # figures at each corner
+    operating = {corner: {name: figure(os.path.join(run, "spec", "operating", corner), name)
+                          for name in ("idd_ma", "iref_ua")} for corner in corners}
+    power = {corner: figure(os.path.join(run, "spec", "tran", corner), "power_mw") for corner in corners}
+    sparam = sparam_by_corner(run, corners)
+    nf = nf_by_corner(run, corners)
+    breakdown = noise_by_corner(run, corners)
+    phase_row = find_row(rows, "phase_imbalance_3sigma")
+    samples, sample_label = phase_samples(run, phase_row)
+    spread = read_spread(options.spread)
+    if spread is None:
+        say(f"{options.spread} is absent ('make model' writes it), so the phase histogram is drawn without the model's spread")
+    else:
+        say(f"read {len(spread)} draws of the model's phase spread from {options.spread}")
+    model = model_figures(run, rows)
+    if model is None:
+        say("values.csv holds no model rows, so the model bench was not in this run")
+
+    # plots
+    doc = os.path.dirname(options.output) or "."
+    colors = corner_colors(corners)
+    plot_sparam(sparam, colors, os.path.join(doc, "datasheet_gain_s11.png"),
+                [("gain_db", "gain (dB)"), ("s11_db", "S11 (dB)")],
+                [bound(config, "gain", "min"), bound(config, "s11", "max")])
+    plot_nf(nf, colors, os.path.join(doc, "datasheet_nf.png"), bound(config, "nf", "max"), bound(config, "nf_typ", "max"))
+    plot_sparam(sparam, colors, os.path.join(doc, "datasheet_imbalance.png"),
+                [("amp_imb_db", "amplitude imbalance (dB)"), ("phase_imb_deg", "phase imbalance (deg)")],
+                [bound(config, "amplitude_imbalance", "max"), bound(config, "phase_imbalance", "max")])
+    plot_histogram(samples, spread, os.path.join(doc, "datasheet_phase_mismatch.png"))
+
+    # text
+    view = find_row(rows, "gain")["view"]
+    made_by = f"the signoff run of {report['time']}"
+    changed = changed_inputs(report)
+    if changed:
+        say(f"these inputs changed since the run: {', '.join(changed)}")
+    lines = [
+        "# frost-balun datasheet",
+        "",
+        f"This file is generated by `{COMMAND}` (`{GENERATOR}`) from the last `signoff run {options.config}`. "
+        f"Its report, `{run}/report.json` (signoff {report['version']}), was written at {report['time']} "
+        f"with the verdict SIGNOFF {report['verdict']}. Edit frost_balun/datasheet.py, not this file.",
+    ]
+    if changed:
+        lines += ["", f"These inputs have changed since that run: {', '.join(changed)}. The figures below are the run's."]
+    if report.get("not_run"):
+        lines += ["", f"That run left out {', '.join(map(str, report['not_run']))}."]
+
+    lines += ["", "## Overview", "", intro, "", "```", diagram, "```", "",
+              "The IP is `lna` (circuit/lna.sp), which holds the drawn core `lna_core` and the constant-gm reference. "
+              "The reference is simulated from its schematic. L_g, the transformer and the mixer are outside the IP. "
+              f"Unless its view says otherwise, every figure below has the view \"{view}\": the drawn core's "
+              "capacitance extraction, with the reference's schematic.", ""]
+
+    iref = operating[corners[0]]["iref_ua"]
+    vdds = [corner["vdd"] for corner in config["corners"]]
+    fill = {"lg": f"{coils['lg'] * 1e9:.3g} nH", "l1": f"{coils['l1'] * 1e9:.3g} nH", "l2": f"{coils['l2'] * 1e9:.3g} nH",
+            "k": f"{coils['kcoil']:g}", "vdd_low": min(vdds), "vdd_high": max(vdds), "iref": f"{iref:.0f} uA"}
+    pin_lines = [f"| {pin} | {PINS[pin][0]} | {PINS[pin][1].format(**fill)} | {PINS[pin][2].format(**fill)} |"
+                 for pin in pins]
+    lines += ["## Pins", "",
+              table(["pin", "direction", "function", "connects to"], pin_lines), "",
+              "L_g and the transformer can be on-chip or off-chip coils. Sign-off holds them to the lumped values of "
+              f"bench/fixture.sp, each with the series loss of Q = {coils['qcoil']:g} at {coils['fqcoil'] / 1e9:g} GHz, "
+              "and each primary half is coupled to L2 by k/sqrt(2). Each output drives one gate of a Gilbert mixer RF "
+              "pair (nfet_01v8, 40 um by 0.15 um, gates at 0.8 V through 20 kohm, 2 mA tail), which draws nothing "
+              "from vdd. The drawn core has rfin, fb, vb1, tapn, outn, outp and tapp on met5 at its top edge, and iref, "
+              "vdd and vss on met4 at its bottom edge. iref joins the core to the reference and is not a pin of `lna`.",
+              ""]
+
+    lines += ["## Operating conditions", "",
+              "Every row holds at each of these corners unless it names fewer. The input is driven from 50 ohm, "
+              "and there is no trim.", "",
+              corner_table(config), ""]
+
+    header = ["figure", "limit", "worst", "corner", "view", "run", "status"]
+    lines += ["## Results", "",
+              f"Each row gives the worst value over the corners (and mismatch samples) of {made_by}. The run column is "
+              f"the bench's run folder under `{run}/spec/`, and the view column gives what that bench simulated. "
+              "signoff's own table says \"schematic\" in its netlist column, but in this configuration lna_core is its "
+              "capacitance extraction, and only the reference is a schematic.", "",
+              "Rows of the specification:", "",
+              table(header, [result_line(row) for row in rows if not row["project"]]), "",
+              "Rows of the project, which hold the bias, the start-up, the mismatch and the drawn gate:", "",
+              table(header, [result_line(row) for row in rows if row["project"]]), ""]
+
+    lines += ["### At each corner", "", per_corner_table(rows, corners), "",
+              "![Gain and S11 against frequency](datasheet_gain_s11.png)", "",
+              "Gain (differential output over half the source EMF) and S11 against frequency at the five corners, "
+              f"from each corner's sparam.txt of {made_by} (`spec/sparam/CORNER`). View: {view}. "
+              "The band is shaded, and the dashed lines are the limits.", "",
+              "![Amplitude and phase imbalance against frequency](datasheet_imbalance.png)", "",
+              "Amplitude and phase imbalance against frequency at the five corners, from the same sparam.txt files "
+              f"of {made_by}. View: {view}. The dashed lines are the limits in band.", ""]
+
+    power_row, spread_row = find_row(rows, "power"), find_row(rows, "supply_current_spread")
+    lines += ["## Power and supply current", "",
+              table(["corner", "vdd", "supply current", "power", "iref"],
+                    [f"| {corner['name']} | {corner['vdd']:g} V | {operating[corner['name']]['idd_ma']:.3f} mA | "
+                     f"{power[corner['name']]:.2f} mW | {operating[corner['name']]['iref_ua']:.1f} uA |"
+                     for corner in config["corners"]]), "",
+              "Supply current and iref come from the operating bench (operating.idd_ma, operating.iref_ua) and power "
+              f"from the tran bench's mean supply power with a -40 dBm tone (tran.power_mw), of {made_by}. View: {view}. "
+              f"The specification bounds power at tt only, to {limit_text(power_row)}. Over the mismatch samples at "
+              f"tt, the supply current's sigma over mean is {float(spread_row['worst']):.2%}, against "
+              f"{bound(config, 'supply_current_spread', 'max'):.0%} at most.",
+              ""]
+
+    lines += ["## Noise", "",
+              "![Noise figure against frequency](datasheet_nf.png)", "",
+              f"Noise figure against frequency at the five corners, from each corner's nf.txt of {made_by} "
+              f"(`spec/noise/CORNER`). View: {view}. The dashed line is the limit, and the dotted one the stretch "
+              "goal at tt.", "",
+              f"The table splits F - 1 at 5 GHz by device, from each corner's noise_5g.txt of the same run. "
+              f"View: {view}. The extraction writes each transistor finger and resistor piece as a device of its own, so the shares are "
+              "added up by the gate and channel nets of a transistor, or the two ends of a resistor.", "",
+              noise_table(breakdown, corners), ""]
+
+    if spread is None:
+        spread_note = (f"The model's long spread is not drawn, because {options.spread} was absent when this file "
+                       "was generated.")
+    else:
+        spread_note = (f"The red line is the model's long spread ({len(spread)} draws from {options.spread}, written "
+                       "by `make model`; view: model), scaled to the same count.")
+    lines += ["## Mismatch", "",
+              "![Phase imbalance over the mismatch samples](datasheet_phase_mismatch.png)", "",
+              f"Signed phase imbalance at 4 GHz of the {len(samples)} fixed-seed mismatch samples at tt, from "
+              f"phase_imb_deg in each run.log of {made_by} (`spec/{sample_label}`). View: {phase_row['view']}. "
+              f"{spread_note} The dashed lines are the mean ({samples.mean():.2f} deg) plus and minus 3 sigma "
+              f"(sigma {samples.std(ddof=1):.3f} deg), and the limit is {limit_text(phase_row)}.", ""]
+
+    lines += ["## Model agreement", ""]
+    if model is None:
+        lines += ["The model bench was not in this run: values.csv holds no model rows, so the model's agreement "
+                  "with the transistors is not given here.", ""]
+    else:
+        model_lines = [f"| {corner} | " + " | ".join(f"{found[name]:.2f}" for name in MODEL_FIGURES) + " |"
+                       for corner, found in model.items()]
+        lines += [table(["corner", "model gain (dB)", "LNA gain (dB)", "gain error (dB)", "model NF at 5 GHz (dB)",
+                         "LNA NF at 5 GHz (dB)"], model_lines), "",
+                  f"Gain at 4 GHz and NF at 5 GHz of the model (view: model) beside those of the LNA ({view}), from "
+                  f"the model bench of {made_by} (`spec/model/CORNER`). The gain error is held to "
+                  f"{limit_text(find_row(rows, 'model_agreement'))}.", ""]
+
+    area = find_row(rows, "area")
+    lines += ["## Area", "",
+              f"The drawn core's bounding box is {worst_text(area)} (area row, view: {area['view']}). The reference "
+              "stays a schematic and is not counted. The specification reports area and does not bound it.", "",
+              "![The drawn core](lna_core.png)", "",
+              "The drawn core from `make png`, with the mirrors and their filter MIMs at the bottom and the RF block "
+              "above them, its pins on the top edge.", ""]
+
+    missed = [row for row in rows if not row["status"].startswith(("met", "measured"))]
+    missed_lines = []
+    for row in missed:
+        found = f"{worst_text(row)}, limit {limit_text(row)}" if row["worst"] else f"limit {limit_text(row)}"
+        missed_lines.append(f"- {row['label']} (`{row['name']}`): {row['status']}, {found}.")
+    lines += ["## Not met", "",
+              f"Rows that {made_by} did not meet:", "",
+              "\n".join(missed_lines) if missed_lines else "None.", "",
+              f"What is still open, as {PENDING} gives it:", "",
+              "```", *pending, "```", ""]
+
+    with open(options.output, "w") as handle:
+        handle.write("\n".join(lines))
+    say(f"wrote {options.output} ({len(rows)} rows, {len(missed)} not met)")
+
+
+def main(arguments=None):
+    parser = argparse.ArgumentParser(prog=GENERATOR, description="Write doc/datasheet.md and its plots from the last "
+                                     "'signoff run' of the project's configuration.")
+    parser.add_argument("--run", default=RUN, help=f"the run's folder (default {RUN})")
+    parser.add_argument("--config", default=CONFIG, help=f"the configuration that the run used (default {CONFIG})")
+    parser.add_argument("--output", default=OUTPUT, help=f"the datasheet to write (default {OUTPUT})")
+    parser.add_argument("--spread", default=SPREAD, help=f"the model's phase spread (default {SPREAD})")
+    write_datasheet(parser.parse_args(arguments))
+
+
+if __name__ == "__main__":
+    sys.exit(main())

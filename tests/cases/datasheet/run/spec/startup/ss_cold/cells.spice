@@ -1,0 +1,4 @@
+* The cells of bench startup
+* reference
+.subckt reference vdd vss iref
+.ends

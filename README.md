@@ -60,7 +60,7 @@ You need ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with the packag
     make typ        # S-parameters, .noise and imbalance of the whole LNA at 1.8 V, 27 C, as a table
     make test       # the measurement code's tests
 
-`make gds` draws the core into `build/layout/lna_core.gds` and writes the figures of its geometry (M1's and M2's gate resistance) beside it; every run that simulates the LNA needs it. `make layout` draws the core and runs signoff's DRC, LVS and extraction on it (`signoff/core.toml`), leaving the extracted netlist in `build/extracted/lna_core.spice`. `make post` runs every bench at the five corners on the extracted core, and `make corners` the same on the schematic. `make png` draws `doc/lna_core.png`. `make crossings` runs the benches of each block at the corner crossings of `bench/crossings.toml`, which CI does not run, since CI holds to the specification's five corners. `make model` and `make datasheet` are not written yet. `.ci/run` is what CI runs: it installs the packages, runs `make test` and `make gds`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
+`make gds` draws the core into `build/layout/lna_core.gds` and writes the figures of its geometry (M1's and M2's gate resistance) beside it; every run that simulates the LNA needs it. `make layout` draws the core and runs signoff's DRC, LVS and extraction on it (`signoff/core.toml`), leaving the extracted netlist in `build/extracted/lna_core.spice`. `make post` runs every bench at the five corners on the extracted core, and `make corners` the same on the schematic. `make png` draws `doc/lna_core.png`. `make crossings` runs the benches of each block at the corner crossings of `bench/crossings.toml`, which CI does not run, since CI holds to the specification's five corners. `make datasheet` writes `doc/datasheet.md` and its plots in `doc/` from the last `signoff run signoff/frost-balun.toml` (the run folder `build/signoff/frost-balun/`), and stops with a message when an input of that run is missing or garbled. `make model` is not written yet. `.ci/run` is what CI runs: it installs the packages, runs `make test` and `make gds`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
 
 ## Ports
 
@@ -83,7 +83,7 @@ The drawn core has rfin, fb, vb1, tapn, outn, outp and tapp on met5 at its top e
 | circuit | one SPICE subcircuit a block: cs_stages, balancer, load, mirrors, reference, and lna_core and lna above them |
 | bench | the ngspice decks that signoff runs, `fixture.sp` with the coils and the mixer load, and `crossings.toml`, the corner crossings of `make crossings` |
 | layout | `lna_core.py`, the klayout.db script that draws the core, and `lna_core.cell.toml`, the drawn core's views that both signoff configurations include |
-| frost_balun | measurement code (`measure.py`), the input-network equations (`model.py`) and the `make typ` table |
+| frost_balun | measurement code (`measure.py`), the input-network equations (`model.py`), the `make typ` table and the datasheet generator (`datasheet.py`) |
 | signoff | the locked limits, the project's configuration of the whole LNA, `core.toml` for the drawn core's DRC, LVS and extraction, and `pending` |
-| tests | pytest cases of the measurement code, their inputs in `tests/cases`, planted faults in `tests/faults` |
-| doc | design notes and the design review table |
+| tests | pytest cases of the measurement code and the datasheet generator, their inputs in `tests/cases`, planted faults in `tests/faults` |
+| doc | design notes, the design review table, and the datasheet with its plots |
