@@ -7,7 +7,7 @@ PYTHON ?= python3
 
 LAYOUT := build/layout/lna_core.gds
 
-.PHONY: typ corners crossings gds png layout post model test
+.PHONY: typ corners crossings gds png layout post model datasheet test
 
 # whole LNA at 1.8 V, 27 C
 typ: gds
@@ -46,6 +46,10 @@ model: gds
 	signoff sim $(CONFIG) model --corner tt --samples 2 -j 3
 	signoff sim $(CONFIG) mismatch --corner tt --samples 100 -j 4
 	$(PYTHON) -m frost_balun.spread --samples 10000 --copies 200 --seed 1
+
+# doc/datasheet.md and its plots from the last signoff run of $(CONFIG), which it does not rerun
+datasheet:
+	$(PYTHON) -m frost_balun.datasheet
 
 test:
 	$(PYTHON) -m pytest -q tests
