@@ -44,9 +44,10 @@ The core is drawn (`layout/lna_core.py`), and every row below is judged on its c
 | vb3 200 us after a start from the dead cascode-bias loop, over its operating point | 0.98 to 1.02 | 1.000 | all | extracted | biasstart |
 | headroom across the vb3 source PMOS | at least 0.2 V | 0.257 V nominal, 0.245 V worst of 30 samples | ss_hot | extracted | operating |
 | IIP3 (stretch) | at least -10 dBm | -3.13 dBm | tt | extracted | iip3 |
+| model gain at 4 GHz less the transistors' gain | at most 1 dB | 0.44 dB | ss_hot | model and extracted | model |
 | area of the drawn core (stretch, not bound) | none | 63,875 um2 | | drawn | |
 
-The supply-current spread is the one row missed: the extraction gives each drawn finger of the M1 replica its own mismatch, and a large enough replica would need more power than the 14 mW limit leaves; the design notes give three attempts. The model agreement row is not met yet, because the model bench is not written. `signoff/pending` lists what is still open. The design notes give the figures at the 16 corner crossings (`make crossings`).
+The supply-current spread is the one row missed: the extraction gives each drawn finger of the M1 replica its own mismatch, and a large enough replica would need more power than the 14 mW limit leaves; the design notes give three attempts. `signoff/pending` lists what is still open. The design notes give the figures at the 16 corner crossings (`make crossings`).
 
 ![The drawn core: the mirrors with their filter capacitors below, the RF block above with its pins on the top edge](doc/lna_core.png)
 
@@ -60,7 +61,7 @@ You need ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with the packag
     make typ        # S-parameters, .noise and imbalance of the whole LNA at 1.8 V, 27 C, as a table
     make test       # the measurement code's tests
 
-`make gds` draws the core into `build/layout/lna_core.gds` and writes the figures of its geometry (M1's and M2's gate resistance) beside it; every run that simulates the LNA needs it. `make layout` draws the core and runs signoff's DRC, LVS and extraction on it (`signoff/core.toml`), leaving the extracted netlist in `build/extracted/lna_core.spice`. `make post` runs every bench at the five corners on the extracted core, and `make corners` the same on the schematic. `make png` draws `doc/lna_core.png`. `make crossings` runs the benches of each block at the corner crossings of `bench/crossings.toml`, which CI does not run, since CI holds to the specification's five corners. `make datasheet` writes `doc/datasheet.md` and its plots in `doc/` from the last `signoff run signoff/frost-balun.toml` (the run folder `build/signoff/frost-balun/`), and stops with a message when an input of that run is missing or garbled. `make model` is not written yet. `.ci/run` is what CI runs: it installs the packages, runs `make test` and `make gds`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
+`make gds` draws the core into `build/layout/lna_core.gds` and writes the figures of its geometry (M1's and M2's gate resistance) beside it; every run that simulates the LNA needs it. `make layout` draws the core and runs signoff's DRC, LVS and extraction on it (`signoff/core.toml`), leaving the extracted netlist in `build/extracted/lna_core.spice`. `make post` runs every bench at the five corners on the extracted core, and `make corners` the same on the schematic. `make png` draws `doc/lna_core.png`. `make crossings` runs the benches of each block at the corner crossings of `bench/crossings.toml`, which CI does not run, since CI holds to the specification's five corners. `make datasheet` writes `doc/datasheet.md` and its plots in `doc/` from the last `signoff run signoff/frost-balun.toml` (the run folder `build/signoff/frost-balun/`), and stops with a message when an input of that run is missing or garbled. `make model` runs the model bench at tt and the mismatch bench's 100 samples there, then draws the model's long mismatch spread of the output imbalance at 4 GHz (10,000 samples, seed 1; it prints the sample count and writes `build/model/phase_spread.txt`, which the datasheet's histogram overlays); it is not part of CI, and its last result is in the design notes. `.ci/run` is what CI runs: it installs the packages, runs `make test` and `make gds`, runs `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
 
 ## Ports
 
@@ -83,7 +84,7 @@ The drawn core has rfin, fb, vb1, tapn, outn, outp and tapp on met5 at its top e
 | circuit | one SPICE subcircuit a block: cs_stages, balancer, load, mirrors, reference, and lna_core and lna above them |
 | bench | the ngspice decks that signoff runs, `fixture.sp` with the coils and the mixer load, and `crossings.toml`, the corner crossings of `make crossings` |
 | layout | `lna_core.py`, the klayout.db script that draws the core, and `lna_core.cell.toml`, the drawn core's views that both signoff configurations include |
-| frost_balun | measurement code (`measure.py`), the input-network equations (`model.py`), the `make typ` table and the datasheet generator (`datasheet.py`) |
+| frost_balun | measurement code (`measure.py`), the nodal gain and noise model with Section II's closed forms (`model.py`), its bench (`modelbench.py`) and long mismatch spread (`spread.py`), the `make typ` table and the datasheet generator (`datasheet.py`) |
 | signoff | the locked limits, the project's configuration of the whole LNA, `core.toml` for the drawn core's DRC, LVS and extraction, and `pending` |
-| tests | pytest cases of the measurement code and the datasheet generator, their inputs in `tests/cases`, planted faults in `tests/faults` |
+| tests | pytest cases of the measurement code, the model and the datasheet generator, their inputs in `tests/cases`, planted faults in `tests/faults` |
 | doc | design notes, the design review table, and the datasheet with its plots |

@@ -237,3 +237,5 @@ A lone res_high_po gives exactly the noise of an ideal resistor of the same valu
 The sparam deck sees the outputs through 10 nF bench capacitors, because a port keeps its 50 ohm at DC. Its operating point gives outp at 1.4586 V and 1.044 V across M4 at tt, equal to the tran deck's operating point (`signoff sim ... sparam --corner tt` and `tran --corner tt`).
 
 The tran deck first failed to measure power, because the supply node was not saved for the transient. It now saves it.
+
+On the extracted core the noise bench's list of elements at 5 GHz (its post step) ranks single devices, and the extraction writes M1 and M2 as 210 fingers each, so single R_D legs and L_g's loss head the list and no finger of M1 appears in it. The datasheet adds the shares up by the nets each device joins (M1 0.61, M2 0.36 and M3 0.18 of F - 1 at tt), and its generator checks that the sum meets the noise figure of `nf.txt` at 5 GHz within 0.02 dB at every corner.
