@@ -196,6 +196,12 @@ Once the core is simulated from its layout, a fault in a block's schematic alone
 
 The layout fault `m4_deep_nwell_missing` (`signoff/core.toml`) leaves the deep n-well out under M4, so M4's p-well is the substrate and the tap that ties its body to d2 ties d2 to vss. LVS catches it: d2 merges with vss.
 
+## Planted fault in a model figure
+
+The planted fault `fault_model_figure` (`tests/faults/load_rd_leg_missing.patch`) leaves one leg of R_D out on each side, in `circuit/load.sp` and in the drawing, so LVS still matches and each load is three legs (about 147 ohm) in place of four (110 ohm). It fails the S11 row at ss_hot with -6.69 dB against the limit of -7 dB, where the unpatched core gives -8.18 dB, and misses it by 0.002 dB at ss_cold. The transistors' gain at 4 GHz rises from 21.43 to 23.73 dB at tt. To reproduce it, apply the patch to a copy of the project with `patch -p1`, then run `make gds` and `signoff sim signoff/frost-balun.toml sparam --corner ss_hot --samples 0`. The model's gain at 4 GHz moves from MODEL-FIGURE-TBD to MODEL-FIGURE-TBD dB.
+
+Three other slips were tried the same way at ss_hot and were not taken. One R_D leg left out on the outp side alone fails the imbalance rows (1.84 dB and 7.50 deg). M1 with six of its seven rows (180 fingers) fails S11 by 0.24 dB (-6.76 dB), the amplitude imbalance by 0.03 dB and, in the noise bench, nf_gate_resistance (5.56 dB). M2 with six of its seven rows fails no sparam row at ss_hot or ff_cold.
+
 ## Checks of the benches
 
 A lone res_high_po gives exactly the noise of an ideal resistor of the same value in `.noise` at every corner (`resnoise` bench, noise_ratio 1.000), so the kit's poly resistors make their thermal noise and the noise figures can be trusted on that count.
