@@ -179,6 +179,8 @@ The supply-current spread row (sigma over mean at most 2%, 100 samples at tt) gi
 
 The power row leaves 0.30 mW (13.70 mW at tt), which buys about 0.17 mA, so the row is out of reach with this bias while the replica sets vb1 directly. A bias that senses the branch current (for example the output common mode against a scaled R_D) would take the replica out of the spread, at the cost of a loop to keep stable.
 
+The row carries the three attempts as its `out_of_reach` records in `signoff/frost-balun.toml` and stays in `signoff/pending` with its best figure that meets the power limit, 2.76% at 13.70 mW.
+
 ## Layout rules met
 
 - Two via stacks drawn over each other put their via3 arrays at different offsets, and the merged cuts failed KLayout's via3.1 and via3.2. A stack is never drawn over another.
@@ -195,6 +197,8 @@ The power row leaves 0.30 mW (13.70 mW at tt), which buys about 0.17 mA, so the 
 Once the core is simulated from its layout, a fault in a block's schematic alone no longer reaches the simulation, and the extraction fails to match. The planted fault that leaves the mirrors' start-up leg out (`mirrors_startup_missing`) now removes it from the schematic and the drawing, and the configuration redraws the core with `make gds` before the run. It fails `bias_restart` again.
 
 The layout fault `m4_deep_nwell_missing` (`signoff/core.toml`) leaves the deep n-well out under M4, so M4's p-well is the substrate and the tap that ties its body to d2 ties d2 to vss. LVS catches it: d2 merges with vss.
+
+With the fault that moves a model figure (next section), every fault the specification asks for is planted: in circuits, `startup_stuck_on` (fails startup_off), `startup_missing` (fails startup_alive), `mirrors_startup_missing` (fails bias_restart) and `fault_model_figure` (fails s11); in the layout, `m4_deep_nwell_missing` (fails LVS in `signoff/core.toml`). The project has no logic. The kick part of `startup_missing` (`startup_missing_kick`) stays a listed miss in `signoff/pending`: each of the kick bench's LNA copies starts from the operating point, where ngspice finds the reference's live state.
 
 ## The gain and noise model
 
@@ -229,6 +233,12 @@ Result of `make model` (model samples against the transistors' 100 samples, both
 - the 100-sample 3-sigma statistic over 100 groups of the model's samples: lower end -2.545 deg with a sigma of 0.028 deg (-2.614 to -2.488), upper end -1.913 deg with 0.028 deg; no group comes near 6 deg.
 
 The first spread held the bias voltages fixed and left the mixer load nominal, and gave a sigma of 0.067 deg. In the transistors' samples the phase follows the supply current (0.027 deg per 1%, correlation 0.67), and the residual after that is 0.083 deg, so the common bias was the missing part: the replica's fingers, drawn as M1's are, and the mixer pair's own mismatch brought the model to 0.106 deg. The mirrors' PMOS and the reference are still not drawn in the model's spread.
+
+## Planted fault in a model figure
+
+The planted fault `fault_model_figure` (`tests/faults/load_rd_leg_missing.patch`) leaves one leg of R_D out on each side, in `circuit/load.sp` and in the drawing, so LVS still matches and each load is three legs (about 147 ohm) in place of four (110 ohm). It fails the S11 row at ss_hot with -6.69 dB against the limit of -7 dB, where the unpatched core gives -8.18 dB, and misses it by 0.002 dB at ss_cold. The transistors' gain at 4 GHz rises from 21.43 to 23.73 dB at tt. To reproduce it, apply the patch to a copy of the project with `patch -p1`, then run `make gds` and `signoff sim signoff/frost-balun.toml sparam --corner ss_hot --samples 0`. The model's gain at 4 GHz moves from 21.31 to 23.60 dB at tt and from 21.50 to 23.67 dB at ss_hot, and its S11 at 4 GHz from -9.76 to -8.42 dB at ss_hot (`signoff sim signoff/frost-balun.toml model` on the patched copy, extracted core); the model still meets the transistors within 0.43 dB at every corner.
+
+Three other slips were tried the same way at ss_hot and were not taken. One R_D leg left out on the outp side alone fails the imbalance rows (1.84 dB and 7.50 deg). M1 with six of its seven rows (180 fingers) fails S11 by 0.24 dB (-6.76 dB), the amplitude imbalance by 0.03 dB and, in the noise bench, nf_gate_resistance (5.56 dB). M2 with six of its seven rows fails no sparam row at ss_hot or ff_cold.
 
 ## Checks of the benches
 
