@@ -47,7 +47,7 @@ The core is drawn (`layout/lna_core.py`), and every row below is judged on its c
 | model gain at 4 GHz less the transistors' gain | at most 1 dB | 0.44 dB | ss_hot | model and extracted | model |
 | area of the drawn core (stretch, not bound) | none | 63,875 um2 | | drawn | |
 
-The supply-current spread is the one row missed: the extraction gives each drawn finger of the M1 replica its own mismatch, and a large enough replica would need more power than the 14 mW limit leaves; the design notes give three attempts. `signoff/pending` lists what is still open. The design notes give the figures at the 16 corner crossings (`make crossings`).
+The datasheet, `doc/datasheet.md` (`make datasheet`), gives every row at each corner with its run, the noise breakdown, the model's agreement and the plots. The supply-current spread is the one row missed: the extraction gives each drawn finger of the M1 replica its own mismatch, and a large enough replica would need more power than the 14 mW limit leaves; the design notes give three attempts. `signoff/pending` lists what is still open. The design notes give the figures at the 16 corner crossings (`make crossings`).
 
 ![The drawn core: the mirrors with their filter capacitors below, the RF block above with its pins on the top edge](doc/lna_core.png)
 
