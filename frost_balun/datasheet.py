@@ -19,6 +19,7 @@ from matplotlib.backends.backend_agg import FigureCanvasAgg
 from matplotlib.figure import Figure
 
 from frost_balun import measure
+from frost_balun.model import read_fixture
 
 CONFIG = os.path.join("signoff", "frost-balun.toml")
 RUN = os.path.join("build", "signoff", "frost-balun")
@@ -528,26 +529,14 @@ def subckt_ports(path, name):
     fail(f"{path} has no .subckt {name}")
 
 
-def spice_number(text):
-    match = re.fullmatch(r"([-+]?[\d.]+(?:e[-+]?\d+)?)(meg|[fpnumkg])?", text.lower())
-    if not match:
-        fail(f"'{text}' is not a SPICE number")
-    scale = {"f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6, "g": 1e9}
-    return float(match.group(1)) * scale.get(match.group(2), 1.0)
-
-
 def fixture_params(path):
+    # the coils of the bench fixture, as the model reads them
     if not os.path.isfile(path):
         fail(f"{path} is missing")
-    params = {}
-    for line in open(path):
-        if line.lower().startswith(".param"):
-            for name, value in re.findall(r"(\w+)\s*=\s*(\S+)", line):
-                params[name] = value
-    missing = [name for name in ("lg", "l1", "l2", "kcoil", "qcoil", "fqcoil") if name not in params]
-    if missing:
-        fail(f"{path} gives no .param {', '.join(missing)}")
-    return {name: spice_number(value) for name, value in params.items() if name in ("lg", "l1", "l2", "kcoil", "qcoil", "fqcoil")}
+    try:
+        return read_fixture(path)
+    except ValueError as error:
+        fail(str(error))
 
 
 def readme_overview(path):
