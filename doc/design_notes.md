@@ -249,3 +249,7 @@ The sparam deck sees the outputs through 10 nF bench capacitors, because a port 
 The tran deck first failed to measure power, because the supply node was not saved for the transient. It now saves it.
 
 On the extracted core the noise bench's list of elements at 5 GHz (its post step) ranks single devices, and the extraction writes M1 and M2 as 210 fingers each, so single R_D legs and L_g's loss head the list and no finger of M1 appears in it. The datasheet adds the shares up by the nets each device joins (M1 0.61, M2 0.36 and M3 0.18 of F - 1 at tt), and its generator checks that the sum meets the noise figure of `nf.txt` at 5 GHz within 0.02 dB at every corner.
+
+## Time of a CI run
+
+`.ci/run` on a fresh clone, with an empty home folder, took 33 minutes against the 30 aimed at: `make test` and `make gds` take seconds, `signoff/core.toml` about 1 minute, the specification rows of `signoff/frost-balun.toml` 7.3 minutes and its planted faults 25 minutes. Four faults finish within 3 minutes. The listed miss `startup_missing_kick` runs the kick bench's five corners one after another, at about 4.5 minutes each (226 s of analysis at tt): four LNA copies of the extracted core over 701 ns, finely stepped for 20 ns after the kicks. The kick bench was not shortened, because its length is set by the slowest bias loop (see "Kick response").
