@@ -52,7 +52,7 @@ LABELS = {
     "function_typ": "Transient gain of a 4 GHz tone at tt",
     "function": "Transient gain of a 4 GHz tone",
     "stability": "Stability factor mu, 0.1 to 20 GHz",
-    "kick": "Decay after a current kick into outp",
+    "kick": "Later over earlier peak after kicks into outp, vb1 and the supply",
     "startup": "Reference current after a 1 ms supply ramp, over a 1 ns step",
     "model_agreement": "Model gain at 4 GHz less the transistors' gain",
     "nf_typ": "Noise figure at tt",

@@ -68,7 +68,7 @@ Rows of the specification:
 | Transient gain of a 4 GHz tone at tt | at least 8 dB | 21.427 dB | tt | extracted core (C only), reference as schematic | tran/tt | met |
 | Transient gain of a 4 GHz tone | at least 8 dB | 20.777 dB | ff_cold | extracted core (C only), reference as schematic | tran/ff_cold | met |
 | Stability factor mu, 0.1 to 20 GHz | at least 1 | 1.4948 | ss_hot | extracted core (C only), reference as schematic | sparam/ss_hot | met |
-| Decay after a current kick into outp | at most 0.1 | 0.020202 | ss_hot | extracted core (C only), reference as schematic | kick/ss_hot | met |
+| Later over earlier peak after kicks into outp, vb1 and the supply | at most 0.1 | 0.020202 | ss_hot | extracted core (C only), reference as schematic | kick/ss_hot | met |
 | Reference current after a 1 ms supply ramp, over a 1 ns step | at least 0.95, at most 1.05 | 0.98817 | tt | reference as schematic | startup/tt | met |
 | Model gain at 4 GHz less the transistors' gain | at most 1 dB | 0.4416 dB | ss_hot | model | model/ss_hot | met |
 | Noise figure at tt (stretch) | at most 4 dB | 3.9176 dB | tt | extracted core (C only), reference as schematic | noise/tt | met (stretch) |
@@ -104,7 +104,7 @@ Rows of the project, which hold the bias, the start-up, the mismatch and the dra
 | Phase imbalance, largest in band | 2.963 | 3.163 | 2.908 | 3.287 | 3.067 | deg |
 | Transient gain of a 4 GHz tone | 21.43 | 21.12 | 21.94 | 20.78 | 21.28 | dB |
 | Stability factor mu, 0.1 to 20 GHz | 1.559 | 1.551 | 1.495 | 1.607 | 1.562 |  |
-| Decay after a current kick into outp | 0.003561 | 0.01035 | 0.0202 | 0.003078 | 0.002599 |  |
+| Later over earlier peak after kicks into outp, vb1 and the supply | 0.003561 | 0.01035 | 0.0202 | 0.003078 | 0.002599 |  |
 | Reference current after a 1 ms supply ramp, over a 1 ns step | 0.9882 | 0.9997 | 1.002 | 0.9972 | 0.9999 |  |
 | Model gain at 4 GHz less the transistors' gain | 0.1163 | 0.0419 | 0.4416 | 0.1917 | 0.2629 | dB |
 | Start-up branch current over iref at 1 ms | 0.002724 | 0.002232 | 0.001547 | 0.004766 | 0.003085 |  |
