@@ -180,14 +180,13 @@ def build_network(p, frequency):
 
 
 def solve(p, frequency):
-    """Z_in at the pad, and the transresistance from the pad current to v(outp) - v(outn)."""
+    """Node voltages for 1 A into the pad: Z_in at the pad, v(outp) and v(outn)."""
     net = build_network(p, frequency)
     y = net.matrix()
-    pad, outp, outn = net.index("pad"), net.index("outp"), net.index("outn")
     drive = np.zeros(len(y), complex)
-    drive[pad] = 1.0
+    drive[net.index("pad")] = 1.0
     v = np.linalg.solve(y, drive)
-    return v[pad], v[outp] - v[outn], v
+    return v[net.index("pad")], v[net.index("outp")], v[net.index("outn")]
 
 
 def input_impedance(p, frequency):
@@ -196,13 +195,14 @@ def input_impedance(p, frequency):
 
 def transresistance(p, frequency):
     """A_RO,CL: differential output per ampere into the pad, feedback loop closed."""
-    return solve(p, frequency)[1]
+    _, outp, outn = solve(p, frequency)
+    return outp - outn
 
 
 def gain(p, frequency):
     """A_V = 2 A_RO,CL / (R_S + Z_in): differential output over half the source EMF."""
-    z_in, a_ro, _ = solve(p, frequency)
-    return 2 * a_ro / (SOURCE_OHM + z_in)
+    z_in, outp, outn = solve(p, frequency)
+    return 2 * (outp - outn) / (SOURCE_OHM + z_in)
 
 
 def gain_db(p, frequency):
@@ -216,12 +216,8 @@ def s11_db(p, frequency):
 
 def imbalance(p, frequency):
     """Amplitude (dB) and signed phase (degrees) imbalance of the two outputs, as the mismatch bench."""
-    net = build_network(p, frequency)
-    y = net.matrix()
-    drive = np.zeros(len(y), complex)
-    drive[net.index("pad")] = 1.0
-    v = np.linalg.solve(y, drive)
-    ratio = v[net.index("outp")] / v[net.index("outn")]
+    _, outp, outn = solve(p, frequency)
+    ratio = outp / outn
     return 20 * np.log10(np.abs(ratio)), np.degrees(np.angle(-ratio))
 
 
