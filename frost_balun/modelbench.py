@@ -167,37 +167,45 @@ def held(name, net):
     return f"v{name} {name} 0 {{{value}}}" if value != "0" else f"v{name} {name} 0 0"
 
 
+def kinds(mos, passives):
+    """Each finger kind and passive kind of the extracted core with its instance name.
+
+    Yields (name, role, count, instance): the instance line's nodes are name + d, g, s, b
+    (the body on the source node for M3 and M4, which sit in their own p-wells), or
+    name + 1, 2 for a passive, and held() holds each at its net's voltage.
+    """
+    for role, variants in mos.items():
+        kind, gate, drain, source = MOS_ROLES[role]
+        for number, (params, count) in enumerate(sorted(variants.items())):
+            name = f"{role}{chr(ord('a') + number)}"
+            body = "s" if role in ("m3", "m4") else "b"
+            ports = [held(f"{name}g", gate), held(f"{name}s", source), held(f"{name}b", "vss")]
+            yield name, role, count, (f"{name}d {name}g {name}s {name}{body} {kind} {params}", drain, ports)
+    for role, variants in passives.items():
+        a, b = sorted(PASSIVE_ROLES[role])
+        for number, ((device, params), count) in enumerate(sorted(variants.items())):
+            name = f"{role}{chr(ord('a') + number)}"
+            extra = " 0" if "res_" in device else ""
+            yield name, role, count, (f"{name}1 {name}2{extra} {device} {params}", None,
+                                      [held(f"{name}1", a), held(f"{name}2", b)])
+
+
 def write_fingers(path, mos, passives):
     """The device part of the block deck: instances, held ports and the noise chain."""
     lines = ["* one finger of each kind of each RF transistor, one leg of each resistor and",
              "* each MIM of the extracted core, written by frost_balun.modelbench"]
     chain = "0"
     names = {"mos": {}, "passive": {}}
-    for role, variants in mos.items():
-        kind, gate, drain, source = MOS_ROLES[role]
-        for number, (params, count) in enumerate(sorted(variants.items())):
-            name = f"{role}{chr(ord('a') + number)}"
-            names["mos"][name] = (role, count)
-            body = source if role in ("m3", "m4") else "vss"
-            lines += [f"* {role}: {count} fingers like this one",
-                      f"x{name} {name}d {name}g {name}s {name}s {kind} {params}" if body == source else
-                      f"x{name} {name}d {name}g {name}s {name}b {kind} {params}",
-                      held(f"{name}g", gate), held(f"{name}s", source),
-                      held(f"{name}h", drain),
-                      f"vsense{name} {name}h {name}d 0",
-                      f"h{name} {name}n {chain} vsense{name} 1"]
-            if body != source:
-                lines.append(held(f"{name}b", "vss"))
-            chain = f"{name}n"
-    for role, variants in passives.items():
-        a, b = sorted(PASSIVE_ROLES[role])
-        for number, ((device, params), count) in enumerate(sorted(variants.items())):
-            name = f"{role}{chr(ord('a') + number)}"
-            names["passive"][name] = (role, count, device)
-            extra = " 0" if "res_" in device else ""
-            lines += [f"* {role}: {count} like this one",
-                      f"x{name} {name}1 {name}2{extra} {device} {params}",
-                      held(f"{name}1", a), held(f"{name}2", b)]
+    for name, role, count, (instance, drain, ports) in kinds(mos, passives):
+        lines += [f"* {role}: {count} like this one", f"x{name} {instance}"] + ports
+        if drain is None:
+            names["passive"][name] = (role, count)
+            continue
+        # the drain held through a 0 V sensor, whose current the chain turns into volts
+        names["mos"][name] = (role, count)
+        lines += [held(f"{name}h", drain), f"vsense{name} {name}h {name}d 0",
+                  f"h{name} {name}n {chain} vsense{name} 1"]
+        chain = f"{name}n"
     lines += ["* the mixer load with its inputs held at the outputs' voltage",
               "xmix mixoutp mixoutn 0 mixer_load", held("mixoutp", "outp"), held("mixoutn", "outn"),
               f"enoise noise_sum 0 {chain} 0 1"]
@@ -341,7 +349,7 @@ def parameters(directory, names, wiring, temperature):
          "wiring": wiring, "ground_caps": defaultdict(float)}
     for name, (role, count) in names["mos"].items():
         add_mos(p.setdefault(role, {}), mos_values(devices, noise, name, count))
-    for name, (role, count, device) in names["passive"].items():
+    for name, (role, count) in names["passive"].items():
         if role.startswith("c"):
             p[role] = p.get(role, 0.0) + count * under(devices, f"c.x{name}.", "capacitance")
         else:

@@ -33,23 +33,10 @@ def write_copies(path, mos, passives, copies):
     """COPIES copies of each finger kind and each passive kind, ports held at the LNA's voltages."""
     lines = ["* copies of each RF finger kind, resistor leg and MIM, written by frost_balun.spread"]
     kinds = {}
-    for role, variants in mos.items():
-        kind, gate, drain, source = modelbench.MOS_ROLES[role]
-        for number, (params, count) in enumerate(sorted(variants.items())):
-            name = f"{role}{chr(ord('a') + number)}"
-            kinds[name] = (role, count, "mos")
-            body = "s" if role in ("m3", "m4") else "b"
-            lines += [modelbench.held(f"{name}g", gate), modelbench.held(f"{name}s", source),
-                      modelbench.held(f"{name}d", drain), modelbench.held(f"{name}b", "vss")]
-            lines += [f"x{name}_{k:03d} {name}d {name}g {name}s {name}{body} {kind} {params}" for k in range(copies)]
-    for role, variants in passives.items():
-        a, b = sorted(modelbench.PASSIVE_ROLES[role])
-        for number, ((device, params), count) in enumerate(sorted(variants.items())):
-            name = f"{role}{chr(ord('a') + number)}"
-            kinds[name] = (role, count, "passive")
-            extra = " 0" if "res_" in device else ""
-            lines += [modelbench.held(f"{name}1", a), modelbench.held(f"{name}2", b)]
-            lines += [f"x{name}_{k:03d} {name}1 {name}2{extra} {device} {params}" for k in range(copies)]
+    for name, role, count, (instance, drain, ports) in modelbench.kinds(mos, passives):
+        kinds[name] = (role, count, "passive" if drain is None else "mos")
+        lines += ports + ([] if drain is None else [modelbench.held(f"{name}d", drain)])
+        lines += [f"x{name}_{k:03d} {instance}" for k in range(copies)]
     # the mixer load: both sides of each copy draw their own mismatch
     lines += [modelbench.held("mixoutp", "outp"), modelbench.held("mixoutn", "outn")]
     lines += [f"xmix_{k:03d} mixoutp mixoutn 0 mixer_load" for k in range(copies)]
