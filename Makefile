@@ -2,7 +2,8 @@
 CONFIG := signoff/frost-balun.toml
 BENCHES := operating sparam noise tran kick startup biasstart mismatch iip3 resnoise
 POST_BENCHES := $(BENCHES) model
-CROSSING_BENCHES := operating sparam noise tran kick startup biasstart
+CROSSING_BENCHES := operating tran kick startup biasstart
+CROSSING_RC_BENCHES := sparam noise
 PYTHON ?= python3
 
 LAYOUT := build/layout/lna_core.gds
@@ -27,7 +28,7 @@ gds:
 png: gds
 	$(PYTHON) layout/lna_core.py $(LAYOUT) --png doc/lna_core.png
 
-# the drawn core through DRC, LVS and extraction (netlist in build/extracted/lna_core.spice)
+# the drawn core through DRC, LVS and its resistance extraction (netlist in build/extracted/lna_core.spice)
 layout: gds
 	signoff run -j1 signoff/core.toml --only drc,lvs,pex
 	signoff extract signoff/core.toml lna_core
@@ -36,8 +37,10 @@ layout: gds
 post: gds
 	for bench in $(POST_BENCHES); do signoff sim $(CONFIG) $$bench || exit 1; done
 
-# each block's shortest bench at the corner crossings, outside CI
+# each block's shortest bench at the corner crossings, outside CI: the RF benches on the
+# resistance extraction, the rest on the capacitance extraction
 crossings: gds
+	signoff sim bench/crossings_rc.toml $(CROSSING_RC_BENCHES) --samples 0
 	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --samples 0
 
 # the model against the transistors at tt, and its long mismatch spread of the imbalance

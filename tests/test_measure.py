@@ -242,6 +242,14 @@ def test_gate_cost_adds_drawn_resistance(capsys):
     assert (figures["m1_gate_ohm"], figures["m2_gate_ohm"]) == (0.5, 0.3)
 
 
+def test_gate_cost_fingers_only():
+    print("on the resistance extraction only the fingers' part counts: 4.2 + 0.13 * (0.2 + 0.1) = 4.239 dB")
+    figures = measure.gate_cost(str(CASES / "gate_cost"), str(CASES / "gate_cost" / "lna_core.figures"), "finger")
+    assert figures["nf_gate_db"] == pytest.approx(4.239, abs=1e-6)
+    assert (figures["m1_finger_gate_ohm"], figures["m2_finger_gate_ohm"]) == (0.2, 0.1)
+    assert "m1_gate_ohm" not in figures
+
+
 @pytest.mark.parametrize("figures, message", [("gate_cost_garbled", "line 3 is not 'name = number'"),
                                               ("gate_cost_no_m2", "gives no m2_gate_ohm"),
                                               ("missing_ports", "is missing; 'make gds' draws the core")])
