@@ -23,6 +23,8 @@ from frost_balun.model import read_fixture
 
 CONFIG = os.path.join("signoff", "frost-balun.toml")
 RUN = os.path.join("build", "signoff", "frost-balun")
+RC_CONFIG = os.path.join("signoff", "core.toml")
+RC_RUN = os.path.join("build", "signoff", "core")
 OUTPUT = os.path.join("doc", "datasheet.md")
 SPREAD = os.path.join("build", "model", "phase_spread.txt")
 PENDING = os.path.join("signoff", "pending")
@@ -284,6 +286,8 @@ def netlist_view(folder, config):
         cell = header.split(",")[0]
         if header.endswith("extracted by Magic"):
             parasitics = next((entry.get("parasitics", "") for entry in config["cells"] if entry["name"] == cell), "")
+            if parasitics.startswith("$"):
+                parasitics = config["vars"].get(parasitics[1:], parasitics)
             parts.append(f"extracted {'core' if cell == 'lna_core' else cell} ({PARASITICS.get(parasitics, parasitics)})")
         elif cell == "lna_core":
             parts.append("core as schematic")
@@ -369,6 +373,21 @@ def result_line(row):
     label = row["label"] + (" (stretch)" if row["stretch"] and "stretch" not in row["label"] else "")
     return (f"| {label} | {limit_text(row)} | {worst_text(row)} | {row['where'] or 'none'} | "
             f"{row['view']} | {row['run']} | {row['status']} |")
+
+
+def rc_line(row, c_rows):
+    # a row of the resistance extraction beside the same row of the capacitance extraction
+    twin = next((other for other in c_rows if other["name"] == row["name"]), None)
+    c_text = f"{worst_text(twin)}, {twin['where']}" if twin and twin["worst"] else "none"
+    return (f"| {row['label']} | {limit_text(row)} | {c_text} | {worst_text(row)} | {row['where'] or 'none'} | "
+            f"{row['run']} | {row['status']} |")
+
+
+def power_over(run, row, vdd, limit):
+    # the sampled supply currents at tt, as operating-point power, and how many exceed the power limit
+    folders, label = run_folder(run, "operating", row["where"])
+    power = np.array([figure(folder, "idd_ma") * vdd for folder in folders])
+    return power, int((power > limit).sum()), label
 
 
 # bench outputs at each corner
@@ -733,6 +752,11 @@ def write_datasheet(options):
         say(f"{options.spread} is absent ('make model' writes it), so the phase histogram is drawn without the model's spread")
     else:
         say(f"read {len(spread)} draws of the model's phase spread from {options.spread}")
+    rc_config = read_config(options.rc_config)
+    rc_report = read_report(options.rc_run)
+    rc_rows = results(options.rc_run, rc_config)[0]
+    say(f"read {len(rc_rows)} rows from {options.rc_run}/spec (signoff {rc_report['version']}, "
+        f"{rc_report['verdict']}, {rc_report['time']})")
     model = model_figures(run, rows)
     if model is None:
         say("values.csv holds no model rows, so the model bench was not in this run")
@@ -805,6 +829,16 @@ def write_datasheet(options):
               "Rows of the project, which hold the bias, the start-up, the mismatch and the drawn gate:", "",
               table(header, [result_line(row) for row in rows if row["project"]]), ""]
 
+    rc_made_by = f"the signoff run of {rc_report['time']} (`signoff run {options.rc_config}`, SIGNOFF {rc_report['verdict']})"
+    lines += ["### On the resistance extraction", "",
+              f"The RF rows are held on the drawn core's resistance-and-capacitance extraction too, by {rc_made_by}. "
+              f"View: {find_row(rc_rows, 'gain')['view']}. The noise row there adds only the gate resistance that "
+              "the extraction does not carry, the fingers' own poly and their contacts (noise.nf_gate_db with "
+              "m1_finger_gate_ohm and m2_finger_gate_ohm). The capacitance column repeats the worst value of the "
+              f"same row above, where it has one. The run column is under `{options.rc_run}/spec/`.", "",
+              table(["figure", "limit", "capacitance extraction", "resistance extraction", "corner", "run", "status"],
+                    [rc_line(row, rows) for row in rc_rows]), ""]
+
     lines += ["### At each corner", "", per_corner_table(rows, corners), "",
               "![Gain and S11 against frequency](datasheet_gain_s11.png)", "",
               "Gain (differential output over half the source EMF) and S11 against frequency at the five corners, "
@@ -815,6 +849,8 @@ def write_datasheet(options):
               f"of {made_by}. View: {view}. The dashed lines are the limits in band.", ""]
 
     power_row, spread_row = find_row(rows, "power"), find_row(rows, "supply_current_spread")
+    tt_vdd = next(corner["vdd"] for corner in config["corners"] if corner["name"] == "tt")
+    sampled, over, sampled_label = power_over(run, spread_row, tt_vdd, bound(config, "power", "max"))
     lines += ["## Power and supply current", "",
               table(["corner", "vdd", "supply current", "power", "iref"],
                     [f"| {corner['name']} | {corner['vdd']:g} V | {operating[corner['name']]['idd_ma']:.3f} mA | "
@@ -824,7 +860,10 @@ def write_datasheet(options):
               f"from the tran bench's mean supply power with a -40 dBm tone (tran.power_mw), of {made_by}. View: {view}. "
               f"The specification bounds power at tt only, to {limit_text(power_row)}. Over the mismatch samples at "
               f"tt, the supply current's sigma over mean is {float(spread_row['worst']):.2%}, against "
-              f"{bound(config, 'supply_current_spread', 'max'):.0%} at most.",
+              f"{bound(config, 'supply_current_spread', 'max'):.0%} at most. Taken as the operating point's supply "
+              f"current times {tt_vdd:g} V, {over} of those {len(sampled)} samples draw more than "
+              f"{limit_text(power_row)} (worst {sampled.max():.2f} mW, `spec/{sampled_label}`); the power row "
+              "judges the nominal circuit.",
               ""]
 
     lines += ["## Noise", "",
@@ -893,6 +932,8 @@ def main(arguments=None):
     parser.add_argument("--run", default=RUN, help=f"the run's folder (default {RUN})")
     parser.add_argument("--config", default=CONFIG, help=f"the configuration that the run used (default {CONFIG})")
     parser.add_argument("--output", default=OUTPUT, help=f"the datasheet to write (default {OUTPUT})")
+    parser.add_argument("--rc-run", default=RC_RUN, help=f"the run's folder of the resistance extraction (default {RC_RUN})")
+    parser.add_argument("--rc-config", default=RC_CONFIG, help=f"its configuration (default {RC_CONFIG})")
     parser.add_argument("--spread", default=SPREAD, help=f"the model's phase spread (default {SPREAD})")
     write_datasheet(parser.parse_args(arguments))
 

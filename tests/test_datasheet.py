@@ -124,3 +124,26 @@ def test_noise_groups():
              "r.xlna.xcore.x3.x0.rbody", "r.xcoils.rlg", "m.xmixer.xmp.msky130_fd_pr__nfet_01v8"]
     labels = [datasheet.noise_group(name, devices)[0] for name in names]
     assert labels == ["M1", "M1", "R_D, outp side", "loss of L_g", "mixer load"]
+
+
+def test_view_reads_parasitics_from_vars(run, tmp_path):
+    print("a cell whose parasitics come from [vars] is named by the value there")
+    config = datasheet.read_config(str(CASE / "datasheet.toml"))
+    config["cells"][0]["parasitics"] = "$parasitics"
+    config["vars"] = {"parasitics": "rc"}
+    view = datasheet.netlist_view(str(run / "spec" / "sparam" / "tt"), config)
+    assert view == "extracted core (R and C), reference as schematic"
+
+
+def test_power_over_counts_samples(run):
+    print("three samples at 7.5, 7.9 and 7.7 mA at 1.8 V: 13.5, 14.22 and 13.86 mW, one above 14 mW")
+    for index, current in enumerate((7.5, 7.9, 7.7), start=1):
+        folder = run / "spec" / "operating" / f"tt_sample_{index}"
+        folder.mkdir(parents=True)
+        (folder / "run.log").write_text(f"idd_ma = {current}\n")
+    power, over, label = datasheet.power_over(str(run), {"where": "tt, sigma/mean of 3 samples"}, 1.8, 14)
+    assert power.tolist() == pytest.approx([13.5, 14.22, 13.86])
+    assert (over, label) == (1, "operating/tt_sample_1..3")
+    (run / "spec" / "operating" / "tt_sample_2" / "run.log").write_text("idd_ma = 7.9\nidd_ma = 8.1\n")
+    with pytest.raises(SystemExit, match="prints idd_ma as 7.9, 8.1"):
+        datasheet.power_over(str(run), {"where": "tt, sigma/mean of 3 samples"}, 1.8, 14)
