@@ -695,9 +695,9 @@ def draw_mirrors(d):
         d.box("met4", x1, y1, x1 + 2, H)
         ports[n] = ("met4", (x1, H - 2, x1 + 2, H))
 
-    # ---- resistors in the gap: xr2, xr1, xrshift in four legs of 26 in series, xr3
+    # ---- resistors in the gap: xr2, xr1, xrshift in four legs of 24 in series, xr3
     yr = 110.98
-    legs = [d.res(78.0 + 1.8 * k, yr, 1.41, 26.0 if 2 <= k <= 5 else 20.5) for k in range(7)]
+    legs = [d.res(78.0 + 1.8 * k, yr, 1.41, 24.0 if 2 <= k <= 5 else 20.5) for k in range(7)]
     d.box("npc", 77.905, yr - 2.175, 90.305, yr + 22.675)  # legs closer than npc.2 allows
     d.box("npc", 81.505, yr - 2.175, 88.505, yr + 28.175)
     (b2, t2), (b1, t1), (l1b, l1t), (l2b, l2t), (l3b, l3t), (l4b, l4t), (b3, t3) = legs

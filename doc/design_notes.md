@@ -64,7 +64,7 @@ The bias was rebuilt for matching, because the first cut's small replicas gave t
 | reference | beta multiplier in moderate inversion, L 1 um, 100 uA output | weak inversion, L 8 um, K = 4, R_S 6.3 kohm, 66 uA output |
 | input diode and sinks | L 0.15 um | L 8 um; one sink for the vb3 source and the cascode bias (weak-inversion PMOS diode), one for the replica current (strong-inversion PMOS diode) |
 | M1 replica | 3 of 220 fingers, 45 uA | 31 of 210 fingers, about 517 uA |
-| vb3 | a separate M3 copy on a 4.7 kohm foot, 83 uA | vb1 plus the drop of 20 uA in 25 kohm, carried by the replica branch |
+| vb3 | a separate M3 copy on a 4.7 kohm foot, 83 uA | vb1 plus the drop of 20 uA in 23 kohm (25 kohm until the vb3 headroom fix below), carried by the replica branch |
 
 In weak inversion the reference's gm is ln K over R_S, still a constant-gm bias, and its current follows kT/q over R_S rather than the mobility and R_S squared. The vb3 shift is the drop of a current set by the same R_S, so it no longer depends on the resistor corner.
 
@@ -87,6 +87,20 @@ Failures met on the way, each from copies of the schematic under `signoff sim`:
 - An L 20 um, W 0.42 um nfet_01v8 as the start-up leg drew 855 uA in one sample at ss_hot and pulled vb3 to the supply, and a lone deck of that device stopped on a BSIM4 fatal parameter check. The leg is now two L 4 um devices in series, the geometry the first landing used without trouble.
 - A strong-inversion PMOS diode sits too low for a cascoded sink at ss_cold (about 0.6 V), so its sink is long and has no cascode.
 - After the signal path moved to 210 fingers, the replica of 33 of 220 fingers gave 3.53 mA a branch. It is now 31 of 210 fingers with its source trimmed, which gives 3.50 mA.
+
+### vb3 headroom when hot at low supply and low resistance
+
+The vb3 source PMOS kept only 0.191 V at fs, 1.62 V, 85 C with low resistors, against the vb3_headroom row's 0.2 V (`signoff sim bench/crossings.toml operating --corner fs_hot_1v62_low`, capacitance extraction). Its gate-source loop is set by vb3, and vb3 sat high there because the replica's gate (vb1, 0.82 V) rises when hot and the reference's current, 88 uA with low resistors, lifts the drop in xrshift. d1 was at 0.495 V, well above what M1 needs. xrshift went from 104 um (25 kohm) to 96 um (23 kohm), which lowers vb3 and d1 by about 35 mV at that crossing. On the capacitance extraction:
+
+| figure | xrshift 104 um | 96 um | run |
+|---|---|---|---|
+| vb3 source headroom, fs_hot_1v62_low | 0.191 V | 0.225 V | `signoff sim bench/crossings.toml operating --corner fs_hot_1v62_low` |
+| vb3 source headroom, sf_hot_1v62_low | 0.288 V | 0.327 V | same, `--corner sf_hot_1v62_low` |
+| vb3 source headroom, ss_hot, least of 30 samples | | 0.282 V | `signoff sim signoff/frost-balun.toml operating --corner ss_hot --samples 30` |
+| d1 at ss_cold | | 0.343 V | `operating --corner ss_cold` |
+| phase imbalance at ss_hot, ss_cold, ff_cold | 2.91, 3.16, 3.29 deg | 2.88, 3.16, 3.29 deg | `sparam --corner CORNER --samples 0` |
+
+Gain, S11 and mu moved by 0.03 dB or less at those corners, because the replica's cascode follows d1 and the branch current stays the same.
 
 ## Start-up of the bias
 
