@@ -255,6 +255,19 @@ def iip3(directory, tones):
             "im3_slope": (levels["hi"][1] - levels["lo"][1]) / rise}
 
 
+RESISTOR_NOISE_PARTS = ("thermal", "1overf")
+
+
+def is_noise_part(name, names):
+    # name is a part of another listed element: that name, then "." and one more field, or "_"
+    # and one of a resistor's parts
+    head, dot, tail = name.rpartition(".")
+    if dot and tail and head in names:
+        return True
+    head, underscore, tail = name.rpartition("_")
+    return bool(underscore) and tail in RESISTOR_NOISE_PARTS and head in names
+
+
 def noise_ranking(directory):
     # rank each element's share of F - 1 from an ngspice noise summary at one frequency
     path = os.path.join(directory, "noise_5g.txt")
@@ -275,9 +288,10 @@ def noise_ranking(directory):
     if not elements:
         fail(f"{path} lists no element")
 
-    # keep each element's total, not its parts (name.id, name_thermal and so on)
-    totals = {name: value for name, value in elements.items()
-              if not any(name != other and name.startswith(other) for other in elements)}
+    # keep each element's total, not its parts: ngspice names a device's noise sources name.id,
+    # name.1overf, name.rg and so on, and a resistor's name_thermal and name_1overf. Match whole
+    # names, so that rw1 keeps rw10 and rw1_thermal is still a part of rw1.
+    totals = {name: value for name, value in elements.items() if not is_noise_part(name, elements)}
     shares = sorted(((value**2 / reference, name.removeprefix("onoise").lstrip("._"))
                      for name, value in totals.items()), reverse=True)
     return shares

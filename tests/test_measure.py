@@ -227,6 +227,16 @@ def test_noise_shares_ranked(capsys):
         (pytest.approx(0.8), "m.xbig.msky130_fd_pr__nfet_01v8"), (pytest.approx(0.2), "rsmall")]
 
 
+def test_noise_shares_keep_names_that_extend_others():
+    print("rw1, rw10 and rw100 (and MOS x1 and x10) are each an element: all five shares are kept, "
+          "and rw1_thermal, rw1_1overf and x1's .id and .1overf are parts, not elements")
+    shares = measure.noise_ranking(str(CASES / "noise_prefix"))
+    assert [name for _, name in shares] == [
+        "m.xlna.xcore.x1.msky130_fd_pr__nfet_01v8", "r.xlna.xcore.rw1", "r.xlna.xcore.rw10",
+        "m.xlna.xcore.x10.msky130_fd_pr__nfet_01v8", "r.xlna.xcore.rw100"]
+    assert [share for share, _ in shares] == [pytest.approx(value) for value in (0.36, 0.25, 0.16, 0.04, 0.01)]
+
+
 @pytest.mark.parametrize("name, message", [("noise_no_reference", "no usable 'noise reference'"),
                                            ("missing_ports", "noise_5g.txt is missing")])
 def test_noise_shares_bad_input_fails(name, message):
