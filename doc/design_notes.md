@@ -170,6 +170,84 @@ The capacitance extraction carries no resistance, so the cost is kept as project
 
 The architecture feeds M1's gate bus from both sides. The drawing feeds each gate bus from the inner end of its row only, by a 2.5 um feeder: feeding both ends and joining them with met4 added 9.8 fF from gate to vss on a test cell for about 0.1 ohm less, and 9.8 fF costs more noise figure than 0.1 ohm. Every finger is still contacted at both ends, and M1's whole gate resistance stays below 1 ohm.
 
+## Resistance extraction: where the cost lies
+
+On the resistance-and-capacitance extraction ("rc", `signoff/core.toml`) the drawn core gives at tt a least gain of 17.41 dB, 6.23 deg of phase imbalance, S11 of -8.59 dB, 6.40 mA and a noise figure of 6.87 dB, and 8.26 dB at ss_hot, against 20.62 dB, 2.96 deg, -11.12 dB, 7.61 mA, 3.92 dB and 5.11 dB on the capacitance extraction (`signoff sim signoff/frost-balun.toml sparam --corner tt --samples 0` and `noise`; design review, E2). This section finds which extracted resistances cost that, and whether each is in the drawing or made by the way Magic extracts it. Nothing in the circuit or the layout was changed.
+
+**Method.** `signoff extract signoff/core.toml lna_core` writes Magic's rc netlist of the core (21,675 resistors for the drawing of this commit; each net's pieces are named NET__*). For each case a copy of that netlist was made with one net's resistance shorted: every node NET__* renamed NET, and the resistors left with both ends on one node removed (the capacitances all stay). A scratch copy of `layout/lna_core.cell.toml` names the copy with `extracted = "..."`, and a scratch copy of `signoff/core.toml` includes it (both under `build/scratch/`, not kept). Each figure comes from `signoff sim build/scratch/core_CASE.toml sparam --corner tt --samples 0` or `... noise --corner tt --samples 0` (`--corner ss_hot` where given), lna_core on rc with the named net shorted. "rc" is the unedited copy, which repeats the review's figures exactly. The noise figure is the bench's largest in band (nf_max_db), without the noise row's gate adder. Resistances are from Magic's netlist, with equal currents into each terminal of the group named (the resistance that the common signal of all the fingers sees).
+
+| case (rc, with ... shorted) | Magic's resistance | supply current | gain, least | phase imbalance | amplitude imbalance | S11 | NF tt | NF ss_hot |
+|---|---|---|---|---|---|---|---|---|
+| nothing (rc) | | 6.40 mA | 17.41 dB | 6.23 deg | 0.29 dB | -8.59 dB | 6.87 dB | 8.26 dB |
+| vss | 4.18 ohm from the pin to M1's and M2's 420 sources (5.75 to M1's alone) | 7.78 | 20.22 (+2.80) | 4.38 (-1.85) | 0.49 | -10.35 (-1.77) | 5.50 (-1.37) | 6.80 (-1.46) |
+| vss at RF only (1 uF across each vss resistor, so the bias still sees them) | as above | 6.40 | 18.99 (+1.58) | 5.27 (-0.96) | 0.45 | -9.72 (-1.13) | 6.06 (-0.80) | 7.44 (-0.82) |
+| g1 | 11.76 ohm from C_in's top plate to M1's 210 gates (largest resistor on the way 373 ohm, a finger's half) | 6.40 | 18.52 (+1.10) | 6.30 (+0.07) | 0.29 | -8.43 (+0.16) | 5.91 (-0.95) | 7.26 (-1.00) |
+| g2 | 11.55 ohm from C_B's top plate to M2's 210 gates | 6.40 | 17.57 (+0.15) | 5.06 (-1.18) | 0.18 | -8.71 (-0.12) | 6.64 (-0.22) | 7.99 (-0.27) |
+| g1 and g2 | | 6.40 | 18.46 (+1.05) | 5.11 (-1.12) | 0.18 | -8.63 (-0.04) | 5.69 (-1.17) | 6.99 (-1.27) |
+| g1 and g2 buses as drawn (see below; 3.52 and 3.68 ohm) | | 6.40 | 18.35 (+0.94) | 5.45 (-0.78) | 0.22 | -8.72 (-0.13) | 6.06 (-0.81) | 7.39 (-0.87) |
+| rfin | 2.92 ohm, one resistor from the pin to C_in's bottom plate | 6.40 | 17.67 (+0.26) | 6.23 (0.00) | 0.29 | -8.86 (-0.28) | 6.61 (-0.26) | 7.98 (-0.27) |
+| d1 | 9.33 ohm from M1's drains to M3's sources; 2.91 ohm from M1's drains to C_B | 6.45 | 18.09 (+0.68) | 6.83 (+0.59) | 1.30 | -8.84 (-0.25) | 6.84 (-0.03) | |
+| d2 | 9.33 ohm from M2's drains to M4's sources | 6.45 | 17.54 (+0.13) | 4.46 (-1.78) | 1.45 | -8.60 (-0.01) | 6.82 (-0.05) | |
+| d1 and d2 | | 6.51 | 18.15 (+0.74) | 5.04 (-1.19) | 0.16 | -8.88 (-0.29) | 6.79 (-0.07) | 8.21 (-0.05) |
+| g3 | 20.35 ohm from C_C3's top plate to M3's 20 gates | 6.40 | 17.25 (-0.16) | 9.05 (+2.82) | 0.28 | -8.54 | 6.79 (-0.07) | |
+| g4 | 20.39 ohm from C_C4 to M4's gates | 6.40 | 17.41 (0.00) | 3.60 (-2.63) | 0.25 | -8.66 | 6.87 (0.00) | |
+| g3 and g4 | | 6.40 | 17.25 (-0.16) | 6.42 (+0.19) | 0.23 | -8.62 | 6.79 (-0.07) | |
+| outp | 21.85 ohm from the pin to M4's drains (22.76 from the R_D legs) | 6.41 | 17.41 (0.00) | 4.76 (-1.47) | 0.50 | -8.66 | 6.85 (-0.01) | |
+| outn | 21.85 ohm from the pin to M3's drains | 6.41 | 17.43 (+0.02) | 7.76 (+1.53) | 0.26 | -8.71 | 6.90 (+0.03) | |
+| outp and outn | | 6.42 | 17.43 (+0.02) | 6.29 (+0.06) | 0.25 | -8.79 | 6.89 (+0.02) | |
+| tapp | 1.48 ohm from the pin to the R_D legs | 6.40 | 17.37 (-0.04) | 6.00 (-0.23) | 0.21 | -8.60 | 6.86 (0.00) | |
+| tapn | 1.48 ohm | 6.40 | 17.38 (-0.04) | 6.45 (+0.22) | 0.37 | -8.61 | 6.87 (0.00) | |
+| tapp and tapn | | 6.40 | 17.33 (-0.08) | 6.22 (-0.01) | 0.29 | -8.62 | 6.87 (0.00) | |
+| fb | 4.91 ohm from the pin to the R_F legs | 6.40 | 17.50 (+0.08) | 6.25 (+0.02) | 0.30 | -8.16 (+0.42) | 6.83 (-0.03) | |
+| vb1 | | 6.40 | 17.50 (+0.09) | 6.25 (+0.02) | 0.30 | -8.14 (+0.44) | 6.83 (-0.04) | |
+| vb2, vb3, vdd (each alone) | | 6.40 to 6.41 | 17.41 to 17.43 | 6.23 | 0.29 to 0.30 | -8.59 | 6.86 to 6.87 | |
+| every RF net (rfin, fb, g1 to g4, d1, d2, outp, outn, tapp, tapn), not vss | | 6.52 | 18.65 (+1.23) | 4.27 (-1.97) | 0.19 | -9.18 (-0.60) | 5.26 (-1.60) | 6.56 (-1.70) |
+| every RF net and vss | | 8.02 | 20.82 (+3.41) | 2.79 (-3.45) | 0.16 | -12.15 (-3.56) | 3.84 (-3.03) | |
+| every net | none left | 7.61 | 20.62 (+3.20) | 2.96 (-3.27) | 0.15 | -11.12 (-2.53) | 3.92 (-2.95) | 5.11 (-3.15) |
+
+With every net shorted the rc netlist gives the capacitance extraction's figures to the last printed digit, so the whole difference is resistance. Three nets carry most of it: vss (1.46 dB of NF at ss_hot, 2.8 dB of gain, 1.9 deg), g1 (1.00 dB, 1.1 dB) and, well behind, rfin and g2 (0.27 dB each; g2 also 1.2 deg). d1 and d2 together cost 0.74 dB of gain and 1.2 deg but no noise. The single-side cases (d1, d2, g3, g4, outp, outn) move the imbalance both ways by up to 2.8 deg, because shorting one side unbalances a pair that the drawing matches; matched, g3 and g4, the outputs and the taps cost almost nothing. The vss rows split the vss cost: held at the bias that the resistance gives (6.40 mA at tt) and shorted at RF only, vss costs 0.82 dB of NF at ss_hot, 1.6 dB of gain and 1.0 deg through the resistance in the RF return itself; the other 0.64 dB, 1.2 dB and 0.9 deg are the 16% current loss of E1. fb and vb1 are the ends of the secondary, in series with it and R_F, and their resistance (4.9 ohm on fb) helps S11 by 0.4 dB on rc. The mirrors' own wiring takes some current too: with every RF net and vss shorted the current is 8.02 mA, 5% above the capacitance extraction's.
+
+**Physical or artefact.** Each large resistance was traced in Magic's resistance network (`flat.res.ext` in signoff's extraction folder, which gives each node's place; the simulated netlist is the same network with its inner nodes eliminated, and gives the same resistance between terminals to four figures) and counted by hand from `layout/lna_core.py` with the kit's sheet resistances (poly 48.2 ohm/sq, li 12.8, met1 and met2 0.125, met3 and met4 0.047, met5 0.029 ohm/sq; licon 152 ohm on poly and 185 ohm on n+ diffusion a cut, mcon 9.3, via 4.5, via2 and via3 3.41 ohm).
+- g1 and g2, mostly an artefact. Of g1's 11.76 ohm, 8.96 ohm lies in 220 resistors of 31.65 ohm, which is 48.2 ohm/sq over one finger pitch (0.44 um) of the 0.67 um poly bus between two rows, and 1.00 ohm in 16 of 15.83 ohm (half a pitch). Magic lumps each bus's licon rows (42 cuts, with the li and the 0.59 um met1 over the whole bus) into one contact of 3.62 ohm (152 ohm over 42 cuts) at the middle of the bus, so the gate current runs up to 6.5 um along the poly to the end fingers. In the drawing every finger ends within 0.5 um of a licon row, and the met1 over the bus carries the current at 0.093 ohm a pitch. The rest is 0.96 ohm in the fingers (416 halves of 372.7 ohm, 48.2 ohm/sq over 1.16 um by 0.15 um: Magic takes each finger's gate at its middle, which gives a quarter of the finger's resistance where a finger contacted at both ends has a twelfth) and 0.8 ohm of contacts and route. The hand count of the whole gate is 0.90 ohm (0.80 ohm for M2), which `make gds` prints. With the bus resistors of M1 and M2 in the netlist set to the met1 bus's value (0.125 ohm/sq over their length, 0.59 um wide; the fingers and the lumped contact left as Magic has them), g1 becomes 3.52 ohm and g2 3.68 ohm, and the noise figure 6.06 dB at tt and 7.39 dB at ss_hot: 0.87 of g1 and g2's 1.27 dB at ss_hot was the lumped bus. What is left (3.5 ohm) is still about three times the hand count, because of the lumped fingers and contacts. The netlist's fingers carry their own poly, so the noise row's adder on rc (`nf_gate_db`, 0.598 ohm a device for the fingers, "which the rc netlist does not carry") counts the fingers a second time.
+- M3's and M4's gates (g3, g4), an artefact of the same kind but cheap: 12.0 of the 20.35 ohm is the fingers' 36 halves of 533 ohm (3 um fingers taken at their middle), where a twelfth of each finger gives about 4 ohm for the twenty; Magic resolves these buses' single contact rows cut by cut. Matched, they cost 0.07 dB.
+- vss, physical. The resistance from the pin to M1's and M2's sources lies in the route, not at the fingers: in Magic's network 2.17 ohm from each array's 2 um met3 source collector (from the foot of the rows) to the RF block's vss stub, then 1.76 ohm across the gap and into the mirrors' riser and 0.84 ohm down to the pin, and about 0.6 ohm in the 105 source strips of each array (65.7 ohm a strip: five licons on the diffusion, the li to the strap's one mcon, a via). By hand: the collector, 2 um of met3 over about 63 um, is 1.48 ohm and the rail to the axis 0.67 ohm (2.15, against Magic's 2.17); the 5 um met3 track across the gap is 1.29 ohm; so the whole is physical, as E1 found. The E1 fix (the replica's source tied to the RF sources, the return on wide met4 and met5) removes the 0.64 dB of current loss; the 0.82 dB of RF return needs the return itself to be low.
+- rfin, physical. Magic's single 2.92 ohm resistor is the met5 route from the pin at the top edge down the block's right edge to C_in: 1.6 um of met5 over 115 um and 22 um, 86 squares, 2.5 ohm, and the stack to met3. C_in's plate adds nothing (0.047 ohm/sq fed along one edge).
+- d1 and d2, physical. Of the 9.33 ohm from M1's drains to M3's sources, about 1.9 ohm is M1's 105 drain strips (198.8 ohm each: the drain strip's single licon of 185 ohm, its mcon and via, since the drain's li and licon cover only 0.6 um around its strap) and about 6.4 ohm is M3's ten source strips (61.4 ohm each, plus 2.9 ohm of diffusion). By hand a 3 um source strip is 23 ohm of licons (eight cuts), 39 ohm of li carrying the current collected along the strip to the strap's one mcon (12.8 ohm/sq, 0.17 um wide, 2.4 um and 0.6 um either side), 9.3 ohm of mcon and 4.5 ohm of via, 76 ohm in all, so Magic is if anything low. The part at M1's drains is in series with M1's output current and costs little; the part at M3's sources degenerates M3, which raises the impedance at d1 and d2 and costs the gain and the phase.
+- outp and outn, physical, and free. 20.2 of their 21.85 ohm is M3's and M4's ten drain strips, each with one licon (198.8 ohm), in series with the drain current of a common-gate device; matched, they cost 0.02 dB.
+- Magic's lumping of a finger's source or drain at one point does not make a large cost here: the diffusion resistors it adds are 8.7 ohm (2 um fingers) and 5.8 ohm (3 um) a terminal, 120 ohm/sq across half a strip, against 47 and 142 ohm by hand along the strip, and they sit in series with a device's own current.
+
+**Noise at 5 GHz on rc, ss_hot** (`signoff sim signoff/core.toml noise --corner ss_hot --samples 0`, each element's share of F - 1 from the bench's `noise_5g.txt` through the mended `noise_ranking`, grouped by the net each extracted resistor lies on and by the gate net of each MOS finger). The shares add up to F - 1 = 5.697, which is the 8.26 dB of nf.txt; before the mend the listing kept 681 of its 22,346 elements and added up to 4.745.
+
+| group | rc | rc, vss shorted | rc, g1 shorted | every net shorted |
+|---|---|---|---|---|
+| M1 fingers (gate g1) | 1.613 | 1.347 | 1.215 | 0.889 |
+| M2 fingers (gate g2) | 1.459 | 0.961 | 1.160 | 0.631 |
+| M3 fingers (gate g3) | 0.892 | 0.413 | 0.714 | 0.327 |
+| M4 fingers (gate g4) | 0.063 | 0.026 | 0.048 | 0.007 |
+| R_D bodies, outp and outn sides | 0.197, 0.185 | 0.101, 0.112 | 0.154, 0.145 | 0.074, 0.090 |
+| extracted wire on vss | 0.290 | none | 0.245 | none |
+| extracted wire on g1 | 0.265 | 0.277 | none | none |
+| extracted wire on g2, g3, d1, rfin, d2 | 0.134, 0.112, 0.097, 0.072, 0.016 | 0.095, 0.055, 0.055, 0.072, 0.008 | 0.105, 0.091, 0.078, 0.072, 0.013 | none |
+| L_g loss, L2 loss | 0.107, 0.032 | 0.107, 0.036 | 0.107, 0.034 | 0.107, 0.036 |
+| R_D heads, R_F heads and bodies | 0.056, 0.036 | 0.031, 0.041 | 0.044, 0.039 | 0.024, 0.042 |
+| F - 1 | 5.697 | 3.784 | 4.324 | 2.240 |
+
+The wires make about 1.0 of F - 1 themselves; the rest is the devices' noise reaching the output more strongly. Shorting vss takes M2's share from 1.46 to 0.96 and M3's from 0.89 to 0.41: the source resistance of M1 and M2 and the lower current raise the impedance at d1, so M2's and M3's noise reaches the outputs less divided.
+
+**Budgets.** From these costs, each RF net gets a budget that keeps its cost small, judged on rc once the bus artefact is mended, or counted by hand where Magic lumps. The last column is the measured cost of one ohm, from the table above:
+
+| net | now (Magic) | by hand | budget | measured rate |
+|---|---|---|---|---|
+| rfin | 2.92 ohm | 2.5 ohm | 0.5 ohm | 0.09 dB of NF and gain an ohm at ss_hot and tt |
+| g1 | 11.76 ohm | 0.90 ohm | 1.0 ohm whole, by hand or from a netlist without lumped buses (D3) | 0.085 dB of NF an ohm at ss_hot |
+| g2 | 11.55 ohm | 0.80 ohm | 2 ohm | 0.023 dB of NF and 0.10 deg an ohm |
+| d1, d2 | 9.33 ohm each, M1 drains to M3 sources | about 11 ohm | 3 ohm each, matched within 0.5 ohm | together 0.08 dB of gain and 0.13 deg an ohm; one side alone 0.12 dB of amplitude and 0.19 deg an ohm |
+| outp, outn | 21.85 ohm each | about 36 ohm with the drain diffusion | none for cost; matched within 2 ohm | matched, none; one side 0.07 deg an ohm |
+| tapp, tapn | 1.48 ohm each | not counted | 0.5 ohm each, matched within 0.2 ohm (G3: 0.24 dB an ohm in the -12 dB step) | 0.15 deg an ohm of mismatch |
+| vss | 4.18 ohm, pin to M1's and M2's sources | about 4 ohm | 0.5 ohm from M1's and M2's sources to the pin, with the bias made independent of it (E1) | at RF 0.20 dB of NF and 0.38 dB of gain an ohm at fixed bias |
+
+Met together, these budgets would cost about 0.05 + 0.09 + 0.05 + 0.1 dB of NF at ss_hot, about 0.3 dB, against the 3.15 dB that the present drawing's resistance costs on rc.
+
 ## Supply-current spread on the drawn core
 
 The supply-current spread row (sigma over mean at most 2%, 100 samples at tt) gives 2.76% on the extracted core, against 1.86% on the schematic, and stays pending. The extraction writes each finger as its own device, and the kit gives each its own mismatch: 31 separate fingers of 2 um carrying 0.5 mA spread their gate voltage by 1.82 to 1.86 mV over 100 samples, against 1.50 mV for one device of 62 um in 31 fingers (a scratch deck through `signoff sim --samples 100` at tt). On the extraction vb1 spreads by 2.2 mV, against 1.5 mV on the schematic, and the supply current follows vb1 (correlation 0.97). Three attempts, each on a copy of the extracted netlist and its schematic (`signoff sim signoff/frost-balun.toml operating --corner tt --samples 100`):
