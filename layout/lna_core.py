@@ -355,12 +355,9 @@ def draw_rf(d):
         d.stack(X(x2), y1, X(x1), y2, lo, hi)
 
     ports = {}
-    # bottom rails: vss (3.5 mA from each side), vb3 and vdd, with met4 stubs down to y = 0
-    d.box("met3", 9.5, 1.0, W - 9.5, 4.0)
+    # bottom rails: vb3 and vdd, with met4 stubs down to y = 0
     d.box("met2", 2.0, 5.0, W - 2.0, 5.8)
     d.box("met2", 3.5, 6.6, W - 3.5, 7.4)
-    d.stack(A - 2.5, 1.0, A + 2.5, 4.0, "met3", "met4")
-    ports["vss"] = ("met4", d.box("met4", A - 2.5, 0.0, A + 2.5, 4.0))
     d.stack(A - 12.0, 5.0, A - 10.0, 5.8, "met2", "met4")
     ports["vb3"] = ("met4", d.box("met4", A - 12.0, 0.0, A - 10.0, 5.8))
     d.stack(A + 10.0, 6.6, A + 15.0, 7.4, "met2", "met4")
@@ -399,16 +396,25 @@ def draw_rf(d):
     xr1, rows, buses = _rf_cs(d, x1, ycs, nr, nf, 1)
     _rf_cs(d, X(xr1), ycs, nr, nf, -1)
     yb, yt = buses[0][0], buses[-1][1]
-    # 2 um met3 collectors: the sources to vss from the middle of the rows (less source
-    # resistance), the drains to d1 and d2 a quarter in from the inner end, clear of the feeder
-    xs1, xd1 = (x1 + xr1) / 2 - 1.0, xr1 - 4.0
+    # met3 collectors: the sources' over the outer half of the rows (8 um, so each row's strap
+    # has 19 via2 to it), the drains' 2 um a quarter in from the inner end, clear of the feeder
+    cx1, cx2, xd1 = x1 + 0.9, x1 + 8.1, xr1 - 4.0
     for r in rows:
-        ms(xs1, r["ss"][0], xs1 + 2.0, r["ss"][1], "met2", "met3")
+        ms(cx1, r["ss"][0], cx2, r["ss"][1], "met2", "met3")
         ms(xd1, r["ds"][0], xd1 + 2.0, r["ds"][1], "met2", "met3")
     for y in (yb - 1.5, yt + 1.0):
-        ms(xs1, y, xs1 + 2.0, y + 0.5, "met1", "met3")
-    mb("met3", xs1, 1.0, xs1 + 2.0, yt + 1.5)
+        ms(cx1, y, cx2, y + 0.5, "met1", "met3")
     mb("met3", xd1, yb, xd1 + 2.0, 101.8)
+    # vss return: each source collector up to met5, then a met3-met5 column below the array down
+    # to the bottom edge (3.8 mA each), its met5 broken round rfin's crossing on the M2 side
+    ms(cx1, yb - 1.5, cx2, yt + 1.5, "met3", "met5")
+    vx1, vx2, vy1, vy2 = 13.3, 22.9, 43.6, 48.4
+    ms(vx1, 0.0, vx2, vy1, "met3", "met5")
+    ms(vx1, vy2, vx2, yb - 2.0, "met3", "met5")
+    ms(vx1, vy1, vx2, vy2, "met3", "met4")
+    for layer in ("met3", "met4", "met5"):
+        mb(layer, vx1, yb - 2.0, vx2, yb - 1.0)
+    ports["vss"] = ("met5", (vx1, 0.0, X(vx1), 1.0))
     # g1: C_in's top plate to M1's feeder; g2: C_B's top plate across to M2's feeder
     d.box("met4", xr1 + 0.3, 60.0, cin[0] + 3.0, yb + 1.3)
     d.box("met4", cb[2] - 1.0, yb + 1.3, X(xr1 + 0.3), yt)
@@ -638,12 +644,13 @@ def draw_mirrors(d):
     xcg = C["box"][2] + 0.47
     d.box("met1", C["box"][2] - 0.33, ytc + 0.21, xcg + 0.3, ytc + 0.44)  # C's gate out to its riser
     d.box("met1", R["box"][2] - 0.33, ytc + 0.21, 80.3, ytc + 0.44)  # xreplica's gate to the replica riser
-    # xreplica's p-tap, tied up to the row tap; the replica branch's 0.5 mA returns this way,
-    # so its met1 is widened below the taps
+    # xreplica's p-tap and sources: not tied to the row tap, but up to met5 at the right end for
+    # the sense tie (draw_core), which carries the replica branch's 0.5 mA
     d.tap(65.4, ytc - 2.9, 86.0, ytc - 2.4)
     d.box("met1", 65.4, ytc - 3.9, 86.0, ytc - 2.4)
-    d.box("met1", 85.0, ytc - 3.9, 86.0, tapn + 0.5)
     _mir_to(d, R["s"], ytc - 2.4)
+    d.stack(81.0, ytc - 4.4, 89.0, ytc - 2.4, "met1", "met5")
+    ports["sense"] = ("met5", (81.0, ytc - 4.4, 89.0, ytc - 2.4))
     _mir_bar(d, C["s"] + R["d"], 9.5, 10.25)  # tail, two vias a strip for the 0.5 mA
     _mir_bar(d, C["d"], 10.5, 11.25, x2=80.7)  # replica
     _mir_via(d, 80.2, 10.5, 11.25, w=1.0)
@@ -734,7 +741,7 @@ def draw_core(d):
     rp = {net: (layer, (b[0] + xr, b[1] + yr, b[2] + xr, b[3] + yr)) for net, (layer, b) in rp.items()}
 
     # gap: one met3 track a net, met4 from each stub down or up to it
-    tracks = {"vss": (hm + 2.0, 5.0), "vdd": (hm + 8.0, 3.0), "vb2": (hm + 12.0, 2.0), "vb3": (hm + 15.0, 2.0)}
+    tracks = {"vdd": (hm + 8.0, 3.0), "vb2": (hm + 12.0, 2.0), "vb3": (hm + 15.0, 2.0)}
     for net, (y, w) in tracks.items():
         lo, hi = mp[net][1], rp[net][1]
         d.box("met4", lo[0], hm, lo[2], y + w)
@@ -742,6 +749,22 @@ def draw_core(d):
         d.box("met3", min(lo[0], hi[0]), y, max(lo[2], hi[2]), y + w)
         for b in (lo, hi):
             d.stack(b[0], y, b[2], y + w, "met3", "met4")
+
+    # vss: the RF block's two return columns land on one met5 sheet that runs down over the
+    # mirrors to the pin on the bottom edge (about 2 squares); the mirrors' rail joins it at the
+    # bottom edge. The replica's source is tied on its own track (met5 up, met3 across the gap)
+    # to the middle of the sheet between the columns, where the returns of M1 and M2 meet, so a
+    # drop in the return moves the replica with them.
+    sx1, sx2 = rp["vss"][1][0], rp["vss"][1][2]
+    d.box("met5", sx1, 0.0, sx2, yr + 1.0)
+    d.box("met5", 0.0, 0.0, sx1, 5.0)
+    d.stack(0.0, 0.0, 5.0, 5.0, "met4", "met5")
+    sense, xm = mp["sense"][1], (sx1 + sx2) / 2
+    ys1, ys2 = hm + 0.6, hm + 7.0
+    d.box("met5", sense[0], sense[1], sense[2], ys2)
+    d.stack(sense[2] - 4.0, ys1, sense[2], ys2, "met3", "met5")
+    d.box("met3", sense[2] - 4.0, ys1, xm + 2.0, ys2)
+    d.stack(xm - 2.0, ys1, xm + 2.0, ys2, "met3", "met5")
 
     # vb1: up the RF block's free channel to a pin on the top edge
     vb1 = mp["vb1"][1]
@@ -753,7 +776,7 @@ def draw_core(d):
     # every port labelled on its metal: coil pins, rfin and outputs on the top edge,
     # iref and the supplies at the bottom
     ports.update({net: rp[net] for net in ("rfin", "fb", "tapn", "tapp", "outn", "outp")})
-    ports.update({"iref": mp["iref"], "vdd": mp["vdd_bottom"], "vss": mp["vss_bottom"]})
+    ports.update({"iref": mp["iref"], "vdd": mp["vdd_bottom"], "vss": ("met5", (xm - 20.0, 0.0, xm + 20.0, 4.0))})
     for net, (layer, b) in ports.items():
         d.label(layer, (b[0] + b[2]) / 2, (b[1] + b[3]) / 2, net)
     return (max(wm, xr + wr), top), ports
