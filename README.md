@@ -75,7 +75,7 @@ You need ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with the packag
 | iref | in | 66 uA from the reference into the mirrors' input diode |
 | vdd, vss | supply | 1.62 to 1.98 V; vss is the only ground and taps the substrate |
 
-The drawn core has rfin, fb, vb1, tapn, outn, outp and tapp on met5 at its top edge, and iref, vdd and vss on met4 at its bottom edge, each labelled on its metal.
+The drawn core has rfin, fb, vb1, tapn, outn, outp and tapp on met5 at its top edge, iref and vdd on met4 and vss on met5 at its bottom edge, each labelled on its metal. The vss pin sits below the RF block, at the foot of the met5 sheet that returns M1 and M2.
 
 ## Layout of the repository
 

@@ -181,6 +181,44 @@ The power row leaves 0.30 mW (13.70 mW at tt), which buys about 0.17 mA, so the 
 
 The row carries the three attempts as its `out_of_reach` records in `signoff/frost-balun.toml` and stays in `signoff/pending` with its best figure that meets the power limit, 2.76% at 13.70 mW.
 
+## The vss return and the replica's sense tie
+
+The first drawing returned M1 and M2 through 2 um met3 collectors, a met3 rail under C_in, a 5 um met3 track across the gap and the mirrors' 5 um met4 rail down to a vss pin at the bottom left corner, while the M1 replica's source went straight to that rail near the pin. On the resistance-and-capacitance extraction (rc) the sources of M1 and M2 sat at 24.4 mV and the replica's at 7.4 mV, so the branch current fell 16%: 6.40 mA at tt against 7.61 mA on the capacitance extraction (c).
+
+The return is now drawn as two parts:
+- Each source collector (3.7 um of met3 over the outer half of the rows, with met4 and met5 on it) drops into a 9.6 um column of met3, met4 and met5 beside C_in, down to the RF block's bottom edge, 3.8 mA each. The column's met5 breaks for 4.8 um round rfin's crossing on the M2 side, and the M1 side is drawn the same for symmetry.
+- Both columns land on one met5 sheet, 93 um wide, that runs across the gap and down over the mirrors to the vss pin, now on met5 at the bottom edge below the RF block. The mirrors' met4 rail joins the sheet at the bottom edge, so only the mirrors' own currents flow in it.
+
+By hand, a column is 0.09 ohm (0.0128 ohm/sq over 7 squares) and the sheet about 0.05 ohm, about 0.7 mV at 7.6 mA, with about 0.3 mV more in the collectors and their via2 rows.
+
+The replica's source and p-tap no longer touch the mirrors' row tap. A sense tie, which carries only the replica branch's 0.5 mA, runs from the replica's tap up an 8 um met5 track beside the sheet and along a 6.4 um met3 track in the gap to the middle of the sheet between the two columns, where the returns of M1 and M2 meet. A drop in the return therefore moves the replica with M1 and M2.
+
+Results (`make gds`, then `signoff sim ... --samples 0`):
+
+| figure | before | now | command, corner, view |
+|---|---|---|---|
+| supply current | 6.40 mA | 7.68 mA | `signoff sim signoff/core.toml sparam --corner tt`, rc |
+| supply current | 7.61 mA | 7.61 mA (7.6087) | `signoff sim signoff/frost-balun.toml sparam --corner tt`, c |
+| rc over c | -15.9% | +0.96% | the two above |
+| M1 and M2 source terminals | 24.4 mV | 3.8 mV | operating point of the sparam deck at tt, rc |
+| replica source terminals | 7.4 mV | 2.7 mV | the same |
+| M1 and M2 source metal, above the vss pin | | about 1.5 mV | the same, at the first metal node past each finger's contact and li |
+| gain, least | 17.41 dB | 19.72 dB | `signoff/core.toml sparam --corner tt`, rc |
+| S11, largest | -8.59 dB | -10.14 dB | the same |
+| amplitude imbalance | 0.29 dB | 0.44 dB | the same |
+| phase imbalance | 6.23 deg | 4.81 deg | the same |
+| noise figure, largest | 8.26 dB | 7.19 dB | `signoff/core.toml noise --corner ss_hot`, rc |
+| noise figure, largest | 5.11 dB | 5.15 dB | `signoff/frost-balun.toml noise --corner ss_hot`, c |
+| S11, largest | -8.18 dB | -8.04 dB | `signoff/frost-balun.toml sparam --corner ss_hot`, c |
+
+The 2.3 mV between each finger's source terminal and the metal is the finger's own contact and li, which Magic lumps at one point; the replica's fingers carry about the same current each, so it cancels in the bias. The c view lost 0.04 dB of noise figure and 0.14 dB of S11 at ss_hot to the return's capacitance (`signoff extract signoff/frost-balun.toml lna_core`, summed by net pair): g1 to vss 2.4 fF more, d1 and d2 2.5 fF, rfin 3.0 fF and fb 2.4 fF.
+
+Failures met on the way:
+- An 8 um source collector over the rows (19 via2 to each row's strap) added 3.9 fF to g1 and 4.7 fF to d1 and lowered the source terminals by less than 0.1 mV against 3.7 um (`signoff extract` of both, and the operating point at tt on rc). It is 3.7 um now.
+- With a 4 um met5 sense track and a 5 um met3 run across the gap, the tie dropped about 0.8 mV and the supply current read 1.5% over the c view (7.72 against 7.61 mA at tt); the 8 um and 6.4 um tracks bring it to 0.96%.
+
+Moving the tie to the pin does not show in the supply current. The deliberate test bug `tests/faults/replica_tie_at_pin.patch` ties the replica's source to the vss strip on the bottom edge beside the pin; it passes DRC and LVS and gives 7.61 mA at tt on rc (`signoff sim signoff/core.toml sparam --corner tt` on a patched copy after `make gds`), inside the supply_current row's 7.46 to 7.76 mA. With the sources within about 1.5 mV of the pin, the tie can move the branch current by only about 1%, so the row cannot catch this fault, and it is not planted in `signoff/core.toml`.
+
 ## Layout rules met
 
 - Two via stacks drawn over each other put their via3 arrays at different offsets, and the merged cuts failed KLayout's via3.1 and via3.2. A stack is never drawn over another.
@@ -191,6 +229,7 @@ The row carries the three attempts as its `out_of_reach` records in `signoff/fro
 - A resistor's psdm and a tap's psdm need 0.38 um between them (psdm.1); met3 wider than 3 um needs 0.4 um of space (met3.3c/d); a via4 stack at a MIM's top plate must overlap the plate's met4 (met4.5b).
 - The 3 um fingers made M3's p-well ring taller, and it touched a dummy's met1: vdd shorted to vss in LVS until M3 moved down.
 - Resistor legs in series (xrshift as four legs of 26 um) and in parallel merge against the schematic's single devices in LVS.
+- met4 wider than 3 um needs 0.4 um of space (met4.5b): the M2 return column sat 0.3 um from vb2's stub. met5 needs 1.6 um (met5.2): a source collector's met5 came 0.9 um from fb's.
 
 ## Planted faults in the drawn core
 
