@@ -373,20 +373,33 @@ def draw_rf(d):
     d.box("met5", 111.9, 45.2, 113.5, H)
     ports["rfin"] = ("met5", d.box("met5", 109.5, H - 4.0, 113.5, H))
 
-    # R_F: four legs in one column sharing their heads, fb / g1 / fb / g1 / fb, so only two heads
-    # are g1; the g1 heads go on met4 into C_in's top plate, the fb heads join on met2 to the left
-    # and up the left edge on met5 to the fb pin
-    xf, yf = 24.8, 51.64
-    for k, hd in enumerate(_rf_column(d, xf, yf, 4)):
-        if k % 2:
-            d.stack(27.5, hd[1], 30.5, hd[3], "met1", "met4")
-            d.box("met4", 27.5, hd[1], cin[0] + 1.0, hd[3])
-        else:
-            d.stack(24.82, hd[1], 26.5, hd[3], "met1", "met2")
-    d.box("met2", 24.82, yf - 2.08, 26.5, yf + 10.36)
-    d.box("met2", 8.5, yf + 3.35, 26.5, yf + 4.35)
-    d.stack(8.5, yf + 2.6, 11.0, yf + 5.1, "met2", "met5")
-    d.box("met5", 8.5, yf + 2.6, 10.1, H)
+    # R_F: four legs in one column, each with its own two heads, so the drawn value is the four
+    # legs' model value (shared heads would add about 10 ohm of contact); fb / g1 g1 / fb fb / g1 g1 /
+    # fb from the bottom, with one npc, rpm and psdm box over the column. Each g1 pair goes on met4
+    # into C_in's top plate, the fb heads join on met2 to the left and up the left edge on met5 to
+    # the fb pin
+    xf, yf, gap = 24.8, 43.88, 0.5
+    pitch = 0.51 + 4.16 + gap
+    heads = []
+    for k in range(4):
+        heads += d.res(xf, yf + k * pitch, 5.73, 0.51)
+    y1, y2 = yf - 2.08, yf + 3 * pitch + 0.51 + 2.08
+    d.box("npc", xf - 0.095, y1 - 0.095, xf + 5.825, y2 + 0.095)
+    for layer in ("rpm", "psdm"):
+        d.box(layer, xf - 0.2, y1 - 0.2, xf + 5.93, y2 + 0.2)
+    fbh = [heads[0], (heads[3][0], heads[3][1], heads[4][2], heads[4][3]), heads[7]]
+    for a, b in ((heads[1], heads[2]), (heads[5], heads[6])):
+        d.box("met1", a[0], a[1], b[2], b[3])
+        d.stack(27.5, a[1], 30.5, b[3], "met1", "met4")
+        d.box("met4", 27.5, a[1], cin[0] + 1.0, b[3])
+    d.box("met1", heads[3][0], heads[3][1], heads[4][2], heads[4][3])
+    for hd in fbh:
+        d.stack(24.82, hd[1], 26.5, hd[3], "met1", "met2")
+    d.box("met2", 24.82, y1, 26.5, y2)
+    yfb = (fbh[1][1] + fbh[1][3]) / 2
+    d.box("met2", 8.5, yfb - 0.5, 26.5, yfb + 0.5)
+    d.stack(8.5, yfb - 1.25, 11.0, yfb + 1.25, "met2", "met5")
+    d.box("met5", 8.5, yfb - 1.25, 10.1, H)
     ports["fb"] = ("met5", d.box("met5", 8.5, H - 4.0, 12.5, H))
 
     # M1 | C_B | M2: C_B's top plate (g2) beside M2's inner feeder, its bottom plate (d1) reached
