@@ -369,8 +369,8 @@ def draw_rf(d):
     cin, cin3 = d.mim(A - 27.31, 10.5, 54.62, 54.62, tab=False)
     d.box("met3", cin3[2] - 0.5, 44.5, 94.0, 47.5)
     d.stack(91.5, 44.5, 94.0, 47.5, "met3", "met5")
-    d.box("met5", 91.5, 45.2, 113.5, 46.8)
-    d.box("met5", 111.9, 45.2, 113.5, H)
+    d.box("met5", 91.5, 44.4, 117.9, 47.6)
+    d.box("met5", 111.9, 44.4, 117.9, H)
     ports["rfin"] = ("met5", d.box("met5", 109.5, H - 4.0, 113.5, H))
 
     # R_F: four legs in one column, each with its own two heads, so the drawn value is the four
@@ -421,7 +421,7 @@ def draw_rf(d):
     # vss return: each source collector up to met5, then a met3-met5 column below the array down
     # to the bottom edge (3.8 mA each), its met5 broken round rfin's crossing on the M2 side
     ms(cx1, yb - 1.5, cx2, yt + 1.5, "met3", "met5")
-    vx1, vx2, vy1, vy2 = 13.3, 22.9, 43.6, 48.4
+    vx1, vx2, vy1, vy2 = 13.3, 22.9, 42.8, 49.2
     ms(vx1, 0.0, vx2, vy1, "met3", "met5")
     ms(vx1, vy2, vx2, yb - 2.0, "met3", "met5")
     ms(vx1, vy1, vx2, vy2, "met3", "met4")
