@@ -219,6 +219,33 @@ Failures met on the way:
 
 Moving the tie to the pin does not show in the supply current. The deliberate test bug `tests/faults/replica_tie_at_pin.patch` ties the replica's source to the vss strip on the bottom edge beside the pin; it passes DRC and LVS and gives 7.61 mA at tt on rc (`signoff sim signoff/core.toml sparam --corner tt` on a patched copy after `make gds`), inside the supply_current row's 7.46 to 7.76 mA. With the sources within about 1.5 mV of the pin, the tie can move the branch current by only about 1%, so the row cannot catch this fault, and it is not planted in `signoff/core.toml`.
 
+## Resistance of the signal path on the rc extraction
+
+Where the extracted wire noise sits (`signoff sim signoff/core.toml noise --corner ss_hot`, rc, each extracted resistor's share of F - 1 at 5 GHz from `noise_5g.txt`, grouped by net and by value, after the return and the rfin route below):
+
+| net | resistors under 1 ohm | 1 to 30 ohm | over 30 ohm | total |
+|---|---|---|---|---|
+| g1 | 0.007 | 0.016 | 0.236 | 0.259 |
+| vss | 0.009 | 0.006 | 0.129 | 0.145 |
+| g2 | 0.001 | 0.004 | 0.099 | 0.104 |
+| g3 | 0.000 | 0.011 | 0.054 | 0.065 |
+| d1 | 0.006 | 0.002 | 0.055 | 0.063 |
+| rfin | 0.000 | 0.032 | 0.000 | 0.032 |
+
+The resistors over 30 ohm are each finger's own li, contacts and poly, which Magic lumps at one point of the finger; the metal routes of g1, g2, d1 and d2 (under 1 ohm) make less than 0.01 of F - 1 each, so widening them buys almost nothing on this extraction. F - 1 was 4.24 in all, with M1's fingers 1.41, M2's 1.06 and M3's 0.50.
+
+Each change, measured with `make gds` and `signoff sim ... --samples 0` (rc: `signoff/core.toml`, c: `signoff/frost-balun.toml`):
+
+| drawing | rc tt gain | rc tt S11 | rc tt amplitude, phase | rc ss_hot NF | c ss_hot S11 | c ss_hot NF |
+|---|---|---|---|---|---|---|
+| the vss return and sense tie | 19.72 dB | -10.14 dB | 0.44 dB, 4.81 deg | 7.19 dB | -8.04 dB | 5.15 dB |
+| R_F's legs with their own heads | 19.74 dB | -10.10 dB | 0.44 dB, 4.82 deg | 7.19 dB | -7.98 dB | 5.16 dB |
+| rfin 6 um up the edge, 3.2 um across | 19.87 dB | -10.44 dB | 0.44 dB, 4.82 deg | 7.06 dB | -7.94 dB | 5.19 dB |
+
+R_F's legs shared their heads (fb, g1, fb, g1, fb), so a middle head's contacts served two legs while the kit's model gives each leg two heads of its own, and the drawn value was above the 25.4 ohm that every simulation used. Each leg now has its own two heads (four on g1, four on fb, one npc, rpm and psdm box over the column), which added 1.6 fF to g1 and 2.1 fF from fb to g1 (`signoff extract signoff/frost-balun.toml lna_core`) and cost the c view 0.06 dB of S11 at ss_hot.
+
+rfin ran 1.6 um wide for 115 um up the block's edge on met5 (about 2.1 ohm); at 6 um it is about 0.55 ohm. Its share of F - 1 fell from 0.072 to 0.032 on rc. It added 4.2 fF from rfin to vss, which cost the c view 0.036 dB of noise figure at ss_hot while it gained 0.14 dB on rc.
+
 ## Layout rules met
 
 - Two via stacks drawn over each other put their via3 arrays at different offsets, and the merged cuts failed KLayout's via3.1 and via3.2. A stack is never drawn over another.
