@@ -478,7 +478,9 @@ def draw_rf(d):
     # R_D: D n p n p n p n p D, legs 1.77 um apart; outputs at the bottom heads, on met4 buses
     # 4 um apart below the row (outn lower, its links on met1 under the outp bus, which gives
     # outn the few fF more than outp that make up for M2's delay in the outp path), taps at the
-    # top heads on met2 buses; the dummies shorted on p-taps beside them
+    # top heads on met2 buses drawn as mirror images: in each half the outer side's legs take the
+    # near bus and the other side's the far one, and the two cross on the axis (tapp on met3);
+    # the dummies shorted on p-taps beside them
     yp, yn = 133.3, 139.3
     yr = yn + 2.0 + 0.6 + 2.08
     ytop = yr + 6.5 + 2.08
@@ -493,22 +495,30 @@ def draw_rf(d):
         d.tap(x, yr - 2.05, x + 0.5, yr + 8.55)
     for i in range(1, 9):
         x, n = legs[i] + 2.065, i % 2 == 1
-        yo, yq = (yp, ytop + 0.5) if n else (yn, ytop + 4.0)
+        yo, yq = yp if n else yn, ytop + (0.5 if n == (i <= 4) else 4.0)
         d.box("met1", x, yo, x + 1.6, yr - 1.0)
         d.stack(x, yo, x + 1.6, yo + 2.0, "met1", "met4")
         d.box("met1", legs[i] + 0.865, yr + 6.6, legs[i] + 4.865, yq + 1.5)
         d.stack(legs[i] + 0.865, yq, legs[i] + 4.865, yq + 1.5, "met1", "met2")
     d.box("met4", 19.9, yp, legs[7] + 3.665, yp + 2.0)
     d.box("met4", legs[2] + 2.065, yn, X(19.9), yn + 2.0)
-    d.box("met2", legs[1] + 0.865, ytop + 0.5, legs[7] + 4.865, ytop + 2.0)
-    d.box("met2", legs[2] + 0.865, ytop + 4.0, legs[8] + 4.865, ytop + 5.5)
+    t1, t2 = ytop + 0.5, ytop + 4.0
+    d.box("met2", legs[1] + 0.865, t1, A + 1.3, t1 + 1.5)           # tapn, near, left
+    d.box("met2", A + 0.3, t1, A + 1.3, t2 + 1.5)
+    d.box("met2", A + 0.3, t2, legs[7] + 4.865, t2 + 1.5)           # tapn, far, right
+    d.box("met2", legs[2] + 0.865, t2, A - 0.3, t2 + 1.5)           # tapp, far, left
+    d.stack(A - 1.3, t2, A - 0.3, t2 + 1.5, "met2", "met3")
+    d.box("met3", A - 1.3, t1, A - 0.3, t2 + 1.5)
+    d.box("met3", A - 1.3, t1, A + 2.6, t1 + 1.5)
+    d.stack(A + 1.6, t1, A + 2.6, t1 + 1.5, "met2", "met3")
+    d.box("met2", A + 1.6, t1, legs[8] + 4.865, t1 + 1.5)           # tapp, near, right
     # outputs: M3's and M4's drain bars straight up on met4 to their pins
     ms(19.9, row3["ds"][0], 21.9, row3["ds"][0] + 2.0, "met3", "met4")
     mb("met4", 19.9, row3["ds"][0], 21.9, H)
     for net, x in (("outn", 18.9), ("outp", X(22.9))):
         d.stack(x, H - 4.0, x + 4.0, H, "met4", "met5")
         ports[net] = ("met5", d.box("met5", x, H - 4.0, x + 4.0, H))
-    for net, x, yq in (("tapn", legs[1] + 0.865, ytop + 0.5), ("tapp", X(legs[1] + 4.865), ytop + 4.0)):
+    for net, x, yq in (("tapn", legs[1] + 0.865, t1), ("tapp", X(legs[1] + 4.865), t1)):
         d.stack(x, yq, x + 4.0, yq + 1.5, "met2", "met3")
         d.box("met3", x, yq, x + 4.0, H)
         d.stack(x, H - 4.0, x + 4.0, H, "met3", "met5")
