@@ -166,6 +166,14 @@ class Drawing:
              (x1 - o + 0.4, y1 - 0.4, x1 - 0.4, y2 + 0.4), (x2 + 0.4, y1 - 0.4, x2 + o - 0.4, y2 + 0.4)]
         return [self.tap(*r, kind="n", trim=0.0 if k < 2 else 0.9) for k, r in enumerate(t)]
 
+    def keep_free(self, layers, x1, y1, x2, y2):
+        """Stop if anything on these layers overlaps the box (in the cell's frame)."""
+        box = db.Region(db.Box(round(x1 * UM), round(y1 * UM), round(x2 * UM), round(y2 * UM)))
+        for layer in layers:
+            shapes = db.Region(self.cell.begin_shapes_rec(self.layout.layer(*LAYERS[layer])))
+            if not (shapes & box).is_empty():
+                raise SystemExit(f"{layer} drawn in the room kept free at ({x1:.2f}, {y1:.2f}, {x2:.2f}, {y2:.2f})")
+
     def write(self, path):
         self.layout.write(path)
 
@@ -453,6 +461,11 @@ def draw_rf(d):
     mb("met3", 30.0, 101.8, 35.2, 104.5)
     d.box("met3", 55.4, 99.0, 62.0, 101.0)
     d.box("met3", 55.4, 99.0, 57.4, 104.5)
+    # room above M3 and M4 for a second row of 20 fingers in each p-well (twins of a later gain
+    # step that drain into the taps), and a met3 way from it up to the near tap bus; draw_core
+    # checks that nothing is drawn there
+    rx1, rx2, ry = ring[2][0] - 0.4, ring[3][2] + 0.4, ring[1][3] + 0.4
+    ports["room"] = [(rx1, ry, rx2, ry + 5.0), (X(rx2), ry, X(rx1), ry + 5.0)]
     # vdd to the rings
     mb("met2", 3.5, 105.5, ring[2][2], 106.3)
     ms(ring[2][0], 105.5, ring[2][2], 106.3, "met1", "met2")
@@ -518,6 +531,8 @@ def draw_rf(d):
     for net, x in (("outn", 18.9), ("outp", X(22.9))):
         d.stack(x, H - 4.0, x + 4.0, H, "met4", "met5")
         ports[net] = ("met5", d.box("met5", x, H - 4.0, x + 4.0, H))
+    ways = [(11.0, ry + 5.0, 19.0, t1 + 3.0), (11.0, t1 + 1.5, legs[1] + 0.865, t1 + 3.0)]
+    ports["way"] = ways + [(X(b[2]), b[1], X(b[0]), b[3]) for b in ways]
     for net, x, yq in (("tapn", legs[1] + 0.865, t1), ("tapp", X(legs[1] + 4.865), t1)):
         d.stack(x, yq, x + 4.0, yq + 1.5, "met2", "met3")
         d.box("met3", x, yq, x + 4.0, H)
@@ -761,6 +776,7 @@ def draw_core(d):
     (wr, hr), rp = draw_rf(d)
     xr, yr = d.ox, d.oy
     d.ox, d.oy = 0.0, 0.0
+    room, way = rp.pop("room"), rp.pop("way")
     rp = {net: (layer, (b[0] + xr, b[1] + yr, b[2] + xr, b[3] + yr)) for net, (layer, b) in rp.items()}
 
     # gap: one met3 track a net, met4 from each stub down or up to it
@@ -802,6 +818,10 @@ def draw_core(d):
     ports.update({"iref": mp["iref"], "vdd": mp["vdd_bottom"], "vss": ("met5", (xm - 20.0, 0.0, xm + 20.0, 4.0))})
     for net, (layer, b) in ports.items():
         d.label(layer, (b[0] + b[2]) / 2, (b[1] + b[3]) / 2, net)
+    below = [k for k in LAYERS if k not in ("met4", "via4", "met5")]
+    for boxes, layers in ((room, below), (way, ["met3"])):
+        for b in boxes:
+            d.keep_free(layers, b[0] + xr, b[1] + yr, b[2] + xr, b[3] + yr)
     return (max(wm, xr + wr), top), ports
 
 
