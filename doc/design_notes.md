@@ -241,10 +241,17 @@ Each change, measured with `make gds` and `signoff sim ... --samples 0` (rc: `si
 | the vss return and sense tie | 19.72 dB | -10.14 dB | 0.44 dB, 4.81 deg | 7.19 dB | -8.04 dB | 5.15 dB |
 | R_F's legs with their own heads | 19.74 dB | -10.10 dB | 0.44 dB, 4.82 deg | 7.19 dB | -7.98 dB | 5.16 dB |
 | rfin 6 um up the edge, 3.2 um across | 19.87 dB | -10.44 dB | 0.44 dB, 4.82 deg | 7.06 dB | -7.94 dB | 5.19 dB |
+| tapn and tapp as mirror images | 19.89 dB | -10.42 dB | 0.45 dB, 4.85 deg | 7.06 dB | -7.93 dB | 5.20 dB |
 
 R_F's legs shared their heads (fb, g1, fb, g1, fb), so a middle head's contacts served two legs while the kit's model gives each leg two heads of its own, and the drawn value was above the 25.4 ohm that every simulation used. Each leg now has its own two heads (four on g1, four on fb, one npc, rpm and psdm box over the column), which added 1.6 fF to g1 and 2.1 fF from fb to g1 (`signoff extract signoff/frost-balun.toml lna_core`) and cost the c view 0.06 dB of S11 at ss_hot.
 
 rfin ran 1.6 um wide for 115 um up the block's edge on met5 (about 2.1 ohm); at 6 um it is about 0.55 ohm. Its share of F - 1 fell from 0.072 to 0.032 on rc. It added 4.2 fF from rfin to vss, which cost the c view 0.036 dB of noise figure at ss_hot while it gained 0.14 dB on rc.
+
+## The tap buses and room for the gain step
+
+The tap buses were a near bus for all tapn legs and a far one for all tapp legs, so tapp's links were 3.5 um longer. They are now mirror images: in each half the legs of that half's outer side (tapn on the left, tapp on the right) take the near met2 bus and the others the far one, and the two nets cross on the axis, tapn on met2 and tapp through met3, which is the one place the two differ. Both tap pins rise from the near bus. On rc this moved the amplitude imbalance at tt from 0.443 to 0.451 dB and the phase from 4.82 to 4.85 deg (table above).
+
+Above M3 and above M4 the drawing keeps room for a second row of 20 fingers of 3 um in the same isolated p-well (the twins of a later gain step share M3's or M4's source, so they can share its well and body tie): 5 um above each ring, across the ring's width, free on every layer below met4. A 8 um met3 way runs from that room up beside the R_D row and across to the near tap bus of the same side (tapn for M3, tapp for M4). `layout/lna_core.py` stops with a message if anything is drawn in the room or the way. outn's and outp's met4 risers pass over the room; the twins' drains would run under them on met3. The twins' own C_C is not provided for; the gain step plans one per device, which needs room beside C_C3 and C_C4.
 
 ## Layout rules met
 
