@@ -251,7 +251,7 @@ rfin ran 1.6 um wide for 115 um up the block's edge on met5 (about 2.1 ohm); at 
 
 The tap buses were a near bus for all tapn legs and a far one for all tapp legs, so tapp's links were 3.5 um longer. They are now mirror images: in each half the legs of that half's outer side (tapn on the left, tapp on the right) take the near met2 bus and the others the far one, and the two nets cross on the axis, tapn on met2 and tapp through met3, which is the one place the two differ. Both tap pins rise from the near bus. On rc this moved the amplitude imbalance at tt from 0.443 to 0.451 dB and the phase from 4.82 to 4.85 deg (table above).
 
-Above M3 and above M4 the drawing keeps room for a second row of 20 fingers of 3 um in the same isolated p-well (the twins of a later gain step share M3's or M4's source, so they can share its well and body tie): 5 um above each ring, across the ring's width, free on every layer below met4. A 8 um met3 way runs from that room up beside the R_D row and across to the near tap bus of the same side (tapn for M3, tapp for M4). `layout/lna_core.py` stops with a message if anything is drawn in the room or the way. outn's and outp's met4 risers pass over the room; the twins' drains would run under them on met3. The twins' own C_C is not provided for; the gain step plans one per device, which needs room beside C_C3 and C_C4.
+Above M3 and above M4 the drawing keeps room for a second row of 20 fingers of 3 um in the same isolated p-well (the twins of a later gain step share M3's or M4's source, so they can share its well and body tie): 5 um above each ring, across the ring's width, free on every layer below met4. An 8 um met3 way runs from that room up beside the R_D row and across to the near tap bus of the same side (tapn for M3, tapp for M4). `layout/lna_core.py` stops with a message if anything is drawn in the room or the way. outn's and outp's met4 risers pass over the room; the twins' drains would run under them on met3. The twins' own C_C is not provided for; the gain step plans one per device, which needs room beside C_C3 and C_C4.
 
 ## Layout rules met
 
