@@ -247,6 +247,23 @@ R_F's legs shared their heads (fb, g1, fb, g1, fb), so a middle head's contacts 
 
 rfin ran 1.6 um wide for 115 um up the block's edge on met5 (about 2.1 ohm); at 6 um it is about 0.55 ohm. Its share of F - 1 fell from 0.072 to 0.032 on rc. It added 4.2 fF from rfin to vss, which cost the c view 0.036 dB of noise figure at ss_hot while it gained 0.14 dB on rc.
 
+The drawing as it now stands, nominal at the five corners (`signoff sim signoff/core.toml sparam --samples 0` and `noise --samples 0`, rc; the same on `signoff/frost-balun.toml`, c):
+
+| corner | view | supply current | gain, least | S11, largest | amplitude | phase | mu | NF, largest | NF with gate adder |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | rc | 7.68 mA | 19.89 dB | -10.42 dB | 0.45 dB | 4.85 deg | 1.82 | 5.73 dB | 5.88 dB |
+| ss_cold | rc | 5.29 mA | 18.56 dB | -9.35 dB | 0.45 dB | 5.51 deg | 1.78 | 5.66 dB | 5.81 dB |
+| ss_hot | rc | 7.38 mA | 19.34 dB | -8.99 dB | 0.62 dB | 5.21 deg | 1.72 | 7.06 dB | 7.21 dB |
+| ff_cold | rc | 8.12 mA | 19.36 dB | -11.99 dB | 0.36 dB | 5.10 deg | 1.97 | 4.25 dB | 4.41 dB |
+| ff_hot | rc | 11.01 mA | 19.87 dB | -11.47 dB | 0.52 dB | 4.79 deg | 1.91 | 5.61 dB | 5.77 dB |
+| tt | c | 7.61 mA | 20.65 dB | -11.38 dB | 0.15 dB | 2.99 deg | 1.56 | 3.99 dB | 4.21 dB |
+| ss_cold | c | 5.24 mA | 20.34 dB | -8.14 dB | 0.15 dB | 3.19 deg | 1.55 | 3.96 dB | 4.18 dB |
+| ss_hot | c | 7.29 mA | 21.13 dB | -7.93 dB | 0.31 dB | 2.93 deg | 1.49 | 5.20 dB | 5.42 dB |
+| ff_cold | c | 8.10 mA | 20.10 dB | -14.03 dB | 0.07 dB | 3.32 deg | 1.61 | 2.72 dB | 2.94 dB |
+| ff_hot | c | 10.92 mA | 20.58 dB | -13.28 dB | 0.21 dB | 3.10 deg | 1.56 | 3.84 dB | 4.06 dB |
+
+On rc the phase imbalance fell from 6.2 to 7.0 deg to 4.8 to 5.5 deg and the noise figure by about 1.1 dB, but the amplitude imbalance rose from 0.15 to 0.49 dB to 0.36 to 0.62 dB: it came with the vss return and the sense tie (0.29 to 0.44 dB at tt), when the branch current rose 20%, and it now misses the 0.5 dB limit at ss_hot and ff_hot on rc. The c view is unchanged there. The cause is not found. A g3 route widened from 1.2 to 2.8 um (about 0.9 ohm less, which brings it near g4's) made it worse, 0.642 dB and 5.28 deg at ss_hot on rc, and was not kept. On c the noise figure at tt is 3.99 dB against the stretch row's 4 dB.
+
 ## The tap buses and room for the gain step
 
 The tap buses were a near bus for all tapn legs and a far one for all tapp legs, so tapp's links were 3.5 um longer. They are now mirror images: in each half the legs of that half's outer side (tapn on the left, tapp on the right) take the near met2 bus and the others the far one, and the two nets cross on the axis, tapn on met2 and tapp through met3, which is the one place the two differ. Both tap pins rise from the near bus. On rc this moved the amplitude imbalance at tt from 0.443 to 0.451 dB and the phase from 4.82 to 4.85 deg (table above).
