@@ -51,7 +51,7 @@ The datasheet, `doc/datasheet.md` (`make datasheet`), gives every row at each co
 
 ![The drawn core: the mirrors with their filter capacitors below, the RF block above with its pins on the top edge](doc/lna_core.png)
 
-The picture is the drawn core from `make png`: the mirrors and their nine filter MIMs at the bottom, and above them the RF block, a mirror image about its vertical axis, with C_in at its foot, M1, C_B and M2 above it, M3 and M4 over M1 and M2, the two C_C, the R_D row and the pins on the top edge.
+The picture is the drawn core from `make png`: the mirrors and their nine filter MIMs at the bottom, and above them the RF block, a mirror image about its vertical axis, with C_in at its foot, M1, C_B and M2 above it, M3 and M4 over M1 and M2, the two C_C, the R_D row and the pins on the top edge. The return of M1 and M2 drops down two columns beside C_in onto a met5 sheet over the right of the mirrors, which ends at the vss pin on the bottom edge.
 
 ## Getting started
 
