@@ -417,8 +417,8 @@ def draw_rf(d):
     xr1, rows, buses = _rf_cs(d, x1, ycs, nr, nf, 1)
     _rf_cs(d, X(xr1), ycs, nr, nf, -1)
     yb, yt = buses[0][0], buses[-1][1]
-    # met3 collectors: the sources' over the outer half of the rows (8 um, so each row's strap
-    # has 19 via2 to it), the drains' 2 um a quarter in from the inner end, clear of the feeder
+    # met3 collectors: the sources' 3.7 um across the middle of the rows (9 via2 to each row's
+    # strap), the drains' 2 um a quarter in from the inner end, clear of the feeder
     cx1, cx2, xd1 = x1 + 4.4, x1 + 8.1, xr1 - 4.0
     for r in rows:
         ms(cx1, r["ss"][0], cx2, r["ss"][1], "met2", "met3")

@@ -186,7 +186,7 @@ The row carries the three attempts as its `out_of_reach` records in `signoff/fro
 The first drawing returned M1 and M2 through 2 um met3 collectors, a met3 rail under C_in, a 5 um met3 track across the gap and the mirrors' 5 um met4 rail down to a vss pin at the bottom left corner, while the M1 replica's source went straight to that rail near the pin. On the resistance-and-capacitance extraction (rc) the sources of M1 and M2 sat at 24.4 mV and the replica's at 7.4 mV, so the branch current fell 16%: 6.40 mA at tt against 7.61 mA on the capacitance extraction (c).
 
 The return is now drawn as two parts:
-- Each source collector (3.7 um of met3 over the outer half of the rows, with met4 and met5 on it) drops into a 9.6 um column of met3, met4 and met5 beside C_in, down to the RF block's bottom edge, 3.8 mA each. The column's met5 breaks for 4.8 um round rfin's crossing on the M2 side, and the M1 side is drawn the same for symmetry.
+- Each source collector (3.7 um of met3 across the middle of the rows, with met4 and met5 on it) drops into a 9.6 um column of met3, met4 and met5 beside C_in, down to the RF block's bottom edge, 3.8 mA each. The column's met5 breaks for 6.4 um round rfin's crossing on the M2 side, and the M1 side is drawn the same for symmetry.
 - Both columns land on one met5 sheet, 93 um wide, that runs across the gap and down over the mirrors to the vss pin, now on met5 at the bottom edge below the RF block. The mirrors' met4 rail joins the sheet at the bottom edge, so only the mirrors' own currents flow in it.
 
 By hand, a column is 0.09 ohm (0.0128 ohm/sq over 7 squares) and the sheet about 0.05 ohm, about 0.7 mV at 7.6 mA, with about 0.3 mV more in the collectors and their via2 rows.
