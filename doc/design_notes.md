@@ -214,7 +214,7 @@ Results (`make gds`, then `signoff sim ... --samples 0`):
 The 2.3 mV between each finger's source terminal and the metal is the finger's own contact and li, which Magic lumps at one point; the replica's fingers carry about the same current each, so it cancels in the bias. The c view lost 0.04 dB of noise figure and 0.14 dB of S11 at ss_hot to the return's capacitance (`signoff extract signoff/frost-balun.toml lna_core`, summed by net pair): g1 to vss 2.4 fF more, d1 and d2 2.5 fF, rfin 3.0 fF and fb 2.4 fF.
 
 Failures met on the way:
-- An 8 um source collector over the rows (19 via2 to each row's strap) added 3.9 fF to g1 and 4.7 fF to d1 and lowered the source terminals by less than 0.1 mV against 3.7 um (`signoff extract` of both, and the operating point at tt on rc). It is 3.7 um now.
+- Against the first drawing, a 7.2 um source collector (18 via2 to each row's strap) added 3.9 fF to g1 and 4.7 fF to d1, and a 3.7 um one 2.4 and 2.5 fF (`signoff extract` of each), while the source terminals sat at 3.81 and 3.74 mV (the operating point at tt on rc). It is 3.7 um now.
 - With a 4 um met5 sense track and a 5 um met3 run across the gap, the tie dropped about 0.8 mV and the supply current read 1.5% over the c view (7.72 against 7.61 mA at tt); the 8 um and 6.4 um tracks bring it to 0.96%.
 
 Moving the tie to the pin does not show in the supply current. The deliberate test bug `tests/faults/replica_tie_at_pin.patch` ties the replica's source to the vss strip on the bottom edge beside the pin; it passes DRC and LVS and gives 7.61 mA at tt on rc (`signoff sim signoff/core.toml sparam --corner tt` on a patched copy after `make gds`), inside the supply_current row's 7.46 to 7.76 mA. With the sources within about 1.5 mV of the pin, the tie can move the branch current by only about 1%, so the row cannot catch this fault, and it is not planted in `signoff/core.toml`.
