@@ -280,6 +280,7 @@ Above M3 and above M4 the drawing keeps room for a second row of 20 fingers of 3
 - A resistor's psdm and a tap's psdm need 0.38 um between them (psdm.1); met3 wider than 3 um needs 0.4 um of space (met3.3c/d); a via4 stack at a MIM's top plate must overlap the plate's met4 (met4.5b).
 - The 3 um fingers made M3's p-well ring taller, and it touched a dummy's met1: vdd shorted to vss in LVS until M3 moved down.
 - Resistor legs in series (xrshift as four legs of 26 um) and in parallel merge against the schematic's single devices in LVS.
+- R_F's heads once came back from the drawing out of their bottom-to-top order, so the met1 that joins a pair of g1 heads covered an fb head: LVS merged fb with g1. The heads are now taken in order from each leg.
 - met4 wider than 3 um needs 0.4 um of space (met4.5b): the M2 return column sat 0.3 um from vb2's stub. met5 needs 1.6 um (met5.2): a source collector's met5 came 0.9 um from fb's.
 
 ## Planted faults in the drawn core
