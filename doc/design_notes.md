@@ -262,7 +262,7 @@ The drawing as it now stands, nominal at the five corners (`signoff sim signoff/
 | ff_cold | c | 8.10 mA | 20.10 dB | -14.03 dB | 0.07 dB | 3.32 deg | 1.61 | 2.72 dB | 2.94 dB |
 | ff_hot | c | 10.92 mA | 20.58 dB | -13.28 dB | 0.21 dB | 3.10 deg | 1.56 | 3.84 dB | 4.06 dB |
 
-On rc the phase imbalance fell from 6.2 to 7.0 deg to 4.8 to 5.5 deg and the noise figure by about 1.1 dB, but the amplitude imbalance rose from 0.15 to 0.49 dB to 0.36 to 0.62 dB: it came with the vss return and the sense tie (0.29 to 0.44 dB at tt), when the branch current rose 20%, and it now misses the 0.5 dB limit at ss_hot and ff_hot on rc. The c view is unchanged there. The cause is not found. A g3 route widened from 1.2 to 2.8 um (about 0.9 ohm less, which brings it near g4's) made it worse, 0.642 dB and 5.28 deg at ss_hot on rc, and was not kept. Two scratch copies at ss_hot on rc: R_S lengthened so that the branch current fell to 6.15 mA gave 0.575 dB (the first drawing gave 0.493 dB at 6.26 mA), so the current explains about 0.05 dB and the drawing the rest; a return sheet narrowed to a 10 um stem, about 0.4 ohm shared by M1 and M2, gave 0.623 dB, so the shared return is not it. On c the noise figure at tt is 3.99 dB against the stretch row's 4 dB.
+On rc the phase imbalance fell from 6.2 to 7.0 deg to 4.8 to 5.5 deg and the noise figure by about 1.1 dB, but the amplitude imbalance rose from 0.15 to 0.49 dB to 0.36 to 0.62 dB: it came with the vss return and the sense tie (0.29 to 0.44 dB at tt), when the branch current rose 20%, and it now misses the 0.5 dB limit at ss_hot and ff_hot on rc. The c view is unchanged there. The cause is not found. A g3 route widened from 1.2 to 2.8 um (about 0.9 ohm less, which brings it near g4's) made it worse, 0.642 dB and 5.28 deg at ss_hot on rc, and was not kept. Two scratch copies at ss_hot on rc: R_S lengthened so that the branch current fell to 6.15 mA gave 0.575 dB (the first drawing gave 0.493 dB at 6.26 mA), so the current explains about 0.05 dB and the drawing the rest; a return sheet narrowed to a 10 um stem, about 0.4 ohm shared by M1 and M2, gave 0.623 dB (that copy left the mirrors' rail off the sheet and failed LVS, so it is only a pointer), so the shared return is likely not it. On c the noise figure at tt is 3.99 dB against the stretch row's 4 dB.
 
 ## The tap buses and room for the gain step
 
