@@ -166,6 +166,14 @@ class Drawing:
              (x1 - o + 0.4, y1 - 0.4, x1 - 0.4, y2 + 0.4), (x2 + 0.4, y1 - 0.4, x2 + o - 0.4, y2 + 0.4)]
         return [self.tap(*r, kind="n", trim=0.0 if k < 2 else 0.9) for k, r in enumerate(t)]
 
+    def keep_free(self, layers, x1, y1, x2, y2):
+        """Stop if anything on these layers overlaps the box (in the cell's frame)."""
+        box = db.Region(db.Box(round(x1 * UM), round(y1 * UM), round(x2 * UM), round(y2 * UM)))
+        for layer in layers:
+            shapes = db.Region(self.cell.begin_shapes_rec(self.layout.layer(*LAYERS[layer])))
+            if not (shapes & box).is_empty():
+                raise SystemExit(f"{layer} drawn in the room kept free at ({x1:.2f}, {y1:.2f}, {x2:.2f}, {y2:.2f})")
+
     def write(self, path):
         self.layout.write(path)
 
@@ -355,12 +363,9 @@ def draw_rf(d):
         d.stack(X(x2), y1, X(x1), y2, lo, hi)
 
     ports = {}
-    # bottom rails: vss (3.5 mA from each side), vb3 and vdd, with met4 stubs down to y = 0
-    d.box("met3", 9.5, 1.0, W - 9.5, 4.0)
+    # bottom rails: vb3 and vdd, with met4 stubs down to y = 0
     d.box("met2", 2.0, 5.0, W - 2.0, 5.8)
     d.box("met2", 3.5, 6.6, W - 3.5, 7.4)
-    d.stack(A - 2.5, 1.0, A + 2.5, 4.0, "met3", "met4")
-    ports["vss"] = ("met4", d.box("met4", A - 2.5, 0.0, A + 2.5, 4.0))
     d.stack(A - 12.0, 5.0, A - 10.0, 5.8, "met2", "met4")
     ports["vb3"] = ("met4", d.box("met4", A - 12.0, 0.0, A - 10.0, 5.8))
     d.stack(A + 10.0, 6.6, A + 15.0, 7.4, "met2", "met4")
@@ -372,24 +377,37 @@ def draw_rf(d):
     cin, cin3 = d.mim(A - 27.31, 10.5, 54.62, 54.62, tab=False)
     d.box("met3", cin3[2] - 0.5, 44.5, 94.0, 47.5)
     d.stack(91.5, 44.5, 94.0, 47.5, "met3", "met5")
-    d.box("met5", 91.5, 45.2, 113.5, 46.8)
-    d.box("met5", 111.9, 45.2, 113.5, H)
+    d.box("met5", 91.5, 44.4, 117.9, 47.6)
+    d.box("met5", 111.9, 44.4, 117.9, H)
     ports["rfin"] = ("met5", d.box("met5", 109.5, H - 4.0, 113.5, H))
 
-    # R_F: four legs in one column sharing their heads, fb / g1 / fb / g1 / fb, so only two heads
-    # are g1; the g1 heads go on met4 into C_in's top plate, the fb heads join on met2 to the left
-    # and up the left edge on met5 to the fb pin
-    xf, yf = 24.8, 51.64
-    for k, hd in enumerate(_rf_column(d, xf, yf, 4)):
-        if k % 2:
-            d.stack(27.5, hd[1], 30.5, hd[3], "met1", "met4")
-            d.box("met4", 27.5, hd[1], cin[0] + 1.0, hd[3])
-        else:
-            d.stack(24.82, hd[1], 26.5, hd[3], "met1", "met2")
-    d.box("met2", 24.82, yf - 2.08, 26.5, yf + 10.36)
-    d.box("met2", 8.5, yf + 3.35, 26.5, yf + 4.35)
-    d.stack(8.5, yf + 2.6, 11.0, yf + 5.1, "met2", "met5")
-    d.box("met5", 8.5, yf + 2.6, 10.1, H)
+    # R_F: four legs in one column, each with its own two heads, so the drawn value is the four
+    # legs' model value (shared heads would add about 10 ohm of contact); fb / g1 g1 / fb fb / g1 g1 /
+    # fb from the bottom, with one npc, rpm and psdm box over the column. Each g1 pair goes on met4
+    # into C_in's top plate, the fb heads join on met2 to the left and up the left edge on met5 to
+    # the fb pin
+    xf, yf, gap = 24.8, 43.88, 0.5
+    pitch = 0.51 + 4.16 + gap
+    heads = []
+    for k in range(4):
+        heads += d.res(xf, yf + k * pitch, 5.73, 0.51)
+    y1, y2 = yf - 2.08, yf + 3 * pitch + 0.51 + 2.08
+    d.box("npc", xf - 0.095, y1 - 0.095, xf + 5.825, y2 + 0.095)
+    for layer in ("rpm", "psdm"):
+        d.box(layer, xf - 0.2, y1 - 0.2, xf + 5.93, y2 + 0.2)
+    fbh = [heads[0], (heads[3][0], heads[3][1], heads[4][2], heads[4][3]), heads[7]]
+    for a, b in ((heads[1], heads[2]), (heads[5], heads[6])):
+        d.box("met1", a[0], a[1], b[2], b[3])
+        d.stack(27.5, a[1], 30.5, b[3], "met1", "met4")
+        d.box("met4", 27.5, a[1], cin[0] + 1.0, b[3])
+    d.box("met1", heads[3][0], heads[3][1], heads[4][2], heads[4][3])
+    for hd in fbh:
+        d.stack(24.82, hd[1], 26.5, hd[3], "met1", "met2")
+    d.box("met2", 24.82, y1, 26.5, y2)
+    yfb = (fbh[1][1] + fbh[1][3]) / 2
+    d.box("met2", 8.5, yfb - 0.5, 26.5, yfb + 0.5)
+    d.stack(8.5, yfb - 1.25, 11.0, yfb + 1.25, "met2", "met5")
+    d.box("met5", 8.5, yfb - 1.25, 10.1, H)
     ports["fb"] = ("met5", d.box("met5", 8.5, H - 4.0, 12.5, H))
 
     # M1 | C_B | M2: C_B's top plate (g2) beside M2's inner feeder, its bottom plate (d1) reached
@@ -399,16 +417,25 @@ def draw_rf(d):
     xr1, rows, buses = _rf_cs(d, x1, ycs, nr, nf, 1)
     _rf_cs(d, X(xr1), ycs, nr, nf, -1)
     yb, yt = buses[0][0], buses[-1][1]
-    # 2 um met3 collectors: the sources to vss from the middle of the rows (less source
-    # resistance), the drains to d1 and d2 a quarter in from the inner end, clear of the feeder
-    xs1, xd1 = (x1 + xr1) / 2 - 1.0, xr1 - 4.0
+    # met3 collectors: the sources' 3.7 um across the middle of the rows (9 via2 to each row's
+    # strap), the drains' 2 um a quarter in from the inner end, clear of the feeder
+    cx1, cx2, xd1 = x1 + 4.4, x1 + 8.1, xr1 - 4.0
     for r in rows:
-        ms(xs1, r["ss"][0], xs1 + 2.0, r["ss"][1], "met2", "met3")
+        ms(cx1, r["ss"][0], cx2, r["ss"][1], "met2", "met3")
         ms(xd1, r["ds"][0], xd1 + 2.0, r["ds"][1], "met2", "met3")
     for y in (yb - 1.5, yt + 1.0):
-        ms(xs1, y, xs1 + 2.0, y + 0.5, "met1", "met3")
-    mb("met3", xs1, 1.0, xs1 + 2.0, yt + 1.5)
+        ms(cx1, y, cx2, y + 0.5, "met1", "met3")
     mb("met3", xd1, yb, xd1 + 2.0, 101.8)
+    # vss return: each source collector up to met5, then a met3-met5 column below the array down
+    # to the bottom edge (3.8 mA each), its met5 broken round rfin's crossing on the M2 side
+    ms(cx1, yb - 1.5, cx2, yt + 1.5, "met3", "met5")
+    vx1, vx2, vy1, vy2 = 13.3, 22.9, 42.8, 49.2
+    ms(vx1, 0.0, vx2, vy1, "met3", "met5")
+    ms(vx1, vy2, vx2, yb - 2.0, "met3", "met5")
+    ms(vx1, vy1, vx2, vy2, "met3", "met4")
+    for layer in ("met3", "met4", "met5"):
+        mb(layer, vx1, yb - 2.0, vx2, yb - 1.0)
+    ports["vss"] = ("met5", (vx1, 0.0, X(vx1), 1.0))
     # g1: C_in's top plate to M1's feeder; g2: C_B's top plate across to M2's feeder
     d.box("met4", xr1 + 0.3, 60.0, cin[0] + 3.0, yb + 1.3)
     d.box("met4", cb[2] - 1.0, yb + 1.3, X(xr1 + 0.3), yt)
@@ -434,6 +461,11 @@ def draw_rf(d):
     mb("met3", 30.0, 101.8, 35.2, 104.5)
     d.box("met3", 55.4, 99.0, 62.0, 101.0)
     d.box("met3", 55.4, 99.0, 57.4, 104.5)
+    # room above M3 and M4 for a second row of 20 fingers in each p-well (twins of a later gain
+    # step that drain into the taps), and a met3 way from it up to the near tap bus; draw_core
+    # checks that nothing is drawn there
+    rx1, rx2, ry = ring[2][0] - 0.4, ring[3][2] + 0.4, ring[1][3] + 0.4
+    ports["room"] = [(rx1, ry, rx2, ry + 5.0), (X(rx2), ry, X(rx1), ry + 5.0)]
     # vdd to the rings
     mb("met2", 3.5, 105.5, ring[2][2], 106.3)
     ms(ring[2][0], 105.5, ring[2][2], 106.3, "met1", "met2")
@@ -459,7 +491,9 @@ def draw_rf(d):
     # R_D: D n p n p n p n p D, legs 1.77 um apart; outputs at the bottom heads, on met4 buses
     # 4 um apart below the row (outn lower, its links on met1 under the outp bus, which gives
     # outn the few fF more than outp that make up for M2's delay in the outp path), taps at the
-    # top heads on met2 buses; the dummies shorted on p-taps beside them
+    # top heads on met2 buses drawn as mirror images: in each half the outer side's legs take the
+    # near bus and the other side's the far one, and the two cross on the axis (tapp on met3);
+    # the dummies shorted on p-taps beside them
     yp, yn = 133.3, 139.3
     yr = yn + 2.0 + 0.6 + 2.08
     ytop = yr + 6.5 + 2.08
@@ -474,22 +508,32 @@ def draw_rf(d):
         d.tap(x, yr - 2.05, x + 0.5, yr + 8.55)
     for i in range(1, 9):
         x, n = legs[i] + 2.065, i % 2 == 1
-        yo, yq = (yp, ytop + 0.5) if n else (yn, ytop + 4.0)
+        yo, yq = yp if n else yn, ytop + (0.5 if n == (i <= 4) else 4.0)
         d.box("met1", x, yo, x + 1.6, yr - 1.0)
         d.stack(x, yo, x + 1.6, yo + 2.0, "met1", "met4")
         d.box("met1", legs[i] + 0.865, yr + 6.6, legs[i] + 4.865, yq + 1.5)
         d.stack(legs[i] + 0.865, yq, legs[i] + 4.865, yq + 1.5, "met1", "met2")
     d.box("met4", 19.9, yp, legs[7] + 3.665, yp + 2.0)
     d.box("met4", legs[2] + 2.065, yn, X(19.9), yn + 2.0)
-    d.box("met2", legs[1] + 0.865, ytop + 0.5, legs[7] + 4.865, ytop + 2.0)
-    d.box("met2", legs[2] + 0.865, ytop + 4.0, legs[8] + 4.865, ytop + 5.5)
+    t1, t2 = ytop + 0.5, ytop + 4.0
+    d.box("met2", legs[1] + 0.865, t1, A + 1.3, t1 + 1.5)           # tapn, near, left
+    d.box("met2", A + 0.3, t1, A + 1.3, t2 + 1.5)
+    d.box("met2", A + 0.3, t2, legs[7] + 4.865, t2 + 1.5)           # tapn, far, right
+    d.box("met2", legs[2] + 0.865, t2, A - 0.3, t2 + 1.5)           # tapp, far, left
+    d.stack(A - 1.3, t2, A - 0.3, t2 + 1.5, "met2", "met3")
+    d.box("met3", A - 1.3, t1, A - 0.3, t2 + 1.5)
+    d.box("met3", A - 1.3, t1, A + 2.6, t1 + 1.5)
+    d.stack(A + 1.6, t1, A + 2.6, t1 + 1.5, "met2", "met3")
+    d.box("met2", A + 1.6, t1, legs[8] + 4.865, t1 + 1.5)           # tapp, near, right
     # outputs: M3's and M4's drain bars straight up on met4 to their pins
     ms(19.9, row3["ds"][0], 21.9, row3["ds"][0] + 2.0, "met3", "met4")
     mb("met4", 19.9, row3["ds"][0], 21.9, H)
     for net, x in (("outn", 18.9), ("outp", X(22.9))):
         d.stack(x, H - 4.0, x + 4.0, H, "met4", "met5")
         ports[net] = ("met5", d.box("met5", x, H - 4.0, x + 4.0, H))
-    for net, x, yq in (("tapn", legs[1] + 0.865, ytop + 0.5), ("tapp", X(legs[1] + 4.865), ytop + 4.0)):
+    ways = [(11.0, ry + 5.0, 19.0, t1 + 3.0), (11.0, t1 + 1.5, legs[1] + 0.865, t1 + 3.0)]
+    ports["way"] = ways + [(X(b[2]), b[1], X(b[0]), b[3]) for b in ways]
+    for net, x, yq in (("tapn", legs[1] + 0.865, t1), ("tapp", X(legs[1] + 4.865), t1)):
         d.stack(x, yq, x + 4.0, yq + 1.5, "met2", "met3")
         d.box("met3", x, yq, x + 4.0, H)
         d.stack(x, H - 4.0, x + 4.0, H, "met3", "met5")
@@ -638,12 +682,13 @@ def draw_mirrors(d):
     xcg = C["box"][2] + 0.47
     d.box("met1", C["box"][2] - 0.33, ytc + 0.21, xcg + 0.3, ytc + 0.44)  # C's gate out to its riser
     d.box("met1", R["box"][2] - 0.33, ytc + 0.21, 80.3, ytc + 0.44)  # xreplica's gate to the replica riser
-    # xreplica's p-tap, tied up to the row tap; the replica branch's 0.5 mA returns this way,
-    # so its met1 is widened below the taps
+    # xreplica's p-tap and sources: not tied to the row tap, but up to met5 at the right end for
+    # the sense tie (draw_core), which carries the replica branch's 0.5 mA
     d.tap(65.4, ytc - 2.9, 86.0, ytc - 2.4)
     d.box("met1", 65.4, ytc - 3.9, 86.0, ytc - 2.4)
-    d.box("met1", 85.0, ytc - 3.9, 86.0, tapn + 0.5)
     _mir_to(d, R["s"], ytc - 2.4)
+    d.stack(81.0, ytc - 4.4, 89.0, ytc - 2.4, "met1", "met5")
+    ports["sense"] = ("met5", (81.0, ytc - 4.4, 89.0, ytc - 2.4))
     _mir_bar(d, C["s"] + R["d"], 9.5, 10.25)  # tail, two vias a strip for the 0.5 mA
     _mir_bar(d, C["d"], 10.5, 11.25, x2=80.7)  # replica
     _mir_via(d, 80.2, 10.5, 11.25, w=1.0)
@@ -731,10 +776,11 @@ def draw_core(d):
     (wr, hr), rp = draw_rf(d)
     xr, yr = d.ox, d.oy
     d.ox, d.oy = 0.0, 0.0
+    room, way = rp.pop("room"), rp.pop("way")
     rp = {net: (layer, (b[0] + xr, b[1] + yr, b[2] + xr, b[3] + yr)) for net, (layer, b) in rp.items()}
 
     # gap: one met3 track a net, met4 from each stub down or up to it
-    tracks = {"vss": (hm + 2.0, 5.0), "vdd": (hm + 8.0, 3.0), "vb2": (hm + 12.0, 2.0), "vb3": (hm + 15.0, 2.0)}
+    tracks = {"vdd": (hm + 8.0, 3.0), "vb2": (hm + 12.0, 2.0), "vb3": (hm + 15.0, 2.0)}
     for net, (y, w) in tracks.items():
         lo, hi = mp[net][1], rp[net][1]
         d.box("met4", lo[0], hm, lo[2], y + w)
@@ -742,6 +788,22 @@ def draw_core(d):
         d.box("met3", min(lo[0], hi[0]), y, max(lo[2], hi[2]), y + w)
         for b in (lo, hi):
             d.stack(b[0], y, b[2], y + w, "met3", "met4")
+
+    # vss: the RF block's two return columns land on one met5 sheet that runs down over the
+    # mirrors to the pin on the bottom edge (about 2 squares); the mirrors' rail joins it at the
+    # bottom edge. The replica's source is tied on its own track (met5 up, met3 across the gap)
+    # to the middle of the sheet between the columns, where the returns of M1 and M2 meet, so a
+    # drop in the return moves the replica with them.
+    sx1, sx2 = rp["vss"][1][0], rp["vss"][1][2]
+    d.box("met5", sx1, 0.0, sx2, yr + 1.0)
+    d.box("met5", 0.0, 0.0, sx1, 5.0)
+    d.stack(0.0, 0.0, 5.0, 5.0, "met4", "met5")
+    sense, xm = mp["sense"][1], (sx1 + sx2) / 2
+    ys1, ys2 = hm + 0.6, hm + 7.0
+    d.box("met5", sense[0], sense[1], sense[2], ys2)
+    d.stack(sense[2] - 4.0, ys1, sense[2], ys2, "met3", "met5")
+    d.box("met3", sense[2] - 4.0, ys1, xm + 2.0, ys2)
+    d.stack(xm - 2.0, ys1, xm + 2.0, ys2, "met3", "met5")
 
     # vb1: up the RF block's free channel to a pin on the top edge
     vb1 = mp["vb1"][1]
@@ -753,9 +815,13 @@ def draw_core(d):
     # every port labelled on its metal: coil pins, rfin and outputs on the top edge,
     # iref and the supplies at the bottom
     ports.update({net: rp[net] for net in ("rfin", "fb", "tapn", "tapp", "outn", "outp")})
-    ports.update({"iref": mp["iref"], "vdd": mp["vdd_bottom"], "vss": mp["vss_bottom"]})
+    ports.update({"iref": mp["iref"], "vdd": mp["vdd_bottom"], "vss": ("met5", (xm - 20.0, 0.0, xm + 20.0, 4.0))})
     for net, (layer, b) in ports.items():
         d.label(layer, (b[0] + b[2]) / 2, (b[1] + b[3]) / 2, net)
+    below = [k for k in LAYERS if k not in ("met4", "via4", "met5")]
+    for boxes, layers in ((room, below), (way, ["met3"])):
+        for b in boxes:
+            d.keep_free(layers, b[0] + xr, b[1] + yr, b[2] + xr, b[3] + yr)
     return (max(wm, xr + wr), top), ports
 
 

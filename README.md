@@ -51,7 +51,7 @@ The datasheet, `doc/datasheet.md` (`make datasheet`), gives every row at each co
 
 ![The drawn core: the mirrors with their filter capacitors below, the RF block above with its pins on the top edge](doc/lna_core.png)
 
-The picture is the drawn core from `make png`: the mirrors and their nine filter MIMs at the bottom, and above them the RF block, a mirror image about its vertical axis, with C_in at its foot, M1, C_B and M2 above it, M3 and M4 over M1 and M2, the two C_C, the R_D row and the pins on the top edge.
+The picture is the drawn core from `make png`: the mirrors and their nine filter MIMs at the bottom, and above them the RF block, a mirror image about its vertical axis, with C_in at its foot, M1, C_B and M2 above it, M3 and M4 over M1 and M2, the two C_C, the R_D row and the pins on the top edge. The return of M1 and M2 drops down two columns beside C_in onto a met5 sheet over the right of the mirrors, which ends at the vss pin on the bottom edge.
 
 ## Getting started
 
@@ -90,7 +90,7 @@ The other targets:
 | iref | inside | 66 uA at tt from the reference into the mirrors' input diode; it joins the core to the reference inside `lna` and is not a pin of `lna` |
 | vdd, vss | supply | 1.62 to 1.98 V; vss is the only ground and taps the substrate |
 
-The drawn core has rfin, fb, vb1, tapn, outn, outp and tapp on met5 at its top edge, and iref, vdd and vss on met4 at its bottom edge, each labelled on its metal.
+The drawn core has rfin, fb, vb1, tapn, outn, outp and tapp on met5 at its top edge, iref and vdd on met4 and vss on met5 at its bottom edge, each labelled on its metal. The vss pin sits below the RF block, at the foot of the met5 sheet that returns M1 and M2.
 
 ## Layout of the repository
 

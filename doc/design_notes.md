@@ -273,6 +273,95 @@ The power row leaves 0.30 mW (13.70 mW at tt), which buys about 0.17 mA, so the 
 
 The row carries the three attempts as its `out_of_reach` records in `signoff/frost-balun.toml` and stays in `signoff/pending` with its best figure that meets the power limit, 2.76% at 13.70 mW.
 
+## The vss return and the replica's sense tie
+
+The first drawing returned M1 and M2 through 2 um met3 collectors, a met3 rail under C_in, a 5 um met3 track across the gap and the mirrors' 5 um met4 rail down to a vss pin at the bottom left corner, while the M1 replica's source went straight to that rail near the pin. On the resistance-and-capacitance extraction (rc) the sources of M1 and M2 sat at 24.4 mV and the replica's at 7.4 mV, so the branch current fell 16%: 6.40 mA at tt against 7.61 mA on the capacitance extraction (c).
+
+The return is now drawn as two parts:
+- Each source collector (3.7 um of met3 across the middle of the rows, with met4 and met5 on it) drops into a 9.6 um column of met3, met4 and met5 beside C_in, down to the RF block's bottom edge, 3.8 mA each. The column's met5 breaks for 6.4 um round rfin's crossing on the M2 side, and the M1 side is drawn the same for symmetry.
+- Both columns land on one met5 sheet, 93 um wide, that runs across the gap and down over the mirrors to the vss pin, now on met5 at the bottom edge below the RF block. The mirrors' met4 rail joins the sheet at the bottom edge, so only the mirrors' own currents flow in it.
+
+By hand, a column is 0.09 ohm (0.0128 ohm/sq over 7 squares) and the sheet about 0.05 ohm, about 0.7 mV at 7.6 mA, with about 0.3 mV more in the collectors and their via2 rows.
+
+The replica's source and p-tap no longer touch the mirrors' row tap. A sense tie, which carries only the replica branch's 0.5 mA, runs from the replica's tap up an 8 um met5 track beside the sheet and along a 6.4 um met3 track in the gap to the middle of the sheet between the two columns, where the returns of M1 and M2 meet. A drop in the return therefore moves the replica with M1 and M2.
+
+Results (`make gds`, then `signoff sim ... --samples 0`):
+
+| figure | before | now | command, corner, view |
+|---|---|---|---|
+| supply current | 6.40 mA | 7.68 mA | `signoff sim signoff/core.toml sparam --corner tt`, rc |
+| supply current | 7.61 mA | 7.61 mA (7.6087) | `signoff sim signoff/frost-balun.toml sparam --corner tt`, c |
+| rc over c | -15.9% | +0.96% | the two above |
+| M1 and M2 source terminals | 24.4 mV | 3.8 mV | operating point of the sparam deck at tt, rc |
+| replica source terminals | 7.4 mV | 2.7 mV | the same |
+| M1 and M2 source metal, above the vss pin | | about 1.5 mV | the same, at the first metal node past each finger's contact and li |
+| gain, least | 17.41 dB | 19.72 dB | `signoff/core.toml sparam --corner tt`, rc |
+| S11, largest | -8.59 dB | -10.14 dB | the same |
+| amplitude imbalance | 0.29 dB | 0.44 dB | the same |
+| phase imbalance | 6.23 deg | 4.81 deg | the same |
+| noise figure, largest | 8.26 dB | 7.19 dB | `signoff/core.toml noise --corner ss_hot`, rc |
+| noise figure, largest | 5.11 dB | 5.15 dB | `signoff/frost-balun.toml noise --corner ss_hot`, c |
+| S11, largest | -8.18 dB | -8.04 dB | `signoff/frost-balun.toml sparam --corner ss_hot`, c |
+
+The 2.3 mV between each finger's source terminal and the metal is the finger's own contact and li, which Magic lumps at one point; the replica's fingers carry about the same current each, so it cancels in the bias. The c view lost 0.04 dB of noise figure and 0.14 dB of S11 at ss_hot to the return's capacitance (`signoff extract signoff/frost-balun.toml lna_core`, summed by net pair): g1 to vss 2.4 fF more, d1 and d2 2.5 fF, rfin 3.0 fF and fb 2.4 fF.
+
+Failures met on the way:
+- Against the first drawing, a 7.2 um source collector (18 via2 to each row's strap) added 3.9 fF to g1 and 4.7 fF to d1, and a 3.7 um one 2.4 and 2.5 fF (`signoff extract` of each), while the source terminals sat at 3.81 and 3.74 mV (the operating point at tt on rc). It is 3.7 um now.
+- With a 4 um met5 sense track and a 5 um met3 run across the gap, the tie dropped about 0.8 mV and the supply current read 1.5% over the c view (7.72 against 7.61 mA at tt); the 8 um and 6.4 um tracks bring it to 0.96%.
+
+Moving the tie to the pin does not show in the supply current. The deliberate test bug `tests/faults/replica_tie_at_pin.patch` ties the replica's source to the vss strip on the bottom edge beside the pin; it passes DRC and LVS and gives 7.61 mA at tt on rc (`signoff sim signoff/core.toml sparam --corner tt` on a patched copy after `make gds`), inside the supply_current row's 7.46 to 7.76 mA. With the sources within about 1.5 mV of the pin, the tie can move the branch current by only about 1%, so the row cannot catch this fault, and it is not planted in `signoff/core.toml`.
+
+## Resistance of the signal path on the rc extraction
+
+Where the extracted wire noise sits (`signoff sim signoff/core.toml noise --corner ss_hot`, rc, each extracted resistor's share of F - 1 at 5 GHz from `noise_5g.txt`, grouped by net and by value, after the return and the rfin route below):
+
+| net | resistors under 1 ohm | 1 to 30 ohm | over 30 ohm | total |
+|---|---|---|---|---|
+| g1 | 0.007 | 0.016 | 0.236 | 0.259 |
+| vss | 0.009 | 0.006 | 0.129 | 0.145 |
+| g2 | 0.001 | 0.004 | 0.099 | 0.104 |
+| g3 | 0.000 | 0.011 | 0.054 | 0.065 |
+| d1 | 0.006 | 0.002 | 0.055 | 0.063 |
+| rfin | 0.000 | 0.032 | 0.000 | 0.032 |
+
+The resistors over 30 ohm are each finger's own li, contacts and poly, which Magic lumps at one point of the finger; the metal routes of g1, g2, d1 and d2 (under 1 ohm) make less than 0.01 of F - 1 each, so widening them buys almost nothing on this extraction. F - 1 was 4.24 in all, with M1's fingers 1.41, M2's 1.06 and M3's 0.50.
+
+Each change, measured with `make gds` and `signoff sim ... --samples 0` (rc: `signoff/core.toml`, c: `signoff/frost-balun.toml`):
+
+| drawing | rc tt gain | rc tt S11 | rc tt amplitude, phase | rc ss_hot NF | c ss_hot S11 | c ss_hot NF |
+|---|---|---|---|---|---|---|
+| the vss return and sense tie | 19.72 dB | -10.14 dB | 0.44 dB, 4.81 deg | 7.19 dB | -8.04 dB | 5.15 dB |
+| R_F's legs with their own heads | 19.74 dB | -10.10 dB | 0.44 dB, 4.82 deg | 7.19 dB | -7.98 dB | 5.16 dB |
+| rfin 6 um up the edge, 3.2 um across | 19.87 dB | -10.44 dB | 0.44 dB, 4.82 deg | 7.06 dB | -7.94 dB | 5.19 dB |
+| tapn and tapp as mirror images | 19.89 dB | -10.42 dB | 0.45 dB, 4.85 deg | 7.06 dB | -7.93 dB | 5.20 dB |
+
+R_F's legs shared their heads (fb, g1, fb, g1, fb), so a middle head's contacts served two legs while the kit's model gives each leg two heads of its own, and the drawn value was above the 25.4 ohm that every simulation used. Each leg now has its own two heads (four on g1, four on fb, one npc, rpm and psdm box over the column), which added 1.6 fF to g1 and 2.1 fF from fb to g1 (`signoff extract signoff/frost-balun.toml lna_core`) and cost the c view 0.06 dB of S11 at ss_hot.
+
+rfin ran 1.6 um wide for 115 um up the block's edge on met5 (about 2.1 ohm); at 6 um it is about 0.55 ohm. Its share of F - 1 fell from 0.072 to 0.032 on rc. It added 4.2 fF from rfin to vss, which cost the c view 0.036 dB of noise figure at ss_hot while it gained 0.14 dB on rc.
+
+The drawing as it now stands, nominal at the five corners (`signoff sim signoff/core.toml sparam --samples 0` and `noise --samples 0`, rc; the same on `signoff/frost-balun.toml`, c):
+
+| corner | view | supply current | gain, least | S11, largest | amplitude | phase | mu | NF, largest | NF with gate adder |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | rc | 7.68 mA | 19.89 dB | -10.42 dB | 0.45 dB | 4.85 deg | 1.82 | 5.73 dB | 5.88 dB |
+| ss_cold | rc | 5.29 mA | 18.56 dB | -9.35 dB | 0.45 dB | 5.51 deg | 1.78 | 5.66 dB | 5.81 dB |
+| ss_hot | rc | 7.38 mA | 19.34 dB | -8.99 dB | 0.62 dB | 5.21 deg | 1.72 | 7.06 dB | 7.21 dB |
+| ff_cold | rc | 8.12 mA | 19.36 dB | -11.99 dB | 0.36 dB | 5.10 deg | 1.97 | 4.25 dB | 4.41 dB |
+| ff_hot | rc | 11.01 mA | 19.87 dB | -11.47 dB | 0.52 dB | 4.79 deg | 1.91 | 5.61 dB | 5.77 dB |
+| tt | c | 7.61 mA | 20.65 dB | -11.38 dB | 0.15 dB | 2.99 deg | 1.56 | 3.99 dB | 4.21 dB |
+| ss_cold | c | 5.24 mA | 20.34 dB | -8.14 dB | 0.15 dB | 3.19 deg | 1.55 | 3.96 dB | 4.18 dB |
+| ss_hot | c | 7.29 mA | 21.13 dB | -7.93 dB | 0.31 dB | 2.93 deg | 1.49 | 5.20 dB | 5.42 dB |
+| ff_cold | c | 8.10 mA | 20.10 dB | -14.03 dB | 0.07 dB | 3.32 deg | 1.61 | 2.72 dB | 2.94 dB |
+| ff_hot | c | 10.92 mA | 20.58 dB | -13.28 dB | 0.21 dB | 3.10 deg | 1.56 | 3.84 dB | 4.06 dB |
+
+On rc the phase imbalance fell from 6.2 to 7.0 deg to 4.8 to 5.5 deg and the noise figure by about 1.1 dB, but the amplitude imbalance rose from 0.15 to 0.49 dB to 0.36 to 0.62 dB: it came with the vss return and the sense tie (0.29 to 0.44 dB at tt), when the branch current rose 20%, and it now misses the 0.5 dB limit at ss_hot and ff_hot on rc. The c view is unchanged there. The cause is not found. A g3 route widened from 1.2 to 2.8 um (about 0.9 ohm less, which brings it near g4's) made it worse, 0.642 dB and 5.28 deg at ss_hot on rc, and was not kept. Two scratch copies at ss_hot on rc: R_S lengthened so that the branch current fell to 6.15 mA gave 0.575 dB (the first drawing gave 0.493 dB at 6.26 mA), so the current explains about 0.05 dB and the drawing the rest; a return sheet narrowed to a 10 um stem, about 0.4 ohm shared by M1 and M2, gave 0.623 dB (that copy left the mirrors' rail off the sheet and failed LVS, so it is only a pointer), so the shared return is likely not it. On c the noise figure at tt is 3.99 dB against the stretch row's 4 dB.
+
+## The tap buses and room for the gain step
+
+The tap buses were a near bus for all tapn legs and a far one for all tapp legs, so tapp's links were 3.5 um longer. They are now mirror images: in each half the legs of that half's outer side (tapn on the left, tapp on the right) take the near met2 bus and the others the far one, and the two nets cross on the axis, tapn on met2 and tapp through met3, which is the one place the two differ. Both tap pins rise from the near bus. On rc this moved the amplitude imbalance at tt from 0.443 to 0.451 dB and the phase from 4.82 to 4.85 deg (table above).
+
+Above M3 and above M4 the drawing keeps room for a second row of 20 fingers of 3 um in the same isolated p-well (the twins of a later gain step share M3's or M4's source, so they can share its well and body tie): 5 um above each ring, across the ring's width, free on every layer below met4. An 8 um met3 way runs from that room up beside the R_D row and across to the near tap bus of the same side (tapn for M3, tapp for M4). `layout/lna_core.py` stops with a message if anything is drawn in the room or the way. outn's and outp's met4 risers pass over the room; the twins' drains would run under them on met3. The twins' own C_C is not provided for; the gain step plans one per device, which needs room beside C_C3 and C_C4.
+
 ## Layout rules met
 
 - Two via stacks drawn over each other put their via3 arrays at different offsets, and the merged cuts failed KLayout's via3.1 and via3.2. A stack is never drawn over another.
@@ -283,6 +372,8 @@ The row carries the three attempts as its `out_of_reach` records in `signoff/fro
 - A resistor's psdm and a tap's psdm need 0.38 um between them (psdm.1); met3 wider than 3 um needs 0.4 um of space (met3.3c/d); a via4 stack at a MIM's top plate must overlap the plate's met4 (met4.5b).
 - The 3 um fingers made M3's p-well ring taller, and it touched a dummy's met1: vdd shorted to vss in LVS until M3 moved down.
 - Resistor legs in series (xrshift as four legs of 26 um) and in parallel merge against the schematic's single devices in LVS.
+- R_F's heads once came back from the drawing out of their bottom-to-top order, so the met1 that joins a pair of g1 heads covered an fb head: LVS merged fb with g1. The heads are now taken in order from each leg.
+- met4 wider than 3 um needs 0.4 um of space (met4.5b): the M2 return column sat 0.3 um from vb2's stub. met5 needs 1.6 um (met5.2): a source collector's met5 came 0.9 um from fb's.
 
 ## Planted faults in the drawn core
 
