@@ -832,9 +832,8 @@ def write_datasheet(options):
     rc_made_by = f"the signoff run of {rc_report['time']} (`signoff run {options.rc_config}`, SIGNOFF {rc_report['verdict']})"
     lines += ["### On the resistance extraction", "",
               f"The RF rows are held on the drawn core's resistance-and-capacitance extraction too, by {rc_made_by}. "
-              f"View: {find_row(rc_rows, 'gain')['view']}. The noise row there adds only the gate resistance that "
-              "the extraction does not carry, the fingers' own poly and their contacts (noise.nf_gate_db with "
-              "m1_finger_gate_ohm and m2_finger_gate_ohm). The capacitance column repeats the worst value of the "
+              f"View: {find_row(rc_rows, 'gain')['view']}. The extraction carries the drawn gate, its fingers included, so "
+              "the noise row there adds nothing to the noise figure (noise.nf_max_db). The capacitance column repeats the worst value of the "
               f"same row above, where it has one. The run column is under `{options.rc_run}/spec/`.", "",
               table(["figure", "limit", "capacitance extraction", "resistance extraction", "corner", "run", "status"],
                     [rc_line(row, rows) for row in rc_rows]), ""]

@@ -324,13 +324,11 @@ def read_layout_figures(path):
     return figures
 
 
-def gate_cost(directory, figures_path, part="whole"):
-    # the noise row's figure with the cost of M1's and M2's drawn gate resistance added; on the
-    # resistance extraction only the part that its netlist does not carry ("finger")
+def gate_cost(directory, figures_path):
+    # the noise row's figure with the cost of M1's and M2's drawn gate resistance added
     nf = read_table(os.path.join(directory, "nf.txt"), NF_HEADER)
     layout = read_layout_figures(figures_path)
-    names = [f"{device}_gate_ohm" if part == "whole" else f"{device}_finger_gate_ohm"
-             for device in ("m1", "m2")]
+    names = ["m1_gate_ohm", "m2_gate_ohm"]
     missing = [name for name in names if name not in layout]
     if missing:
         fail(f"{figures_path} gives no {', '.join(missing)}")
@@ -338,7 +336,7 @@ def gate_cost(directory, figures_path, part="whole"):
     if resistance <= 0:
         fail(f"{figures_path} gives a gate resistance of {resistance:g} ohm, which can't be drawn")
     cost = GATE_COST_DB_PER_OHM * resistance
-    print(f"gate resistance: {resistance:.3f} ohm ({part}) in M1 and M2, {cost:.3f} dB "
+    print(f"gate resistance: {resistance:.3f} ohm drawn in M1 and M2, {cost:.3f} dB "
           f"at {GATE_COST_DB_PER_OHM} dB per ohm")
     return {names[0]: layout[names[0]], names[1]: layout[names[1]],
             "nf_gate_db": float(nf[:, 1].max()) + cost}
@@ -364,9 +362,9 @@ def main(arguments=None):
                              "and the noise figure with the drawn gate resistance's cost from nf.txt")
     noise.add_argument("--figures", default=LAYOUT_FIGURES,
                        help=f"figures of the drawn core (default {LAYOUT_FIGURES})")
-    noise.add_argument("--gate", choices=["whole", "finger"], default="whole",
-                       help="gate resistance to add: the whole drawn path (capacitance extraction), or only "
-                       "the fingers and their contacts, which a resistance extraction does not carry")
+    noise.add_argument("--no-gate", action="store_true",
+                       help="leave the gate's cost out, for a resistance extraction, whose netlist carries the "
+                       "drawn gate")
     tone = modes.add_parser("tran", parents=[common], help="gain and output amplitude of one tone from tran.txt")
     tone.add_argument("--tone", type=float, default=4e9, help="tone frequency in Hz (default 4e9)")
     two_tone = modes.add_parser("iip3", parents=[common], help="IIP3 from iip3_lo.txt and iip3_hi.txt")
@@ -376,7 +374,8 @@ def main(arguments=None):
     if options.mode == "sparam":
         report(sparam(options.dir))
     elif options.mode == "noise":
-        report({**noise_shares(options.dir), **gate_cost(options.dir, options.figures, options.gate)})
+        shares = noise_shares(options.dir)
+        report(shares if options.no_gate else {**shares, **gate_cost(options.dir, options.figures)})
     elif options.mode == "tran":
         report(tran(options.dir, options.tone))
     else:

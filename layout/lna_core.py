@@ -307,7 +307,7 @@ def _rf_cg(d, x0, y0, inner):
     return xr, row, ring
 
 
-def _rf_gate_ohm(nrow, nf, feed, route, fingers_only=False):
+def _rf_gate_ohm(nrow, nf, feed, route):
     """Whole gate resistance (ohm) of a _rf_cs array from its drawn sizes with Magic's sky130A
     values (poly 48.2 ohm/sq, licon on poly 152 ohm, mcon 9.3 ohm, met1 0.125 ohm/sq, via 4.5 ohm,
     via2 and via3 3.41 ohm); feed is the feeder's height, route the resistance of the way from the
@@ -323,17 +323,10 @@ def _rf_gate_ohm(nrow, nf, feed, route, fingers_only=False):
                                          0.125 (span / 3 + 0.59) / 0.59
         + feeder                         the via1, via2 and via3 cuts of the 2.5 um feeder stack in
                                          series, all sharing the current
-        + route
-    With fingers_only, only what Magic's resistance extraction does not carry: the fingers' own
-    poly and, on each bus, the licon rows with the poly from the finger ends to them. Magic lumps
-    each finger's gate at one point, so the rc netlist holds the buses' met1, the cuts above licon,
-    the feeder and the route, and not these."""
+        + route"""
     span = nf * 0.44 - 0.29
     nl, nm = ncut(span - 0.16, 0.17, 0.17), ncut(span - 0.06, 0.17, 0.19)
     fingers = 48.2 * 2.0 / (12 * 0.15) / (nrow * nf)
-    if fingers_only:
-        row = lambda dy: 152 / nl + 48.2 * dy / span
-        return fingers + 1 / (1 / row(0.165) + 1 / row(0.505)) * (nrow - 0.5) / nrow ** 2
     row = lambda dy: 152 / nl + 9.3 / nm + 48.2 * dy / span
     bus = 1 / (1 / row(0.165) + 1 / row(0.505)) + 0.125 * (span / 3 + 0.59) / 0.59
     cuts = lambda size, space, side, end: (ncut(2.5 - 2 * side, size, space)
@@ -547,8 +540,6 @@ def draw_rf(d):
     feed = 0.0172 * h / 2.5 / 3
     d.figures["m1_gate_ohm"] = round(_rf_gate_ohm(nr, nf, h, 0.047 * 1.4 + feed), 3)
     d.figures["m2_gate_ohm"] = round(_rf_gate_ohm(nr, nf, h, 0.047 * 5.5 / h), 3)
-    d.figures["m1_finger_gate_ohm"] = round(_rf_gate_ohm(nr, nf, h, 0, fingers_only=True), 3)
-    d.figures["m2_finger_gate_ohm"] = d.figures["m1_finger_gate_ohm"]
     return (W, H), ports
 
 

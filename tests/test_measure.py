@@ -252,14 +252,6 @@ def test_gate_cost_adds_drawn_resistance(capsys):
     assert (figures["m1_gate_ohm"], figures["m2_gate_ohm"]) == (0.5, 0.3)
 
 
-def test_gate_cost_fingers_only():
-    print("on the resistance extraction only the fingers' part counts: 4.2 + 0.13 * (0.2 + 0.1) = 4.239 dB")
-    figures = measure.gate_cost(str(CASES / "gate_cost"), str(CASES / "gate_cost" / "lna_core.figures"), "finger")
-    assert figures["nf_gate_db"] == pytest.approx(4.239, abs=1e-6)
-    assert (figures["m1_finger_gate_ohm"], figures["m2_finger_gate_ohm"]) == (0.2, 0.1)
-    assert "m1_gate_ohm" not in figures
-
-
 @pytest.mark.parametrize("figures, message", [("gate_cost_garbled", "line 3 is not 'name = number'"),
                                               ("gate_cost_no_m2", "gives no m2_gate_ohm"),
                                               ("missing_ports", "is missing; 'make gds' draws the core")])
@@ -267,3 +259,12 @@ def test_gate_cost_bad_figures_fail(figures, message):
     print(f"{figures} must fail with '{message}'")
     with pytest.raises(SystemExit, match=message):
         measure.gate_cost(str(CASES / "gate_cost"), str(CASES / figures / "lna_core.figures"))
+
+
+def test_noise_without_gate_cost(capsys):
+    print("--no-gate lists the shares alone; without it a folder with no nf.txt must stop")
+    measure.main(["noise", "--dir", str(CASES / "noise_shares"), "--no-gate"])
+    out = capsys.readouterr().out
+    assert "share" in out and "nf_gate_db" not in out
+    with pytest.raises(SystemExit, match="nf.txt"):
+        measure.main(["noise", "--dir", str(CASES / "noise_shares")])

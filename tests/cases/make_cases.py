@@ -152,8 +152,7 @@ def main():
     # noise figure across the band with its largest value 4.2 dB, and the drawn gate resistance
     frequency = np.linspace(3e9, 5e9, 21)
     write_wrdata(HERE / "gate_cost" / "nf.txt", ["frequency", "nf_db"], [frequency, 4.0 + 0.1 * np.sin(np.pi * (frequency - 3e9) / 2e9) + 0.1])
-    for name, lines in (("gate_cost", ["m1_gate_ohm = 0.5", "m2_gate_ohm = 0.3", "m1_finger_gate_ohm = 0.2",
-                                       "m2_finger_gate_ohm = 0.1"]),
+    for name, lines in (("gate_cost", ["m1_gate_ohm = 0.5", "m2_gate_ohm = 0.3"]),
                         ("gate_cost_garbled", ["m1_gate_ohm = 0.5", "m2_gate_ohm 0.3"]),
                         ("gate_cost_no_m2", ["m1_gate_ohm = 0.5"])):
         path = HERE / name / "lna_core.figures"
