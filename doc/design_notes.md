@@ -222,7 +222,7 @@ On the resistance-and-capacitance extraction ("rc", `signoff/core.toml`) the dra
 With every net shorted the rc netlist gives the capacitance extraction's figures to the last printed digit, so the whole difference is resistance. Three nets carry most of it: vss (1.46 dB of NF at ss_hot, 2.8 dB of gain, 1.9 deg), g1 (1.00 dB, 1.1 dB) and, well behind, rfin and g2 (0.27 dB each; g2 also 1.2 deg). d1 and d2 together cost 0.74 dB of gain and 1.2 deg but no noise. The single-side cases (d1, d2, g3, g4, outp, outn) move the imbalance both ways by up to 2.8 deg, because shorting one side unbalances a pair that the drawing matches; matched, g3 and g4, the outputs and the taps cost almost nothing. The vss rows split the vss cost: held at the bias that the resistance gives (6.40 mA at tt) and shorted at RF only, vss costs 0.82 dB of NF at ss_hot, 1.6 dB of gain and 1.0 deg through the resistance in the RF return itself; the other 0.64 dB, 1.2 dB and 0.9 deg are the 16% current loss of E1. fb and vb1 are the ends of the secondary, in series with it and R_F, and their resistance (4.9 ohm on fb) helps S11 by 0.4 dB on rc. The mirrors' own wiring takes some current too: with every RF net and vss shorted the current is 8.02 mA, 5% above the capacitance extraction's.
 
 **Physical or artefact.** Each large resistance was traced in Magic's resistance network (`flat.res.ext` in signoff's extraction folder, which gives each node's place; the simulated netlist is the same network with its inner nodes eliminated, and gives the same resistance between terminals to four figures) and counted by hand from `layout/lna_core.py` with the kit's sheet resistances (poly 48.2 ohm/sq, li 12.8, met1 and met2 0.125, met3 and met4 0.047, met5 0.029 ohm/sq; licon 152 ohm on poly and 185 ohm on n+ diffusion a cut, mcon 9.3, via 4.5, via2 and via3 3.41 ohm).
-- g1 and g2, mostly an artefact. Of g1's 11.76 ohm, 8.96 ohm lies in 220 resistors of 31.65 ohm, which is 48.2 ohm/sq over one finger pitch (0.44 um) of the 0.67 um poly bus between two rows, and 1.00 ohm in 16 of 15.83 ohm (half a pitch). Magic lumps each bus's contacts (two rows of 38 licons and 36 mcons, with the li and the 0.59 um met1 that run the whole 12.9 um bus) into one resistor of 3.62 ohm from the feeder to a single node at the middle of the bus, so the gate current runs up to 6.5 um along the poly to the end fingers. In the drawing every finger ends within 0.5 um of a licon row (the two rows are 2.0 ohm in parallel), and the met1 over the bus carries the current at 0.093 ohm a pitch. The rest is 0.96 ohm in the fingers (416 halves of 372.7 ohm, 48.2 ohm/sq over 1.16 um by 0.15 um: Magic takes each finger's gate at its middle, which gives a quarter of the finger's resistance where a finger contacted at both ends has a twelfth) and 0.8 ohm of contacts and route. The hand count of the whole gate is 0.90 ohm (0.80 ohm for M2), which `make gds` prints. With the bus resistors of M1 and M2 in the netlist set to the met1 bus's value (0.125 ohm/sq over their length, 0.59 um wide; the fingers and the lumped contact left as Magic has them), g1 becomes 3.52 ohm and g2 3.68 ohm, and the noise figure 6.06 dB at tt and 7.39 dB at ss_hot: 0.87 of g1 and g2's 1.27 dB at ss_hot was the lumped bus. What is left (3.5 ohm) is still about three times the hand count, because of the lumped fingers and contacts. The netlist's fingers carry their own poly, so the noise row's adder on rc (`nf_gate_db`, 0.598 ohm a device for the fingers, "which the rc netlist does not carry") counts the fingers a second time.
+- g1 and g2, mostly an artefact. Of g1's 11.76 ohm, 8.96 ohm lies in 220 resistors of 31.65 ohm, which is 48.2 ohm/sq over one finger pitch (0.44 um) of the 0.67 um poly bus between two rows, and 1.00 ohm in 16 of 15.83 ohm (half a pitch). Magic lumps each bus's contacts (two rows of 38 licons and 36 mcons, with the li and the 0.59 um met1 that run the whole 12.9 um bus) into one resistor of 3.62 ohm from the feeder to a single node at the middle of the bus, so the gate current runs up to 6.5 um along the poly to the end fingers. In the drawing every finger ends within 0.5 um of a licon row (the two rows are 2.0 ohm in parallel), and the met1 over the bus carries the current at 0.093 ohm a pitch. The rest is 0.96 ohm in the fingers (416 halves of 372.7 ohm, 48.2 ohm/sq over 1.16 um by 0.15 um: Magic takes each finger's gate at its middle, which gives a quarter of the finger's resistance where a finger contacted at both ends has a twelfth) and 0.8 ohm of contacts and route. The hand count of the whole gate is 0.90 ohm (0.80 ohm for M2), which `make gds` prints. With the bus resistors of M1 and M2 in the netlist set to the met1 bus's value (0.125 ohm/sq over their length, 0.59 um wide; the fingers and the lumped contact left as Magic has them), g1 becomes 3.52 ohm and g2 3.68 ohm, and the noise figure 6.06 dB at tt and 7.39 dB at ss_hot: 0.87 of g1 and g2's 1.27 dB at ss_hot was the lumped bus. What is left (3.5 ohm) is still about three times the hand count, because of the lumped fingers and contacts. The netlist's fingers carry their own poly, so an adder on rc for the fingers' poly (0.598 ohm a device, as first set up) counted the fingers a second time. The noise rows on rc therefore take the bench's noise figure with nothing added.
 - M3's and M4's gates (g3, g4), an artefact of the same kind but cheap: 12.0 of the 20.35 ohm is the fingers' 36 halves of 533 ohm (3 um fingers taken at their middle), where a twelfth of each finger gives about 4 ohm for the twenty; Magic resolves these buses' single contact rows cut by cut. Matched, they cost 0.07 dB.
 - vss, physical. The resistance from the pin to M1's and M2's sources lies in the route, not at the fingers: in Magic's network 2.17 ohm from each array's 2 um met3 source collector (from the foot of the rows) to the RF block's vss stub, then 1.76 ohm across the gap and into the mirrors' riser and 0.84 ohm down to the pin, and about 0.6 ohm in the 105 source strips of each array (65.7 ohm a strip: five licons on the diffusion, the li to the strap's one mcon, a via). By hand: the collector, 2 um of met3 over about 63 um, is 1.48 ohm and the rail to the axis 0.67 ohm (2.15, against Magic's 2.17); the 5 um met3 track across the gap is 1.29 ohm; so the whole is physical, as E1 found. The E1 fix (the replica's source tied to the RF sources, the return on wide met4 and met5) removes the 0.64 dB of current loss; the 0.82 dB of RF return needs the return itself to be low.
 - rfin, physical. Magic's single 2.92 ohm resistor is the met5 route from the pin at the top edge down the block's right edge to C_in: 1.6 um of met5 over 115 um and 22 um, 86 squares, 2.5 ohm, and the stack to met3. C_in's plate adds nothing (0.047 ohm/sq fed along one edge).
@@ -309,7 +309,7 @@ Failures met on the way:
 - Against the first drawing, a 7.2 um source collector (18 via2 to each row's strap) added 3.9 fF to g1 and 4.7 fF to d1, and a 3.7 um one 2.4 and 2.5 fF (`signoff extract` of each), while the source terminals sat at 3.81 and 3.74 mV (the operating point at tt on rc). It is 3.7 um now.
 - With a 4 um met5 sense track and a 5 um met3 run across the gap, the tie dropped about 0.8 mV and the supply current read 1.5% over the c view (7.72 against 7.61 mA at tt); the 8 um and 6.4 um tracks bring it to 0.96%.
 
-Moving the tie to the pin does not show in the supply current. The deliberate test bug `tests/faults/replica_tie_at_pin.patch` ties the replica's source to the vss strip on the bottom edge beside the pin; it passes DRC and LVS and gives 7.61 mA at tt on rc (`signoff sim signoff/core.toml sparam --corner tt` on a patched copy after `make gds`), inside the supply_current row's 7.46 to 7.76 mA. With the sources within about 1.5 mV of the pin, the tie can move the branch current by only about 1%, so the row cannot catch this fault, and it is not planted in `signoff/core.toml`.
+Moving the tie to the pin does not show in the supply current. The deliberate test bug `tests/faults/replica_tie_at_pin.patch` ties the replica's source to the vss strip on the bottom edge beside the pin; it passes DRC and LVS and gives 7.61 mA at tt on rc (`signoff sim signoff/core.toml sparam --corner tt` on a patched copy after `make gds`), inside the supply_current row's 7.46 to 7.76 mA. With the sources within about 1.5 mV of the pin, the tie can move the branch current by only about 1%, so the row cannot catch this fault. It is planted in `signoff/core.toml` all the same, as `replica_tie_at_pin` against the supply_current row, and stands in `signoff/pending` as a listed miss: the fault is real in the drawing, and the return that hides it is the design's, which is not to be made worse so that the fault shows.
 
 ## Resistance of the signal path on the rc extraction
 
