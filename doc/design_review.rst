@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of frost-balun was reviewed before design work, and a second set of cases came from reading the plan and the specification later. A second review worked cases through the first landing's schematic (D1 to D5). Each case below held for the plan unless its fix says otherwise. The last column names the row, test or run that covers it now, or says that nothing covers it yet.
+The plan of frost-balun was reviewed before design work, and a second set of cases came from reading the plan and the specification later. A second review worked cases through the first landing's schematic (D1 to D5), and a third the drawn core on its capacitance extraction and on a resistance-and-capacitance extraction of the same drawing (E1 to E8). Each case below held for the plan unless its fix says otherwise. The last column names the row, test or run that covers it now, or says that nothing covers it yet.
 
 .. list-table::
    :header-rows: 1
@@ -21,12 +21,12 @@ The plan of frost-balun was reviewed before design work, and a second set of cas
      - gm1, current and power budgets contradict each other.
      - high
      - M1 of 420 um at 3.5 mA gives gm1 of 49.7 mS at tt; 13.70 mW at tt with the larger bias replicas.
-     - operating bench prints gm1, ID and cgg of M1 at all five corners; power row
+     - the model bench's block runs give gm and the currents of M1's fingers at all five corners, on the extracted core; power row
    * - R3
      - The noise budget left out R_D and R_F at the band edge.
      - high
      - Noise bench lists each element's share at 5 GHz; a lone res_high_po is checked against an ideal resistor first.
-     - nf row at ss_hot (4.87 dB); resistor_noise row; noise bench listing
+     - nf row at ss_hot on the capacitance extraction and on the resistance extraction (``signoff/core.toml``); resistor_noise row; the noise bench's listing at 5 GHz, which keeps whole names (E8)
    * - R4
      - The S-parameter ports would pull the outputs to 0.55 V at DC.
      - high
@@ -65,12 +65,12 @@ The plan of frost-balun was reviewed before design work, and a second set of cas
    * - C2
      - The kit's models have no gate resistance; 27 ohm at M1's gate (10 um fingers contacted at one end) takes the noise figure to 6.71 dB at tt and 8.04 dB at ss_hot on a copy of the schematic.
      - high
-     - M1 and M2 in 2 um fingers contacted at both ends; their gate and route resistance is estimated in ``cs_stages``. The rule for the layout is on the pending list.
-     - nf and s11 rows (schematic); the layout part is not built yet
+     - M1 and M2 in 2 um fingers contacted at both ends. The drawn core's whole gate resistance is computed from its geometry (D3).
+     - gate_resistance and nf_gate_resistance rows on the capacitance extraction; on the resistance extraction the netlist carries the gate
    * - C3
      - With the bodies of M3 and M4 at vss, the body term unbalances the balancer: 0.34 dB and 4.79 deg at tt on a copy of the schematic, against 0.11 dB and 2.71 deg.
      - high
-     - Each of M3 and M4 in its own p-well in deep n-well, body on its source, well junction estimated; the balancer has a vdd port for the deep n-well; placed as mirror images in the layout.
+     - Each of M3 and M4 in its own p-well in deep n-well, body on its source; the balancer has a vdd port for the deep n-well; drawn as mirror images, and the extraction carries each well junction as a capacitor.
      - amplitude_imbalance and phase_imbalance rows
    * - C4
      - Computing mu from the mixed-mode two-port with common mode dropped terminates common mode in 25 ohm, which turns a potentially unstable case (mu below 1) into mu above 1.
@@ -81,7 +81,7 @@ The plan of frost-balun was reviewed before design work, and a second set of cas
      - Mismatch of the small bias replicas breaks noise figure, S11 and power: 30 samples at ss_hot give a noise figure up to 5.88 dB and S11 up to -6.88 dB, and the supply current has a sigma of 10.98% at tt over 100 samples.
      - high
      - Reference in weak inversion with L 8 um devices, mirror pairs at L 8 um, and an M1 replica of 31 of M1's 210 fingers at about 517 uA; the vb3 branch is merged into the replica branch to pay for it. Sigma over mean 1.86%, 13.70 mW at tt.
-     - supply_current_spread (100 samples at tt), nf_mismatch and s11_mismatch (30 samples at ss_hot); power row
+     - supply_current_spread (100 samples at tt; met on the schematic, 2.76% on the extracted core, out of reach with three recorded attempts), nf_mismatch and s11_mismatch (30 samples at ss_hot, on both extractions); power row
    * - D2
      - The vb3 source PMOS leaves saturation at ss, 1.62 V, 85 C with low resistors: 0.155 V against 0.2 V.
      - medium
@@ -96,9 +96,49 @@ The plan of frost-balun was reviewed before design work, and a second set of cas
      - The kick bench's window (5 to 10 ns) sees the bias settling, not a slow common-mode tail, which grew after it at ss_cold.
      - medium
      - Four LNA copies (at rest, kicked at outp, at vb1 and by a supply dip), each response taken from the copy at rest, the window 600 to 700 ns over 0 to 100 ns after the kick.
-     - kick row at every corner (0.016 at worst); kick at the crossings in ``make crossings``
+     - kick row at every corner on the capacitance extraction; kick at the crossings in ``make crossings``
    * - D5
      - The start-up of the whole bias was not shown: a 1 ms ramp stopped on 'timestep too small' at ss_hot and three hot crossings.
      - medium
      - The well junctions of M3 and M4 are fixed capacitors in place of the kit's diode, which stalled the ramp. The biasstart bench ramps the whole LNA and also releases a copy from the dead state of the mirrors' cascode-bias loop.
      - bias_startup, bias_startup_alive and bias_restart rows at every corner; planted fault mirrors_startup_missing fails bias_restart
+   * - E1
+     - The vss return dropped 17 mV under M1 and M2 and not under the replica, so on the resistance extraction the branch current fell 16% (6.40 against 7.61 mA at tt).
+     - high
+     - The replica's source is tied on its own track to the middle of a met5 vss sheet where the returns of M1 and M2 meet, and M1 and M2 return through 9.6 um met3 to met5 columns onto that sheet; the sources sit about 1.5 mV above the pin. 7.68 mA on rc against 7.61 mA on c at tt.
+     - supply_current row on the resistance extraction at tt (``signoff/core.toml``), within 2% of the capacitance figure; planted fault replica_tie_at_pin, a listed miss, because the return now leaves the tie's place about 1% of the current
+   * - E2
+     - Resistance in the drawn signal path cost about 3 dB of gain, 3 dB of noise figure and 3 deg of phase on the resistance extraction, which the capacitance extraction cannot see.
+     - high
+     - The RF rows are judged on the resistance extraction too. Each net's cost was measured by shorting its extracted resistance in a copy (design notes); the vss return (E1), a 6 um rfin route and R_F's legs with their own heads took the noise figure at ss_hot from 8.26 to 7.06 dB. Most of the rest lies in Magic's lumping of the gate buses and fingers, which the drawing does not have.
+     - gain, s11, nf, nf_margin, amplitude_imbalance, phase_imbalance and stability rows in ``signoff/core.toml`` at the five corners; the noise and imbalance rows are pending there
+   * - E3
+     - Phase imbalance reached 5.23 deg at ff, 1.62 V, -40 C with resistors high and MIMs low.
+     - high
+     - Crossings with resistors and MIMs apart are in the list; the phase at the cold, high-resistance end is not yet centred.
+     - ``make crossings`` (sparam on the resistance extraction); pending
+   * - E4
+     - The noise margin was spent once the rows judged apart were combined: the worst of 30 samples at ss_hot plus the drawn gate's cost gave 5.49 dB.
+     - medium
+     - The sampled row at ss_hot judges the noise figure with the drawn gate's cost on the capacitance extraction, and the resistance extraction's own netlist, which carries the gate, on every sample.
+     - nf_mismatch rows of both configurations
+   * - E5
+     - A quarter of the typical samples draw more than 14 mW.
+     - medium
+     - The datasheet states how many of the 100 samples at tt draw more than 14 mW as operating-point power.
+     - ``make datasheet`` from a whole run
+   * - E6
+     - vb3 headroom fell to 0.191 V at fs, 1.62 V, 85 C with low resistors.
+     - low
+     - xrshift went from 25 to 23 kohm: 0.225 V there, 0.282 V at worst of 30 samples at ss_hot.
+     - vb3_headroom at fs_hot_1v62_low and sf_hot_1v62_low in ``make crossings``; vb3_headroom and vb3_headroom_mismatch rows
+   * - E7
+     - The out-of-reach records of the supply-current spread were not files, so the row was not measured.
+     - medium
+     - Each attempt is a committed record in ``doc/attempts/``, which the row names.
+     - supply_current_spread row, measured and printed in every ``signoff run``
+   * - E8
+     - The noise listing dropped any element whose name extends another's (rw1 swallowed rw10).
+     - low
+     - Whole names are matched; an element's parts are its name and one more field.
+     - ``tests/test_measure.py`` with rw1, rw10 and rw100
