@@ -8,7 +8,7 @@ PYTHON ?= python3
 
 LAYOUT := build/layout/lna_core.gds
 
-.PHONY: typ corners crossings gds png layout post model datasheet test
+.PHONY: typ corners crossings gds png layout gatefix post model datasheet test
 
 # whole LNA at 1.8 V, 27 C
 typ: gds
@@ -32,6 +32,12 @@ png: gds
 layout: gds
 	signoff run -j1 signoff/core.toml --only drc,lvs,pex
 	signoff extract signoff/core.toml lna_core
+
+# the rc netlist with M1's and M2's gate buses and fingers as drawn, which signoff/core_gatefix.toml
+# simulates (build/extracted/lna_core_gatefix.spice)
+gatefix: gds
+	signoff extract signoff/core.toml lna_core
+	$(PYTHON) -m frost_balun.gatefix
 
 # every bench at the five corners again, on the extracted core
 post: gds

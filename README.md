@@ -69,6 +69,7 @@ The other targets:
 | target | what it does |
 |---|---|
 | `make layout` | draws the core and runs signoff's DRC, LVS and resistance extraction on it (`signoff/core.toml`), leaving the extracted netlist in `build/extracted/lna_core.spice` |
+| `make gatefix` | extracts the core on rc and writes `build/extracted/lna_core_gatefix.spice`, Magic's netlist with M1's and M2's gate buses on met1 and each finger a twelfth (`frost_balun/gatefix.py`), which `signoff/core_gatefix.toml` simulates for the noise rows; run it before that configuration |
 | `make post` | every bench at the five corners on the capacitance extraction |
 | `make corners` | the same on the schematic |
 | `make crossings` | the RF benches at the corner crossings of `bench/crossings.corners.toml` on the resistance extraction, and the rest on the capacitance extraction; CI does not run it, since CI holds to the specification's five corners |

@@ -262,6 +262,16 @@ The wires make about 1.0 of F - 1 themselves; the rest is the devices' noise rea
 
 Met together, these budgets would cost about 0.05 + 0.09 + 0.05 + 0.1 dB of NF at ss_hot, about 0.3 dB, against the 3.15 dB that the present drawing's resistance costs on rc.
 
+**The gate buses corrected.** While Magic lumps the gate buses, `signoff/core_gatefix.toml` stands in for the noise rows on rc. `make gatefix` runs `signoff extract signoff/core.toml lna_core` and then `frost_balun/gatefix.py`. The module changes only M1's and M2's gate nets (g1, xstages_g2). It sets each poly-bus piece to the value of the met1 over the same length (220 pieces of 31.65 ohm and 16 of 15.83 ohm a net, each to 0.093 or 0.047 ohm). It also scales each finger's two halves so that the finger gives a twelfth of its resistance, not a quarter (420 halves of 372.7 or 404.4 ohm a net, each to about a third). The lumped contact resistor and everything else stay as Magic has them. The module has to read Magic's own network as well, from signoff's extraction folder (`build/signoff/core.extract.lna_core/cells/lna_core/rc/flat.spice`): the netlist that signoff writes has the bus nodes eliminated (star to mesh), so the bus pieces are not in it. The module first checks that eliminating the same nodes of Magic's network gives that netlist's resistors on each gate net. It then writes the corrected network, reduced the same way, to `build/extracted/lna_core_gatefix.spice`, which the configuration simulates through the cell's `extracted` key. The whole gate, from the capacitor's top plate to all the fingers with equal currents, falls from 11.76 to 1.16 ohm on g1 and from 11.56 to 0.95 ohm on g2, against 0.90 and 0.80 ohm by hand. The rest is the lumped contact row. The noise figure, largest in band (nf_max_db, without the gate adder):
+
+| view | command | tt | ss_hot |
+|---|---|---|---|
+| rc | `signoff sim signoff/core.toml noise --corner ss_hot --samples 0` (and `--corner tt`) | 5.77 dB | 7.10 dB |
+| rc, gate buses corrected | `make gatefix`, then `signoff sim signoff/core_gatefix.toml noise --corner ss_hot --samples 0` (and `--corner tt`) | 4.70 dB | 5.94 dB |
+| c | `signoff sim signoff/frost-balun.toml noise --corner ss_hot --samples 0` (and `--corner tt`) | 4.02 dB | 5.23 dB |
+
+With the correction, the noise figure at ss_hot falls by 1.16 dB, near the 1.27 dB that shorting g1 and g2 gave. Out of the 5.94 dB, F - 1 at 5 GHz is 2.93 (4.13 on rc, 2.34 on c). Grouped by net from `noise_5g.txt`: M1's fingers 1.05 (rc 1.36, c 0.94), M2's 0.77 (1.05, 0.66), M3's 0.36 (0.49, 0.34), the R_D bodies 0.22 (0.28, 0.19), L_g 0.11, wire on vss 0.11 (0.15), d1 0.05, g3 0.05, rfin 0.03, g1 0.03 (0.26) and g2 0.01 (0.11). The 0.7 dB left above c is the physical wiring of vss, d1, g3 and rfin, plus the devices' noise that reaches the outputs more strongly through it. At the five corners (`signoff run signoff/core_gatefix.toml`, 87 s with `-j 2`, DRC and LVS of the drawn core included) nf reads 4.70, 4.63, 5.94, 3.36 and 4.59 dB (tt, ss_cold, ss_hot, ff_cold, ff_hot). The nf row (5.5 dB) and the nf_margin row (5.2 dB) therefore fail at ss_hot only.
+
 ## Supply-current spread on the drawn core
 
 The supply-current spread row (sigma over mean at most 2%, 100 samples at tt) gives 2.76% on the extracted core, against 1.86% on the schematic, and stays pending. The extraction writes each finger as its own device, and the kit gives each its own mismatch: 31 separate fingers of 2 um carrying 0.5 mA spread their gate voltage by 1.82 to 1.86 mV over 100 samples, against 1.50 mV for one device of 62 um in 31 fingers (a scratch deck through `signoff sim --samples 100` at tt). On the extraction vb1 spreads by 2.2 mV, against 1.5 mV on the schematic, and the supply current follows vb1 (correlation 0.97). Three attempts, each on a copy of the extracted netlist and its schematic (`signoff sim signoff/frost-balun.toml operating --corner tt --samples 100`):
