@@ -3,6 +3,9 @@ frost-balun start-up of the whole bias
 .include circuit/lna_core.sp
 .include circuit/lna.sp
 
+* solver
+.options klu
+
 * source at rest
 vemf emf 0 dc 0
 rsource emf pad 50

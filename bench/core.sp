@@ -1,6 +1,9 @@
 frost-balun drawn core with an ideal reference current
 .include bench/fixture.sp
 
+* solver
+.options klu
+
 * source, supply and core
 * The reference is not drawn, so an ideal 66 uA stands for its output.
 vemf emf 0 dc 0 ac 1

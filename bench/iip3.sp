@@ -3,6 +3,9 @@ frost-balun two-tone intercept
 .include circuit/lna_core.sp
 .include circuit/lna.sp
 
+* solver
+.options klu
+
 * source
 * two tones at 3.9 and 4.1 GHz; the level is set per run below
 .param tone=11.25m

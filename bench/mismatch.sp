@@ -3,6 +3,9 @@ frost-balun phase imbalance at 4 GHz
 .include circuit/lna_core.sp
 .include circuit/lna.sp
 
+* solver
+.options klu
+
 * source
 vemf emf 0 dc 0 ac 1
 rsource emf pad 50

@@ -3,6 +3,9 @@ frost-balun S-parameters
 .include circuit/lna_core.sp
 .include circuit/lna.sp
 
+* solver
+.options klu
+
 * supply and LNA
 vdd vdd 0 {vdd}
 xcoils pad rfin fb vb1 tapn tapp vdd coils

@@ -1,5 +1,8 @@
 frost-balun start-up
 
+* solver
+.options klu
+
 * supplies
 vramp vddramp 0 pwl(0 0 1m {vdd})
 vstep vddstep 0 pwl(0 0 1n {vdd})

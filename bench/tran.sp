@@ -3,6 +3,9 @@ frost-balun transient gain and power
 .include circuit/lna_core.sp
 .include circuit/lna.sp
 
+* solver
+.options klu
+
 * source
 * -40 dBm available from 50 ohm is a 6.32 mV EMF amplitude
 vemf emf 0 dc 0 sin(0 6.32m 4e9)
