@@ -3,6 +3,9 @@ frost-balun kick response
 .include circuit/lna_core.sp
 .include circuit/lna.sp
 
+* solver
+.options klu
+
 * one LNA with its source at rest, coils and mixer load
 .subckt stand vdd outp outn vb1
 rsource 0 pad 50
@@ -12,10 +15,16 @@ xmixer outp outn 0 mixer_load
 .ends stand
 
 * step grid
-* Its edges are breakpoints every 10 ps from just before the kicks to 20 ns after them, so the
-* kick response is resolved finely while the 1 ns step limit serves the slow tail.
-vgrid grid 0 pulse(0 1 0.9n 10p 10p 10p 40p 500)
+* Its edges are breakpoints every 10 ps from just before the kicks to 1 ns after the supply dip,
+* which holds every early peak but the slow bias loops'. Each breakpoint cuts the step tenfold,
+* so a longer grid costs about 450 steps a nanosecond; the 1 ns step limit serves the rest.
+vgrid grid 0 pulse(0 1 0.9n 10p 10p 10p 40p 55)
 rgrid grid 0 1k
+
+* window edges
+* Breakpoints put a time step on 101 ns and 601 ns, where a decaying tail is largest.
+vedge edge 0 pwl(0 0 101n 0 101.01n 1 601n 1 601.01n 0)
+redge edge 0 1k
 
 * unkicked copy
 * Every response is taken against this copy, which sees the same time steps, so the bias
