@@ -100,9 +100,23 @@ Note that `.ic` names inner nets of the mirrors, which change once the core is d
 
 The first landing judged the kick over 5 to 10 ns after it, and most of that figure was the bias settling that begins at t = 0. Run to 200 ns at ss_cold, its common-mode deviation over the early peak grew from 0.0029 to 0.0050, so the window missed the slow bias loops. The `kick` bench now holds four copies of the LNA, each with its own supply, coils, source and mixer load: one at rest, one kicked with 1 mA for 100 ps into outp, one with 1 mA for 100 ps into vb1, and one with a 100 mV supply dip of 1 ns. Each response is the copy's departure from the copy at rest on the same time steps, with its own starting value taken off. The figure is the largest deviation from 600 to 700 ns after the kick over the largest in the first 100 ns, for the differential and the common mode of each kick, and the largest of the six is printed as decay_ratio. It is printed only while the least supply current of the four copies is above 2 mA. A dead bias draws about 0.1 mA.
 
-The slowest tail is the vb1 kick. With the first-cut bias it decayed with about 86 ns at tt and 110 to 116 ns at ss_cold and ss_hot, because the vb1 filter also sees C_in and M1's gate, and with the later window only 300 ns after the earlier one ss_cold read 0.099 against the limit of 0.1. The run was therefore lengthened to 701 ns. The guard was 5 mA at first, which would have called the crossings sf_cold_1v62_high (4.51 mA) and ff_cold_1v62_high (4.83 mA) dead. A run takes 7 to 9 s.
+The slowest tail is the vb1 kick. With the first-cut bias it decayed with about 86 ns at tt and 110 to 116 ns at ss_cold and ss_hot, because the vb1 filter also sees C_in and M1's gate, and with the later window only 300 ns after the earlier one ss_cold read 0.099 against the limit of 0.1. The run was therefore lengthened to 701 ns. The guard was 5 mA at first, which would have called the crossings sf_cold_1v62_high (4.51 mA) and ff_cold_1v62_high (4.83 mA) dead.
 
 decay_ratio is 0.016 at worst, at ss_hot (`signoff sim signoff/frost-balun.toml kick`, schematic), and 0.025 at ff_hot_1v98_high among the crossings. The planted fault that kills the reference's start-up injector still does not fail the kick row, because every copy starts from the operating point, where ngspice finds the live reference. It stays a listed miss, and the startup_alive row catches it.
+
+On the extracted core a run took about 200 s, and most of it went into the step grid. ngspice cuts the step to a tenth of the gap after each breakpoint, so each 10 ps edge of the grid cost about 4.5 steps: with the grid over the first 20 ns, 8,900 of the run's 9,600 time points lay in it. Every early peak but the slow bias loops' lies within 1.1 ns of the kicks' start (the outp kick at 1.03 ns, the vb1 kick's differential mode at 1.79 ns, the supply dip at 1.07 and 2.08 ns), and the term that sets decay_ratio at every corner, the vb1 kick's common mode, peaks at about 84 ns and again near 682 ns, where the 1 ns step limit sets the steps. The grid now ends 1 ns after the supply dip (0.9 to 3.1 ns, about 1,700 time points in all). In a copy of the deck that wrote out the six deviations (tt, c), the grid ending at 3 ns left every early peak unchanged to the last digit, and from 3 ns on every deviation stayed within 9 uV of the 20 ns grid's, against early peaks of 29 to 100 mV. Two breakpoints now also put a time step on 101 ns and 601 ns. Before, the later window's first step fell anywhere from 601 to 602 ns, and where the later peak lies on the window's edge the figure read up to 0.9% low (ss_cold); it no longer depends on where the steps fall. The deck also solves with KLU ("Linear solver").
+
+decay_ratio and the time of one run at each corner, `signoff sim signoff/frost-balun.toml kick --samples 0 -j 2`, c, on the shared machine (load 12 to 18 on 8 cores); analysis is the CPU time that the deck's `rusage time` prints, wall the run's own from its run folder. The middle column is a scratch copy with the 20 ns grid, the window-edge steps and KLU, which sets the new grid apart from the edges:
+
+| corner | before: decay_ratio | analysis, wall | 20 ns grid, edge steps, KLU | analysis, wall | after: decay_ratio | analysis, wall |
+|---|---|---|---|---|---|---|
+| tt | 0.00356121 | 211.6 s, 218 s | 0.00356121 | 151.7 s, 157 s | 0.00356110 | 30.8 s, 36 s |
+| ss_cold | 0.0103509 | 212.1 s, 219 s | 0.0104423 | 157.6 s, 163 s | 0.0104420 | 33.4 s, 39 s |
+| ss_hot | 0.0202015 | 199.3 s, 205 s | 0.0203297 | 141.4 s, 146 s | 0.0203291 | 31.0 s, 36 s |
+| ff_cold | 0.00307837 | 186.5 s, 192 s | 0.00308825 | 135.8 s, 141 s | 0.00308805 | 32.1 s, 37 s |
+| ff_hot | 0.00259926 | 186.6 s, 192 s | 0.00260181 | 149.0 s, 154 s | 0.00260172 | 27.4 s, 33 s |
+
+The shorter grid moves decay_ratio by at most 7 parts in 100,000 (ff_cold), one in the fifth printed digit. The steps on the window edges raise it by 0 to 0.9%, which is the later peak that the old steps missed. The worst corner still reads 0.020 at ss_hot. With the reference's start-up injector dead (the planted fault `startup_missing_kick`, a patched scratch copy of `circuit/reference.sp`), the bench gives the same figures at all five corners, and the five corners one after another at `-j 1` took 161 s of wall time with the extraction, against about 4.5 minutes a corner before.
 
 ## Corner crossings
 
@@ -250,6 +264,43 @@ The tran deck first failed to measure power, because the supply node was not sav
 
 On the extracted core the noise bench's list of elements at 5 GHz (its post step) ranks single devices, and the extraction writes M1 and M2 as 210 fingers each, so single R_D legs and L_g's loss head the list and no finger of M1 appears in it. The datasheet adds the shares up by the nets each device joins (M1 0.61, M2 0.36 and M3 0.18 of F - 1 at tt), and its generator checks that the sum meets the noise figure of `nf.txt` at 5 GHz within 0.02 dB at every corner.
 
+## Linear solver
+
+Every deck without a noise analysis sets `.options klu`: operating, sparam, tran, kick, startup, biasstart, mismatch, iip3 and core. KLU breaks `.noise`, so noise, resnoise and the model's two decks (`model_lna.sp` and `model_blocks.sp` both run `.noise`) keep the default solver; `model_spread.sp`, which `make model` runs outside CI, was left as it was. Each bench ran once at tt with each solver, and every figure that it prints (run.log to six significant digits, the post steps to four decimals) was compared. Commands: `signoff sim signoff/frost-balun.toml BENCH --corner tt --samples 0` (c), `signoff sim signoff/core.toml core -D parasitics=c --corner tt` (c) and `signoff sim signoff/core.toml BENCH --corner tt` (rc), against scratch copies of the same configurations that point at the decks as they were. Times are the ngspice run's own wall time, post steps left out, on the shared machine:
+
+| bench | view | figures | default solver | KLU | figures that differ |
+|---|---|---|---|---|---|
+| operating | c | 8 | 1.3 s | 1.1 s | none |
+| sparam | c | 17 | 1.4 s | 1.4 s | none |
+| tran | c | 6 | 18.7 s | 14.6 s | none |
+| startup | reference only | 9 | 0.4 s | 0.3 s | none |
+| biasstart | c | 14 | 28.7 s | 24.8 s | none |
+| mismatch (nominal) | c | 4 | 1.4 s | 1.2 s | none |
+| iip3 | c | 5 | 88.8 s | 76.9 s | none |
+| kick (20 ns grid) | c | 10 | 218 s (211.6 s analysis) | 167 s (161.7 s) | ratio_out 3.50477e-07 against 3.51087e-07, ratio_supply 9.53545e-05 against 9.53542e-05 |
+| core | c | 2 | 1.2 s | 1.1 s | none |
+| core | rc | 2 | 5.4 s | 3.0 s | none |
+| sparam | rc | 17 | 15.3 s | 5.6 s | none |
+
+decay_ratio, ratio_bias, the supply currents and iref are the same to the last digit in the kick bench. The two sub-ratios that differ are the outp kick's and the supply dip's, whose later deviations are 22 nV and 8 uV, far under the solver's tolerances, so their low digits are round-off under either solver: the 20 ps grid tried for the kick bench halved ratio_supply. They are four and two orders under the vb1 kick's ratio that the row reads, so KLU stays in the kick deck.
+
 ## Time of a CI run
 
-`.ci/run` on a fresh clone, with an empty home folder, took 33 minutes against the 30 aimed at: `make test` and `make gds` take seconds, `signoff/core.toml` about 1 minute, the specification rows of `signoff/frost-balun.toml` 7.3 minutes and its planted faults 25 minutes. Four faults finish within 3 minutes. The listed miss `startup_missing_kick` runs the kick bench's five corners one after another, at about 4.5 minutes each (226 s of analysis at tt): four LNA copies of the extracted core over 701 ns, finely stepped for 20 ns after the kicks. The kick bench was not shortened, because its length is set by the slowest bias loop (see "Kick response").
+`.ci/run` on a fresh clone, with an empty home folder, took 33 minutes before the RF rows moved to the rc extraction: `make test` and `make gds` took seconds, `signoff/core.toml` about 1 minute, the specification rows of `signoff/frost-balun.toml` 7.3 minutes and its planted faults 25 minutes. The faults' time was the kick bench's. signoff plants the faults side by side, one thread each, and gives each fault's own `signoff run` `-j` of the run's cores over the number of faults, at least one (read from signoff's source, since `signoff help` says only "cores to use"); `.ci/run` gives no `-j`, so signoff takes all 8 cores, and each of the five faults gets one. `startup_missing_kick` therefore ran the kick bench's five corners one after another, about 4.5 minutes each. It still does (its five runs ended 30 to 35 s apart in the run below), but a run now takes about 35 s ("Kick response").
+
+Measured on the machine while other work shared it, each part with the commands as `.ci/run` gives them except `-j 2` and `--out`; CPU is user plus system time of the whole command:
+
+| part | wall | CPU | where it goes |
+|---|---|---|---|
+| `make test` | 2.8 s | 6.1 s | |
+| `make gds` | 1.5 s | 1.3 s | |
+| `signoff run signoff/core.toml -j 2` | 22.0 min | 43.8 min | DRC 11 s, LVS 6 s, extraction 14 s; rc benches 43 minutes of run time: noise 35 runs (5 corners and 30 samples at ss_hot) of 66 s each, 12 s of ngspice and 54 s of its post step; sparam 35 runs of 7.5 s; core 5 runs of 3.6 s; the LVS fault 4 s |
+| `signoff run signoff/frost-balun.toml -j 2` | 11.7 min | 22.5 min | specification rows 532 s; faults 170 s, of which the kick fault 167 s and mirrors_startup_missing 110 s |
+
+One run of each bench at tt on c, with KLU where the deck sets it (the ngspice run's wall time; the post steps take 0.5 to 0.6 s, noise's 5.6 s): operating 1.1 s, sparam 1.4 s, mismatch 1.2 s, startup 0.3 s, tran 14.6 s, biasstart 24.8 s, iip3 76.9 s, kick 36 s (33 to 39 s over the corners), noise 1.4 s, resnoise 4.3 s, model 3.7 s. On rc: core 3.0 s, sparam 5.6 s, noise at ss_hot 10 s of ngspice and 52 s of post step (`signoff sim signoff/core.toml noise --corner ss_hot --samples 0`).
+
+What KLU and the kick bench save in a CI run: the kick bench's ten runs (five for its row, five for the fault) drop from about 200 s to about 35 s each, 27 CPU-minutes, and the fault's chain drops from about 22 minutes of wall time to 2.8. KLU saves about 10 s on each of the 35 rc sparam runs (6 CPU-minutes) and 1 to 2 CPU-minutes on tran, biasstart and iip3.
+
+Estimate for a whole `.ci/run` on 8 cores, from the two whole runs above at `-j 2`: package installation (not measured) and `make test` and `make gds` (5 s); `signoff/core.toml` about 6 minutes (31 s of DRC, LVS and extraction, then 43 minutes of bench runs, none longer than 102 s, over 8 cores); `signoff/frost-balun.toml` about 6 minutes (its specification rows, about 18 core-minutes, in about 2.5 minutes with iip3's 77 s the longest run; then the faults side by side, the kick fault's 2.8 minutes the longest). That is about 12 minutes and 67 CPU-minutes, against 30 minutes and 150 CPU-minutes aimed at. The runs above shared the machine with other work, so they read high rather than low.
+
+The rc noise samples are the largest part: 35 runs of about 66 s make 38 of the 67 CPU-minutes, and 31 of those are the noise post step (`frost_balun.measure noise`), whose search for names that extend other names compares every pair of the 73,737 names that the rc netlist's `.noise` listing holds. A lookup of each name's prefixes gives the same ranking of that listing in 0.3 s in place of 52 s (checked on one run's `noise_5g.txt` at ss_hot); it was not changed here, since the design review's E8 changes the same lines.
