@@ -496,4 +496,4 @@ What KLU and the kick bench save in a CI run: the kick bench's ten runs (five fo
 
 Estimate for a whole `.ci/run` on 8 cores, from the two whole runs above at `-j 2`: package installation (not measured) and `make test` and `make gds` (5 s); `signoff/core.toml` about 6 minutes (31 s of DRC, LVS and extraction, then 43 minutes of bench runs, none longer than 102 s, over 8 cores); `signoff/frost-balun.toml` about 6 minutes (its specification rows, about 18 core-minutes, in about 2.5 minutes with iip3's 77 s the longest run; then the faults side by side, the kick fault's 2.8 minutes the longest). That is about 12 minutes and 67 CPU-minutes, against 30 minutes and 150 CPU-minutes aimed at. The runs above shared the machine with other work, so they read high rather than low.
 
-The rc noise samples are the largest part: 35 runs of about 66 s make 38 of the 67 CPU-minutes, and 31 of those are the noise post step (`frost_balun.measure noise`), whose search for names that extend other names compares every pair of the 73,737 names that the rc netlist's `.noise` listing holds. A lookup of each name's prefixes gives the same ranking of that listing in 0.3 s in place of 52 s (checked on one run's `noise_5g.txt` at ss_hot); it was not changed here, since the design review's E8 changes the same lines.
+The rc noise samples were the largest part: 35 runs of about 66 s made 38 of the 67 CPU-minutes, and 31 of those were the noise post step, whose first search for names that extend other names compared every pair of the 73,737 names in the rc netlist's `.noise` listing. The listing that matches whole names (E8) reads the same file in 0.8 s (`python3 -c "from frost_balun import measure; measure.noise_ranking('build/signoff/core.sim.noise/spec/noise/ss_hot')"`, 22,346 elements adding up to F - 1 = 5.697 on the drawing of the design review), so an rc noise run now takes about 15 s.
