@@ -26,7 +26,7 @@ The plan of frost-balun was reviewed before design work, and a second set of cas
      - The noise budget left out R_D and R_F at the band edge.
      - high
      - Noise bench lists each element's share at 5 GHz; a lone res_high_po is checked against an ideal resistor first.
-     - nf row at ss_hot on the capacitance extraction and on the resistance extraction (``signoff/core.toml``); resistor_noise row; the noise bench's listing at 5 GHz, which keeps whole names (E8)
+     - nf row at ss_hot on the capacitance extraction and on the resistance extraction (``signoff/lna_rc.toml``); resistor_noise row; the noise bench's listing at 5 GHz, which keeps whole names (E8)
    * - R4
      - The S-parameter ports would pull the outputs to 0.55 V at DC.
      - high
@@ -106,12 +106,12 @@ The plan of frost-balun was reviewed before design work, and a second set of cas
      - The vss return dropped 17 mV under M1 and M2 and not under the replica, so on the resistance extraction the branch current fell 16% (6.40 against 7.61 mA at tt).
      - high
      - The replica's source is tied on its own track to the middle of a met5 vss sheet where the returns of M1 and M2 meet, and M1 and M2 return through 9.6 um met3 to met5 columns onto that sheet; the sources sit about 1.5 mV above the pin. 7.68 mA on rc against 7.61 mA on c at tt.
-     - supply_current row on the resistance extraction at tt (``signoff/core.toml``), within 2% of the capacitance figure; planted fault replica_tie_at_pin, a listed miss, because the return now leaves the tie's place about 1% of the current
+     - supply_current row on the resistance extraction at tt (``signoff/lna_rc.toml``), within 2% of the capacitance figure; planted fault replica_tie_at_pin, a listed miss, because the return now leaves the tie's place about 1% of the current
    * - E2
      - Resistance in the drawn signal path cost about 3 dB of gain, 3 dB of noise figure and 3 deg of phase on the resistance extraction, which the capacitance extraction cannot see.
      - high
      - The RF rows are judged on the resistance extraction too. Each net's cost was measured by shorting its extracted resistance in a copy (design notes); the vss return (E1), a 6 um rfin route and R_F's legs with their own heads took the noise figure at ss_hot from 8.26 to 7.06 dB. Most of the rest lies in Magic's lumping of the gate buses and fingers, which the drawing does not have.
-     - gain, s11, nf, nf_margin, amplitude_imbalance, phase_imbalance and stability rows in ``signoff/core.toml`` at the five corners; the noise and imbalance rows are pending there
+     - gain, s11, nf, nf_margin, amplitude_imbalance, phase_imbalance and stability rows in ``signoff/lna_rc.toml`` at the five corners; the noise and imbalance rows are pending there
    * - E3
      - Phase imbalance reached 5.23 deg at ff, 1.62 V, -40 C with resistors high and MIMs low.
      - high

@@ -23,8 +23,8 @@ from frost_balun.model import read_fixture
 
 CONFIG = os.path.join("signoff", "frost-balun.toml")
 RUN = os.path.join("build", "signoff", "frost-balun")
-RC_CONFIG = os.path.join("signoff", "core.toml")
-RC_RUN = os.path.join("build", "signoff", "core")
+RC_CONFIG = os.path.join("signoff", "lna_rc.toml")
+RC_RUN = os.path.join("build", "signoff", "lna_rc")
 OUTPUT = os.path.join("doc", "datasheet.md")
 SPREAD = os.path.join("build", "model", "phase_spread.txt")
 PENDING = os.path.join("signoff", "pending")

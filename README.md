@@ -61,21 +61,21 @@ You need ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3.11 or later, an
 2. Draw the core: `make gds`. It writes `build/layout/lna_core.gds` and, beside it, the figures of its geometry (M1's and M2's gate resistance, whole and the fingers' own part). Every run that simulates the LNA needs it.
 3. Run the typical corner: `make typ`. It prints gain, S11, noise figure and imbalance of the whole LNA at 1.8 V and 27 C as a table, on the capacitance extraction, and leaves the three-port S-parameters as Touchstone in `build/signoff/frost-balun.sim.sparam/spec/sparam/tt/lna.s3p` (port 1 the pad, ports 2 and 3 outp and outn through the bench's 10 nF blocking capacitors, each output also loaded by the mixer, 50 ohm).
 4. Run the measurement code's tests: `make test`.
-5. Run one bench at one corner while you work: `signoff sim signoff/frost-balun.toml sparam --corner tt` on the capacitance extraction, or `signoff sim signoff/core.toml noise --corner ss_hot` on the resistance extraction. Add `--samples 0` to leave out the mismatch samples of the sampled rows. The benches are listed in each configuration.
-6. Sign off: `signoff run signoff/core.toml` (DRC, LVS, and the RF rows on the resistance extraction) and `signoff run signoff/frost-balun.toml` (every row of the specification on the capacitance extraction). Each takes minutes, so start it in the background.
+5. Run one bench at one corner while you work: `signoff sim signoff/frost-balun.toml sparam --corner tt` on the capacitance extraction, or `signoff sim signoff/lna_rc.toml noise --corner ss_hot` on the resistance extraction. Add `--samples 0` to leave out the mismatch samples of the sampled rows. The benches are listed in each configuration.
+6. Sign off: `signoff run signoff/frost-balun.toml` (every row of the specification on the capacitance extraction), `signoff run signoff/lna_rc.toml` (the RF rows on the resistance extraction), `signoff run signoff/lna_gatefix.toml` (the noise rows on the resistance extraction with M1's and M2's gate buses as drawn, after `make gatefix`) and `signoff run signoff/core.toml` (DRC, LVS and the core's own gain row). Each takes minutes, so start it in the background.
 
 The other targets:
 
 | target | what it does |
 |---|---|
 | `make layout` | draws the core and runs signoff's DRC, LVS and resistance extraction on it (`signoff/core.toml`), leaving the extracted netlist in `build/extracted/lna_core.spice` |
-| `make gatefix` | extracts the core on rc and writes `build/extracted/lna_core_gatefix.spice`, Magic's netlist with M1's and M2's gate buses on met1 and each finger a twelfth (`frost_balun/gatefix.py`), which `signoff/core_gatefix.toml` simulates for the noise rows; run it before that configuration |
+| `make gatefix` | extracts the core on rc and writes `build/extracted/lna_core_gatefix.spice`, Magic's netlist with M1's and M2's gate buses on met1 and each finger a twelfth (`frost_balun/gatefix.py`), which `signoff/lna_gatefix.toml` simulates for the noise rows; run it before that configuration |
 | `make post` | every bench at the five corners on the capacitance extraction |
 | `make corners` | the same on the schematic |
 | `make crossings` | the RF benches at the corner crossings of `bench/crossings.corners.toml` on the resistance extraction, and the rest on the capacitance extraction; CI does not run it, since CI holds to the specification's five corners |
 | `make png` | draws `doc/lna_core.png` |
 | `make model` | the model bench at tt, the mismatch bench's 100 samples there, and the model's long mismatch spread of the output imbalance at 4 GHz (10,000 samples, seed 1), which writes `build/model/phase_spread.txt`; not part of CI |
-| `make datasheet` | writes `doc/datasheet.md` and its plots from the last `signoff run` of both configurations (`build/signoff/frost-balun/` and `build/signoff/core/`), and stops with a message when an input of those runs is missing or garbled |
+| `make datasheet` | writes `doc/datasheet.md` and its plots from the last `signoff run` of both configurations (`build/signoff/frost-balun/` and `build/signoff/lna_rc/`), and stops with a message when an input of those runs is missing or garbled |
 
 `.ci/run` is what CI runs. It installs the packages, runs `make test` and `make gds`, runs `signoff run` on each configuration in `signoff/` side by side, and prints `signoff/pending`.
 
@@ -101,6 +101,6 @@ The drawn core has rfin, fb, vb1, tapn, outn, outp and tapp on met5 at its top e
 | bench | the ngspice decks that signoff runs, `fixture.sp` with the coils and the mixer load, and the corner crossings of `make crossings` (`crossings.corners.toml`, run through `crossings.toml` on the capacitance extraction and `crossings_rc.toml` on the resistance extraction) |
 | layout | `lna_core.py`, the klayout.db script that draws the core, and `lna_core.cell.toml`, the drawn core's views that both signoff configurations include, each with its own extraction |
 | frost_balun | measurement code (`measure.py`), the nodal gain and noise model with Section II's closed forms (`model.py`), its bench (`modelbench.py`) and long mismatch spread (`spread.py`), the `make typ` table and the datasheet generator (`datasheet.py`) |
-| signoff | the locked limits, the project's configuration of the whole LNA on the capacitance extraction (`frost-balun.toml`), `core.toml` for the drawn core's DRC and LVS and the RF rows on its resistance extraction, and `pending` |
+| signoff | the locked limits, the project's configuration of the whole LNA on the capacitance extraction (`frost-balun.toml`), `lna_rc.toml` for the RF rows on the resistance extraction, `lna_gatefix.toml` for the noise rows with the gate buses as drawn, `core.toml` for the drawn core's DRC and LVS, and `pending` |
 | tests | pytest cases of the measurement code, the model and the datasheet generator, their inputs in `tests/cases`, planted faults in `tests/faults` |
 | doc | design notes, the design review table, the datasheet with its plots, and in `attempts/` the records of the attempts at a row that stays out of reach |

@@ -244,7 +244,7 @@ With every net shorted the rc netlist gives the capacitance extraction's figures
 - outp and outn, physical, and free. 20.2 of their 21.85 ohm is M3's and M4's ten drain strips, each with one licon (198.8 ohm), in series with the drain current of a common-gate device; matched, they cost 0.02 dB.
 - Magic's lumping of a finger's source or drain at one point does not make a large cost here: the diffusion resistors it adds are 8.7 ohm (2 um fingers) and 5.8 ohm (3 um) a terminal, 120 ohm/sq across half a strip, against 47 and 142 ohm by hand along the strip, and they sit in series with a device's own current.
 
-**Noise at 5 GHz on rc, ss_hot** (`signoff sim signoff/core.toml noise --corner ss_hot --samples 0`, each element's share of F - 1 from the bench's `noise_5g.txt` through the mended `noise_ranking`, grouped by the net each extracted resistor lies on and by the gate net of each MOS finger). The shares add up to F - 1 = 5.697, which is the 8.26 dB of nf.txt; before the mend the listing kept 681 of its 22,346 elements and added up to 4.745.
+**Noise at 5 GHz on rc, ss_hot** (`signoff sim signoff/lna_rc.toml noise --corner ss_hot --samples 0`, each element's share of F - 1 from the bench's `noise_5g.txt` through the mended `noise_ranking`, grouped by the net each extracted resistor lies on and by the gate net of each MOS finger). The shares add up to F - 1 = 5.697, which is the 8.26 dB of nf.txt; before the mend the listing kept 681 of its 22,346 elements and added up to 4.745.
 
 | group | rc | rc, vss shorted | rc, g1 shorted | every net shorted |
 |---|---|---|---|---|
@@ -276,15 +276,15 @@ The wires make about 1.0 of F - 1 themselves; the rest is the devices' noise rea
 
 Met together, these budgets would cost about 0.05 + 0.09 + 0.05 + 0.1 dB of NF at ss_hot, about 0.3 dB, against the 3.15 dB that the present drawing's resistance costs on rc.
 
-**The gate buses corrected.** While Magic lumps the gate buses, `signoff/core_gatefix.toml` stands in for the noise rows on rc. `make gatefix` runs `signoff extract signoff/core.toml lna_core` and then `frost_balun/gatefix.py`. The module changes only M1's and M2's gate nets (g1, xstages_g2). It sets each poly-bus piece to the value of the met1 over the same length (220 pieces of 31.65 ohm and 16 of 15.83 ohm a net, each to 0.093 or 0.047 ohm). It also scales each finger's two halves so that the finger gives a twelfth of its resistance, not a quarter (420 halves of 372.7 or 404.4 ohm a net, each to about a third). The lumped contact resistor and everything else stay as Magic has them. The module has to read Magic's own network as well, from signoff's extraction folder (`build/signoff/core.extract.lna_core/cells/lna_core/rc/flat.spice`): the netlist that signoff writes has the bus nodes eliminated (star to mesh), so the bus pieces are not in it. The module first checks that eliminating the same nodes of Magic's network gives that netlist's resistors on each gate net. It then writes the corrected network, reduced the same way, to `build/extracted/lna_core_gatefix.spice`, which the configuration simulates through the cell's `extracted` key. The whole gate, from the capacitor's top plate to all the fingers with equal currents, falls from 11.76 to 1.16 ohm on g1 and from 11.56 to 0.95 ohm on g2, against 0.90 and 0.80 ohm by hand. The rest is the lumped contact row. The noise figure, largest in band (nf_max_db, without the gate adder):
+**The gate buses corrected.** While Magic lumps the gate buses, `signoff/lna_gatefix.toml` stands in for the noise rows on rc. `make gatefix` runs `signoff extract signoff/core.toml lna_core` and then `frost_balun/gatefix.py`. The module changes only M1's and M2's gate nets (g1, xstages_g2). It sets each poly-bus piece to the value of the met1 over the same length (220 pieces of 31.65 ohm and 16 of 15.83 ohm a net, each to 0.093 or 0.047 ohm). It also scales each finger's two halves so that the finger gives a twelfth of its resistance, not a quarter (420 halves of 372.7 or 404.4 ohm a net, each to about a third). The lumped contact resistor and everything else stay as Magic has them. The module has to read Magic's own network as well, from signoff's extraction folder (`build/signoff/core.extract.lna_core/cells/lna_core/rc/flat.spice`): the netlist that signoff writes has the bus nodes eliminated (star to mesh), so the bus pieces are not in it. The module first checks that eliminating the same nodes of Magic's network gives that netlist's resistors on each gate net. It then writes the corrected network, reduced the same way, to `build/extracted/lna_core_gatefix.spice`, which the configuration simulates through the cell's `extracted` key. The whole gate, from the capacitor's top plate to all the fingers with equal currents, falls from 11.76 to 1.16 ohm on g1 and from 11.56 to 0.95 ohm on g2, against 0.90 and 0.80 ohm by hand. The rest is the lumped contact row. The noise figure, largest in band (nf_max_db, without the gate adder):
 
 | view | command | tt | ss_hot |
 |---|---|---|---|
-| rc | `signoff sim signoff/core.toml noise --corner ss_hot --samples 0` (and `--corner tt`) | 5.77 dB | 7.10 dB |
-| rc, gate buses corrected | `make gatefix`, then `signoff sim signoff/core_gatefix.toml noise --corner ss_hot --samples 0` (and `--corner tt`) | 4.70 dB | 5.94 dB |
+| rc | `signoff sim signoff/lna_rc.toml noise --corner ss_hot --samples 0` (and `--corner tt`) | 5.77 dB | 7.10 dB |
+| rc, gate buses corrected | `make gatefix`, then `signoff sim signoff/lna_gatefix.toml noise --corner ss_hot --samples 0` (and `--corner tt`) | 4.70 dB | 5.94 dB |
 | c | `signoff sim signoff/frost-balun.toml noise --corner ss_hot --samples 0` (and `--corner tt`) | 4.02 dB | 5.23 dB |
 
-With the correction, the noise figure at ss_hot falls by 1.16 dB, near the 1.27 dB that shorting g1 and g2 gave. Out of the 5.94 dB, F - 1 at 5 GHz is 2.93 (4.13 on rc, 2.34 on c). Grouped by net from `noise_5g.txt`: M1's fingers 1.05 (rc 1.36, c 0.94), M2's 0.77 (1.05, 0.66), M3's 0.36 (0.49, 0.34), the R_D bodies 0.22 (0.28, 0.19), L_g 0.11, wire on vss 0.11 (0.15), d1 0.05, g3 0.05, rfin 0.03, g1 0.03 (0.26) and g2 0.01 (0.11). The 0.7 dB left above c is the physical wiring of vss, d1, g3 and rfin, plus the devices' noise that reaches the outputs more strongly through it. At the five corners (`signoff run signoff/core_gatefix.toml`, 87 s with `-j 2`, DRC and LVS of the drawn core included) nf reads 4.70, 4.63, 5.94, 3.36 and 4.59 dB (tt, ss_cold, ss_hot, ff_cold, ff_hot). The nf row (5.5 dB) and the nf_margin row (5.2 dB) therefore fail at ss_hot only.
+With the correction, the noise figure at ss_hot falls by 1.16 dB, near the 1.27 dB that shorting g1 and g2 gave. Out of the 5.94 dB, F - 1 at 5 GHz is 2.93 (4.13 on rc, 2.34 on c). Grouped by net from `noise_5g.txt`: M1's fingers 1.05 (rc 1.36, c 0.94), M2's 0.77 (1.05, 0.66), M3's 0.36 (0.49, 0.34), the R_D bodies 0.22 (0.28, 0.19), L_g 0.11, wire on vss 0.11 (0.15), d1 0.05, g3 0.05, rfin 0.03, g1 0.03 (0.26) and g2 0.01 (0.11). The 0.7 dB left above c is the physical wiring of vss, d1, g3 and rfin, plus the devices' noise that reaches the outputs more strongly through it. At the five corners (`signoff run signoff/lna_gatefix.toml`, 87 s with `-j 2`, DRC and LVS of the drawn core included) nf reads 4.70, 4.63, 5.94, 3.36 and 4.59 dB (tt, ss_cold, ss_hot, ff_cold, ff_hot). The nf row (5.5 dB) and the nf_margin row (5.2 dB) therefore fail at ss_hot only.
 
 ## Supply-current spread on the drawn core
 
@@ -313,17 +313,17 @@ Results (`make gds`, then `signoff sim ... --samples 0`):
 
 | figure | before | now | command, corner, view |
 |---|---|---|---|
-| supply current | 6.40 mA | 7.68 mA | `signoff sim signoff/core.toml sparam --corner tt`, rc |
+| supply current | 6.40 mA | 7.68 mA | `signoff sim signoff/lna_rc.toml sparam --corner tt`, rc |
 | supply current | 7.61 mA | 7.61 mA (7.6087) | `signoff sim signoff/frost-balun.toml sparam --corner tt`, c |
 | rc over c | -15.9% | +0.96% | the two above |
 | M1 and M2 source terminals | 24.4 mV | 3.8 mV | operating point of the sparam deck at tt, rc |
 | replica source terminals | 7.4 mV | 2.7 mV | the same |
 | M1 and M2 source metal, above the vss pin | | about 1.5 mV | the same, at the first metal node past each finger's contact and li |
-| gain, least | 17.41 dB | 19.72 dB | `signoff/core.toml sparam --corner tt`, rc |
+| gain, least | 17.41 dB | 19.72 dB | `signoff/lna_rc.toml sparam --corner tt`, rc |
 | S11, largest | -8.59 dB | -10.14 dB | the same |
 | amplitude imbalance | 0.29 dB | 0.44 dB | the same |
 | phase imbalance | 6.23 deg | 4.81 deg | the same |
-| noise figure, largest | 8.26 dB | 7.19 dB | `signoff/core.toml noise --corner ss_hot`, rc |
+| noise figure, largest | 8.26 dB | 7.19 dB | `signoff/lna_rc.toml noise --corner ss_hot`, rc |
 | noise figure, largest | 5.11 dB | 5.15 dB | `signoff/frost-balun.toml noise --corner ss_hot`, c |
 | S11, largest | -8.18 dB | -8.04 dB | `signoff/frost-balun.toml sparam --corner ss_hot`, c |
 
@@ -333,11 +333,11 @@ Failures met on the way:
 - Against the first drawing, a 7.2 um source collector (18 via2 to each row's strap) added 3.9 fF to g1 and 4.7 fF to d1, and a 3.7 um one 2.4 and 2.5 fF (`signoff extract` of each), while the source terminals sat at 3.81 and 3.74 mV (the operating point at tt on rc). It is 3.7 um now.
 - With a 4 um met5 sense track and a 5 um met3 run across the gap, the tie dropped about 0.8 mV and the supply current read 1.5% over the c view (7.72 against 7.61 mA at tt); the 8 um and 6.4 um tracks bring it to 0.96%.
 
-Moving the tie to the pin does not show in the supply current. The deliberate test bug `tests/faults/replica_tie_at_pin.patch` ties the replica's source to the vss strip on the bottom edge beside the pin; it passes DRC and LVS and gives 7.61 mA at tt on rc (`signoff sim signoff/core.toml sparam --corner tt` on a patched copy after `make gds`), inside the supply_current row's 7.46 to 7.76 mA. With the sources within about 1.5 mV of the pin, the tie can move the branch current by only about 1%, so the row cannot catch this fault. It is planted in `signoff/core.toml` all the same, as `replica_tie_at_pin` against the supply_current row, and stands in `signoff/pending` as a listed miss: the fault is real in the drawing, and the return that hides it is the design's, which is not to be made worse so that the fault shows.
+Moving the tie to the pin does not show in the supply current. The deliberate test bug `tests/faults/replica_tie_at_pin.patch` ties the replica's source to the vss strip on the bottom edge beside the pin; it passes DRC and LVS and gives 7.61 mA at tt on rc (`signoff sim signoff/lna_rc.toml sparam --corner tt` on a patched copy after `make gds`), inside the supply_current row's 7.46 to 7.76 mA. With the sources within about 1.5 mV of the pin, the tie can move the branch current by only about 1%, so the row cannot catch this fault. It is planted in `signoff/core.toml` all the same, as `replica_tie_at_pin` against the supply_current row, and stands in `signoff/pending` as a listed miss: the fault is real in the drawing, and the return that hides it is the design's, which is not to be made worse so that the fault shows.
 
 ## Resistance of the signal path on the rc extraction
 
-Where the extracted wire noise sits (`signoff sim signoff/core.toml noise --corner ss_hot`, rc, each extracted resistor's share of F - 1 at 5 GHz from `noise_5g.txt`, grouped by net and by value, after the return and the rfin route below):
+Where the extracted wire noise sits (`signoff sim signoff/lna_rc.toml noise --corner ss_hot`, rc, each extracted resistor's share of F - 1 at 5 GHz from `noise_5g.txt`, grouped by net and by value, after the return and the rfin route below):
 
 | net | resistors under 1 ohm | 1 to 30 ohm | over 30 ohm | total |
 |---|---|---|---|---|
@@ -363,7 +363,7 @@ R_F's legs shared their heads (fb, g1, fb, g1, fb), so a middle head's contacts 
 
 rfin ran 1.6 um wide for 115 um up the block's edge on met5 (about 2.1 ohm); at 6 um it is about 0.55 ohm. Its share of F - 1 fell from 0.072 to 0.032 on rc. It added 4.2 fF from rfin to vss, which cost the c view 0.036 dB of noise figure at ss_hot while it gained 0.14 dB on rc.
 
-The drawing as it now stands, nominal at the five corners (`signoff sim signoff/core.toml sparam --samples 0` and `noise --samples 0`, rc; the same on `signoff/frost-balun.toml`, c):
+The drawing as it now stands, nominal at the five corners (`signoff sim signoff/lna_rc.toml sparam --samples 0` and `noise --samples 0`, rc; the same on `signoff/frost-balun.toml`, c):
 
 | corner | view | supply current | gain, least | S11, largest | amplitude | phase | mu | NF, largest | NF with gate adder |
 |---|---|---|---|---|---|---|---|---|---|
@@ -490,7 +490,7 @@ Measured on the machine while other work shared it, each part with the commands 
 | `signoff run signoff/core.toml -j 2` | 22.0 min | 43.8 min | DRC 11 s, LVS 6 s, extraction 14 s; rc benches 43 minutes of run time: noise 35 runs (5 corners and 30 samples at ss_hot) of 66 s each, 12 s of ngspice and 54 s of its post step; sparam 35 runs of 7.5 s; core 5 runs of 3.6 s; the LVS fault 4 s |
 | `signoff run signoff/frost-balun.toml -j 2` | 11.7 min | 22.5 min | specification rows 532 s; faults 170 s, of which the kick fault 167 s and mirrors_startup_missing 110 s |
 
-One run of each bench at tt on c, with KLU where the deck sets it (the ngspice run's wall time; the post steps take 0.5 to 0.6 s, noise's 5.6 s): operating 1.1 s, sparam 1.4 s, mismatch 1.2 s, startup 0.3 s, tran 14.6 s, biasstart 24.8 s, iip3 76.9 s, kick 36 s (33 to 39 s over the corners), noise 1.4 s, resnoise 4.3 s, model 3.7 s. On rc: core 3.0 s, sparam 5.6 s, noise at ss_hot 10 s of ngspice and 52 s of post step (`signoff sim signoff/core.toml noise --corner ss_hot --samples 0`).
+One run of each bench at tt on c, with KLU where the deck sets it (the ngspice run's wall time; the post steps take 0.5 to 0.6 s, noise's 5.6 s): operating 1.1 s, sparam 1.4 s, mismatch 1.2 s, startup 0.3 s, tran 14.6 s, biasstart 24.8 s, iip3 76.9 s, kick 36 s (33 to 39 s over the corners), noise 1.4 s, resnoise 4.3 s, model 3.7 s. On rc: core 3.0 s, sparam 5.6 s, noise at ss_hot 10 s of ngspice and 52 s of post step (`signoff sim signoff/lna_rc.toml noise --corner ss_hot --samples 0`).
 
 What KLU and the kick bench save in a CI run: the kick bench's ten runs (five for its row, five for the fault) drop from about 200 s to about 35 s each, 27 CPU-minutes, and the fault's chain drops from about 22 minutes of wall time to 2.8. KLU saves about 10 s on each of the 35 rc sparam runs (6 CPU-minutes) and 1 to 2 CPU-minutes on tran, biasstart and iip3.
 
