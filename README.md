@@ -19,7 +19,7 @@ L_g and the transformer are off the core, as lumped coils with Q = 10 at 4 GHz, 
 
 ## Results
 
-The core is drawn (`layout/lna_core.py`), and every row below is judged on its capacitance extraction, with the reference from its schematic, the coils of `bench/fixture.sp` and the mixer load on both outputs. The view column says which netlist gave the figure: "extracted" is the drawn core under `signoff run signoff/frost-balun.toml` (five corners, and the fixed-seed samples that the configuration gives: 100 at tt, 30 at ss_hot), "schematic" the same command with `--schematic`. The worst corner of the five is given. The core's own configuration, `signoff/core.toml`, passes DRC (the KLayout deck and Magic's full rules), LVS and its gain row (21.4 dB at tt, 20.7 dB at ff_cold, extracted core fed an ideal reference current).
+The core is drawn (`layout/lna_core.py`). Every row is judged on its capacitance extraction (c) by `signoff run signoff/frost-balun.toml`, and the RF rows again on its resistance-and-capacitance extraction (rc) by `signoff run signoff/lna_rc.toml`, each with the reference from its schematic, the coils of `bench/fixture.sp` and the mixer load on both outputs. The table below gives the c figures of the drawing before its vss return was redrawn (view "extracted" is c). The present drawing's figures at the five corners on both views are in the design notes ("Resistance of the signal path on the rc extraction"), and the datasheet gives every row of the last whole run on both views. On rc the drawing does not yet meet the noise figure (7.10 dB at ss_hot), the amplitude imbalance (0.61 dB at ss_hot) or the phase imbalance (5.51 deg at ss_cold); gain, S11, mu and the supply current hold there. Most of the rc noise figure's excess is Magic's lumping of the gate buses: with the buses as drawn (`make gatefix`, `signoff/lna_gatefix.toml`) it is 5.94 dB at ss_hot. `signoff/pending` lists each open row. The core's own configuration, `signoff/core.toml`, passes DRC (the KLayout deck and Magic's full rules), LVS and its gain row on rc.
 
 | figure | limit | result | corner | view | bench |
 |---|---|---|---|---|---|
