@@ -328,17 +328,16 @@ def gate_cost(directory, figures_path):
     # the noise row's figure with the cost of M1's and M2's drawn gate resistance added
     nf = read_table(os.path.join(directory, "nf.txt"), NF_HEADER)
     layout = read_layout_figures(figures_path)
-    names = ["m1_gate_ohm", "m2_gate_ohm"]
-    missing = [name for name in names if name not in layout]
+    missing = [name for name in ("m1_gate_ohm", "m2_gate_ohm") if name not in layout]
     if missing:
         fail(f"{figures_path} gives no {', '.join(missing)}")
-    resistance = layout[names[0]] + layout[names[1]]
+    resistance = layout["m1_gate_ohm"] + layout["m2_gate_ohm"]
     if resistance <= 0:
         fail(f"{figures_path} gives a gate resistance of {resistance:g} ohm, which can't be drawn")
     cost = GATE_COST_DB_PER_OHM * resistance
     print(f"gate resistance: {resistance:.3f} ohm drawn in M1 and M2, {cost:.3f} dB "
           f"at {GATE_COST_DB_PER_OHM} dB per ohm")
-    return {names[0]: layout[names[0]], names[1]: layout[names[1]],
+    return {"m1_gate_ohm": layout["m1_gate_ohm"], "m2_gate_ohm": layout["m2_gate_ohm"],
             "nf_gate_db": float(nf[:, 1].max()) + cost}
 
 
