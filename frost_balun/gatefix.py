@@ -1,16 +1,13 @@
-"""A copy of lna_core's rc netlist with M1's and M2's gate buses and fingers as drawn.
+"""A copy of lna_core's rc netlist with M1's and M2's gate fingers as drawn.
 
-Magic's resistance extraction lumps each gate bus's two contact rows, with the li and met1
-over the whole bus, into one resistor to a node mid-bus, so the gate current runs along the
-poly bus (31.65 ohm a 0.44 um pitch), and takes each finger's gate at its middle (two halves,
-a quarter of the finger's resistance). In the drawing the met1 over the bus carries the
-current (0.093 ohm a pitch) and each finger, contacted at both ends with its current spread
-along it, gives a twelfth. This module sets each poly-bus piece to the met1 bus's value and
-scales each finger's halves to a twelfth, and changes nothing else (design notes,
-"Resistance extraction: where the cost lies").
+Magic's resistance extraction takes each finger's gate at its middle (two halves, a quarter of
+the finger's resistance), where a finger contacted at both ends, with its current spread along
+it, gives a twelfth. This module scales each finger's two halves to a twelfth and changes
+nothing else. The gate buses need no correction: their contacts are drawn in groups, and Magic
+gives each group its own node (design notes, "Resistance extraction: where the cost lies").
 
 signoff writes the simulated netlist with the inner nodes of Magic's network eliminated
-(star to mesh), so the bus pieces are not in it. They are in Magic's own network, which
+(star to mesh), so the finger halves are not in it. They are in Magic's own network, which
 signoff leaves in its extraction folder. The module reads both, checks that eliminating the
 same nodes of Magic's network gives the simulated netlist's resistors on each gate net, then
 writes the corrected network, eliminated the same way, in their place.
@@ -31,17 +28,8 @@ MAGIC = "build/signoff/core.extract.lna_core/cells/lna_core/rc/flat.spice"
 OUTPUT = "build/extracted/lna_core_gatefix.spice"
 NETS = ["g1", "xstages_g2"]
 
-# sky130A as Magic extracts it, and the drawn bus (layout/lna_core.py)
-POLY_OHM_PER_SQUARE = 48.2
-MET1_OHM_PER_SQUARE = 0.125
-POLY_BUS_WIDTH_UM = 0.67
-MET1_BUS_WIDTH_UM = 0.59
-# a poly-bus piece's length from its value, then the met1 bus over that length
-BUS_SCALE = (POLY_BUS_WIDTH_UM / POLY_OHM_PER_SQUARE) * (MET1_OHM_PER_SQUARE / MET1_BUS_WIDTH_UM)
 # a finger contacted at both ends with its gate current spread along it
 FINGER_SHARE = 1 / 12
-# pieces of the bus are one pitch or half a pitch long
-VALUE_TOLERANCE = 1e-3
 # the elimination must give the simulated netlist's conductances to this share (6 printed digits)
 MATCH_TOLERANCE = 1e-4
 # signoff drops links of less conductance than this
@@ -119,7 +107,7 @@ def simulated_name(node, net):
 
 
 def classify(net, links, gates):
-    # the finger halves (joining a finger's gate node) and the poly-bus pieces (joining the fingers' ends)
+    # the finger halves: the two resistors that join each finger's gate node to its ends
     halves = [index for index, (a, b, _) in enumerate(links) if a in gates or b in gates]
     count = Counter(node for index in halves for node in links[index][:2] if node in gates)
     if not halves:
@@ -129,23 +117,12 @@ def classify(net, links, gates):
     ends = {node for index in halves for node in links[index][:2] if node not in gates}
     if ends & gates:
         fail(f"{net}: a finger's half joins another finger's gate")
-    inner = [index for index, (a, b, _) in enumerate(links) if a in ends and b in ends]
-    if not inner:
-        fail(f"{net}: no poly-bus pieces found between the fingers' ends")
-    pitch = Counter(round(links[index][2], 4) for index in inner).most_common(1)[0][0]
-    if any(abs(links[index][2] / pitch - 1) > VALUE_TOLERANCE for index in inner):
-        fail(f"{net}: the pieces between the fingers' ends are not all one pitch: {sorted(Counter(round(links[i][2], 4) for i in inner).items())}")
-    # half-pitch pieces from a bus end to the lumped contact's node
-    halfway = [index for index, (a, b, ohms) in enumerate(links) if (a in ends) != (b in ends) and a not in gates and b not in gates
-               and abs(ohms / (pitch / 2) - 1) <= VALUE_TOLERANCE]
-    return halves, inner + halfway, pitch
+    return halves
 
 
-def corrected(links, halves, pieces, gates):
-    # poly-bus pieces to the met1 bus, finger halves to a twelfth of their finger
+def corrected(links, halves, gates):
+    # each finger's two halves scaled so that the finger gives a twelfth of its resistance
     new = [list(link) for link in links]
-    for index in pieces:
-        new[index][2] = links[index][2] * BUS_SCALE
     finger = defaultdict(list)
     for index in halves:
         finger[next(node for node in links[index][:2] if node in gates)].append(index)
@@ -217,14 +194,10 @@ def fix_net(net, magic_devices, magic_resistors, names, simulated_nodes, netlist
             fail(f"{net}: Magic's network does not give the netlist's resistor between {pair[0]} and {pair[1]} "
                  f"({1 / given[pair] if pair in given else 'none'} ohm in the netlist): not the same extraction")
 
-    halves, pieces, pitch = classify(net, links, gates)
-    new = corrected(links, halves, pieces, gates)
-    before = {"bus": sum(links[i][2] for i in pieces), "fingers": sum(links[i][2] for i in halves)}
-    after = {"bus": sum(new[i][2] for i in pieces), "fingers": sum(new[i][2] for i in halves)}
-    print(f"{net}: {len(pieces)} poly-bus pieces ({sum(abs(links[i][2] / pitch - 1) <= VALUE_TOLERANCE for i in pieces)} of "
-          f"{pitch:g} ohm a pitch, the rest half a pitch), {before['bus']:.2f} ohm in all before, {after['bus']:.3f} ohm after")
-    print(f"{net}: {len(halves)} finger halves of {len(gates)} fingers, {before['fingers']:.1f} ohm in all before, "
-          f"{after['fingers']:.1f} ohm after")
+    halves = classify(net, links, gates)
+    new = corrected(links, halves, gates)
+    before, after = sum(links[i][2] for i in halves), sum(new[i][2] for i in halves)
+    print(f"{net}: {len(halves)} finger halves of {len(gates)} fingers, {before:.1f} ohm in all before, {after:.1f} ohm after")
     print(f"{net}: gate resistance from the capacitor's top plate to the {len(gates)} fingers, equal currents: "
           f"{gate_resistance(links, plates[0], gates):.3f} ohm before, {gate_resistance(new, plates[0], gates):.3f} ohm after")
     links = {tuple(sorted((word[a], word[b]))): siemens for (a, b), siemens in eliminated(new, kept).items()}

@@ -178,7 +178,15 @@ class Drawing:
         self.layout.write(path)
 
 
-def _rf_rows(d, x0, y0, nrow, nf, w=2.0, lvt=False, two=True, ext=(0.3, 0.3), taps=None):
+def _cut_row(x1, x2, size, space, group=0):
+    """Left edges of a row of cuts as Drawing.cuts centres them in x1..x2; with group, every
+    (group + 1)th cut is left out, so the row is groups of that many cuts."""
+    n = ncut(x2 - x1, size, space)
+    o = (x1 + x2 - (n - 1) * (size + space) - size) / 2
+    return [o + i * (size + space) for i in range(n) if not group or i % (group + 1) != group]
+
+
+def _rf_rows(d, x0, y0, nrow, nf, w=2.0, lvt=False, two=True, ext=(0.3, 0.3), taps=None, group=0):
     """nrow rows of nf nfet fingers (L 0.15, width w) from the lower left (x0, y0) of the first
     diffusion, the poly fingers running through all rows. Alternate rows are mirror images, so
     neighbouring rows share the gate bus between them (nrow + 1 buses, two contact rows each when
@@ -191,7 +199,10 @@ def _rf_rows(d, x0, y0, nrow, nf, w=2.0, lvt=False, two=True, ext=(0.3, 0.3), ta
     only a DC drop, while the drain's capacitance to the gate and source costs noise figure. The
     met1 buses run ext (left, right)
     past the diffusion. taps ("left", "right" or "both"): a p-tap at that row end tied to the end
-    source. Returns the diffusion's right edge and top, the rows ({"y", "s", "d": met1 strips,
+    source. group: each bus's licon and mcon rows drawn in groups of that many cuts with one cut
+    left out between groups, so that Magic's resistance extraction gives each group its own node
+    instead of lumping the whole row at the bus's middle (design notes, "Resistance extraction:
+    where the cost lies"). Returns the diffusion's right edge and top, the rows ({"y", "s", "d": met1 strips,
     "ss", "ds": the straps' y ranges}) and the buses' met1 y ranges."""
     sd, l = 0.29, 0.15
     G = 0.99 if two else 0.65
@@ -212,8 +223,9 @@ def _rf_rows(d, x0, y0, nrow, nf, w=2.0, lvt=False, two=True, ext=(0.3, 0.3), ta
         d.box("npc", a - 0.05, yb + 0.14, b + 0.05, yb + G - 0.14)
         d.box("li", a, yb + 0.23, b, yb + G - 0.23)
         for lc, mc in ((0.24, 0.23), (G - 0.41, G - 0.40)) if two else ((0.24, 0.24),):
-            d.cuts("licon", a + 0.08, yb + lc, b - 0.08, yb + lc + 0.17, 0.17, 0.17)
-            d.cuts("mcon", a + 0.03, yb + mc, b - 0.03, yb + mc + 0.17, 0.17, 0.19)
+            for layer, e, y, space in (("licon", 0.08, lc, 0.17), ("mcon", 0.03, mc, 0.19)):
+                for c in _cut_row(a + e, b - e, 0.17, space, group):
+                    d.box(layer, c, yb + y, c + 0.17, yb + y + 0.17)
         buses.append(d.box("met1", x0 - ext[0], yb + 0.20, xr + ext[1], yb + G - 0.20)[1::2])
     rows = []
     for r in range(nrow):
@@ -271,6 +283,11 @@ def _rf_column(d, x, y, n, w=5.73, l=0.51):
     return heads
 
 
+# M1's and M2's gate-bus contacts in groups of four (a cut in five left out): the bus's met1
+# and li still join every group, and each finger end stays within 0.6 um of a licon
+GATE_GROUP = 4
+
+
 def _rf_cs(d, x0, y0, nrow, nf, inner):
     """M1 or M2: nrow rows of nf 2 um fingers (L 0.15) sharing gate buses, from the lower left
     (x0, y0) of the first diffusion. The buses are fed from the inner end only (inner = 1: right,
@@ -278,7 +295,7 @@ def _rf_cs(d, x0, y0, nrow, nf, inner):
     device. P-tap strips 1 um below and above the array tie the substrate (latch-up: every row
     within 15 um). Returns the diffusion's right edge, the rows and the buses."""
     ext = (0.3, 2.8) if inner > 0 else (2.8, 0.3)
-    xr, ytop, rows, buses = _rf_rows(d, x0, y0, nrow, nf, ext=ext)
+    xr, ytop, rows, buses = _rf_rows(d, x0, y0, nrow, nf, ext=ext, group=GATE_GROUP)
     yb, yt = buses[0][0], buses[-1][1]
     fx = xr + 0.3 if inner > 0 else x0 - 2.8
     d.stack(fx, yb, fx + 2.5, yt, "met1", "met4")
@@ -315,7 +332,7 @@ def _rf_gate_ohm(nrow, nf, feed, route):
       R = Rsh W / (12 L) / (nrow nf)     every finger fed at both ends, all in parallel
         + bus (nrow - 0.5) / nrow^2      nrow + 1 buses: the inner ones carry a row's current, the
                                          outer two half a row's, so sum (I_k / I)^2 R_bus. On one
-                                         bus the two contact rows in parallel, each 152 / nlicon
+                                         bus the two contact rows in parallel, each 152 / nlicon (the cuts drawn)
                                          + 9.3 / nmcon + 48.2 dy / span for the poly from the finger
                                          ends to the row (dy 0.165 and 0.505 um); li left out, since
                                          each mcon row lies on a licon row; plus the 0.59 um met1
@@ -325,7 +342,8 @@ def _rf_gate_ohm(nrow, nf, feed, route):
                                          series, all sharing the current
         + route"""
     span = nf * 0.44 - 0.29
-    nl, nm = ncut(span - 0.16, 0.17, 0.17), ncut(span - 0.06, 0.17, 0.19)
+    nl = len(_cut_row(0.08, span - 0.08, 0.17, 0.17, GATE_GROUP))
+    nm = len(_cut_row(0.03, span - 0.03, 0.17, 0.19, GATE_GROUP))
     fingers = 48.2 * 2.0 / (12 * 0.15) / (nrow * nf)
     row = lambda dy: 152 / nl + 9.3 / nm + 48.2 * dy / span
     bus = 1 / (1 / row(0.165) + 1 / row(0.505)) + 0.125 * (span / 3 + 0.59) / 0.59

@@ -35,10 +35,10 @@ def test_known_values(tmp_path, capsys):
     text = run(tmp_path, CASES / "kept.spice")
     found = resistors(text)
     node = "g1__a_10_20{}".format
-    # the bus pieces on met1: 0.125 ohm/sq over 0.44 um, 0.59 um wide
-    assert found[tuple(sorted((node("n0"), node("n2"))))] == pytest.approx(0.125 * 0.44 / 0.59, rel=2e-3)
-    assert found[tuple(sorted((node("n1"), node("n3"))))] == pytest.approx(PITCH_OHM * gatefix.BUS_SCALE, rel=1e-5)
-    assert found[tuple(sorted((node("n2"), node("n4"))))] == pytest.approx(PITCH_OHM * gatefix.BUS_SCALE / 2, rel=1e-4)
+    # the bus pieces stay as Magic has them
+    assert found[tuple(sorted((node("n0"), node("n2"))))] == pytest.approx(PITCH_OHM, rel=1e-5)
+    assert found[tuple(sorted((node("n1"), node("n3"))))] == pytest.approx(PITCH_OHM, rel=1e-5)
+    assert found[tuple(sorted((node("n2"), node("n4"))))] == pytest.approx(PITCH_OHM / 2, rel=1e-4)
     # equal halves: a third each, so the finger gives a twelfth of its 2 x 372.748 ohm
     assert found[tuple(sorted((node("t0"), node("n0"))))] == pytest.approx(HALF_OHM / 3, rel=1e-5)
     one, two = found[tuple(sorted(("g1", node("n2"))))], found[tuple(sorted(("g1", node("n3"))))]
@@ -51,7 +51,6 @@ def test_known_values(tmp_path, capsys):
     assert [line for line in text.splitlines() if not line.startswith("Rgatefix_")] == \
         [line for line in given if not re.match(r"Rw[0-9] ", line)]
     printed = capsys.readouterr().out
-    assert "g1: 4 poly-bus pieces (2 of 31.6542 ohm a pitch" in printed
     assert "g1: 4 finger halves of 2 fingers" in printed
 
 
@@ -94,14 +93,4 @@ def test_finger_with_one_half_fails(tmp_path):
     netlist = tmp_path / "kept.spice"
     netlist.write_text((CASES / "kept.spice").read_text().replace("Rw3 g1 g1__a_10_20n3 404.401\n", ""))
     with pytest.raises(SystemExit, match="not each with two halves"):
-        run(tmp_path, netlist, magic)
-
-
-def test_no_bus_fails(tmp_path):
-    magic = tmp_path / "magic.spice"
-    magic.write_text(MAGIC.read_text().replace("a_10_20.n2 31.6542", "a_10_20.n2 50").replace("a_10_20.n3 31.6542", "a_10_20.n3 60"))
-    netlist = tmp_path / "kept.spice"
-    netlist.write_text((CASES / "kept.spice").read_text().replace("g1__a_10_20n2 31.6542", "g1__a_10_20n2 50")
-                       .replace("g1__a_10_20n3 31.6542", "g1__a_10_20n3 60"))
-    with pytest.raises(SystemExit, match="not all one pitch"):
         run(tmp_path, netlist, magic)
