@@ -33,7 +33,7 @@ layout: gds
 	signoff run -j1 signoff/core.toml --only drc,lvs,pex
 	signoff extract signoff/core.toml lna_core
 
-# the rc netlist with M1's and M2's gate buses and fingers as drawn, which signoff/lna_gatefix.toml
+# the rc netlist with M1's and M2's gate fingers as drawn, which signoff/lna_gatefix.toml
 # simulates (build/extracted/lna_core_gatefix.spice)
 gatefix: gds
 	signoff extract signoff/core.toml lna_core

@@ -62,7 +62,7 @@ You need ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3.11 or later, an
 3. Run the typical corner: `make typ`. It prints gain, S11, noise figure and imbalance of the whole LNA at 1.8 V and 27 C as a table, on the capacitance extraction, and leaves the three-port S-parameters as Touchstone in `build/signoff/frost-balun.sim.sparam/spec/sparam/tt/lna.s3p` (port 1 the pad, ports 2 and 3 outp and outn through the bench's 10 nF blocking capacitors, each output also loaded by the mixer, 50 ohm).
 4. Run the measurement code's tests: `make test`.
 5. Run one bench at one corner while you work: `signoff sim signoff/frost-balun.toml sparam --corner tt` on the capacitance extraction, or `signoff sim signoff/lna_rc.toml noise --corner ss_hot` on the resistance extraction. Add `--samples 0` to leave out the mismatch samples of the sampled rows. The benches are listed in each configuration.
-6. Sign off: `signoff run signoff/frost-balun.toml` (every row of the specification on the capacitance extraction), `signoff run signoff/lna_rc.toml` (the RF rows on the resistance extraction), `signoff run signoff/lna_gatefix.toml` (the noise rows on the resistance extraction with M1's and M2's gate buses as drawn, after `make gatefix`) and `signoff run signoff/core.toml` (DRC, LVS and the core's own gain row). Each takes minutes, so start it in the background.
+6. Sign off: `signoff run signoff/frost-balun.toml` (every row of the specification on the capacitance extraction), `signoff run signoff/lna_rc.toml` (the RF rows on the resistance extraction), `signoff run signoff/lna_gatefix.toml` (the noise rows on the resistance extraction with M1's and M2's gate fingers as drawn, after `make gatefix`) and `signoff run signoff/core.toml` (DRC, LVS and the core's own gain row). Each takes minutes, so start it in the background.
 
 The other targets:
 

@@ -276,7 +276,7 @@ The wires make about 1.0 of F - 1 themselves; the rest is the devices' noise rea
 
 Met together, these budgets would cost about 0.05 + 0.09 + 0.05 + 0.1 dB of NF at ss_hot, about 0.3 dB, against the 3.15 dB that the present drawing's resistance costs on rc.
 
-**The gate buses corrected.** While Magic lumps the gate buses, `signoff/lna_gatefix.toml` stands in for the noise rows on rc. `make gatefix` runs `signoff extract signoff/core.toml lna_core` and then `frost_balun/gatefix.py`. The module changes only M1's and M2's gate nets (g1, xstages_g2). It sets each poly-bus piece to the value of the met1 over the same length (220 pieces of 31.65 ohm and 16 of 15.83 ohm a net, each to 0.093 or 0.047 ohm). It also scales each finger's two halves so that the finger gives a twelfth of its resistance, not a quarter (420 halves of 372.7 or 404.4 ohm a net, each to about a third). The lumped contact resistor and everything else stay as Magic has them. The module has to read Magic's own network as well, from signoff's extraction folder (`build/signoff/core.extract.lna_core/cells/lna_core/rc/flat.spice`): the netlist that signoff writes has the bus nodes eliminated (star to mesh), so the bus pieces are not in it. The module first checks that eliminating the same nodes of Magic's network gives that netlist's resistors on each gate net. It then writes the corrected network, reduced the same way, to `build/extracted/lna_core_gatefix.spice`, which the configuration simulates through the cell's `extracted` key. The whole gate, from the capacitor's top plate to all the fingers with equal currents, falls from 11.76 to 1.16 ohm on g1 and from 11.56 to 0.95 ohm on g2, against 0.90 and 0.80 ohm by hand. The rest is the lumped contact row. The noise figure, largest in band (nf_max_db, without the gate adder):
+**The gate buses corrected.** While Magic lumped the gate buses, `signoff/lna_gatefix.toml` stood in for the noise rows on rc; since the contacts are drawn in groups ("Gate-bus contacts in groups" below) the module corrects the fingers only, and this paragraph describes its first form. `make gatefix` runs `signoff extract signoff/core.toml lna_core` and then `frost_balun/gatefix.py`. The module changes only M1's and M2's gate nets (g1, xstages_g2). It set each poly-bus piece to the value of the met1 over the same length (220 pieces of 31.65 ohm and 16 of 15.83 ohm a net, each to 0.093 or 0.047 ohm). It also scales each finger's two halves so that the finger gives a twelfth of its resistance, not a quarter (420 halves of 372.7 or 404.4 ohm a net, each to about a third). The lumped contact resistor and everything else stay as Magic has them. The module has to read Magic's own network as well, from signoff's extraction folder (`build/signoff/core.extract.lna_core/cells/lna_core/rc/flat.spice`): the netlist that signoff writes has the bus nodes eliminated (star to mesh), so the bus pieces are not in it. The module first checks that eliminating the same nodes of Magic's network gives that netlist's resistors on each gate net. It then writes the corrected network, reduced the same way, to `build/extracted/lna_core_gatefix.spice`, which the configuration simulates through the cell's `extracted` key. The whole gate, from the capacitor's top plate to all the fingers with equal currents, falls from 11.76 to 1.16 ohm on g1 and from 11.56 to 0.95 ohm on g2, against 0.90 and 0.80 ohm by hand. The rest is the lumped contact row. The noise figure, largest in band (nf_max_db, without the gate adder):
 
 | view | command | tt | ss_hot |
 |---|---|---|---|
@@ -379,6 +379,24 @@ The drawing as it now stands, nominal at the five corners (`signoff sim signoff/
 | ff_hot | c | 10.92 mA | 20.58 dB | -13.28 dB | 0.21 dB | 3.10 deg | 1.56 | 3.84 dB | 4.06 dB |
 
 On rc the phase imbalance fell from 6.2 to 7.0 deg to 4.8 to 5.5 deg and the noise figure by about 1.1 dB, but the amplitude imbalance rose from 0.15 to 0.49 dB to 0.36 to 0.62 dB: it came with the vss return and the sense tie (0.29 to 0.44 dB at tt), when the branch current rose 20%, and it now misses the 0.5 dB limit at ss_hot and ff_hot on rc. The c view is unchanged there. The cause is not found. A g3 route widened from 1.2 to 2.8 um (about 0.9 ohm less, which brings it near g4's) made it worse, 0.642 dB and 5.28 deg at ss_hot on rc, and was not kept. Two scratch copies at ss_hot on rc: R_S lengthened so that the branch current fell to 6.15 mA gave 0.575 dB (the first drawing gave 0.493 dB at 6.26 mA), so the current explains about 0.05 dB and the drawing the rest; a return sheet narrowed to a 10 um stem, about 0.4 ohm shared by M1 and M2, gave 0.623 dB (that copy left the mirrors' rail off the sheet and failed LVS, so it is only a pointer), so the shared return is likely not it. On c the noise figure at tt is 3.99 dB against the stretch row's 4 dB.
+
+## Gate-bus contacts in groups
+
+Magic lumped each of M1's and M2's gate buses into one contact node at the bus's middle (above, "Physical or artefact"), because each bus's two contact rows are unbroken rows of cuts under one li and one met1 strip. The rows are now drawn in groups of four cuts, with one cut left out between groups (`GATE_GROUP` in `layout/lna_core.py`; 31 licons and 29 mcons in each row of a bus, against 38 and 36). Magic then gives each group its own node on the poly bus, joined by the li and met1 over it, which is how the drawing carries the current. Every finger end stays within about 0.6 um of a licon. The hand count, which takes the cuts as drawn, rises from 0.898 to 0.963 ohm for M1 and from 0.795 to 0.860 ohm for M2 (`make gds`), and M1's stays under the gate_resistance row's 1 ohm.
+
+In Magic's network (`make gatefix`, which prints it) the whole gate from the capacitor's top plate to the 210 fingers, with equal currents, falls from 11.76 to 1.99 ohm on g1 and from 11.56 to 1.79 ohm on g2. What is left of the artefact is the fingers, each taken at its middle (a quarter of its resistance, where a finger contacted at both ends gives a twelfth): `frost_balun/gatefix.py` now corrects only those, and brings g1 to 1.39 ohm and g2 to 1.19 ohm. The rest of the difference from the hand count (about 0.4 ohm on g1) was not traced.
+
+Nominal at the five corners with the grouped contacts (`signoff sim signoff/lna_rc.toml sparam noise --samples 0 -j 2`, rc; the c view does not see resistance and did not move: `signoff sim signoff/frost-balun.toml noise --corner ss_hot --samples 0` gives 5.23 dB, 5.47 dB with the gate adder of the new hand count):
+
+| corner | view | supply current | gain, least | S11, largest | amplitude | phase | mu | NF, largest |
+|---|---|---|---|---|---|---|---|---|
+| tt | rc | 7.67 mA | 20.19 dB | -10.95 dB | 0.35 dB | 3.94 deg | 1.73 | 4.79 dB |
+| ss_cold | rc | 5.29 mA | 19.82 dB | -8.56 dB | 0.34 dB | 4.61 deg | 1.70 | 4.72 dB |
+| ss_hot | rc | 7.37 mA | 20.59 dB | -8.41 dB | 0.49 dB | 4.27 deg | 1.64 | 6.03 dB |
+| ff_cold | rc | 8.12 mA | 19.63 dB | -13.42 dB | 0.27 dB | 4.03 deg | 1.85 | 3.43 dB |
+| ff_hot | rc | 10.91 mA | 20.11 dB | -12.77 dB | 0.41 dB | 3.74 deg | 1.78 | 4.68 dB |
+
+The amplitude and phase imbalance now hold on rc at every corner (0.494 dB at ss_hot is the nearest, against 0.5 dB), so the unmatched gate buses were what raised them: the two buses are mirror images, but the lumped node's place on each was not. The noise figure at ss_hot fell from 7.06 to 6.03 dB on rc, and the fingers' correction (`signoff sim signoff/lna_gatefix.toml noise --corner ss_hot --samples 0`) takes it only to 5.97 dB. The 0.8 dB left above the c view is physical. F - 1 at 5 GHz is 3.013 on rc against 2.337 on c (`noise_5g.txt` of the two ss_hot runs, grouped by net with a scratch script over `noise_ranking`): M1's fingers 1.073 (c 0.940), M2's 0.788 (0.660), M3's 0.365 (0.343), the R_D bodies 0.225 (0.190), and the extracted wire on vss 0.114, d1 0.049, g3 0.048, g1 0.045, rfin 0.032, g2 0.013, vb1 0.010, fb 0.009 and d2 0.007.
 
 ## The tap buses and room for the gain step
 
