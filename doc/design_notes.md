@@ -153,7 +153,7 @@ The phase imbalance at ff_cold_1v62_high (fast transistors, 1.62 V, -40 C, passi
 
 ## The drawn core
 
-`layout/lna_core.py` draws lna_core with klayout.db (`make gds`): a few device shapes (MOS rows, res_high_po legs, MIMs, taps, isolated p-wells and via stacks), each first passed through signoff's DRC and LVS on a small test cell, then the RF block (cs_stages, balancer and load) above the mirrors, joined by met3 tracks between met4 risers. `make layout` runs signoff's DRC (the KLayout deck and Magic's full rules), LVS and extraction on it (`signoff/core.toml`), and both pass; the core is 200 um by 330 um in its bounding box, 63,875 um2. The schematic that LVS compares holds kit devices only: the estimated wire loads, gate resistances and well junctions left `cs_stages`, `balancer` and `load`, and every row is now simulated on the capacitance extraction of the core with the reference from its schematic.
+`layout/lna_core.py` draws lna_core with klayout.db (`make gds`): a few device shapes (MOS rows, res_high_po legs, MIMs, taps, isolated p-wells and via stacks), each first passed through signoff's DRC and LVS on a small test cell, then the RF block (cs_stages, balancer and load) above the mirrors, joined by met3 tracks between met4 risers. `make layout` runs signoff's DRC (the KLayout deck and Magic's full rules), LVS and extraction on it (`signoff/core.toml`), and both pass; the core is 198.0 um by 322.6 um in its bounding box, 63,875 um2 (`make gds`, read with klayout.db). The schematic that LVS compares holds kit devices only: the estimated wire loads, gate resistances and well junctions left `cs_stages`, `balancer` and `load`, and every row is now simulated on the capacitance extraction of the core with the reference from its schematic.
 
 What the drawing does for matching and noise:
 - The RF block is a mirror image about its vertical axis: M1 and M2, M3 and M4 (each in its own isolated p-well in deep n-well, body tied to source), the two C_C side by side, outn and outp on met4 and met5 to pins on the top edge.
