@@ -186,7 +186,8 @@ def _cut_row(x1, x2, size, space, group=0):
     return [o + i * (size + space) for i in range(n) if not group or i % (group + 1) != group]
 
 
-def _rf_rows(d, x0, y0, nrow, nf, w=2.0, lvt=False, two=True, ext=(0.3, 0.3), taps=None, group=0):
+def _rf_rows(d, x0, y0, nrow, nf, w=2.0, lvt=False, two=True, ext=(0.3, 0.3), taps=None, group=0,
+             full=False):
     """nrow rows of nf nfet fingers (L 0.15, width w) from the lower left (x0, y0) of the first
     diffusion, the poly fingers running through all rows. Alternate rows are mirror images, so
     neighbouring rows share the gate bus between them (nrow + 1 buses, two contact rows each when
@@ -202,7 +203,9 @@ def _rf_rows(d, x0, y0, nrow, nf, w=2.0, lvt=False, two=True, ext=(0.3, 0.3), ta
     source. group: each bus's licon and mcon rows drawn in groups of that many cuts with one cut
     left out between groups, so that Magic's resistance extraction gives each group its own node
     instead of lumping the whole row at the bus's middle (design notes, "Resistance extraction:
-    where the cost lies"). Returns the diffusion's right edge and top, the rows ({"y", "s", "d": met1 strips,
+    where the cost lies"). full: each source strip has its mcon row and met1 along the whole strip
+    but the part under the drains' strap (kept off it for the drain-source capacitance), not only
+    under its own strap, so that the li no longer carries the strip's current to one mcon. Returns the diffusion's right edge and top, the rows ({"y", "s", "d": met1 strips,
     "ss", "ds": the straps' y ranges}) and the buses' met1 y ranges."""
     sd, l = 0.29, 0.15
     G = 0.99 if two else 0.65
@@ -240,8 +243,11 @@ def _rf_rows(d, x0, y0, nrow, nf, w=2.0, lvt=False, two=True, ext=(0.3, 0.3), ta
             c1, c2 = (y, y + w) if kind == "s" else (h1 - 0.1, h2 + 0.1)
             d.cuts("licon", xs + 0.06, c1 + 0.08, xs + 0.23, c2 - 0.08, 0.17, 0.17)
             d.box("li", xs + 0.06, c1, xs + 0.23, c2)
-            d.cuts("mcon", xs + 0.06, h1 + 0.06, xs + 0.23, h2 - 0.06, 0.17, 0.19)
-            row[kind].append(d.box("met1", xs + 0.015, h1, xs + 0.275, h2))
+            m1, m2 = h1, h2
+            if full and kind == "s":  # all the strip but the part under the drains' strap
+                m1, m2 = (y, row["ds"][0]) if row["ds"][0] > h1 else (row["ds"][1], y + w)
+            d.cuts("mcon", xs + 0.06, m1 + 0.06, xs + 0.23, m2 - 0.06, 0.17, 0.19)
+            row[kind].append(d.box("met1", xs + 0.015, m1, xs + 0.275, m2))
         for kind, (s1, s2) in (("s", row["ss"]), ("d", row["ds"])):
             for st in row[kind]:
                 d.stack(st[0], s1, st[2], s2, "met1", "met2")
@@ -313,7 +319,7 @@ def _rf_cg(d, x0, y0, inner):
     diffusion's right edge, the row and the ring's met1 strips."""
     ext = (0.3, 1.7) if inner > 0 else (1.7, 0.3)
     xr, yt, rows, buses = _rf_rows(d, x0, y0, 1, 20, w=3.0, lvt=True, two=False, ext=ext,
-                                   taps="left" if inner > 0 else "right")
+                                   taps="left" if inner > 0 else "right", full=True)
     row = rows[0]
     for key, kind in (("ss", "s"), ("ds", "d")):
         d.stack(row[kind][0][0], row[key][0], row[kind][-1][2], row[key][1], "met2", "met3")
