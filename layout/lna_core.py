@@ -392,9 +392,9 @@ def draw_rf(d):
     # right edge of the block on met5; its top plate (g1) meets R_F and M1's feeder at its upper
     # left corner
     cin, cin3 = d.mim(A - 27.31, 10.5, 54.62, 54.62, tab=False)
-    d.box("met3", cin3[2] - 0.5, 44.5, 94.0, 47.5)
-    d.stack(91.5, 44.5, 94.0, 47.5, "met3", "met5")
-    d.box("met5", 91.5, 44.4, 117.9, 47.6)
+    d.box("met3", cin3[2] - 0.5, 44.4, 94.0, 47.6)
+    d.stack(89.0, 44.4, 94.0, 47.6, "met3", "met5")  # six via4 cuts, not one (0.38 ohm a cut)
+    d.box("met5", 89.0, 44.4, 117.9, 47.6)
     d.box("met5", 111.9, 44.4, 117.9, H)
     ports["rfin"] = ("met5", d.box("met5", 109.5, H - 4.0, 113.5, H))
 
@@ -448,6 +448,11 @@ def draw_rf(d):
     ms(cx1, yb - 1.5, cx2, yt + 1.5, "met3", "met5")
     vx1, vx2, vy1, vy2 = 13.3, 22.9, 42.8, 49.2
     ms(vx1, 0.0, vx2, vy1, "met3", "met5")
+    # below R_F the column widens to 21 um (8 to 29), its met4 clear of vb2's stub on the M2 side
+    for layer in ("met3", "met5"):
+        mb(layer, 8.0, 0.0, 29.0, 41.0)
+    ms(8.0, 0.0, vx1, 41.0, "met3", "met5")
+    ms(25.7, 0.0, 29.0, 41.0, "met3", "met5")
     ms(vx1, vy2, vx2, yb - 2.0, "met3", "met5")
     ms(vx1, vy1, vx2, vy2, "met3", "met4")
     for layer in ("met3", "met4", "met5"):
