@@ -392,10 +392,13 @@ def draw_rf(d):
     # right edge of the block on met5; its top plate (g1) meets R_F and M1's feeder at its upper
     # left corner
     cin, cin3 = d.mim(A - 27.31, 10.5, 54.62, 54.62, tab=False)
-    d.box("met3", cin3[2] - 0.5, 44.4, 94.0, 47.6)
-    d.stack(89.0, 44.4, 94.0, 47.6, "met3", "met5")  # six via4 cuts, not one (0.38 ohm a cut)
-    d.box("met5", 89.0, 44.4, 117.9, 47.6)
-    d.box("met5", 111.9, 44.4, 117.9, H)
+    # the crossing high on the plate's edge, which shortens the route down the edge by 13.6 um;
+    # the route is 6.8 um wide, about the met5 area it had at 6 um from the plate's mid-height
+    yin = 58.0
+    d.box("met3", cin3[2] - 0.5, yin, 94.0, yin + 3.2)
+    d.stack(89.0, yin, 94.0, yin + 3.2, "met3", "met5")  # six via4 cuts, not one (0.38 ohm a cut)
+    d.box("met5", 89.0, yin, 117.9, yin + 3.2)
+    d.box("met5", 111.1, yin, 117.9, H)
     ports["rfin"] = ("met5", d.box("met5", 109.5, H - 4.0, 113.5, H))
 
     # R_F: four legs in one column, each with its own two heads, so the drawn value is the four
@@ -446,7 +449,7 @@ def draw_rf(d):
     # vss return: each source collector up to met5, then a met3-met5 column below the array down
     # to the bottom edge (3.8 mA each), its met5 broken round rfin's crossing on the M2 side
     ms(cx1, yb - 1.5, cx2, yt + 1.5, "met3", "met5")
-    vx1, vx2, vy1, vy2 = 13.3, 22.9, 42.8, 49.2
+    vx1, vx2, vy1, vy2 = 13.3, 22.9, yin - 1.6, yin + 4.8
     ms(vx1, 0.0, vx2, vy1, "met3", "met5")
     # below R_F the column widens to 21 um (8 to 29), its met4 clear of vb2's stub on the M2 side
     for layer in ("met3", "met5"):
