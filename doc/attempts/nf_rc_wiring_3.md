@@ -38,6 +38,8 @@
 | vss, M1's / M2's sources to the pin (Magic) | rc | 0.997 / 1.000 ohm | 0.933 ohm / not computed | 0.938 / 0.940 ohm |
 | d1 / d2, M1's or M2's drains to M3's or M4's sources (Magic) | rc | 9.33 ohm each | 6.41 ohm each | 6.41 / 6.41 ohm |
 
+The fast corners, rc only, dd57947 against this attempt (`signoff sim signoff/lna_rc.toml sparam --corner ff_hot --samples 0`, and the same with `--corner ff_cold`). At ff_hot: gain 20.106 to 20.230 dB, S11 -12.765 to -13.055 dB, amplitude imbalance 0.411 to 0.372 dB, phase imbalance 3.743 to 3.882 deg, supply current 10.914 to 11.045 mA. At ff_cold: gain 19.629 to 19.761 dB, S11 -13.422 to -13.767 dB, amplitude imbalance 0.271 to 0.222 dB, phase imbalance 4.032 to 4.174 deg.
+
 Capacitance (c, summed by net pair) against attempt 2: rfin falls by 2.18 fF in all (rfin to vb2 -1.08 fF, rfin to vss -0.97 fF, rfin to vdd -0.16 fF). rfin to g2 rises by 0.11 fF, and g1 to vss falls by 0.08 fF.
 
 DRC and LVS: both pass (`signoff run -j1 signoff/core.toml --only drc,lvs`).
