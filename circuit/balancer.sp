@@ -15,7 +15,9 @@ xm4 outp g4 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=60 nf=20
 * cross coupling
 * C_C 1 pF, several times the gate capacitance of M3
 xcc3 g3 d2 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
-xcc4 g4 d1 sky130_fd_pr__cap_mim_m3_1 w=22.2 l=22.2
+* C_C4 28% smaller than C_C3: a weaker drive of M4 takes back the amplitude imbalance that the
+* outn-side offset capacitor (load.sp) adds, at the same phase
+xcc4 g4 d1 sky130_fd_pr__cap_mim_m3_1 w=18.8 l=18.8
 
 * gate feeds
 * 5 kohm with 1 pF puts the bias corner near 30 MHz

@@ -460,8 +460,12 @@ def draw_rf(d):
     # C_C4 (d1 below, g4 above) left of the axis and C_C3 (d2, g3) right of it, each beside the
     # device whose drain feeds its bottom plate; the gates cross over above them
     ycc = 104.1
-    for x in (A - 25.0, A + 2.8):
-        d.mim(x, ycc, 22.2, 22.2, tab=False)
+    d.mim(A + 2.8, ycc, 22.2, 22.2, tab=False)
+    # C_C4's capm is smaller than C_C3's (see balancer.sp), drawn in the corner where g4 leaves it;
+    # its bottom plate keeps C_C3's size, so d1's plate and its feeds stay as they were
+    cc4 = 18.8
+    d.mim(A - 25.0 + 22.2 - cc4, ycc + 22.2 - cc4, cc4, cc4, tab=False)
+    d.box("met3", A - 25.2, ycc - 0.2, A - 25.0 + 22.4, ycc + 22.4)
     # M3 and M4 above M1 and M2, their sources on met3 bars that meet the drain collectors and
     # run over to the C_C bottom plates; d1 on down to C_B's corner
     y3 = ycc + 0.5
@@ -542,6 +546,12 @@ def draw_rf(d):
     for net, x in (("outn", 18.9), ("outp", X(22.9))):
         d.stack(x, H - 4.0, x + 4.0, H, "met4", "met5")
         ports[net] = ("met5", d.box("met5", x, H - 4.0, x + 4.0, H))
+    # C_O: the outn-side offset capacitor across R_D (see load.sp), top plate on outn's pin stack,
+    # bottom plate on tapn's riser, above the way to the tap bus
+    co = 2.6
+    top, _ = d.mim(24.8, H - 0.8 - co, co, co, tab=False)
+    d.box("met4", 22.5, top[1], top[0] + 0.5, top[3])
+    d.box("met3", 24.6, H - 1.0 - co, legs[1] + 1.2, H - 0.6)
     ways = [(11.0, ry + 5.0, 19.0, t1 + 3.0), (11.0, t1 + 1.5, legs[1] + 0.865, t1 + 3.0)]
     ports["way"] = ways + [(X(b[2]), b[1], X(b[0]), b[3]) for b in ways]
     for net, x, yq in (("tapn", legs[1] + 0.865, t1), ("tapp", X(legs[1] + 4.865), t1)):
