@@ -7,10 +7,6 @@ xrdn1 outn tapn vss sky130_fd_pr__res_high_po_5p73 l=6.5
 xrdn2 outn tapn vss sky130_fd_pr__res_high_po_5p73 l=6.5
 xrdn3 outn tapn vss sky130_fd_pr__res_high_po_5p73 l=6.5
 xrdn4 outn tapn vss sky130_fd_pr__res_high_po_5p73 l=6.5
-* C_O, 16 fF across the outn side's R_D: it delays outn by the few degrees that outp lags at every
-* corner, most at fast, cold, low supply with resistors high; across R_D rather than to vss, so the
-* tap current and S11 stay as they were
-xco outn tapn sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 
 * R_D, outp side
 xrdp1 outp tapp vss sky130_fd_pr__res_high_po_5p73 l=6.5
@@ -25,5 +21,10 @@ xrf1 fb g1 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 xrf2 fb g1 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 xrf3 fb g1 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 xrf4 fb g1 vss sky130_fd_pr__res_high_po_5p73 l=0.51
+
+* C_O, 15 fF across the outn side's R_D: it delays outn by the few degrees that outp lags at every
+* corner, most at fast, cold, low supply with resistors high; across R_D rather than to vss, which
+* costs S11, at the price of more amplitude imbalance, which C_C4 (balancer.sp) takes back
+xco outn tapn sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
 
 .ends load
