@@ -51,8 +51,10 @@ PASSIVE_ROLES = {
     "cin": {"g1", "rfin"}, "cb": {"xstages_g2", "d1"}, "cc3": {"xbalancer_g3", "d2"},
     "cc4": {"xbalancer_g4", "d1"}, "rf": {"fb", "g1"}, "rdn": {"outn", "tapn"},
     "rdp": {"outp", "tapp"}, "rb2": {"xstages_g2", "vb2"}, "rg3": {"vb3", "xbalancer_g3"},
-    "rg4": {"vb3", "xbalancer_g4"},
+    "rg4": {"vb3", "xbalancer_g4"}, "co": {"outn", "tapn"},
 }
+# roles the model takes only where the extracted core has them
+OPTIONAL_ROLES = {"co"}
 # the voltage (a .param of bias.sp) each net is held at in the block deck
 HELD = {"g1": "vg1", "d1": "vd1", "d2": "vd2", "xstages_g2": "vvb2", "xbalancer_g3": "vvb3",
         "xbalancer_g4": "vvb3", "outn": "voutn", "outp": "voutp", "tapn": "vtapn",
@@ -126,7 +128,9 @@ def read_core(path):
             if "fet" in device:
                 classify_mos(mos, device, nets, params)
             else:
-                role = next((name for name, pair in PASSIVE_ROLES.items() if set(nets[:2]) == pair), None)
+                # C_O and R_D's outn legs join the same two nets: a role's first letter names its kind
+                role = next((name for name, pair in PASSIVE_ROLES.items()
+                             if set(nets[:2]) == pair and name.startswith("c") == ("cap_" in device)), None)
                 if role:
                     passives[role][(device, " ".join(params))] += 1
     return mos, passives, dict(wiring)
@@ -150,7 +154,7 @@ def classify_mos(mos, device, nets, params):
 
 def check_core(mos, passives):
     missing = [role for role in MOS_ROLES if role not in mos] + \
-              [role for role in PASSIVE_ROLES if role not in passives]
+              [role for role in PASSIVE_ROLES if role not in passives and role not in OPTIONAL_ROLES]
     if missing:
         fail(f"the extracted {CORE} has no {', '.join(missing)}")
 
