@@ -7,9 +7,11 @@
 xcin g1 rfin sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
 
 * first stage M1
-* 3.5 mA at gm/ID near 14; 210 fingers balance the noise figure at 3 and 5 GHz; 2 um fingers keep the gate resistance small
-xm1 d1 g1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=420 nf=210
-+ ad='int((210+1)/2)*2*0.29' as='int((210+2)/2)*2*0.29' pd='2*int((210+1)/2)*(2+0.29)' ps='2*int((210+2)/2)*(2+0.29)'
+* 3.5 mA at gm/ID near 14 in 210 fingers, short ones to keep the gate resistance small
+* 1.8 um fingers: on the extraction, less gate and drain capacitance brings the noise figure
+* at 5 GHz down to that at 3 GHz; the replica's fingers follow
+xm1 d1 g1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=378 nf=210
++ ad='int((210+1)/2)*1.8*0.29' as='int((210+2)/2)*1.8*0.29' pd='2*int((210+1)/2)*(1.8+0.29)' ps='2*int((210+2)/2)*(1.8+0.29)'
 
 * interstage
 * C_B 1.6 pF against about 0.35 pF at the gate of M2, so M2's noise leaks less through d1
@@ -20,7 +22,7 @@ xrb2 vb2 g2 vss sky130_fd_pr__res_high_po_0p35 l=9.1
 
 * second stage M2
 * equal to M1, so one replica biases both branches at the same current
-xm2 d2 g2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=420 nf=210
-+ ad='int((210+1)/2)*2*0.29' as='int((210+2)/2)*2*0.29' pd='2*int((210+1)/2)*(2+0.29)' ps='2*int((210+2)/2)*(2+0.29)'
+xm2 d2 g2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=378 nf=210
++ ad='int((210+1)/2)*1.8*0.29' as='int((210+2)/2)*1.8*0.29' pd='2*int((210+1)/2)*(1.8+0.29)' ps='2*int((210+2)/2)*(1.8+0.29)'
 
 .ends cs_stages

@@ -283,19 +283,22 @@ def _rf_column(d, x, y, n, w=5.73, l=0.51):
     return heads
 
 
+# M1's and M2's finger width (cs_stages), which the replica in the mirrors copies
+CS_FINGER = 1.8
+
 # M1's and M2's gate-bus contacts in groups of four (a cut in five left out): the bus's met1
 # and li still join every group, and each finger end stays within 0.6 um of a licon
 GATE_GROUP = 4
 
 
 def _rf_cs(d, x0, y0, nrow, nf, inner):
-    """M1 or M2: nrow rows of nf 2 um fingers (L 0.15) sharing gate buses, from the lower left
+    """M1 or M2: nrow rows of nf fingers of CS_FINGER (L 0.15) sharing gate buses, from the lower left
     (x0, y0) of the first diffusion. The buses are fed from the inner end only (inner = 1: right,
     -1: left) by a 2.5 um met1-met4 feeder the height of the array, so no gate metal runs over the
     device. P-tap strips 1 um below and above the array tie the substrate (latch-up: every row
     within 15 um). Returns the diffusion's right edge, the rows and the buses."""
     ext = (0.3, 2.8) if inner > 0 else (2.8, 0.3)
-    xr, ytop, rows, buses = _rf_rows(d, x0, y0, nrow, nf, ext=ext, group=GATE_GROUP)
+    xr, ytop, rows, buses = _rf_rows(d, x0, y0, nrow, nf, w=CS_FINGER, ext=ext, group=GATE_GROUP)
     yb, yt = buses[0][0], buses[-1][1]
     fx = xr + 0.3 if inner > 0 else x0 - 2.8
     d.stack(fx, yb, fx + 2.5, yt, "met1", "met4")
@@ -344,7 +347,7 @@ def _rf_gate_ohm(nrow, nf, feed, route):
     span = nf * 0.44 - 0.29
     nl = len(_cut_row(0.08, span - 0.08, 0.17, 0.17, GATE_GROUP))
     nm = len(_cut_row(0.03, span - 0.03, 0.17, 0.19, GATE_GROUP))
-    fingers = 48.2 * 2.0 / (12 * 0.15) / (nrow * nf)
+    fingers = 48.2 * CS_FINGER / (12 * 0.15) / (nrow * nf)
     row = lambda dy: 152 / nl + 9.3 / nm + 48.2 * dy / span
     bus = 1 / (1 / row(0.165) + 1 / row(0.505)) + 0.125 * (span / 3 + 0.59) / 0.59
     cuts = lambda size, space, side, end: (ncut(2.5 - 2 * side, size, space)
@@ -683,7 +686,7 @@ def draw_mirrors(d):
     A = d.mos(xa + 1.4, ytc - 8, 8, 1, 1)
     B = d.mos(xb + 1.4, ytc - 6, 6, 1, 1)
     C = d.mos(xc + 1.4, ytc - 3, 3, 0.15, 3, lvt=True)
-    R = d.mos(65.66, ytc - 2, 2, 0.15, 31)
+    R = d.mos(65.66, ytc - CS_FINGER, CS_FINGER, 0.15, 31)
     d.box("met1", xa + 0.3, 4.0, A["s"][0][2], 4.6)  # sink1 = A's source and well
     d.box("met1", xb + 0.3, 6.0, B["s"][0][2], 6.6)  # level = B's source and well
     d.box("met1", xc + 0.3, 10.7, C["s"][0][2], 11.1)  # tail = C's source and well
