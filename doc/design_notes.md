@@ -386,6 +386,45 @@ The tap buses were a near bus for all tapn legs and a far one for all tapp legs,
 
 Above M3 and above M4 the drawing keeps room for a second row of 20 fingers of 3 um in the same isolated p-well (the twins of a later gain step share M3's or M4's source, so they can share its well and body tie): 5 um above each ring, across the ring's width, free on every layer below met4. An 8 um met3 way runs from that room up beside the R_D row and across to the near tap bus of the same side (tapn for M3, tapp for M4). `layout/lna_core.py` stops with a message if anything is drawn in the room or the way. outn's and outp's met4 risers pass over the room; the twins' drains would run under them on met3. The twins' own C_C is not provided for; the gain step plans one per device, which needs room beside C_C3 and C_C4.
 
+## Noise margin on the drawn core
+
+The nf_mismatch row judges the noise figure with the drawn gate's cost in each of 30 samples at ss_hot. On the drawing of "The tap buses and room for the gain step" it read 5.62 dB at worst, with 14 of the 30 samples over 5.5 dB, from a nominal 5.47 dB (5.23 dB before the gate adder), so about 0.3 dB had to be found in the circuit. The power row leaves no room for more current.
+
+On the capacitance extraction the noise figure peaked at 5 GHz, 0.31 dB above its value at 3 GHz. Each group's share of F - 1 at ss_hot (`noise_5g.txt`, and a copy of the deck that lists 3 GHz the same way):
+
+| group | 3 GHz | 5 GHz |
+|---|---|---|
+| M1's fingers | 1.10 | 0.94 |
+| M2's fingers | 0.27 | 0.66 |
+| M3's fingers | 0.20 | 0.34 |
+| R_D legs | 0.20 | 0.19 |
+| R_F legs | 0.11 | 0.04 |
+| L_g loss, L2 loss | 0.11, 0.08 | 0.11, 0.04 |
+| F - 1 | 2.10 | 2.34 |
+
+M2's and M3's shares grow with frequency because each reaches the outputs through the admittance at d1 against gm2 (the balancer forces the two output currents equal), and M1's share at 5 GHz grows with the capacitance at g1. Copies of the extracted netlist with the MIMs resized (their drawn bottom plates left as they were) moved the noise figure by 0.03 dB or less for C_in from 4 to 10 pF, and by up to 0.07 dB for C_B from 1.2 to 2.4 pF, where a larger C_B raises the amplitude imbalance (0.289 to 0.323 dB at 2 pF). On the drawing with both kept changes below, removing one capacitance at a time from such a copy gave 0.11 dB at 5 GHz for the 57 fF from d1 to vss and 0.10 dB for the 52 fF from g2 to vss.
+
+Two changes were kept (doc/attempts, nf_mismatch_1.md and nf_mismatch_2.md):
+- M1 and M2 are 210 fingers of 1.8 um, not 2 um, and the M1 replica in the mirrors follows with 31 fingers of 1.8 um, so the branch current stays. At the same current the smaller devices carry less gate and drain capacitance, which lowers the 5 GHz end and raises the 3 GHz end until the two meet. 189 fingers of 2 um did as well on copies of the extraction, but took M1's drawn gate resistance to 1.025 ohm, over the gate_resistance row; the shorter fingers lower it to 0.936 ohm.
+- R_F is five legs (20.3 ohm), not four. It lowers both band edges and costs S11.
+
+A third change, six R_F legs with R_D legs of 6.0 um (103 ohm), was meant to buy back S11 at the same noise figure. On the drawn core it gave back 0.01 dB of noise figure and won only 0.02 dB in the worst S11 sample, so it was not kept (nf_mismatch_3.md).
+
+Figures at ss_hot (`signoff sim signoff/frost-balun.toml noise --corner ss_hot` and `sparam`, `--samples 0` or `--samples 30 -j 2`; `signoff/lna_rc.toml` for rc):
+
+| figure | view | before | 1.8 um fingers | and five R_F legs |
+|---|---|---|---|---|
+| noise figure, largest in band | c | 5.23 dB | 5.01 dB | 4.94 dB |
+| noise figure with the gate adder | c | 5.47 dB | 5.24 dB | 5.17 dB |
+| the same, worst of 30 samples | c | 5.62 dB | 5.37 dB | 5.32 dB |
+| noise figure, largest in band | rc | 6.03 dB | 5.69 dB | 5.67 dB |
+| S11, largest in band | c | -7.92 dB | -8.01 dB | -7.54 dB |
+| S11, worst of 30 samples | c | | -7.70 dB | -7.26 dB |
+| amplitude imbalance | rc | 0.494 dB | 0.483 dB | 0.484 dB |
+| phase imbalance at ss_cold | rc | 4.61 deg | 4.44 deg | 4.45 deg |
+
+The power at tt is 13.67 mW (13.70 mW before) and the noise figure at tt 3.87 dB. On the schematic the noise figure went the other way (5.07 to 5.13 dB at ss_hot), because the schematic carries no wiring capacitance and its peak lies at 3 GHz. At the corner crossings on c (`signoff sim bench/crossings.toml sparam noise --samples 0`), the worst noise figure is 4.99 dB (5.22 dB with the gate adder) at ss_hot_1v62_rhigh_clow, against 5.28 dB (5.52 dB) before, and the phase imbalance at ff_cold_1v62_rhigh_clow is 5.16 deg, against 5.27 deg before.
+
 ## Layout rules met
 
 - Two via stacks drawn over each other put their via3 arrays at different offsets, and the merged cuts failed KLayout's via3.1 and via3.2. A stack is never drawn over another.
