@@ -186,7 +186,8 @@ def _cut_row(x1, x2, size, space, group=0):
     return [o + i * (size + space) for i in range(n) if not group or i % (group + 1) != group]
 
 
-def _rf_rows(d, x0, y0, nrow, nf, w=2.0, lvt=False, two=True, ext=(0.3, 0.3), taps=None, group=0):
+def _rf_rows(d, x0, y0, nrow, nf, w=2.0, lvt=False, two=True, ext=(0.3, 0.3), taps=None, group=0,
+             full=False):
     """nrow rows of nf nfet fingers (L 0.15, width w) from the lower left (x0, y0) of the first
     diffusion, the poly fingers running through all rows. Alternate rows are mirror images, so
     neighbouring rows share the gate bus between them (nrow + 1 buses, two contact rows each when
@@ -202,7 +203,9 @@ def _rf_rows(d, x0, y0, nrow, nf, w=2.0, lvt=False, two=True, ext=(0.3, 0.3), ta
     source. group: each bus's licon and mcon rows drawn in groups of that many cuts with one cut
     left out between groups, so that Magic's resistance extraction gives each group its own node
     instead of lumping the whole row at the bus's middle (design notes, "Resistance extraction:
-    where the cost lies"). Returns the diffusion's right edge and top, the rows ({"y", "s", "d": met1 strips,
+    where the cost lies"). full: each source strip has its mcon row and met1 along the whole strip
+    but the part under the drains' strap (kept off it for the drain-source capacitance), not only
+    under its own strap, so that the li no longer carries the strip's current to one mcon. Returns the diffusion's right edge and top, the rows ({"y", "s", "d": met1 strips,
     "ss", "ds": the straps' y ranges}) and the buses' met1 y ranges."""
     sd, l = 0.29, 0.15
     G = 0.99 if two else 0.65
@@ -240,8 +243,11 @@ def _rf_rows(d, x0, y0, nrow, nf, w=2.0, lvt=False, two=True, ext=(0.3, 0.3), ta
             c1, c2 = (y, y + w) if kind == "s" else (h1 - 0.1, h2 + 0.1)
             d.cuts("licon", xs + 0.06, c1 + 0.08, xs + 0.23, c2 - 0.08, 0.17, 0.17)
             d.box("li", xs + 0.06, c1, xs + 0.23, c2)
-            d.cuts("mcon", xs + 0.06, h1 + 0.06, xs + 0.23, h2 - 0.06, 0.17, 0.19)
-            row[kind].append(d.box("met1", xs + 0.015, h1, xs + 0.275, h2))
+            m1, m2 = h1, h2
+            if full and kind == "s":  # all the strip but the part under the drains' strap
+                m1, m2 = (y, row["ds"][0]) if row["ds"][0] > h1 else (row["ds"][1], y + w)
+            d.cuts("mcon", xs + 0.06, m1 + 0.06, xs + 0.23, m2 - 0.06, 0.17, 0.19)
+            row[kind].append(d.box("met1", xs + 0.015, m1, xs + 0.275, m2))
         for kind, (s1, s2) in (("s", row["ss"]), ("d", row["ds"])):
             for st in row[kind]:
                 d.stack(st[0], s1, st[2], s2, "met1", "met2")
@@ -316,7 +322,7 @@ def _rf_cg(d, x0, y0, inner):
     diffusion's right edge, the row and the ring's met1 strips."""
     ext = (0.3, 1.7) if inner > 0 else (1.7, 0.3)
     xr, yt, rows, buses = _rf_rows(d, x0, y0, 1, 20, w=3.0, lvt=True, two=False, ext=ext,
-                                   taps="left" if inner > 0 else "right")
+                                   taps="left" if inner > 0 else "right", full=True)
     row = rows[0]
     for key, kind in (("ss", "s"), ("ds", "d")):
         d.stack(row[kind][0][0], row[key][0], row[kind][-1][2], row[key][1], "met2", "met3")
@@ -389,10 +395,13 @@ def draw_rf(d):
     # right edge of the block on met5; its top plate (g1) meets R_F and M1's feeder at its upper
     # left corner
     cin, cin3 = d.mim(A - 27.31, 10.5, 54.62, 54.62, tab=False)
-    d.box("met3", cin3[2] - 0.5, 44.5, 94.0, 47.5)
-    d.stack(91.5, 44.5, 94.0, 47.5, "met3", "met5")
-    d.box("met5", 91.5, 44.4, 117.9, 47.6)
-    d.box("met5", 111.9, 44.4, 117.9, H)
+    # the crossing high on the plate's edge, which shortens the route down the edge by 13.6 um;
+    # the route is 6.8 um wide, about the met5 area it had at 6 um from the plate's mid-height
+    yin = 58.0
+    d.box("met3", cin3[2] - 0.5, yin, 94.0, yin + 3.2)
+    d.stack(89.0, yin, 94.0, yin + 3.2, "met3", "met5")  # six via4 cuts, not one (0.38 ohm a cut)
+    d.box("met5", 89.0, yin, 117.9, yin + 3.2)
+    d.box("met5", 111.1, yin, 117.9, H)
     ports["rfin"] = ("met5", d.box("met5", 109.5, H - 4.0, 113.5, H))
 
     # R_F: five legs in one column, each with its own two heads, so the drawn value is the five
@@ -451,8 +460,13 @@ def draw_rf(d):
     # vss return: each source collector up to met5, then a met3-met5 column below the array down
     # to the bottom edge (3.8 mA each), its met5 broken round rfin's crossing on the M2 side
     ms(cx1, yb - 1.5, cx2, yt + 1.5, "met3", "met5")
-    vx1, vx2, vy1, vy2 = 13.3, 22.9, 42.8, 49.2
+    vx1, vx2, vy1, vy2 = 13.3, 22.9, yin - 1.6, yin + 4.8
     ms(vx1, 0.0, vx2, vy1, "met3", "met5")
+    # below R_F the column widens to 21 um (8 to 29), its met4 clear of vb2's stub on the M2 side
+    for layer in ("met3", "met5"):
+        mb(layer, 8.0, 0.0, 29.0, 41.0)
+    ms(8.0, 0.0, vx1, 41.0, "met3", "met5")
+    ms(25.7, 0.0, 29.0, 41.0, "met3", "met5")
     ms(vx1, vy2, vx2, yb - 2.0, "met3", "met5")
     ms(vx1, vy1, vx2, vy2, "met3", "met4")
     for layer in ("met3", "met4", "met5"):
