@@ -19,7 +19,7 @@ L_g and the transformer are off the core, as lumped coils with Q = 10 at 4 GHz, 
 
 ## Results
 
-The core is drawn (`layout/lna_core.py`). Every row is judged on its capacitance extraction (c) by `signoff run signoff/frost-balun.toml`, and the RF rows again on its resistance-and-capacitance extraction (rc) by `signoff run signoff/lna_rc.toml`, each with the reference from its schematic, the coils of `bench/fixture.sp` and the mixer load on both outputs. The table below gives the c figures of the drawing before its vss return was redrawn (view "extracted" is c). The present drawing's figures at the five corners on both views are in the design notes ("Resistance of the signal path on the rc extraction"), and the datasheet gives every row of the last whole run on both views. On rc the drawing does not yet meet the noise figure (7.10 dB at ss_hot), the amplitude imbalance (0.61 dB at ss_hot) or the phase imbalance (5.51 deg at ss_cold); gain, S11, mu and the supply current hold there. Most of the rc noise figure's excess is Magic's lumping of the gate buses: with the buses as drawn (`make gatefix`, `signoff/lna_gatefix.toml`) it is 5.94 dB at ss_hot. The noise figure at ss_hot on c is now 4.94 dB (5.17 dB with the gate cost, 5.32 dB at worst over 30 samples), with S11 at -7.54 dB (-7.26 dB at worst over 30 samples), since M1 and M2 went to 1.8 um fingers and R_F to five legs (design notes, "Noise margin on the drawn core"). `signoff/pending` lists each open row. The core's own configuration, `signoff/core.toml`, passes DRC (the KLayout deck and Magic's full rules), LVS and its gain row on rc.
+The core is drawn (`layout/lna_core.py`). Every row is judged on its capacitance extraction (c) by `signoff run signoff/frost-balun.toml`, and the RF rows again on its resistance-and-capacitance extraction (rc) by `signoff run signoff/lna_rc.toml`, each with the reference from its schematic, the coils of `bench/fixture.sp` and the mixer load on both outputs. The table below gives the c figures of the drawing before its vss return was redrawn (view "extracted" is c). The present drawing's figures at the five corners on both views are in the design notes ("Resistance of the signal path on the rc extraction"), and the datasheet gives every row of the last whole run on both views. On rc the drawing does not yet meet the noise figure (7.10 dB at ss_hot), the amplitude imbalance (0.61 dB at ss_hot) or the phase imbalance (5.51 deg at ss_cold); gain, S11, mu and the supply current hold there. Most of the rc noise figure's excess is Magic's lumping of the gate buses: with the buses as drawn (`make gatefix`, `signoff/lna_gatefix.toml`) it is 5.94 dB at ss_hot. The noise figure at ss_hot on c is now 4.94 dB (5.17 dB with the gate cost, 5.32 dB at worst over 30 samples), with S11 at -7.51 dB (-7.23 dB at worst over 30 samples), since M1 and M2 went to 1.8 um fingers and R_F to five legs (design notes, "Noise margin on the drawn core"). `signoff/pending` lists each open row. The core's own configuration, `signoff/core.toml`, passes DRC (the KLayout deck and Magic's full rules), LVS and its gain row on rc.
 
 | figure | limit | result | corner | view | bench |
 |---|---|---|---|---|---|

@@ -441,7 +441,23 @@ Figures at ss_hot (`signoff sim signoff/frost-balun.toml noise --corner ss_hot` 
 | amplitude imbalance | rc | 0.494 dB | 0.483 dB | 0.484 dB |
 | phase imbalance at ss_cold | rc | 4.61 deg | 4.44 deg | 4.45 deg |
 
-The power at tt is 13.67 mW (13.70 mW before) and the noise figure at tt 3.87 dB. On the schematic the noise figure went the other way (5.07 to 5.13 dB at ss_hot), because the schematic carries no wiring capacitance and its peak lies at 3 GHz. At the corner crossings on c (`signoff sim bench/crossings.toml sparam noise --samples 0`), the worst noise figure is 4.99 dB (5.22 dB with the gate adder) at ss_hot_1v62_rhigh_clow, against 5.28 dB (5.52 dB) before, and the phase imbalance at ff_cold_1v62_rhigh_clow is 5.16 deg, against 5.27 deg before.
+The power at tt is 13.67 mW (13.70 mW before) and the noise figure at tt 3.87 dB. On the schematic the noise figure went the other way (5.07 to 5.13 dB at ss_hot), because the schematic carries no wiring capacitance and its peak lies at 3 GHz.
+
+The table above was taken on the drawing before rfin crossed to C_in near the plate's upper corner and the vss return widened below R_F. On the drawing with those, the same commands give, without and with the two changes:
+
+| figure at ss_hot | view | 2 um fingers, four R_F legs | 1.8 um fingers, five R_F legs |
+|---|---|---|---|
+| noise figure, largest in band | c | 5.23 dB | 4.94 dB |
+| noise figure with the gate adder | c | 5.46 dB | 5.17 dB |
+| the same, worst of 30 samples | c | 5.62 dB (14 over 5.5 dB) | 5.32 dB |
+| noise figure, largest in band | rc | 5.93 dB | 5.57 dB |
+| S11, largest in band | c | -7.90 dB | -7.51 dB |
+| S11, worst of 30 samples | c | -7.59 dB | -7.23 dB |
+| S11, largest in band | rc | -8.39 dB | -7.89 dB |
+| amplitude imbalance | rc | 0.458 dB | 0.448 dB |
+| phase imbalance at ss_cold | rc | 4.79 deg | 4.63 deg |
+
+At the corner crossings on c (`signoff sim bench/crossings.toml sparam noise --samples 0`) the worst noise figure is 4.99 dB (5.22 dB with the gate adder) at ss_hot_1v62_rhigh_clow and the phase imbalance 5.16 deg at ff_cold_1v62_rhigh_clow. On the first drawing of the table above, with 2 um fingers and four R_F legs, they were 5.28 dB (5.52 dB) and 5.27 deg.
 
 ## Layout rules met
 
