@@ -423,7 +423,7 @@ On the capacitance extraction the noise figure peaked at 5 GHz, 0.31 dB above it
 M2's and M3's shares grow with frequency because each reaches the outputs through the admittance at d1 against gm2 (the balancer forces the two output currents equal), and M1's share at 5 GHz grows with the capacitance at g1. Copies of the extracted netlist with the MIMs resized (their drawn bottom plates left as they were) moved the noise figure by 0.03 dB or less for C_in from 4 to 10 pF, and by up to 0.07 dB for C_B from 1.2 to 2.4 pF, where a larger C_B raises the amplitude imbalance (0.289 to 0.323 dB at 2 pF). On the drawing with both kept changes below, removing one capacitance at a time from such a copy gave 0.11 dB at 5 GHz for the 57 fF from d1 to vss and 0.10 dB for the 52 fF from g2 to vss.
 
 Two changes were kept (doc/attempts, nf_mismatch_1.md and nf_mismatch_2.md):
-- M1 and M2 are 210 fingers of 1.8 um, not 2 um, and the M1 replica in the mirrors follows with 31 fingers of 1.8 um, so the branch current stays. At the same current the smaller devices carry less gate and drain capacitance, which lowers the 5 GHz end and raises the 3 GHz end until the two meet. 189 fingers of 2 um did as well on copies of the extraction, but took M1's drawn gate resistance to 1.025 ohm, over the gate_resistance row; the shorter fingers lower it to 0.936 ohm.
+- M1 and M2 are 210 fingers of 1.8 um, not 2 um, and the M1 replica in the mirrors follows with 31 fingers of 1.8 um, so the branch current stays. At the same current the smaller devices carry less gate and drain capacitance, which lowers the 5 GHz end and raises the 3 GHz end until the two meet. 189 fingers of 2 um did as well on copies of the extraction, but seven rows of 27 would take M1's gate resistance, as `layout/lna_core.py` counts it, to 1.025 ohm, over the gate_resistance row; the shorter fingers lower it to 0.936 ohm.
 - R_F is five legs (20.3 ohm), not four. It lowers both band edges and costs S11.
 
 A third change, six R_F legs with R_D legs of 6.0 um (103 ohm), was meant to buy back S11 at the same noise figure. On the drawn core it gave back 0.01 dB of noise figure and won only 0.02 dB in the worst S11 sample, so it was not kept (nf_mismatch_3.md).

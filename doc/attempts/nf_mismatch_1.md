@@ -2,7 +2,7 @@
 
 M1 and M2 were 210 fingers of 2 um (420 um each). They are now 210 fingers of 1.8 um (378 um each), in `circuit/cs_stages.sp` and in the drawing (`CS_FINGER` in `layout/lna_core.py`, which shortens each of the seven rows). The M1 replica in `circuit/mirrors.sp` copies M1's fingers, so it went from 31 fingers of 2 um to 31 fingers of 1.8 um in the schematic and the drawing. The ratio of 210 to 31 fingers is unchanged, so the branch current is the same.
 
-On the capacitance extraction the noise figure at ss_hot peaked at 5 GHz (5.23 dB, against 4.92 dB at 3 GHz). At 5 GHz, M2's and M3's shares (0.66 and 0.34 of F - 1) reach the output through the capacitance at d1 against gm2, and M1's share rises with the capacitance at g1. At the same current, a narrower M1 and M2 has less gate and drain capacitance. A scratch sweep on copies of the extracted netlist, with the finger count or width of M1, M2 and the replica changed together, put the balance of 3 and 5 GHz near 378 um. 189 fingers of 2 um gave the same noise figure as 210 of 1.8 um, but that raises M1's drawn gate resistance to 1.025 ohm, over the 1 ohm of the gate_resistance row. Narrower fingers lower it instead (0.963 to 0.936 ohm).
+On the capacitance extraction the noise figure at ss_hot peaked at 5 GHz (5.23 dB, against 4.92 dB at 3 GHz). At 5 GHz, M2's and M3's shares (0.66 and 0.34 of F - 1) reach the output through the capacitance at d1 against gm2, and M1's share rises with the capacitance at g1. At the same current, a narrower M1 and M2 has less gate and drain capacitance. A scratch sweep on copies of the extracted netlist, with the finger count or width of M1, M2 and the replica changed together, put the balance of 3 and 5 GHz near 378 um. 189 fingers of 2 um gave the same noise figure as 210 of 1.8 um, but seven rows of 27 would raise M1's gate resistance, as `layout/lna_core.py` counts it, to 1.025 ohm, over the 1 ohm of the gate_resistance row. Narrower fingers lower it instead (0.963 to 0.936 ohm).
 
 On the schematic the noise figure got worse. The schematic carries no wiring capacitance, so its peak is at 3 GHz, where a narrower M1 costs noise.
 
