@@ -289,19 +289,22 @@ def _rf_column(d, x, y, n, w=5.73, l=0.51):
     return heads
 
 
+# M1's and M2's finger width (cs_stages), which the replica in the mirrors copies
+CS_FINGER = 1.8
+
 # M1's and M2's gate-bus contacts in groups of four (a cut in five left out): the bus's met1
 # and li still join every group, and each finger end stays within 0.6 um of a licon
 GATE_GROUP = 4
 
 
 def _rf_cs(d, x0, y0, nrow, nf, inner):
-    """M1 or M2: nrow rows of nf 2 um fingers (L 0.15) sharing gate buses, from the lower left
+    """M1 or M2: nrow rows of nf fingers of CS_FINGER (L 0.15) sharing gate buses, from the lower left
     (x0, y0) of the first diffusion. The buses are fed from the inner end only (inner = 1: right,
     -1: left) by a 2.5 um met1-met4 feeder the height of the array, so no gate metal runs over the
     device. P-tap strips 1 um below and above the array tie the substrate (latch-up: every row
     within 15 um). Returns the diffusion's right edge, the rows and the buses."""
     ext = (0.3, 2.8) if inner > 0 else (2.8, 0.3)
-    xr, ytop, rows, buses = _rf_rows(d, x0, y0, nrow, nf, ext=ext, group=GATE_GROUP)
+    xr, ytop, rows, buses = _rf_rows(d, x0, y0, nrow, nf, w=CS_FINGER, ext=ext, group=GATE_GROUP)
     yb, yt = buses[0][0], buses[-1][1]
     fx = xr + 0.3 if inner > 0 else x0 - 2.8
     d.stack(fx, yb, fx + 2.5, yt, "met1", "met4")
@@ -350,7 +353,7 @@ def _rf_gate_ohm(nrow, nf, feed, route):
     span = nf * 0.44 - 0.29
     nl = len(_cut_row(0.08, span - 0.08, 0.17, 0.17, GATE_GROUP))
     nm = len(_cut_row(0.03, span - 0.03, 0.17, 0.19, GATE_GROUP))
-    fingers = 48.2 * 2.0 / (12 * 0.15) / (nrow * nf)
+    fingers = 48.2 * CS_FINGER / (12 * 0.15) / (nrow * nf)
     row = lambda dy: 152 / nl + 9.3 / nm + 48.2 * dy / span
     bus = 1 / (1 / row(0.165) + 1 / row(0.505)) + 0.125 * (span / 3 + 0.59) / 0.59
     cuts = lambda size, space, side, end: (ncut(2.5 - 2 * side, size, space)
@@ -401,27 +404,35 @@ def draw_rf(d):
     d.box("met5", 111.1, yin, 117.9, H)
     ports["rfin"] = ("met5", d.box("met5", 109.5, H - 4.0, 113.5, H))
 
-    # R_F: four legs in one column, each with its own two heads, so the drawn value is the four
+    # R_F: five legs in one column, each with its own two heads, so the drawn value is the five
     # legs' model value (shared heads would add about 10 ohm of contact); fb / g1 g1 / fb fb / g1 g1 /
-    # fb from the bottom, with one npc, rpm and psdm box over the column. Each g1 pair goes on met4
-    # into C_in's top plate, the fb heads join on met2 to the left and up the left edge on met5 to
-    # the fb pin
-    xf, yf, gap = 24.8, 43.88, 0.5
+    # fb fb / g1 from the bottom, with one npc, rpm and psdm box over the column. Each g1 head or
+    # pair goes on met4 into C_in's top plate, the fb heads join on met2 to the left and up the
+    # left edge on met5 to the fb pin. The column starts 1 um lower than for four legs, so that
+    # the top leg's psdm keeps clear of the tap below M1
+    nrf = 5
+    xf, yf, gap = 24.8, 42.88, 0.5
     pitch = 0.51 + 4.16 + gap
     heads = []
-    for k in range(4):
+    for k in range(nrf):
         heads += d.res(xf, yf + k * pitch, 5.73, 0.51)
-    y1, y2 = yf - 2.08, yf + 3 * pitch + 0.51 + 2.08
+    y1, y2 = yf - 2.08, yf + (nrf - 1) * pitch + 0.51 + 2.08
     d.box("npc", xf - 0.095, y1 - 0.095, xf + 5.825, y2 + 0.095)
     for layer in ("rpm", "psdm"):
         d.box(layer, xf - 0.2, y1 - 0.2, xf + 5.93, y2 + 0.2)
-    fbh = [heads[0], (heads[3][0], heads[3][1], heads[4][2], heads[4][3]), heads[7]]
-    for a, b in ((heads[1], heads[2]), (heads[5], heads[6])):
-        d.box("met1", a[0], a[1], b[2], b[3])
-        d.stack(27.5, a[1], 30.5, b[3], "met1", "met4")
-        d.box("met4", 27.5, a[1], cin[0] + 1.0, b[3])
-    d.box("met1", heads[3][0], heads[3][1], heads[4][2], heads[4][3])
+    # leg k runs fb to g1 upward when k is even, so the heads of legs k and k + 1 meet on g1 when
+    # k is even and on fb when k is odd
+    pairs = [(heads[2 * k + 1][0], heads[2 * k + 1][1], heads[2 * k + 2][2], heads[2 * k + 2][3])
+             for k in range(nrf - 1)]
+    last = heads[-1]
+    g1h = pairs[0::2] + ([last] if nrf % 2 else [])
+    fbh = [heads[0]] + pairs[1::2] + ([] if nrf % 2 else [last])
+    for hd in g1h:
+        d.box("met1", *hd)
+        d.stack(27.5, hd[1], 30.5, hd[3], "met1", "met4")
+        d.box("met4", 27.5, hd[1], cin[0] + 1.0, hd[3])
     for hd in fbh:
+        d.box("met1", *hd)
         d.stack(24.82, hd[1], 26.5, hd[3], "met1", "met2")
     d.box("met2", 24.82, y1, 26.5, y2)
     yfb = (fbh[1][1] + fbh[1][3]) / 2
@@ -707,7 +718,7 @@ def draw_mirrors(d):
     A = d.mos(xa + 1.4, ytc - 8, 8, 1, 1)
     B = d.mos(xb + 1.4, ytc - 6, 6, 1, 1)
     C = d.mos(xc + 1.4, ytc - 3, 3, 0.15, 3, lvt=True)
-    R = d.mos(65.66, ytc - 2, 2, 0.15, 31)
+    R = d.mos(65.66, ytc - CS_FINGER, CS_FINGER, 0.15, 31)
     d.box("met1", xa + 0.3, 4.0, A["s"][0][2], 4.6)  # sink1 = A's source and well
     d.box("met1", xb + 0.3, 6.0, B["s"][0][2], 6.6)  # level = B's source and well
     d.box("met1", xc + 0.3, 10.7, C["s"][0][2], 11.1)  # tail = C's source and well
