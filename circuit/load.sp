@@ -15,14 +15,12 @@ xrdp3 outp tapp vss sky130_fd_pr__res_high_po_5p73 l=6.5
 xrdp4 outp tapp vss sky130_fd_pr__res_high_po_5p73 l=6.5
 
 * R_F
-* 20.3 ohm in five legs, small against the secondary's reactance, so the secondary
+* 25.4 ohm in four legs, small against the secondary's reactance, so the secondary
 * returns a current close to M/L2 times the primary current; 0.51 um is the shortest body Magic's rules pass
-* The fifth leg lowers the noise figure at 3 and 5 GHz on the extraction, for some of the S11 margin.
 xrf1 fb g1 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 xrf2 fb g1 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 xrf3 fb g1 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 xrf4 fb g1 vss sky130_fd_pr__res_high_po_5p73 l=0.51
-xrf5 fb g1 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 
 * C_O, 15 fF across the outn side's R_D: it delays outn by the few degrees that outp lags at every
 * corner, most at fast, cold, low supply with resistors high; across R_D rather than to vss, which

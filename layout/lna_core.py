@@ -404,35 +404,27 @@ def draw_rf(d):
     d.box("met5", 111.1, yin, 117.9, H)
     ports["rfin"] = ("met5", d.box("met5", 109.5, H - 4.0, 113.5, H))
 
-    # R_F: five legs in one column, each with its own two heads, so the drawn value is the five
+    # R_F: four legs in one column, each with its own two heads, so the drawn value is the four
     # legs' model value (shared heads would add about 10 ohm of contact); fb / g1 g1 / fb fb / g1 g1 /
-    # fb fb / g1 from the bottom, with one npc, rpm and psdm box over the column. Each g1 head or
-    # pair goes on met4 into C_in's top plate, the fb heads join on met2 to the left and up the
-    # left edge on met5 to the fb pin. The column starts 1 um lower than for four legs, so that
-    # the top leg's psdm keeps clear of the tap below M1
-    nrf = 5
-    xf, yf, gap = 24.8, 42.88, 0.5
+    # fb from the bottom, with one npc, rpm and psdm box over the column. Each g1 pair goes on met4
+    # into C_in's top plate, the fb heads join on met2 to the left and up the left edge on met5 to
+    # the fb pin
+    xf, yf, gap = 24.8, 43.88, 0.5
     pitch = 0.51 + 4.16 + gap
     heads = []
-    for k in range(nrf):
+    for k in range(4):
         heads += d.res(xf, yf + k * pitch, 5.73, 0.51)
-    y1, y2 = yf - 2.08, yf + (nrf - 1) * pitch + 0.51 + 2.08
+    y1, y2 = yf - 2.08, yf + 3 * pitch + 0.51 + 2.08
     d.box("npc", xf - 0.095, y1 - 0.095, xf + 5.825, y2 + 0.095)
     for layer in ("rpm", "psdm"):
         d.box(layer, xf - 0.2, y1 - 0.2, xf + 5.93, y2 + 0.2)
-    # leg k runs fb to g1 upward when k is even, so the heads of legs k and k + 1 meet on g1 when
-    # k is even and on fb when k is odd
-    pairs = [(heads[2 * k + 1][0], heads[2 * k + 1][1], heads[2 * k + 2][2], heads[2 * k + 2][3])
-             for k in range(nrf - 1)]
-    last = heads[-1]
-    g1h = pairs[0::2] + ([last] if nrf % 2 else [])
-    fbh = [heads[0]] + pairs[1::2] + ([] if nrf % 2 else [last])
-    for hd in g1h:
-        d.box("met1", *hd)
-        d.stack(27.5, hd[1], 30.5, hd[3], "met1", "met4")
-        d.box("met4", 27.5, hd[1], cin[0] + 1.0, hd[3])
+    fbh = [heads[0], (heads[3][0], heads[3][1], heads[4][2], heads[4][3]), heads[7]]
+    for a, b in ((heads[1], heads[2]), (heads[5], heads[6])):
+        d.box("met1", a[0], a[1], b[2], b[3])
+        d.stack(27.5, a[1], 30.5, b[3], "met1", "met4")
+        d.box("met4", 27.5, a[1], cin[0] + 1.0, b[3])
+    d.box("met1", heads[3][0], heads[3][1], heads[4][2], heads[4][3])
     for hd in fbh:
-        d.box("met1", *hd)
         d.stack(24.82, hd[1], 26.5, hd[3], "met1", "met2")
     d.box("met2", 24.82, y1, 26.5, y2)
     yfb = (fbh[1][1] + fbh[1][3]) / 2

@@ -1,4 +1,4 @@
-# Noise figure at ss_hot, attempt 2: R_F in five legs
+# Noise figure at ss_hot, attempt 2: R_F in five legs (not kept)
 
 This attempt starts from attempt 1 (M1 and M2 in 1.8 um fingers). R_F was four legs of 5.73 um by 0.51 um (25.4 ohm). It is now five such legs (20.3 ohm), in `circuit/load.sp` and in the drawing. The column of legs in `layout/lna_core.py` holds a fifth leg at its top, and the column starts 1 um lower so that the top leg's psdm keeps clear of the p-tap below M1.
 
@@ -49,4 +49,4 @@ On rc, after: amplitude imbalance 0.339, 0.326, 0.484, 0.269 and 0.413 dB and ph
 
 The supply current does not change (7.594 mA at tt on c), and the power at tt stays 13.672 mW (tran, c).
 
-Every row held, so the change is kept. It spends S11 margin: the worst of the 30 samples at ss_hot is now 0.26 dB inside the -7 dB limit, against 0.70 dB after attempt 1.
+Every row held, but the change spends S11 margin: the worst of the 30 samples at ss_hot is 0.26 dB inside the -7 dB limit, against 0.70 dB after attempt 1. Verdict: not kept. With the outn offset capacitor of the crossings-phase attempt 1 and the wiring attempts merged, the five legs gave -7.66 dB nominal and -7.34 dB at worst of 30 samples at ss_hot on the capacitance extraction (`signoff sim signoff/frost-balun.toml sparam --corner ss_hot --samples 30 -j 3`), and on the schematic S11 stood at -7.19 dB; 0.07 dB of noise figure was not worth that, since attempt 1 alone meets nf_mismatch. R_F is four legs again.
