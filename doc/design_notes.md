@@ -79,7 +79,7 @@ In weak inversion the reference's gm is ln K over R_S, still a constant-gm bias,
 
 Every figure is schematic, from `signoff sim signoff/frost-balun.toml` unless another file is named. Note that 10 of the 100 samples at tt draw more than 14 mW from the supply (operating point current times 1.8 V), against the 13.70 mW of the nominal schematic, which the specification's power row judges. The replica still sets most of the spread: a copy with the replica twice as large (and twice the current) gave 1.44%, so the replica's share is about 1.7% and everything else about 0.8%. The replica must stay at L 0.15 um to track M1 over the corners, so a larger one costs current, and 13.70 mW leaves no room for it.
 
-The reference's current is 66.2 uA at tt, 46.8 uA at ss_cold, 65.1 uA at ss_hot and 90.3 uA at ff_hot, and the branch current 3.50, 2.42, 3.36 and 4.96 mA (`operating` bench). Compared with the first landing the branch current at ss_hot rose from 3.30 mA, which helps the noise figure there, and at ss_cold it fell from 2.44 mA, where the noise figure (3.65 dB) and gain are far from their limits. The power at ff_hot is 21.3 mW, which the specification does not bound.
+The reference's current is 66.2 uA at tt, 46.8 uA at ss_cold, 65.1 uA at ss_hot and 90.3 uA at ff_hot, and the branch current 3.50, 2.42, 3.36 and 4.96 mA (`operating` bench). Compared with the first landing the branch current at ss_hot rose from 3.30 mA, which helps the noise figure there, and at ss_cold it fell from 2.44 mA, where the noise figure (3.65 dB) and gain are far from their limits. The power at ff_hot was 21.3 mW then; it is 21.38 mW on the capacitance extraction of the present drawing (`signoff run signoff/frost-balun.toml`, tran at ff_hot), which the specification does not bound.
 
 Failures met on the way, each from copies of the schematic under `signoff sim`:
 - The vb3 source PMOS left saturation at ss, 1.62 V, 85 C with low resistors. The first cut's current went as 1/(mu R_S^2), so the foot drop rose about 25% there while Vgs of M3 rose with 4.9 mA of branch current. The weak-inversion reference and the resistor-drop shift fixed it.
@@ -404,6 +404,21 @@ The tap buses were a near bus for all tapn legs and a far one for all tapp legs,
 
 Above M3 and above M4 the drawing keeps room for a second row of 20 fingers of 3 um in the same isolated p-well (the twins of a later gain step share M3's or M4's source, so they can share its well and body tie): 5 um above each ring, across the ring's width, free on every layer below met4. An 8 um met3 way runs from that room up beside the R_D row and across to the near tap bus of the same side (tapn for M3, tapp for M4). `layout/lna_core.py` stops with a message if anything is drawn in the room or the way. outn's and outp's met4 risers pass over the room; the twins' drains would run under them on met3. The twins' own C_C is not provided for; the gain step plans one per device, which needs room beside C_C3 and C_C4.
 
+## Wiring attempts on the rc extraction
+
+Three changes to the drawn wiring, each kept (doc/attempts, nf_rc_wiring_1.md to nf_rc_wiring_3.md; each records its commands and figures on both views):
+1. M3's and M4's source strips (d1 and d2) have their mcons and met1 along the strip, except under the drains' strap, where before one mcon under the sources' strap took the whole strip's current through li. d1 from M1's drains to M3's sources fell from 9.33 to 6.41 ohm in Magic's network. The drain-source metal capacitance rose by 0.36 fF (1.34 fF with the met1 under the drains' strap too, which was not kept).
+2. rfin rises to met5 through six via4 cuts, not one, and the vss columns below R_F are wider (8 to 29 um, mirrored): rfin from 1.29 to 0.91 ohm, M1's sources to the pin from 0.997 to 0.933 ohm.
+3. rfin crosses to C_in near the plate's upper corner, so its met5 run down the block's edge is 13.6 um shorter, at 6.8 um wide: 0.78 ohm, with 2.2 fF less capacitance.
+
+Together they took the noise figure at ss_hot on rc from 6.03 to 5.93 dB, the amplitude imbalance there from 0.494 to 0.458 dB, and raised the phase imbalance at ss_cold from 4.61 to 4.79 deg (`signoff sim signoff/lna_rc.toml noise --corner ss_hot --samples 0` and `sparam`). The c view moved by at most 0.02 dB of S11. With less resistance in M1's and M2's drains and sources, the rc supply current at tt rose from 7.675 to 7.754 mA, against the supply_current row's 7.76 mA: the replica's own wiring now drops more than the RF branches' does, so further cuts in vss, d1 or d2 need the replica's wiring cut alike. Shorting one net at a time in copies of the rc netlist (on the drawing after the second change) gave at ss_hot: vss 0.34 dB, g1 0.19 dB, rfin 0.10 dB, d1 and d2 0.07 dB, g3 and g4 0.05 dB. About 0.6 ohm of vss's 0.94 ohm is M1's and M2's source strips, mostly their licons, which cannot be widened without more capacitance on g1. Applying the first change to M1's and M2's strips too (a scratch try) gained 0.016 dB on rc and cost 0.025 dB on c, and was not kept.
+
+## Phase centred for the cold crossings
+
+At every corner and crossing outp lags outn, most at 5 GHz, and the lag was largest at fast, cold, low supply with resistors high and MIMs low: 6.17 deg on rc and 5.26 deg on c at ff_cold_1v62_rhigh_clow (`signoff sim bench/crossings_rc.toml sparam --corner ff_cold_1v62_rhigh_clow --samples 0`, and `bench/crossings.toml` for c). Two attempts (doc/attempts, crossings_phase_1.md and crossings_phase_2.md):
+1. Kept. C_O, a 2.6 um square MIM (15 fF at tt) from outn to tapn across the outn side's R_D, delays outn; across R_D rather than to vss it leaves the tap current and S11 alone (to vss, 12 fF cost 0.27 dB of S11 at ss_hot on c in a scratch copy). C_C4 went from 22.2 to 18.8 um square (its met3 plate kept at C_C3's size), which takes back the amplitude imbalance that C_O adds, evenly over the band. The phase at that crossing fell to 4.45 deg on rc and 3.69 deg on c, and over 30 samples there (`--samples 30 -j 2`) read 4.21 to 4.90 deg on rc. The model bench (`frost_balun/modelbench.py`) had taken C_O for one of R_D's legs, which join the same nets, and stopped; it now tells them apart by kind, and the nodal model carries C_O. The cost: on c the amplitude imbalance at that crossing rose from 0.18 to 0.46 dB at 3 GHz, and 5 of 30 samples there read above 0.5 dB; no row judges sampled amplitude at a crossing, and it stands in `signoff/pending` (crossings_amplitude).
+2. Not kept. R_S of the reference in n-diffusion (res_generic_nd), whose value spreads less over the resistor corners, kept iref up at the resistors-high corners: 4.12 deg on rc at that crossing. The kit gives that resistor a bare model with no mismatch term, so every sampled row would lose the spread of the resistor that sets iref.
+
 ## Noise margin on the drawn core
 
 The nf_mismatch row judges the noise figure with the drawn gate's cost in each of 30 samples at ss_hot. On the drawing of "The tap buses and room for the gain step" it read 5.62 dB at worst, with 14 of the 30 samples over 5.5 dB, from a nominal 5.47 dB (5.23 dB before the gate adder), so about 0.3 dB had to be found in the circuit. The power row leaves no room for more current.
@@ -422,9 +437,9 @@ On the capacitance extraction the noise figure peaked at 5 GHz, 0.31 dB above it
 
 M2's and M3's shares grow with frequency because each reaches the outputs through the admittance at d1 against gm2 (the balancer forces the two output currents equal), and M1's share at 5 GHz grows with the capacitance at g1. Copies of the extracted netlist with the MIMs resized (their drawn bottom plates left as they were) moved the noise figure by 0.03 dB or less for C_in from 4 to 10 pF, and by up to 0.07 dB for C_B from 1.2 to 2.4 pF, where a larger C_B raises the amplitude imbalance (0.289 to 0.323 dB at 2 pF). On the drawing with both kept changes below, removing one capacitance at a time from such a copy gave 0.11 dB at 5 GHz for the 57 fF from d1 to vss and 0.10 dB for the 52 fF from g2 to vss.
 
-Two changes were kept (doc/attempts, nf_mismatch_1.md and nf_mismatch_2.md):
+Two changes were made (doc/attempts, nf_mismatch_1.md and nf_mismatch_2.md); the first is kept, and the second was taken back once the other changes of this section's time had been merged (below):
 - M1 and M2 are 210 fingers of 1.8 um, not 2 um, and the M1 replica in the mirrors follows with 31 fingers of 1.8 um, so the branch current stays. At the same current the smaller devices carry less gate and drain capacitance, which lowers the 5 GHz end and raises the 3 GHz end until the two meet. 189 fingers of 2 um did as well on copies of the extraction, but seven rows of 27 would take M1's gate resistance, as `layout/lna_core.py` counts it, to 1.025 ohm, over the gate_resistance row; the shorter fingers lower it to 0.936 ohm.
-- R_F is five legs (20.3 ohm), not four. It lowers both band edges and costs S11.
+- R_F of five legs (20.3 ohm), not four. It lowered both band edges and cost S11.
 
 A third change, six R_F legs with R_D legs of 6.0 um (103 ohm), was meant to buy back S11 at the same noise figure. On the drawn core it gave back 0.01 dB of noise figure and won only 0.02 dB in the worst S11 sample, so it was not kept (nf_mismatch_3.md).
 
@@ -458,6 +473,29 @@ The table above was taken on the drawing before rfin crossed to C_in near the pl
 | phase imbalance at ss_cold | rc | 4.79 deg | 4.63 deg |
 
 At the corner crossings on c (`signoff sim bench/crossings.toml sparam noise --samples 0`) the worst noise figure is 4.99 dB (5.22 dB with the gate adder) at ss_hot_1v62_rhigh_clow and the phase imbalance 5.16 deg at ff_cold_1v62_rhigh_clow. On the first drawing of the table above, with 2 um fingers and four R_F legs, they were 5.28 dB (5.52 dB) and 5.27 deg.
+
+R_F went back to four legs. With the outn offset capacitor of the next section and the wiring changes of "Wiring attempts on the rc extraction" merged, the five legs left S11 at ss_hot at -7.66 dB nominal and -7.34 dB at worst of 30 samples on c (`signoff sim signoff/frost-balun.toml sparam --corner ss_hot --samples 30 -j 3`), -7.19 dB on the schematic, for 0.07 dB of noise figure that the nf_mismatch row no longer needs. The figures of the drawing as it now stands are in "The drawing after the noise, phase and wiring changes".
+
+## The drawing after the noise, phase and wiring changes
+
+The drawing as it now stands: the grouped gate-bus contacts, the three wiring changes, C_O with the smaller C_C4, M1 and M2 in 1.8 um fingers with the replica to match, and R_F of four legs. Nominal at the five corners, from the whole runs `signoff run -j 3 signoff/frost-balun.toml` (c) and `signoff run -j 3 signoff/lna_rc.toml` (rc); the gate adder is 0.13 dB an ohm of M1's and M2's hand-counted gate (0.936 and 0.837 ohm), added on c only, since the rc netlist carries the gate:
+
+| corner | view | supply current | gain, least | S11, largest | amplitude | phase | mu | NF, largest | NF with gate adder |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | rc | 7.75 mA | 20.07 dB | -10.30 dB | 0.16 dB | 1.87 deg | 1.71 | 4.39 dB | none |
+| ss_cold | rc | 5.34 mA | 19.74 dB | -8.80 dB | 0.21 dB | 1.90 deg | 1.69 | 4.28 dB | none |
+| ss_hot | rc | 7.42 mA | 20.44 dB | -8.42 dB | 0.40 dB | 1.45 deg | 1.64 | 5.57 dB | none |
+| ff_cold | rc | 8.21 mA | 19.55 dB | -12.56 dB | 0.21 dB | 2.66 deg | 1.80 | 3.21 dB | none |
+| ff_hot | rc | 11.02 mA | 20.04 dB | -11.92 dB | 0.19 dB | 2.21 deg | 1.73 | 4.39 dB | none |
+| tt | c | 7.59 mA | 20.33 dB | -10.41 dB | 0.27 dB | 0.91 deg | 1.55 | 3.92 dB | 4.15 dB |
+| ss_cold | c | 5.24 mA | 20.05 dB | -8.52 dB | 0.28 dB | 0.34 deg | 1.56 | 3.72 dB | 3.95 dB |
+| ss_hot | c | 7.28 mA | 20.78 dB | -8.13 dB | 0.25 dB | 0.29 deg | 1.50 | 4.99 dB | 5.22 dB |
+| ff_cold | c | 8.08 mA | 19.81 dB | -12.74 dB | 0.35 dB | 2.05 deg | 1.58 | 2.76 dB | 2.99 dB |
+| ff_hot | c | 10.80 mA | 20.28 dB | -12.08 dB | 0.20 dB | 1.67 deg | 1.54 | 3.88 dB | 4.11 dB |
+
+Over 30 samples at ss_hot on c the noise figure with the gate adder reads 5.38 dB at worst (nf_mismatch, 5.5 dB) and S11 -7.77 dB (s11_mismatch); on rc the noise figure reads 5.50 to 5.74 dB. The power at tt is 13.67 mW and the supply-current spread 2.59% over 100 samples at tt, on c. `signoff run -j 2 signoff/lna_gatefix.toml` (each of M1's and M2's fingers a twelfth of its resistance) gives 5.51 dB at ss_hot.
+
+Every specification row and project row holds on c except the supply-current spread (out of reach, three records). On rc every RF row holds at the five corners except the noise figure at ss_hot, 5.57 dB against 5.5, with the three wiring attempts recorded. The rc supply current at tt, 7.746 mA, is 2.00% above the c figure of 7.594 mA, inside the supply_current row's fixed band of 7.46 to 7.76 mA but with no margin left against 2%: the M1 replica's own source wiring now drops a little more than M1's and M2's, whose drains and return were cut (see "Wiring attempts on the rc extraction").
 
 ## Layout rules met
 
@@ -524,7 +562,7 @@ Three other slips were tried the same way at ss_hot and were not taken. One R_D 
 
 A lone res_high_po gives exactly the noise of an ideal resistor of the same value in `.noise` at every corner (`resnoise` bench, noise_ratio 1.000), so the kit's poly resistors make their thermal noise and the noise figures can be trusted on that count.
 
-The sparam deck sees the outputs through 10 nF bench capacitors, because a port keeps its 50 ohm at DC. Its operating point gives outp at 1.4586 V and 1.044 V across M4 at tt, equal to the tran deck's operating point (`signoff sim ... sparam --corner tt` and `tran --corner tt`).
+The sparam deck sees the outputs through 10 nF bench capacitors, because a port keeps its 50 ohm at DC. Its operating point gives outp at 1.4081 V and 0.944 V across M4 at tt, equal to the tran deck's operating point (the sparam and tran runs at tt of `signoff run signoff/frost-balun.toml`, capacitance extraction of the drawing in "The drawing after the noise, phase and wiring changes"; 1.4586 V and 1.044 V on the schematic of the first landing).
 
 The tran deck first failed to measure power, because the supply node was not saved for the transient. It now saves it.
 
