@@ -81,7 +81,7 @@ The plan of frost-balun was reviewed before design work, and a second set of cas
      - Mismatch of the small bias replicas breaks noise figure, S11 and power: 30 samples at ss_hot give a noise figure up to 5.88 dB and S11 up to -6.88 dB, and the supply current has a sigma of 10.98% at tt over 100 samples.
      - high
      - Reference in weak inversion with L 8 um devices, mirror pairs at L 8 um, and an M1 replica of 31 of M1's 210 fingers at about 517 uA; the vb3 branch is merged into the replica branch to pay for it. Sigma over mean 1.86%, 13.70 mW at tt.
-     - supply_current_spread (100 samples at tt; met on the schematic, 2.76% on the extracted core, out of reach with three recorded attempts), nf_mismatch and s11_mismatch (30 samples at ss_hot, on both extractions); power row
+     - supply_current_spread (100 samples at tt; met on the schematic, 2.59% on the capacitance extraction of the present drawing, out of reach with three recorded attempts), nf_mismatch and s11_mismatch (30 samples at ss_hot, on both extractions); power row
    * - D2
      - The vb3 source PMOS leaves saturation at ss, 1.62 V, 85 C with low resistors: 0.155 V against 0.2 V.
      - medium
@@ -90,7 +90,7 @@ The plan of frost-balun was reviewed before design work, and a second set of cas
    * - D3
      - The drawn gate route can spend the whole noise margin, which a capacitance-only extraction cannot see; 5.23 dB at ss_hot left 0.27 dB.
      - medium
-     - C_in 6 pF, C_B 1.6 pF, M1 and M2 of 210 fingers, R_D 110 ohm: 4.87 dB at ss_hot on the nominal schematic. Drawn: the script computes M1's whole gate resistance (0.898 ohm) and M2's (0.795 ohm) from the drawn geometry with the kit's sheet and contact resistances, and the cost of 0.13 dB per ohm is added to the extracted core's noise figure: 5.33 dB at ss_hot.
+     - C_in 6 pF, C_B 1.6 pF, M1 and M2 of 210 fingers, R_D 110 ohm: 4.87 dB at ss_hot on the nominal schematic. Drawn: the script computes M1's whole gate resistance (0.936 ohm in 1.8 um fingers with grouped bus contacts) and M2's (0.837 ohm) from the drawn geometry with the kit's sheet and contact resistances, and the cost of 0.13 dB per ohm is added to the capacitance extraction's noise figure: 5.22 dB at ss_hot.
      - project rows nf_gate_resistance and gate_resistance on the extracted core; nf row
    * - D4
      - The kick bench's window (5 to 10 ns) sees the bias settling, not a slow common-mode tail, which grew after it at ss_cold.
@@ -110,18 +110,18 @@ The plan of frost-balun was reviewed before design work, and a second set of cas
    * - E2
      - Resistance in the drawn signal path cost about 3 dB of gain, 3 dB of noise figure and 3 deg of phase on the resistance extraction, which the capacitance extraction cannot see.
      - high
-     - The RF rows are judged on the resistance extraction too. Each net's cost was measured by shorting its extracted resistance in a copy (design notes); the vss return (E1), a 6 um rfin route and R_F's legs with their own heads took the noise figure at ss_hot from 8.26 to 7.06 dB. Most of the rest lies in Magic's lumping of the gate buses and fingers, which the drawing does not have.
-     - gain, s11, nf, nf_margin, amplitude_imbalance, phase_imbalance and stability rows in ``signoff/lna_rc.toml`` at the five corners; the noise and imbalance rows are pending there
+     - The RF rows are judged on the resistance extraction too. Each net's cost was measured by shorting its extracted resistance in a copy (design notes); the vss return (E1), a 6 um rfin route and R_F's legs with their own heads took the noise figure at ss_hot from 8.26 to 7.06 dB. M1's and M2's gate-bus contacts drawn in groups, so that Magic no longer lumps each bus at one node, took it to 6.03 dB and brought both imbalances inside their limits; three wiring attempts (M3's and M4's source strips, rfin's via4 and route, wider vss columns) and the 1.8 um fingers of E4 to 5.57 dB, against 5.5 (design notes, "The drawing after the noise, phase and wiring changes").
+     - gain, s11, nf, nf_margin, amplitude_imbalance, phase_imbalance and stability rows in ``signoff/lna_rc.toml`` at the five corners; nf, nf_margin and nf_mismatch are pending there, with three recorded attempts (``doc/attempts/nf_rc_wiring_*.md``)
    * - E3
      - Phase imbalance reached 5.23 deg at ff, 1.62 V, -40 C with resistors high and MIMs low.
      - high
-     - Crossings with resistors and MIMs apart are in the list; the phase at the cold, high-resistance end is not yet centred.
-     - ``make crossings`` (sparam on the resistance extraction); pending
+     - Crossings with resistors and MIMs apart are in the list. C_O, 15 fF across the outn side's R_D, delays outn, and a smaller C_C4 holds the amplitude: 4.45 deg on rc at that crossing (was 6.17), 3.58 deg on c. The amplitude on c there rose to 0.46 dB at 3 GHz, with some samples above 0.5 dB (pending, crossings_amplitude).
+     - ``make crossings`` (sparam on the resistance extraction) and the 30 samples at ff_cold_1v62_rhigh_clow, outside CI (design notes, crossing table)
    * - E4
      - The noise margin was spent once the rows judged apart were combined: the worst of 30 samples at ss_hot plus the drawn gate's cost gave 5.49 dB.
      - medium
-     - The sampled row at ss_hot judges the noise figure with the drawn gate's cost on the capacitance extraction, and the resistance extraction's own netlist, which carries the gate, on every sample.
-     - nf_mismatch rows of both configurations
+     - The sampled row at ss_hot judges the noise figure with the drawn gate's cost on the capacitance extraction, and the resistance extraction's own netlist, which carries the gate, on every sample. On rc nothing is added: Magic's netlist carries the buses, their contacts and the fingers' poly (each finger at a quarter of its resistance, more than the twelfth it has, so nothing is missing). M1 and M2 in 1.8 um fingers regained 0.23 dB at ss_hot: 5.38 dB at worst of 30 samples on c with the gate's cost.
+     - nf_mismatch rows of both configurations; the rc row is pending (5.74 dB)
    * - E5
      - A quarter of the typical samples draw more than 14 mW.
      - medium
