@@ -19,35 +19,38 @@ L_g and the transformer are off the core, as lumped coils with Q = 10 at 4 GHz, 
 
 ## Results
 
-The core is drawn (`layout/lna_core.py`). Every row is judged on its capacitance extraction (c) by `signoff run signoff/frost-balun.toml`, and the RF rows again on its resistance-and-capacitance extraction (rc) by `signoff run signoff/lna_rc.toml`, each with the reference from its schematic, the coils of `bench/fixture.sp` and the mixer load on both outputs. The table below gives the c figures of the drawing before its vss return was redrawn (view "extracted" is c). The present drawing's figures at the five corners on both views are in the design notes ("Resistance of the signal path on the rc extraction"), and the datasheet gives every row of the last whole run on both views. On rc the drawing does not yet meet the noise figure (7.10 dB at ss_hot), the amplitude imbalance (0.61 dB at ss_hot) or the phase imbalance (5.51 deg at ss_cold); gain, S11, mu and the supply current hold there. Most of the rc noise figure's excess is Magic's lumping of the gate buses: with the buses as drawn (`make gatefix`, `signoff/lna_gatefix.toml`) it is 5.94 dB at ss_hot. The noise figure at ss_hot on c is now 4.94 dB (5.17 dB with the gate cost, 5.32 dB at worst over 30 samples), with S11 at -7.51 dB (-7.23 dB at worst over 30 samples), since M1 and M2 went to 1.8 um fingers and R_F to five legs (design notes, "Noise margin on the drawn core"). `signoff/pending` lists each open row. The core's own configuration, `signoff/core.toml`, passes DRC (the KLayout deck and Magic's full rules), LVS and its gain row on rc.
+The core is drawn (`layout/lna_core.py`). Every row is judged on its capacitance extraction (c) by `signoff run signoff/frost-balun.toml`, and the RF rows again on its resistance-and-capacitance extraction (rc) by `signoff run signoff/lna_rc.toml`, each with the reference from its schematic, the coils of `bench/fixture.sp` and the mixer load on both outputs. The figures below are from whole runs of those two configurations on the present drawing (`signoff run -j 3 signoff/frost-balun.toml` and `signoff run -j 3 signoff/lna_rc.toml`); each gives the worst of the five corners, or the corner named. A dash means that the row is not judged on that view.
 
-| figure | limit | result | corner | view | bench |
+| figure | limit | c | rc | corner | bench |
 |---|---|---|---|---|---|
-| differential gain, least in 3.0 to 5.0 GHz | at least 8 dB | 20.08 dB | ff_cold | extracted | sparam |
-| S11, largest in band | at most -7 dB | -8.18 dB | ss_hot | extracted | sparam |
-| S11, worst of 30 mismatch samples | at most -7 dB | -7.80 dB | ss_hot | extracted | sparam |
-| noise figure, largest in band | at most 5.5 dB | 5.11 dB | ss_hot | extracted | noise |
-| noise figure with 0.13 dB per ohm of drawn gate resistance | at most 5.5 dB | 5.33 dB | ss_hot | extracted | noise |
-| noise figure, worst of 30 mismatch samples | at most 5.5 dB | 5.27 dB | ss_hot | extracted | noise |
-| noise figure at tt (stretch) | at most 4 dB | 3.92 dB | tt | extracted | noise |
-| M1's whole gate resistance, from the drawn geometry | at most 1 ohm | 0.898 ohm (M2 0.795 ohm) | all | drawn | noise |
-| amplitude imbalance, largest in band | at most 0.5 dB | 0.31 dB | ss_hot | extracted | sparam |
-| phase imbalance, largest in band | at most 5 deg | 3.29 deg | ff_cold | extracted | sparam |
-| phase imbalance at 4 GHz, mean plus and minus 3 sigma, 100 samples | within 6 deg | -2.71 to -2.04 deg | tt | extracted | mismatch |
-| total power | at most 14 mW | 13.70 mW | tt | extracted | tran |
-| supply current, sigma over mean of 100 samples | at most 2% | 2.76%, not met (1.86% on the schematic) | tt | extracted | operating |
-| transient gain of a 4 GHz tone | at least 8 dB | 21.43 dB at tt, 20.78 dB worst | tt, ff_cold | extracted | tran |
-| stability factor mu, 0.1 to 20 GHz | above 1 | 1.49 | ss_hot | extracted | sparam |
-| kick decay ratio (600 to 700 ns over 0 to 100 ns after the kick) | at most 0.1 | 0.020 | ss_hot | extracted | kick |
-| reference current after a 1 ms ramp over a 1 ns step | 0.95 to 1.05 | 0.988 to 1.002 | all | schematic (reference only) | startup |
-| supply current after a 1 ms ramp of the whole LNA over its operating point | 0.98 to 1.02 | 1.0001 to 1.0002 | all | extracted | biasstart |
-| vb3 200 us after a start from the dead cascode-bias loop, over its operating point | 0.98 to 1.02 | 1.000 | all | extracted | biasstart |
-| headroom across the vb3 source PMOS | at least 0.2 V | 0.257 V nominal, 0.245 V worst of 30 samples | ss_hot | extracted | operating |
-| IIP3 (stretch) | at least -10 dBm | -3.13 dBm | tt | extracted | iip3 |
-| model gain at 4 GHz less the transistors' gain | at most 1 dB | 0.44 dB | ss_hot | model and extracted | model |
-| area of the drawn core (stretch, not bound) | none | 63,875 um2 | | drawn | |
+| differential gain, least in 3.0 to 5.0 GHz | at least 8 dB | 19.81 dB | 19.55 dB | ff_cold | sparam |
+| S11, largest in band | at most -7 dB | -8.13 dB | -8.42 dB | ss_hot | sparam |
+| S11, worst of 30 mismatch samples | at most -7 dB | -7.77 dB | -8.22 dB | ss_hot | sparam |
+| noise figure, largest in band | at most 5.5 dB | 4.99 dB | 5.57 dB, not met | ss_hot | noise |
+| noise figure with 0.13 dB per ohm of drawn gate resistance (c only; the rc netlist carries the gate) | at most 5.5 dB | 5.22 dB | - | ss_hot | noise |
+| noise figure, worst of 30 mismatch samples (c with the gate's cost) | at most 5.5 dB | 5.38 dB | 5.74 dB, not met | ss_hot | noise |
+| noise figure at tt (stretch) | at most 4 dB | 3.92 dB | 4.39 dB | tt | noise |
+| M1's whole gate resistance, from the drawn geometry | at most 1 ohm | 0.936 ohm (M2 0.837 ohm), drawn | - | all | noise |
+| amplitude imbalance, largest in band | at most 0.5 dB | 0.35 dB (ff_cold) | 0.40 dB (ss_hot) | | sparam |
+| phase imbalance, largest in band | at most 5 deg | 2.05 deg | 2.66 deg | ff_cold | sparam |
+| phase imbalance at 4 GHz, mean plus and minus 3 sigma, 100 samples | within 6 deg | -0.98 to -0.34 deg | - | tt | mismatch |
+| stability factor mu, 0.1 to 20 GHz | above 1 | 1.50 | 1.64 | ss_hot | sparam |
+| supply current | 7.46 to 7.76 mA on rc | 7.59 mA | 7.75 mA | tt | sparam |
+| total power | at most 14 mW | 13.67 mW | - | tt | tran |
+| supply current, sigma over mean of 100 samples | at most 2% | 2.59%, not met (out of reach, three records) | - | tt | operating |
+| transient gain of a 4 GHz tone | at least 8 dB | 21.12 dB at tt, 20.49 dB worst (ff_cold) | - | | tran |
+| kick decay ratio (600 to 700 ns over 0 to 100 ns after the kick) | at most 0.1 | 0.023 | - | ss_hot | kick |
+| reference current after a 1 ms ramp over a 1 ns step | 0.95 to 1.05 | 0.988 to 1.002 (schematic, reference only) | - | all | startup |
+| supply current after a 1 ms ramp of the whole LNA over its operating point | 0.98 to 1.02 | 1.0001 to 1.0002 | - | all | biasstart |
+| vb3 200 us after a start from the dead cascode-bias loop, over its operating point | 0.98 to 1.02 | 1.000 | - | all | biasstart |
+| headroom across the vb3 source PMOS | at least 0.2 V | 0.285 V nominal, 0.272 V worst of 30 samples | - | ss_hot | operating |
+| IIP3 (stretch) | at least -10 dBm | -2.39 dBm | - | tt | iip3 |
+| model gain at 4 GHz less the transistors' gain | at most 1 dB | 0.40 dB (model against c) | - | ss_hot | model |
+| area of the drawn core (stretch, not bound) | none | 63,875 um2, drawn | | | |
 
-The datasheet, `doc/datasheet.md` (`make datasheet`), gives every row at each corner with its run, the noise breakdown, the model's agreement and the plots. The supply-current spread is the one row missed: the extraction gives each drawn finger of the M1 replica its own mismatch, and a large enough replica would need more power than the 14 mW limit leaves; the design notes give three attempts. `signoff/pending` lists what is still open. The design notes give the figures at the 16 corner crossings (`make crossings`).
+On rc the noise figure at ss_hot misses its limit by 0.07 dB; the three recorded wiring attempts and the costs that remain are in the design notes ("The drawing after the noise, phase and wiring changes"). `signoff/lna_gatefix.toml` (`make gatefix`) simulates the rc netlist with each of M1's and M2's fingers a twelfth of its resistance, where Magic takes a quarter, and gives 5.51 dB. The core's own configuration, `signoff/core.toml`, passes DRC (the KLayout deck and Magic's full rules), LVS and its gain row on rc.
+
+The datasheet, `doc/datasheet.md` (`make datasheet`), gives every row at each corner with its run, on both views, the noise breakdown, the model's agreement and the plots. The supply-current spread is missed on c: the extraction gives each drawn finger of the M1 replica its own mismatch, and a large enough replica would need more power than the 14 mW limit leaves; three attempts are recorded in `doc/attempts/`. `signoff/pending` lists what is still open. The design notes give the figures at the 28 corners and crossings (`make crossings`).
 
 ![The drawn core: the mirrors with their filter capacitors below, the RF block above with its pins on the top edge](doc/lna_core.png)
 
