@@ -497,6 +497,45 @@ Over 30 samples at ss_hot on c the noise figure with the gate adder reads 5.38 d
 
 Every specification row and project row holds on c except the supply-current spread (out of reach, three records). On rc every RF row holds at the five corners except the noise figure at ss_hot, 5.57 dB against 5.5, with the three wiring attempts recorded. The rc supply current at tt, 7.746 mA, is 2.00% above the c figure of 7.594 mA, inside the supply_current row's fixed band of 7.46 to 7.76 mA but with no margin left against 2%: the M1 replica's own source wiring now drops a little more than M1's and M2's, whose drains and return were cut (see "Wiring attempts on the rc extraction").
 
+## Crossings of the present drawing
+
+The five corners and the 23 crossings of `bench/crossings.corners.toml` (resistors and MIMs apart at the cold and hot ends, and fs and sf hot at low supply with low resistors, among them), on the drawing of the section above. The RF benches ran on rc and again on c, the rest on c (`signoff sim bench/crossings_rc.toml sparam noise --samples 0 -j 4`, `signoff sim bench/crossings.toml sparam noise --samples 0 -j 3` and `signoff sim bench/crossings.toml operating tran kick startup biasstart --samples 0 -j 3`, which is `make crossings` with the c view of the RF benches added and run side by side). NF on rc is the bench's figure; on c it carries the gate adder.
+
+| corner or crossing | supply current (c) | rc: S11 | rc: amplitude | rc: phase | rc: NF | c: S11 | c: amplitude | c: phase | c: NF with gate adder |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_cold | 8.08 mA | -12.56 dB | 0.21 dB | 2.66 deg | 3.21 dB | -12.74 dB | 0.35 dB | 2.05 deg | 2.99 dB |
+| ff_cold_1v62_high | 5.43 mA | -9.52 dB | 0.19 dB | 3.16 deg | 3.78 dB | -9.41 dB | 0.31 dB | 2.33 deg | 3.53 dB |
+| ff_cold_1v62_low | 7.35 mA | -11.98 dB | 0.26 dB | 3.21 deg | 3.38 dB | -12.16 dB | 0.40 dB | 2.50 deg | 3.16 dB |
+| ff_cold_1v62_rhigh_clow | 5.43 mA | -9.75 dB | 0.31 dB | 4.45 deg | 3.82 dB | -9.67 dB | 0.46 dB | 3.57 deg | 3.56 dB |
+| ff_cold_1v62_rlow_chigh | 7.35 mA | -11.58 dB | 0.16 dB | 2.14 deg | 3.35 dB | -11.71 dB | 0.27 dB | 1.48 deg | 3.12 dB |
+| ff_cold_1v98_rhigh_clow | 6.01 mA | -10.40 dB | 0.26 dB | 3.73 deg | 3.55 dB | -10.40 dB | 0.40 dB | 2.98 deg | 3.34 dB |
+| ff_hot | 10.80 mA | -11.92 dB | 0.19 dB | 2.21 deg | 4.39 dB | -12.08 dB | 0.20 dB | 1.67 deg | 4.11 dB |
+| ff_hot_1v62_low | 10.05 mA | -11.32 dB | 0.24 dB | 3.12 deg | 4.54 dB | -11.58 dB | 0.21 dB | 2.26 deg | 4.27 dB |
+| ff_hot_1v98_high | 8.08 mA | -9.77 dB | 0.37 dB | 1.80 deg | 4.79 dB | -9.67 dB | 0.18 dB | 1.22 deg | 4.53 dB |
+| fs_cold_1v62_high | 5.31 mA | -8.90 dB | 0.19 dB | 2.69 deg | 4.13 dB | -8.75 dB | 0.32 dB | 1.30 deg | 3.79 dB |
+| fs_hot_1v62_high | 7.32 mA | -8.60 dB | 0.39 dB | 2.17 deg | 5.39 dB | -8.42 dB | 0.22 dB | 0.86 deg | 5.03 dB |
+| fs_hot_1v62_low | 9.86 mA | -10.51 dB | 0.20 dB | 2.80 deg | 4.81 dB | -10.89 dB | 0.24 dB | 1.58 deg | 4.53 dB |
+| fs_hot_1v98_low | 10.49 mA | -11.02 dB | 0.16 dB | 2.04 deg | 4.66 dB | -11.35 dB | 0.24 dB | 1.11 deg | 4.38 dB |
+| sf_cold_1v62_high | 5.30 mA | -9.47 dB | 0.19 dB | 1.90 deg | 4.00 dB | -9.31 dB | 0.31 dB | 0.85 deg | 3.74 dB |
+| sf_hot_1v62_high | 7.38 mA | -9.20 dB | 0.37 dB | 1.35 deg | 5.21 dB | -9.07 dB | 0.19 dB | 0.37 deg | 4.94 dB |
+| sf_hot_1v62_low | 9.91 mA | -11.26 dB | 0.18 dB | 2.13 deg | 4.74 dB | -11.47 dB | 0.24 dB | 1.21 deg | 4.46 dB |
+| sf_hot_1v98_low | 10.60 mA | -11.81 dB | 0.14 dB | 1.38 deg | 4.60 dB | -11.94 dB | 0.24 dB | 0.74 deg | 4.32 dB |
+| ss_cold | 5.24 mA | -8.80 dB | 0.21 dB | 1.90 deg | 4.28 dB | -8.52 dB | 0.28 dB | 0.34 deg | 3.95 dB |
+| ss_cold_1v62_low | 7.12 mA | -11.07 dB | 0.28 dB | 2.38 deg | 3.73 dB | -11.36 dB | 0.38 dB | 1.14 deg | 3.50 dB |
+| ss_cold_1v98_high | 5.71 mA | -9.31 dB | 0.21 dB | 1.32 deg | 4.02 dB | -9.32 dB | 0.26 dB | 0.31 deg | 3.75 dB |
+| ss_hot | 7.28 mA | -8.42 dB | 0.40 dB | 1.45 deg | 5.57 dB | -8.13 dB | 0.25 dB | 0.29 deg | 5.22 dB |
+| ss_hot_1v62_low | 9.81 mA | -10.26 dB | 0.19 dB | 2.33 deg | 4.99 dB | -10.62 dB | 0.24 dB | 0.97 deg | 4.71 dB |
+| ss_hot_1v62_rhigh_clow | 7.28 mA | -8.63 dB | 0.22 dB | 2.88 deg | 5.62 dB | -8.47 dB | 0.27 dB | 1.35 deg | 5.27 dB |
+| ss_hot_1v62_rlow_chigh | 9.81 mA | -9.96 dB | 0.35 dB | 1.12 deg | 4.94 dB | -10.28 dB | 0.17 dB | 0.24 deg | 4.67 dB |
+| ss_hot_1v98_high | 7.72 mA | -8.84 dB | 0.37 dB | 0.75 deg | 5.36 dB | -8.80 dB | 0.22 dB | 0.59 deg | 5.06 dB |
+| tt | 7.59 mA | -10.30 dB | 0.16 dB | 1.87 deg | 4.39 dB | -10.41 dB | 0.27 dB | 0.91 deg | 4.15 dB |
+| tt_cold_1v98_low | 7.84 mA | -12.09 dB | 0.26 dB | 2.15 deg | 3.41 dB | -12.34 dB | 0.38 dB | 1.30 deg | 3.19 dB |
+| tt_hot_1v62_high | 7.34 mA | -8.88 dB | 0.38 dB | 1.78 deg | 5.30 dB | -8.79 dB | 0.21 dB | 0.62 deg | 4.99 dB |
+
+On rc the noise figure misses 5.5 dB at ss_hot (5.57 dB) and ss_hot_1v62_rhigh_clow (5.62 dB); every other RF figure holds at every crossing, the phase at worst 4.45 deg at ff_cold_1v62_rhigh_clow. On c every row holds at every crossing: the noise figure with the gate adder 5.27 dB at worst (ss_hot_1v62_rhigh_clow), S11 -8.13 dB (ss_hot), amplitude 0.455 dB and phase 3.57 deg (ff_cold_1v62_rhigh_clow), mu 1.44 (ss_hot_1v62_rlow_chigh), the transient gain 19.91 dB (ss_cold_1v62_low), kick 0.031 (ff_hot_1v98_high), startup 0.988 to 1.015, startup_off 0.0064 (ff_cold_1v98_rhigh_clow), startup_alive 46.1 uA (ff_cold_1v62_rhigh_clow), bias_startup 0.9999 to 1.0003, bias_restart 1.000, and the vb3 headroom 0.216 V at fs_hot_1v62_low (E6).
+
+30 samples at the worst phase crossing, ff_cold_1v62_rhigh_clow (`signoff sim bench/crossings_rc.toml sparam --corner ff_cold_1v62_rhigh_clow --samples 30 -j 4`, rc, and `bench/crossings.toml ... -j 3`, c; the configurations judge only S11 over the samples, so the rest was read from each sample's figures): on rc the phase reads 4.07 to 4.96 deg, every sample within 5 deg and 23 of 30 above 4.5 deg, and the amplitude 0.26 to 0.42 dB; on c the phase reads 3.15 to 4.12 deg, but the amplitude 0.40 to 0.59 dB, with 11 of 30 samples above 0.5 dB (5 of 30 on the drawing before the 1.8 um fingers). C_O tilts the amplitude with frequency and the smaller C_C4 takes it back evenly, so at this crossing c's 3 GHz end sits near the limit; this stands in `signoff/pending` (crossings_amplitude).
+
 ## Layout rules met
 
 - Two via stacks drawn over each other put their via3 arrays at different offsets, and the merged cuts failed KLayout's via3.1 and via3.2. A stack is never drawn over another.
