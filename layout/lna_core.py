@@ -205,7 +205,8 @@ def _rf_rows(d, x0, y0, nrow, nf, w=2.0, lvt=False, two=True, ext=(0.3, 0.3), ta
     instead of lumping the whole row at the bus's middle (design notes, "Resistance extraction:
     where the cost lies"). full: each source strip has its mcon row and met1 along the whole strip
     but the part under the drains' strap (kept off it for the drain-source capacitance), not only
-    under its own strap, so that the li no longer carries the strip's current to one mcon. Returns the diffusion's right edge and top, the rows ({"y", "s", "d": met1 strips,
+    under its own strap, so that the li no longer carries the strip's current to one mcon.
+    Returns the diffusion's right edge and top, the rows ({"y", "s", "d": met1 strips,
     "ss", "ds": the straps' y ranges}) and the buses' met1 y ranges."""
     sd, l = 0.29, 0.15
     G = 0.99 if two else 0.65
