@@ -467,10 +467,12 @@ def draw_rf(d):
     # g1: C_in's top plate to M1's feeder; g2: C_B's top plate across to M2's feeder
     d.box("met4", xr1 + 0.3, 60.0, cin[0] + 3.0, yb + 1.3)
     d.box("met4", cb[2] - 1.0, yb + 1.3, X(xr1 + 0.3), yt)
-    # R_B2 under M2's feeder: g2 at the top, vb2 at the bottom down to its stub
-    d.res(95.5, 55.2, 0.35, 9.1)
-    d.stack(94.7, 64.4, 96.7, 66.3, "met1", "met4")
-    d.box("met4", 93.0, 64.4, X(xr1 + 0.3), yb + 1.3)
+    # R_B2 under M2's feeder: g2 at the top, vb2 at the bottom down to its stub. It carries no
+    # signal current, so its g2 head joins the foot of M2's feeder on a narrow met1 jog, not a
+    # met1-met4 stack and a met4 box, whose area over the substrate only loaded g2
+    hb2 = d.res(95.5, 55.2, 0.35, 9.1)[1]
+    d.box("met1", 95.0, hb2[3] - 0.6, hb2[2], hb2[3])
+    d.box("met1", 95.0, hb2[3] - 0.6, X(xr1 + 0.3), yb + 0.5)
     d.stack(94.7, 53.2, 96.7, 55.2, "met1", "met4")
     ports["vb2"] = ("met4", d.box("met4", 94.7, 0.0, 96.7, 55.2))
 
