@@ -413,7 +413,7 @@ Three changes to the drawn wiring, each kept (doc/attempts, nf_rc_wiring_1.md to
 
 Together they took the noise figure at ss_hot on rc from 6.03 to 5.93 dB, the amplitude imbalance there from 0.494 to 0.458 dB, and raised the phase imbalance at ss_cold from 4.61 to 4.79 deg (`signoff sim signoff/lna_rc.toml noise --corner ss_hot --samples 0` and `sparam`). The c view moved by at most 0.02 dB of S11. With less resistance in M1's and M2's drains and sources, the rc supply current at tt rose from 7.675 to 7.754 mA, against the supply_current row's 7.76 mA: the replica's own wiring now drops more than the RF branches' does, so further cuts in vss, d1 or d2 need the replica's wiring cut alike. Shorting one net at a time in copies of the rc netlist (on the drawing after the second change) gave at ss_hot: vss 0.34 dB, g1 0.19 dB, rfin 0.10 dB, d1 and d2 0.07 dB, g3 and g4 0.05 dB. About 0.6 ohm of vss's 0.94 ohm is M1's and M2's source strips, mostly their licons, which cannot be widened without more capacitance on g1. Applying the first change to M1's and M2's strips too (a scratch try) gained 0.016 dB on rc and cost 0.025 dB on c, and was not kept.
 
-Two later attempts aimed at the capacitance from d1 and g2 to vss, which a copy of the c netlist showed to cost 0.11 and 0.10 dB at 5 GHz (doc/attempts, nf_rc_wiring_4.md and nf_rc_wiring_5.md). Both capacitances are to the substrate, not to vss metal: d1's is mostly C_B's and C_C4's met3 bottom plates, M1's drain straps and the collectors, and g2's mostly M2's gate buses and feeder, which set the gate resistance. Cutting C_C4's bare bottom plate down to its capm took 0.8 fF off d1 but raised the rc noise figure by 0.006 dB and the phase at ss_hot by 0.27 deg, and was not kept. Joining R_B2's g2 head to M2's feeder on a narrow met1 jog, in place of a met1-to-met4 stack and a met4 box, took 1.3 fF off g2 (R_B2 carries only bias current) and the rc noise figure at ss_hot from 5.568 to 5.5645 dB; it is kept. The tables of "The drawing after the noise, phase and wiring changes" and "Crossings of the present drawing" were taken just before it; it moves every figure there by under 0.01 dB and 0.01 deg on both views (nf_rc_wiring_5.md).
+Two later attempts aimed at the capacitance from d1 and g2 to vss, which a copy of the c netlist showed to cost 0.11 and 0.10 dB at 5 GHz (doc/attempts, nf_rc_wiring_4.md and nf_rc_wiring_5.md). Both capacitances are to the substrate, not to vss metal: d1's is mostly C_B's and C_C4's met3 bottom plates, M1's drain straps and the collectors, and g2's mostly M2's gate buses and feeder, which set the gate resistance. Cutting C_C4's bare bottom plate down to its capm took 0.8 fF off d1 but raised the rc noise figure by 0.006 dB and the phase at ss_hot by 0.27 deg, and was not kept. Joining R_B2's g2 head to M2's feeder on a narrow met1 jog, in place of a met1-to-met4 stack and a met4 box, took 1.3 fF off g2 (R_B2 carries only bias current) and the rc noise figure at ss_hot from 5.568 to 5.5645 dB; it is kept. The tables of "The drawing after the noise, phase and wiring changes" and "Crossings of the present drawing" were taken just before it; where it was run (tt, ss_cold and ss_hot on rc, tt and ss_hot on c; nf_rc_wiring_5.md) it moved each figure by under 0.01 dB and 0.01 deg, and the crossings were not run again after it. The whole runs of CI and the datasheet are of the drawing with it.
 
 ## Phase centred for the cold crossings
 
