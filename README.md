@@ -26,7 +26,7 @@ The core is drawn (`layout/lna_core.py`). Every row is judged on its capacitance
 | differential gain, least in 3.0 to 5.0 GHz | at least 8 dB | 19.81 dB | 19.55 dB | ff_cold | sparam |
 | S11, largest in band | at most -7 dB | -8.13 dB | -8.42 dB | ss_hot | sparam |
 | S11, worst of 30 mismatch samples | at most -7 dB | -7.77 dB | -8.22 dB | ss_hot | sparam |
-| noise figure, largest in band | at most 5.5 dB | 4.99 dB | 5.57 dB, not met | ss_hot | noise |
+| noise figure, largest in band | at most 5.5 dB | 4.99 dB | 5.56 dB, not met | ss_hot | noise |
 | noise figure with 0.13 dB per ohm of drawn gate resistance (c only; the rc netlist carries the gate) | at most 5.5 dB | 5.22 dB | - | ss_hot | noise |
 | noise figure, worst of 30 mismatch samples (c with the gate's cost) | at most 5.5 dB | 5.38 dB | 5.74 dB, not met | ss_hot | noise |
 | noise figure at tt (stretch) | at most 4 dB | 3.92 dB | 4.39 dB | tt | noise |
@@ -48,7 +48,7 @@ The core is drawn (`layout/lna_core.py`). Every row is judged on its capacitance
 | model gain at 4 GHz less the transistors' gain | at most 1 dB | 0.40 dB (model against c) | - | ss_hot | model |
 | area of the drawn core (stretch, not bound) | none | 63,875 um2, drawn | | | |
 
-On rc the noise figure at ss_hot misses its limit by 0.07 dB; the three recorded wiring attempts and the costs that remain are in the design notes ("The drawing after the noise, phase and wiring changes"). `signoff/lna_gatefix.toml` (`make gatefix`) simulates the rc netlist with each of M1's and M2's fingers a twelfth of its resistance, where Magic takes a quarter, and gives 5.51 dB. The core's own configuration, `signoff/core.toml`, passes DRC (the KLayout deck and Magic's full rules), LVS and its gain row on rc.
+On rc the noise figure at ss_hot misses its limit by 0.06 dB; the five recorded wiring attempts and the costs that remain are in the design notes ("The drawing after the noise, phase and wiring changes"). `signoff/lna_gatefix.toml` (`make gatefix`) simulates the rc netlist with each of M1's and M2's fingers a twelfth of its resistance, where Magic takes a quarter, and gives 5.51 dB. The core's own configuration, `signoff/core.toml`, passes DRC (the KLayout deck and Magic's full rules), LVS and its gain row on rc.
 
 The datasheet, `doc/datasheet.md` (`make datasheet`), gives every row at each corner with its run, on both views, the noise breakdown, the model's agreement and the plots. The supply-current spread is missed on c: the extraction gives each drawn finger of the M1 replica its own mismatch, and a large enough replica would need more power than the 14 mW limit leaves; three attempts are recorded in `doc/attempts/`. `signoff/pending` lists what is still open. The design notes give the figures at the 28 corners and crossings (`make crossings`).
 
