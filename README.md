@@ -19,26 +19,26 @@ L_g and the transformer are off the core, as lumped coils with Q = 10 at 4 GHz, 
 
 ## Results
 
-The core is drawn (`layout/lna_core.py`). Every row is judged on its capacitance extraction (c) by `signoff run signoff/frost-balun.toml`, and the RF rows again on its resistance-and-capacitance extraction (rc) by `signoff run signoff/lna_rc.toml`, each with the reference from its schematic, the coils of `bench/fixture.sp` and the mixer load on both outputs. The figures below are from whole runs of those two configurations on the present drawing (`signoff run -j 3 signoff/frost-balun.toml` and `signoff run -j 3 signoff/lna_rc.toml`); each gives the worst of the five corners, or the corner named. A dash means that the row is not judged on that view.
+The core is drawn (`layout/lna_core.py`). Every row is judged on its capacitance extraction (c) by `signoff run signoff/frost-balun.toml`, and the RF rows again on its resistance-and-capacitance extraction (rc) by `signoff run signoff/lna_rc.toml`, each with the reference from its schematic, the coils of `bench/fixture.sp` and the mixer load on both outputs. The figures below are from the whole runs of those two configurations in `.ci/run` on a fresh clone of commit 2b002db, the drawing as it now stands; each gives the worst of the five corners, or the corner named. A dash means that the row is not judged on that view.
 
 | figure | limit | c | rc | corner | bench |
 |---|---|---|---|---|---|
 | differential gain, least in 3.0 to 5.0 GHz | at least 8 dB | 19.81 dB | 19.55 dB | ff_cold | sparam |
 | S11, largest in band | at most -7 dB | -8.13 dB | -8.42 dB | ss_hot | sparam |
-| S11, worst of 30 mismatch samples | at most -7 dB | -7.77 dB | -8.22 dB | ss_hot | sparam |
+| S11, worst of 30 mismatch samples | at most -7 dB | -7.77 dB | -8.23 dB | ss_hot | sparam |
 | noise figure, largest in band | at most 5.5 dB | 4.99 dB | 5.56 dB, not met | ss_hot | noise |
 | noise figure with 0.13 dB per ohm of drawn gate resistance (c only; the rc netlist carries the gate) | at most 5.5 dB | 5.22 dB | - | ss_hot | noise |
 | noise figure, worst of 30 mismatch samples (c with the gate's cost) | at most 5.5 dB | 5.38 dB | 5.74 dB, not met | ss_hot | noise |
 | noise figure at tt (stretch) | at most 4 dB | 3.92 dB | 4.39 dB | tt | noise |
 | M1's whole gate resistance, from the drawn geometry | at most 1 ohm | 0.936 ohm (M2 0.837 ohm), drawn | - | all | noise |
 | amplitude imbalance, largest in band | at most 0.5 dB | 0.35 dB (ff_cold) | 0.40 dB (ss_hot) | | sparam |
-| phase imbalance, largest in band | at most 5 deg | 2.05 deg | 2.66 deg | ff_cold | sparam |
+| phase imbalance, largest in band | at most 5 deg | 2.05 deg | 2.65 deg | ff_cold | sparam |
 | phase imbalance at 4 GHz, mean plus and minus 3 sigma, 100 samples | within 6 deg | -0.98 to -0.34 deg | - | tt | mismatch |
-| stability factor mu, 0.1 to 20 GHz | above 1 | 1.50 | 1.64 | ss_hot | sparam |
+| stability factor mu, 0.1 to 20 GHz | above 1 | 1.50 | 1.63 | ss_hot | sparam |
 | supply current | 7.46 to 7.76 mA on rc | 7.59 mA | 7.75 mA | tt | sparam |
 | total power | at most 14 mW | 13.67 mW | - | tt | tran |
 | supply current, sigma over mean of 100 samples | at most 2% | 2.59%, not met (out of reach, three records) | - | tt | operating |
-| transient gain of a 4 GHz tone | at least 8 dB | 21.12 dB at tt, 20.49 dB worst (ff_cold) | - | | tran |
+| transient gain of a 4 GHz tone | at least 8 dB | 21.12 dB at tt, 20.50 dB worst (ff_cold) | - | | tran |
 | kick decay ratio (600 to 700 ns over 0 to 100 ns after the kick) | at most 0.1 | 0.023 | - | ss_hot | kick |
 | reference current after a 1 ms ramp over a 1 ns step | 0.95 to 1.05 | 0.988 to 1.002 (schematic, reference only) | - | all | startup |
 | supply current after a 1 ms ramp of the whole LNA over its operating point | 0.98 to 1.02 | 1.0001 to 1.0002 | - | all | biasstart |
