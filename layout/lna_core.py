@@ -56,13 +56,9 @@ class Drawing:
 
     def cuts(self, layer, x1, y1, x2, y2, size, space):
         """As many square cuts as fit in the box, centred in it."""
-        pitch = size + space
-        nx, ny = ncut(x2 - x1, size, space), ncut(y2 - y1, size, space)
-        ox = (x1 + x2 - (nx - 1) * pitch - size) / 2
-        oy = (y1 + y2 - (ny - 1) * pitch - size) / 2
-        for i in range(nx):
-            for j in range(ny):
-                self.box(layer, ox + i * pitch, oy + j * pitch, ox + i * pitch + size, oy + j * pitch + size)
+        for x in _cut_row(x1, x2, size, space):
+            for y in _cut_row(y1, y2, size, space):
+                self.box(layer, x, y, x + size, y + size)
 
     def stack(self, x1, y1, x2, y2, lo, hi):
         """Metals lo to hi over one box, joined by cut arrays inside it."""
@@ -179,8 +175,9 @@ class Drawing:
 
 
 def _cut_row(x1, x2, size, space, group=0):
-    """Left edges of a row of cuts as Drawing.cuts centres them in x1..x2; with group, every
-    (group + 1)th cut is left out, so the row is groups of that many cuts."""
+    """Left edges of as many cuts as fit in x1..x2, centred in it (Drawing.cuts places each row
+    and column so); with group, every (group + 1)th cut is left out, so the row is groups of
+    that many cuts."""
     n = ncut(x2 - x1, size, space)
     o = (x1 + x2 - (n - 1) * (size + space) - size) / 2
     return [o + i * (size + space) for i in range(n) if not group or i % (group + 1) != group]
