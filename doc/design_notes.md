@@ -415,6 +415,28 @@ Together they took the noise figure at ss_hot on rc from 6.03 to 5.93 dB, the am
 
 Two later attempts aimed at the capacitance from d1 and g2 to vss, which a copy of the c netlist showed to cost 0.11 and 0.10 dB at 5 GHz (doc/attempts, nf_rc_wiring_4.md and nf_rc_wiring_5.md). Both capacitances are to the substrate, not to vss metal: d1's is mostly C_B's and C_C4's met3 bottom plates, M1's drain straps and the collectors, and g2's mostly M2's gate buses and feeder, which set the gate resistance. Cutting C_C4's bare bottom plate down to its capm took 0.8 fF off d1 but raised the rc noise figure by 0.006 dB and the phase at ss_hot by 0.27 deg, and was not kept. Joining R_B2's g2 head to M2's feeder on a narrow met1 jog, in place of a met1-to-met4 stack and a met4 box, took 1.3 fF off g2 (R_B2 carries only bias current) and the rc noise figure at ss_hot from 5.568 to 5.5645 dB; it is kept. The tables of "The drawing after the noise, phase and wiring changes" and "Crossings of the present drawing" were taken just before it; where it was run (tt, ss_cold and ss_hot on rc, tt and ss_hot on c; nf_rc_wiring_5.md) it moved each figure by under 0.01 dB and 0.01 deg, and the crossings were not run again after it. The whole runs of CI and the datasheet are of the drawing with it.
 
+## Sensitivities of the rc noise figure
+
+Two more wiring attempts were recorded and not kept (doc/attempts, nf_rc_wiring_6.md and nf_rc_wiring_7.md): source strips of M1 and M2 wide enough for two licon columns, which took 0.16 ohm off each device's source but put about 21 fF more on each gate (5.617 dB on rc, 5.091 dB on c, at ss_hot), and met4 under rfin's met5 run, which Magic's resistance extraction does not see (rfin stays one card of 0.781 ohm) while it adds 8.4 fF beyond that card (5.617 dB on rc). The first also cost an LVS failure on the way: R_B2's jog, at a fixed x, crossed the tap strip below M2 once M2 grew, and shorted g2 to vss; R_B2 was then placed from the feeder's edge.
+
+To see what size of change the rc noise rows need, copies of the rc run at ss_hot (`signoff sim signoff/lna_rc.toml noise --corner ss_hot --samples 0`, run again by ngspice in scratch folders with one card changed) gave:
+
+| change in the copy | supply current | noise figure, largest in band |
+|---|---|---|
+| none (the drawing as it stands) | 7.424 mA | 5.5645 dB |
+| R_S 5% shorter (26.16 to 24.9 um), so every branch current rises about 5% | 7.798 mA | 5.413 dB |
+| R_S 9% shorter (23.8 um) | 8.157 mA | 5.281 dB |
+| C_B 2.0 pF (31.5 um square), its drawn plates as they are | 7.424 mA | 5.529 dB |
+| C_B 2.4 pF (34.5 um square) | 7.424 mA | 5.505 dB |
+| every resistor on g1 and g2 halved | 7.424 mA | 5.465 dB |
+| every resistor on rfin halved | 7.424 mA | 5.522 dB |
+| every resistor on d1 and d2 halved | 7.424 mA | 5.522 dB |
+| every resistor on g3 and g4 halved | 7.424 mA | 5.543 dB |
+
+C_B at 2.4 pF also raised the amplitude imbalance at ss_hot on rc from 0.402 to 0.484 dB and S11 from -8.42 to -8.10 dB (the same copies of the `sparam` runs), which leaves no room for the samples. At 5 GHz the rc run's F - 1 is 2.601 against 2.109 on c; the wiring's own noise is 0.26 of the difference (vss 0.094, g1 0.044, g3 0.039, d1 0.031, rfin 0.019) and the rest is M1's, M2's and M3's shares growing as the wiring takes gain (M1 0.862 to 0.957, M2 0.571 to 0.656). The only knob of the size the rows need is the branch current: 0.15 dB of noise figure for 5% and 0.28 dB for 10% near this point. The power row judges the c view at tt (13.67 mW), but on rc the tt supply current is already 7.746 mA, 13.9 mW at 1.8 V, so the current the rc rows would need is over the power limit on the drawn core.
+
+Why rc draws 2% more than c at tt: an operating point of the rc netlist at tt (the `sparam` deck with `op`) puts M1's and M2's sources 3.51 mV above the vss pin on average and the replica's 2.72 mV, but M1's and M2's gates at 0.7931 V against the replica's 0.7896 V. vb1 and vb2 are taken where xr1 and xr2 meet the replica net, above xpreplica's three rows; xpreplica's 0.5 mA runs from those rows down a met2 track and the met3 riser below them to xcascode's drain, and the replica's gate joins the riser at its foot. That drop, 3.5 mV, reaches M1 and M2 and not the replica, so each gets about 2.7 mV more gate-source voltage than the replica. A sense line from the replica's gate up to xr1 and xr2 would take the rc supply current back to the c figure and, by the table, cost the rc noise figure about 0.06 dB; it was not drawn.
+
 ## Phase centred for the cold crossings
 
 At every corner and crossing outp lags outn, most at 5 GHz, and the lag was largest at fast, cold, low supply with resistors high and MIMs low: 6.17 deg on rc and 5.26 deg on c at ff_cold_1v62_rhigh_clow (`signoff sim bench/crossings_rc.toml sparam --corner ff_cold_1v62_rhigh_clow --samples 0`, and `bench/crossings.toml` for c). Two attempts (doc/attempts, crossings_phase_1.md and crossings_phase_2.md):
