@@ -22,9 +22,10 @@ xrf2 fb g1 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 xrf3 fb g1 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 xrf4 fb g1 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 
-* C_O, 15 fF across the outn side's R_D: it delays outn by the few degrees that outp lags at every
-* corner, most at fast, cold, low supply with resistors high; across R_D rather than to vss, which
-* costs S11, at the price of more amplitude imbalance, which C_C4 (balancer.sp) takes back
-xco outn tapn sky130_fd_pr__cap_mim_m3_1 w=2.6 l=2.6
+* C_O, about 8 fF across the outn side's R_D: it delays outn by the few degrees that outp lags at
+* every corner, most at fast, cold, low supply with resistors high; across R_D rather than to vss,
+* which costs S11. It tilts the amplitude imbalance up with frequency, so it is no larger than the
+* low-Vt M1 and M2 leave the phase needing (design notes, "Low-Vt M1 and M2")
+xco outn tapn sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
 
 .ends load

@@ -81,7 +81,7 @@ The plan of frost-balun was reviewed before design work, and a second set of cas
      - Mismatch of the small bias replicas breaks noise figure, S11 and power: 30 samples at ss_hot give a noise figure up to 5.88 dB and S11 up to -6.88 dB, and the supply current has a sigma of 10.98% at tt over 100 samples.
      - high
      - Reference in weak inversion with L 8 um devices, mirror pairs at L 8 um, and an M1 replica of 31 of M1's 210 fingers at about 517 uA; the vb3 branch is merged into the replica branch to pay for it. Sigma over mean 1.86%, 13.70 mW at tt.
-     - supply_current_spread (100 samples at tt; met on the schematic, 2.59% on the capacitance extraction of the present drawing, out of reach with three recorded attempts), nf_mismatch and s11_mismatch (30 samples at ss_hot, on both extractions); power row
+     - supply_current_spread (100 samples at tt; 2.62% on the capacitance extraction of the present drawing, out of reach with three recorded attempts), nf_mismatch and s11_mismatch (30 samples at ss_hot, on both extractions); power row
    * - D2
      - The vb3 source PMOS leaves saturation at ss, 1.62 V, 85 C with low resistors: 0.155 V against 0.2 V.
      - medium
@@ -105,23 +105,23 @@ The plan of frost-balun was reviewed before design work, and a second set of cas
    * - E1
      - The vss return dropped 17 mV under M1 and M2 and not under the replica, so on the resistance extraction the branch current fell 16% (6.40 against 7.61 mA at tt).
      - high
-     - The replica's source is tied on its own track to the middle of a met5 vss sheet where the returns of M1 and M2 meet, and M1 and M2 return through 9.6 um met3 to met5 columns onto that sheet; the sources sit about 1.5 mV above the pin. 7.68 mA on rc against 7.61 mA on c at tt.
+     - The replica's source is tied on its own track to the middle of a met5 vss sheet where the returns of M1 and M2 meet, and M1 and M2 return through 9.6 um met3 to met5 columns onto that sheet; the sources sit about 1.5 mV above the pin. 7.75 mA on rc against 7.60 mA on c at tt; most of the difference is the replica net's own drop between where its gate joins and where vb1 and vb2 are taken (design notes, "Sensitivities of the rc noise figure").
      - supply_current row on the resistance extraction at tt (``signoff/lna_rc.toml``), within 2% of the capacitance figure; planted fault replica_tie_at_pin, a listed miss, because the return now leaves the tie's place about 1% of the current
    * - E2
      - Resistance in the drawn signal path cost about 3 dB of gain, 3 dB of noise figure and 3 deg of phase on the resistance extraction, which the capacitance extraction cannot see.
      - high
-     - The RF rows are judged on the resistance extraction too. Each net's cost was measured by shorting its extracted resistance in a copy (design notes); the vss return (E1), a 6 um rfin route and R_F's legs with their own heads took the noise figure at ss_hot from 8.26 to 7.06 dB. M1's and M2's gate-bus contacts drawn in groups, so that Magic no longer lumps each bus at one node, took it to 6.03 dB and brought both imbalances inside their limits; three wiring attempts (M3's and M4's source strips, rfin's via4 and route, wider vss columns) and the 1.8 um fingers of E4 to 5.57 dB, against 5.5 (design notes, "The drawing after the noise, phase and wiring changes").
-     - gain, s11, nf, nf_margin, amplitude_imbalance, phase_imbalance and stability rows in ``signoff/lna_rc.toml`` at the five corners; nf, nf_margin and nf_mismatch are pending there, with three recorded attempts (``doc/attempts/nf_rc_wiring_*.md``)
+     - The RF rows are judged on the resistance extraction too. Each net's cost was measured by shorting its extracted resistance in a copy (design notes); the vss return (E1), a 6 um rfin route and R_F's legs with their own heads took the noise figure at ss_hot from 8.26 to 7.06 dB. M1's and M2's gate-bus contacts drawn in groups, so that Magic no longer lumps each bus at one node, took it to 6.03 dB and brought both imbalances inside their limits; three wiring attempts (M3's and M4's source strips, rfin's via4 and route, wider vss columns) and the 1.8 um fingers of E4 to 5.57 dB, against 5.5 (design notes, "The drawing after the noise, phase and wiring changes"). M1, M2 and the replica in low-Vt devices took it to 5.26 dB, and 5.16 to 5.38 dB over 30 samples (design notes, "Low-Vt M1 and M2").
+     - gain, s11, nf, nf_margin, amplitude_imbalance, phase_imbalance and stability rows in ``signoff/lna_rc.toml`` at the five corners; nf and nf_mismatch are met; nf_margin is pending there (5.26 dB against 5.2), with seven recorded attempts (``doc/attempts/nf_rc_wiring_*.md``)
    * - E3
      - Phase imbalance reached 5.23 deg at ff, 1.62 V, -40 C with resistors high and MIMs low.
      - high
-     - Crossings with resistors and MIMs apart are in the list. C_O, 15 fF across the outn side's R_D, delays outn, and a smaller C_C4 holds the amplitude: 4.45 deg on rc at that crossing (was 6.17), 3.58 deg on c. The amplitude on c there rose to 0.46 dB at 3 GHz, with some samples above 0.5 dB (pending, crossings_amplitude).
+     - Crossings with resistors and MIMs apart are in the list. C_O, 15 fF across the outn side's R_D, delays outn, and a smaller C_C4 holds the amplitude: 4.45 deg on rc at that crossing (was 6.17), 3.58 deg on c. The amplitude on c there rose to 0.46 dB at 3 GHz, with some samples above 0.5 dB. With the low-Vt M1 and M2, C_O is 1.8 um (about 8 fF): 3.39 deg on rc and 2.73 deg on c at that crossing, and 0.29 dB of amplitude on c.
      - ``make crossings`` (sparam on the resistance extraction) and the 30 samples at ff_cold_1v62_rhigh_clow, outside CI (design notes, crossing table)
    * - E4
      - The noise margin was spent once the rows judged apart were combined: the worst of 30 samples at ss_hot plus the drawn gate's cost gave 5.49 dB.
      - medium
-     - The sampled row at ss_hot judges the noise figure with the drawn gate's cost on the capacitance extraction, and the resistance extraction's own netlist, which carries the gate, on every sample. On rc nothing is added: Magic's netlist carries the buses, their contacts and the fingers' poly (each finger at a quarter of its resistance, more than the twelfth it has, so nothing is missing). M1 and M2 in 1.8 um fingers regained 0.23 dB at ss_hot: 5.38 dB at worst of 30 samples on c with the gate's cost.
-     - nf_mismatch rows of both configurations; the rc row is pending (5.74 dB)
+     - The sampled row at ss_hot judges the noise figure with the drawn gate's cost on the capacitance extraction, and the resistance extraction's own netlist, which carries the gate, on every sample. On rc nothing is added: Magic's netlist carries the buses, their contacts and the fingers' poly (each finger at a quarter of its resistance, more than the twelfth it has, so nothing is missing). M1 and M2 in 1.8 um fingers regained 0.23 dB at ss_hot: 5.38 dB at worst of 30 samples on c with the gate's cost; in low-Vt devices 5.22 dB on c and 5.38 dB on rc.
+     - nf_mismatch rows of both configurations, met on both
    * - E5
      - A quarter of the typical samples draw more than 14 mW.
      - medium
@@ -130,7 +130,7 @@ The plan of frost-balun was reviewed before design work, and a second set of cas
    * - E6
      - vb3 headroom fell to 0.191 V at fs, 1.62 V, 85 C with low resistors.
      - low
-     - xrshift went from 25 to 23 kohm: 0.225 V there, 0.282 V at worst of 30 samples at ss_hot.
+     - xrshift went from 25 to 23 kohm: 0.225 V there, 0.282 V at worst of 30 samples at ss_hot. With the low-Vt M1 and M2, 0.288 V there and 0.325 V at worst of 30 samples at ss_hot.
      - vb3_headroom at fs_hot_1v62_low and sf_hot_1v62_low in ``make crossings``; vb3_headroom and vb3_headroom_mismatch rows
    * - E7
      - The out-of-reach records of the supply-current spread were not files, so the row was not measured.

@@ -38,13 +38,13 @@ NODES = {"rfin": "rfin", "g1": "g1", "d1": "d1", "d2": "d2", "xstages_g2": "g2",
 
 # each RF transistor role: kit device, gate net, drain net, source net (extracted names)
 MOS_ROLES = {
-    "m1": ("sky130_fd_pr__nfet_01v8", "g1", "d1", "vss"),
-    "m2": ("sky130_fd_pr__nfet_01v8", "xstages_g2", "d2", "vss"),
+    "m1": ("sky130_fd_pr__nfet_01v8_lvt", "g1", "d1", "vss"),
+    "m2": ("sky130_fd_pr__nfet_01v8_lvt", "xstages_g2", "d2", "vss"),
     "m3": ("sky130_fd_pr__nfet_01v8_lvt", "xbalancer_g3", "outn", "d1"),
     "m4": ("sky130_fd_pr__nfet_01v8_lvt", "xbalancer_g4", "outp", "d2"),
     # M1's copy in the mirrors, whose gate voltage is vb1 and vb2: not in the network,
     # but its mismatch moves both branches' bias in the long spread
-    "replica": ("sky130_fd_pr__nfet_01v8", "xmirrors_replica", "xmirrors_tail", "vss"),
+    "replica": ("sky130_fd_pr__nfet_01v8_lvt", "xmirrors_replica", "xmirrors_tail", "vss"),
 }
 # each passive role by the two nets it joins
 PASSIVE_ROLES = {

@@ -302,7 +302,8 @@ def _rf_cs(d, x0, y0, nrow, nf, inner):
     device. P-tap strips 1 um below and above the array tie the substrate (latch-up: every row
     within 15 um). Returns the diffusion's right edge, the rows and the buses."""
     ext = (0.3, 2.8) if inner > 0 else (2.8, 0.3)
-    xr, ytop, rows, buses = _rf_rows(d, x0, y0, nrow, nf, w=CS_FINGER, ext=ext, group=GATE_GROUP)
+    xr, ytop, rows, buses = _rf_rows(d, x0, y0, nrow, nf, w=CS_FINGER, lvt=True, ext=ext,
+                                     group=GATE_GROUP)
     yb, yt = buses[0][0], buses[-1][1]
     fx = xr + 0.3 if inner > 0 else x0 - 2.8
     d.stack(fx, yb, fx + 2.5, yt, "met1", "met4")
@@ -565,7 +566,7 @@ def draw_rf(d):
         ports[net] = ("met5", d.box("met5", x, H - 4.0, x + 4.0, H))
     # C_O: the outn-side offset capacitor across R_D (see load.sp), top plate on outn's pin stack,
     # bottom plate on tapn's riser, above the way to the tap bus
-    co = 2.6
+    co = 1.8
     top, _ = d.mim(24.8, H - 0.8 - co, co, co, tab=False)
     d.box("met4", 22.5, top[1], top[0] + 0.5, top[3])
     d.box("met3", 24.6, H - 1.0 - co, legs[1] + 1.2, H - 0.6)
@@ -644,7 +645,7 @@ def draw_mirrors(d):
             devs, drains = [a, g, b], a["d"] + b["d"]
             _mir_to(d, g["d"], yt + 0.21)  # diode
         else:
-            a = d.mos(xp0, yt - 11.88, 11.88, 8, 20, kind="p", lvt=True)
+            a = d.mos(xp0, yt - 11.88, 11.88, 8, 20 if r == 0 else 19, kind="p", lvt=True)
             devs, drains = [a], a["d"]
         for m in devs:
             _mir_to(d, m["s"], taps[r] + 0.5)
@@ -710,7 +711,7 @@ def draw_mirrors(d):
     A = d.mos(xa + 1.4, ytc - 8, 8, 1, 1)
     B = d.mos(xb + 1.4, ytc - 6, 6, 1, 1)
     C = d.mos(xc + 1.4, ytc - 3, 3, 0.15, 3, lvt=True)
-    R = d.mos(65.66, ytc - CS_FINGER, CS_FINGER, 0.15, 31)
+    R = d.mos(65.66, ytc - CS_FINGER, CS_FINGER, 0.15, 31, lvt=True)
     d.box("met1", xa + 0.3, 4.0, A["s"][0][2], 4.6)  # sink1 = A's source and well
     d.box("met1", xb + 0.3, 6.0, B["s"][0][2], 6.6)  # level = B's source and well
     d.box("met1", xc + 0.3, 10.7, C["s"][0][2], 11.1)  # tail = C's source and well

@@ -23,32 +23,32 @@ The core is drawn (`layout/lna_core.py`). Every row is judged on its capacitance
 
 | figure | limit | c | rc | corner | bench |
 |---|---|---|---|---|---|
-| differential gain, least in 3.0 to 5.0 GHz | at least 8 dB | 19.81 dB | 19.55 dB | ff_cold | sparam |
-| S11, largest in band | at most -7 dB | -8.13 dB | -8.42 dB | ss_hot | sparam |
-| S11, worst of 30 mismatch samples | at most -7 dB | -7.77 dB | -8.23 dB | ss_hot | sparam |
-| noise figure, largest in band | at most 5.5 dB | 4.99 dB | 5.56 dB, not met | ss_hot | noise |
-| noise figure with 0.13 dB per ohm of drawn gate resistance (c only; the rc netlist carries the gate) | at most 5.5 dB | 5.22 dB | - | ss_hot | noise |
-| noise figure, worst of 30 mismatch samples (c with the gate's cost) | at most 5.5 dB | 5.38 dB | 5.74 dB, not met | ss_hot | noise |
-| noise figure at tt (stretch) | at most 4 dB | 3.92 dB | 4.39 dB | tt | noise |
+| differential gain, least in 3.0 to 5.0 GHz | at least 8 dB | 20.73 dB | 20.36 dB | ff_hot | sparam |
+| S11, largest in band | at most -7 dB | -8.97 dB | -8.94 dB | ss_hot | sparam |
+| S11, worst of 30 mismatch samples | at most -7 dB | -8.74 dB | -8.77 dB | ss_hot | sparam |
+| noise figure, largest in band | at most 5.5 dB | 4.85 dB | 5.26 dB | ss_hot | noise |
+| noise figure with 0.13 dB per ohm of drawn gate resistance (c only; the rc netlist carries the gate) | at most 5.5 dB | 5.08 dB | - | ss_hot | noise |
+| noise figure, worst of 30 mismatch samples (c with the gate's cost) | at most 5.5 dB | 5.22 dB | 5.38 dB | ss_hot | noise |
+| noise figure at tt (stretch) | at most 4 dB | 3.77 dB | 4.21 dB | tt | noise |
 | M1's whole gate resistance, from the drawn geometry | at most 1 ohm | 0.936 ohm (M2 0.837 ohm), drawn | - | all | noise |
-| amplitude imbalance, largest in band | at most 0.5 dB | 0.35 dB (ff_cold) | 0.40 dB (ss_hot) | | sparam |
-| phase imbalance, largest in band | at most 5 deg | 2.05 deg | 2.65 deg | ff_cold | sparam |
-| phase imbalance at 4 GHz, mean plus and minus 3 sigma, 100 samples | within 6 deg | -0.98 to -0.34 deg | - | tt | mismatch |
-| stability factor mu, 0.1 to 20 GHz | above 1 | 1.50 | 1.63 | ss_hot | sparam |
-| supply current | 7.46 to 7.76 mA on rc | 7.59 mA | 7.75 mA | tt | sparam |
-| total power | at most 14 mW | 13.67 mW | - | tt | tran |
-| supply current, sigma over mean of 100 samples | at most 2% | 2.59%, not met (out of reach, three records) | - | tt | operating |
-| transient gain of a 4 GHz tone | at least 8 dB | 21.12 dB at tt, 20.50 dB worst (ff_cold) | - | | tran |
-| kick decay ratio (600 to 700 ns over 0 to 100 ns after the kick) | at most 0.1 | 0.023 | - | ss_hot | kick |
+| amplitude imbalance, largest in band | at most 0.5 dB | 0.21 dB (ff_cold) | 0.34 dB (ss_hot) | | sparam |
+| phase imbalance, largest in band | at most 5 deg | 1.60 deg | 2.07 deg | ff_hot | sparam |
+| phase imbalance at 4 GHz, mean plus and minus 3 sigma, 100 samples | within 6 deg | -1.08 to -0.49 deg | - | tt | mismatch |
+| stability factor mu, 0.1 to 20 GHz | above 1 | 1.40 (ff_cold) | 1.56 (ss_hot) | | sparam |
+| supply current | 7.46 to 7.76 mA on rc | 7.60 mA | 7.75 mA | tt | sparam |
+| total power | at most 14 mW | 13.68 mW | - | tt | tran |
+| supply current, sigma over mean of 100 samples | at most 2% | 2.62%, not met (out of reach, three records) | - | tt | operating |
+| transient gain of a 4 GHz tone | at least 8 dB | 21.99 dB at tt, 21.37 dB worst (ff_cold) | - | | tran |
+| kick decay ratio (600 to 700 ns over 0 to 100 ns after the kick) | at most 0.1 | 0.024 | - | ss_hot | kick |
 | reference current after a 1 ms ramp over a 1 ns step | 0.95 to 1.05 | 0.988 to 1.002 (schematic, reference only) | - | all | startup |
 | supply current after a 1 ms ramp of the whole LNA over its operating point | 0.98 to 1.02 | 1.0001 to 1.0002 | - | all | biasstart |
 | vb3 200 us after a start from the dead cascode-bias loop, over its operating point | 0.98 to 1.02 | 1.000 | - | all | biasstart |
-| headroom across the vb3 source PMOS | at least 0.2 V | 0.285 V nominal, 0.272 V worst of 30 samples | - | ss_hot | operating |
-| IIP3 (stretch) | at least -10 dBm | -2.39 dBm | - | tt | iip3 |
-| model gain at 4 GHz less the transistors' gain | at most 1 dB | 0.40 dB (model against c) | - | ss_hot | model |
+| headroom across the vb3 source PMOS | at least 0.2 V | 0.348 V nominal, 0.325 V worst of 30 samples | - | ss_hot | operating |
+| IIP3 (stretch) | at least -10 dBm | -2.92 dBm | - | tt | iip3 |
+| model gain at 4 GHz less the transistors' gain | at most 1 dB | 0.35 dB (model against c) | - | ss_hot | model |
 | area of the drawn core (stretch, not bound) | none | 63,875 um2, drawn | | | |
 
-On rc the noise figure at ss_hot misses its limit by 0.06 dB; the five recorded wiring attempts and the costs that remain are in the design notes ("The drawing after the noise, phase and wiring changes"). `signoff/lna_gatefix.toml` (`make gatefix`) simulates the rc netlist with each of M1's and M2's fingers a twelfth of its resistance, where Magic takes a quarter, and gives 5.51 dB. The core's own configuration, `signoff/core.toml`, passes DRC (the KLayout deck and Magic's full rules), LVS and its gain row on rc.
+On rc every RF row holds at the five corners; the project's nf_margin row, 0.3 dB inside the noise limit at ss_hot, is missed by 0.06 dB (5.26 against 5.2 dB), with seven wiring attempts recorded and the analysis in the design notes ("Sensitivities of the rc noise figure", "Low-Vt M1 and M2"). `signoff/lna_gatefix.toml` (`make gatefix`) simulates the rc netlist with each of M1's and M2's fingers a twelfth of its resistance, where Magic takes a quarter, and gives 5.22 dB there. The core's own configuration, `signoff/core.toml`, passes DRC (the KLayout deck and Magic's full rules), LVS and its gain row on rc.
 
 The datasheet, `doc/datasheet.md` (`make datasheet`), gives every row at each corner with its run, on both views, the noise breakdown, the model's agreement and the plots. The supply-current spread is missed on c: the extraction gives each drawn finger of the M1 replica its own mismatch, and a large enough replica would need more power than the 14 mW limit leaves; three attempts are recorded in `doc/attempts/`. `signoff/pending` lists what is still open. The design notes give the figures at the 28 corners and crossings (`make crossings`).
 

@@ -417,6 +417,8 @@ Two later attempts aimed at the capacitance from d1 and g2 to vss, which a copy 
 
 ## Sensitivities of the rc noise figure
 
+This section was measured on the drawing with M1, M2 and the replica in standard-Vt devices, before "Low-Vt M1 and M2".
+
 Two more wiring attempts were recorded and not kept (doc/attempts, nf_rc_wiring_6.md and nf_rc_wiring_7.md): source strips of M1 and M2 wide enough for two licon columns, which took 0.16 ohm off each device's source but put about 21 fF more on each gate (5.617 dB on rc, 5.091 dB on c, at ss_hot), and met4 under rfin's met5 run, which Magic's resistance extraction does not see (rfin stays one card of 0.781 ohm) while it adds 8.4 fF beyond that card (5.617 dB on rc). The first also cost an LVS failure on the way: R_B2's jog, at a fixed x, crossed the tap strip below M2 once M2 grew, and shorted g2 to vss; R_B2 was then placed from the feeder's edge.
 
 To see what size of change the rc noise rows need, copies of the rc run at ss_hot (`signoff sim signoff/lna_rc.toml noise --corner ss_hot --samples 0`, run again by ngspice in scratch folders with one card changed) gave:
@@ -440,7 +442,7 @@ Why rc draws 2% more than c at tt: an operating point of the rc netlist at tt (t
 ## Phase centred for the cold crossings
 
 At every corner and crossing outp lags outn, most at 5 GHz, and the lag was largest at fast, cold, low supply with resistors high and MIMs low: 6.17 deg on rc and 5.26 deg on c at ff_cold_1v62_rhigh_clow (`signoff sim bench/crossings_rc.toml sparam --corner ff_cold_1v62_rhigh_clow --samples 0`, and `bench/crossings.toml` for c). Two attempts (doc/attempts, crossings_phase_1.md and crossings_phase_2.md):
-1. Kept. C_O, a 2.6 um square MIM (15 fF at tt) from outn to tapn across the outn side's R_D, delays outn; across R_D rather than to vss it leaves the tap current and S11 alone (to vss, 12 fF cost 0.27 dB of S11 at ss_hot on c in a scratch copy). C_C4 went from 22.2 to 18.8 um square (its met3 plate kept at C_C3's size), which takes back the amplitude imbalance that C_O adds, evenly over the band. The phase at that crossing fell to 4.45 deg on rc and 3.69 deg on c, and over 30 samples there (`--samples 30 -j 2`) read 4.21 to 4.90 deg on rc. The model bench (`frost_balun/modelbench.py`) had taken C_O for one of R_D's legs, which join the same nets, and stopped; it now tells them apart by kind, and the nodal model carries C_O. The cost: on c the amplitude imbalance at that crossing rose from 0.18 to 0.46 dB at 3 GHz, and 5 of 30 samples there read above 0.5 dB; no row judges sampled amplitude at a crossing, and it stands in `signoff/pending` (crossings_amplitude).
+1. Kept. C_O, a 2.6 um square MIM (15 fF at tt) from outn to tapn across the outn side's R_D, delays outn; across R_D rather than to vss it leaves the tap current and S11 alone (to vss, 12 fF cost 0.27 dB of S11 at ss_hot on c in a scratch copy). C_C4 went from 22.2 to 18.8 um square (its met3 plate kept at C_C3's size), which takes back the amplitude imbalance that C_O adds, evenly over the band. The phase at that crossing fell to 4.45 deg on rc and 3.69 deg on c, and over 30 samples there (`--samples 30 -j 2`) read 4.21 to 4.90 deg on rc. The model bench (`frost_balun/modelbench.py`) had taken C_O for one of R_D's legs, which join the same nets, and stopped; it now tells them apart by kind, and the nodal model carries C_O. The cost: on c the amplitude imbalance at that crossing rose from 0.18 to 0.46 dB at 3 GHz, and 5 of 30 samples there read above 0.5 dB; no row judges sampled amplitude at a crossing, and it stood in `signoff/pending` (crossings_amplitude) until "Low-Vt M1 and M2".
 2. Not kept. R_S of the reference in n-diffusion (res_generic_nd), whose value spreads less over the resistor corners, kept iref up at the resistors-high corners: 4.12 deg on rc at that crossing. The kit gives that resistor a bare model with no mismatch term, so every sampled row would lose the spread of the resistor that sets iref.
 
 ## Noise margin on the drawn core
@@ -502,7 +504,7 @@ R_F went back to four legs. With the outn offset capacitor of the next section a
 
 ## The drawing after the noise, phase and wiring changes
 
-The drawing as it now stands: the grouped gate-bus contacts, the three wiring changes, C_O with the smaller C_C4, M1 and M2 in 1.8 um fingers with the replica to match, and R_F of four legs. Nominal at the five corners, from the whole runs `signoff run -j 3 signoff/frost-balun.toml` (c) and `signoff run -j 3 signoff/lna_rc.toml` (rc); the gate adder is 0.13 dB an ohm of M1's and M2's hand-counted gate (0.936 and 0.837 ohm), added on c only, since the rc netlist carries the gate:
+This section and the next describe the drawing before "Low-Vt M1 and M2", with M1, M2 and the replica in standard-Vt devices and C_O of 2.6 um. That drawing: the grouped gate-bus contacts, the three wiring changes, C_O with the smaller C_C4, M1 and M2 in 1.8 um fingers with the replica to match, and R_F of four legs. Nominal at the five corners, from the whole runs `signoff run -j 3 signoff/frost-balun.toml` (c) and `signoff run -j 3 signoff/lna_rc.toml` (rc); the gate adder is 0.13 dB an ohm of M1's and M2's hand-counted gate (0.936 and 0.837 ohm), added on c only, since the rc netlist carries the gate:
 
 | corner | view | supply current | gain, least | S11, largest | amplitude | phase | mu | NF, largest | NF with gate adder |
 |---|---|---|---|---|---|---|---|---|---|
@@ -521,7 +523,7 @@ Over 30 samples at ss_hot on c the noise figure with the gate adder reads 5.38 d
 
 Every specification row and project row holds on c except the supply-current spread (out of reach, three records). On rc every RF row holds at the five corners except the noise figure at ss_hot, 5.57 dB against 5.5, with the three wiring attempts recorded. The rc supply current at tt, 7.746 mA, is 2.00% above the c figure of 7.594 mA, inside the supply_current row's fixed band of 7.46 to 7.76 mA but with no margin left against 2%: the M1 replica's own source wiring now drops a little more than M1's and M2's, whose drains and return were cut (see "Wiring attempts on the rc extraction").
 
-## Crossings of the present drawing
+## Crossings of the standard-Vt drawing
 
 The five corners and the 23 crossings of `bench/crossings.corners.toml` (resistors and MIMs apart at the cold and hot ends, and fs and sf hot at low supply with low resistors, among them), on the drawing of the section above. The RF benches ran on rc and again on c, the rest on c (`signoff sim bench/crossings_rc.toml sparam noise --samples 0 -j 4`, `signoff sim bench/crossings.toml sparam noise --samples 0 -j 3` and `signoff sim bench/crossings.toml operating tran kick startup biasstart --samples 0 -j 3`, which is `make crossings` with the c view of the RF benches added and run side by side). NF on rc is the bench's figure; on c it carries the gate adder.
 
@@ -558,7 +560,70 @@ The five corners and the 23 crossings of `bench/crossings.corners.toml` (resisto
 
 On rc the noise figure misses 5.5 dB at ss_hot (5.57 dB) and ss_hot_1v62_rhigh_clow (5.62 dB); every other RF figure holds at every crossing, the phase at worst 4.45 deg at ff_cold_1v62_rhigh_clow. On c every row holds at every crossing: the noise figure with the gate adder 5.27 dB at worst (ss_hot_1v62_rhigh_clow), S11 -8.13 dB (ss_hot), amplitude 0.455 dB and phase 3.57 deg (ff_cold_1v62_rhigh_clow), mu 1.44 (ss_hot_1v62_rlow_chigh), the transient gain 19.91 dB (ss_cold_1v62_low), kick 0.031 (ff_hot_1v98_high), startup 0.988 to 1.015, startup_off 0.0064 (ff_cold_1v98_rhigh_clow), startup_alive 46.1 uA (ff_cold_1v62_rhigh_clow), bias_startup 0.9999 to 1.0003, bias_restart 1.000, and the vb3 headroom 0.216 V at fs_hot_1v62_low (E6).
 
-30 samples at the worst phase crossing, ff_cold_1v62_rhigh_clow (`signoff sim bench/crossings_rc.toml sparam --corner ff_cold_1v62_rhigh_clow --samples 30 -j 4`, rc, and `bench/crossings.toml ... -j 3`, c; the configurations judge only S11 over the samples, so the rest was read from each sample's figures): on rc the phase reads 4.07 to 4.96 deg, every sample within 5 deg and 23 of 30 above 4.5 deg, and the amplitude 0.26 to 0.42 dB; on c the phase reads 3.15 to 4.12 deg, but the amplitude 0.40 to 0.59 dB, with 11 of 30 samples above 0.5 dB (5 of 30 on the drawing before the 1.8 um fingers). C_O tilts the amplitude with frequency and the smaller C_C4 takes it back evenly, so at this crossing c's 3 GHz end sits near the limit; this stands in `signoff/pending` (crossings_amplitude).
+30 samples at the worst phase crossing, ff_cold_1v62_rhigh_clow (`signoff sim bench/crossings_rc.toml sparam --corner ff_cold_1v62_rhigh_clow --samples 30 -j 4`, rc, and `bench/crossings.toml ... -j 3`, c; the configurations judge only S11 over the samples, so the rest was read from each sample's figures): on rc the phase reads 4.07 to 4.96 deg, every sample within 5 deg and 23 of 30 above 4.5 deg, and the amplitude 0.26 to 0.42 dB; on c the phase reads 3.15 to 4.12 deg, but the amplitude 0.40 to 0.59 dB, with 11 of 30 samples above 0.5 dB (5 of 30 on the drawing before the 1.8 um fingers). C_O tilts the amplitude with frequency and the smaller C_C4 takes it back evenly, so at this crossing c's 3 GHz end sits near the limit; this stood in `signoff/pending` (crossings_amplitude) until "Low-Vt M1 and M2".
+
+## Low-Vt M1 and M2
+
+A copy of the rc run at ss_hot with M1's, M2's and the replica's fingers given the kit's low-Vt model (`sky130_fd_pr__nfet_01v8_lvt`, the same sizes; the copies of "Sensitivities of the rc noise figure") read 5.219 dB against 5.5645 dB, at 7.487 mA against 7.424 mA, with more gain, better S11 and less phase imbalance at every corner run. On the drawn core (the whole run below), F - 1 at 5 GHz and ss_hot on rc fell from 2.601 to 2.279: M1's share stayed (0.957 to 0.952), while M2's fell from 0.656 to 0.536, M3's from 0.296 to 0.209 and the vss wiring's from 0.094 to 0.056, the shares that reach the outputs against the gain through d1 (grouped by net from `noise_5g.txt`). The cost is the threshold mismatch, 5.456 mV um against 3.356 mV um in the kit's models (`sw_mm_vth0` of each), which reaches the branch current through the replica.
+
+What changed:
+- M1 and M2 (`circuit/cs_stages.sp`) and the replica (`circuit/mirrors.sp`) are `nfet_01v8_lvt`, drawn with lvtn over their arrays (`layout/lna_core.py`); the model bench takes them by that model name.
+- xpreplica has 57 fingers, not 58 (one less in the top row of the pbias2 mirror), since with the low-Vt pair the supply current at tt rose from 7.594 to 7.721 mA on c and 7.874 mA on rc; it is now 7.600 mA on c and 7.748 mA on rc, and the power at tt 13.68 mW.
+- C_O is 1.8 um square (about 8 fF), not 2.6 um. With the low-Vt pair the phase had room, and C_O tilts the amplitude imbalance up with frequency: in copies of the rc sparam runs, C_O of 2.6 um left 0.448 dB at ss_hot and 0.57 deg at tt; none left 0.240 dB but 4.19 deg at ff_cold_1v62_rhigh_clow; 1.8 um left 0.345 dB at ss_hot and 3.33 deg at that crossing, and -0.289 dB on c there (-0.454 dB before the change).
+
+DRC and LVS pass (`signoff run -j2 signoff/core.toml --only drc,lvs`). Nominal at the five corners from the whole runs `signoff run -j 4 signoff/frost-balun.toml` (c) and `signoff run -j 3 signoff/lna_rc.toml` (rc); the gate adder is 0.13 dB an ohm of M1's and M2's hand-counted gate (0.936 and 0.837 ohm), added on c only:
+
+| corner | view | supply current | gain, least | S11, largest | amplitude | phase | mu | NF, largest | NF with gate adder |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | rc | 7.75 mA | 20.96 dB | -10.88 dB | 0.16 dB | 1.70 deg | 1.59 | 4.21 dB | none |
+| ss_cold | rc | 5.31 mA | 21.17 dB | -9.68 dB | 0.22 dB | 1.55 deg | 1.57 | 3.71 dB | none |
+| ss_hot | rc | 7.37 mA | 21.28 dB | -8.94 dB | 0.34 dB | 1.58 deg | 1.56 | 5.26 dB | none |
+| ff_cold | rc | 8.48 mA | 20.43 dB | -12.77 dB | 0.11 dB | 2.00 deg | 1.63 | 3.05 dB | none |
+| ff_hot | rc | 11.33 mA | 20.36 dB | -12.20 dB | 0.13 dB | 2.07 deg | 1.65 | 4.48 dB | none |
+| tt | c | 7.60 mA | 21.22 dB | -11.06 dB | 0.20 dB | 1.01 deg | 1.43 | 3.77 dB | 4.00 dB |
+| ss_cold | c | 5.19 mA | 21.43 dB | -9.79 dB | 0.19 dB | 0.44 deg | 1.43 | 3.33 dB | 3.56 dB |
+| ss_hot | c | 7.21 mA | 21.57 dB | -8.97 dB | 0.17 dB | 0.46 deg | 1.42 | 4.85 dB | 5.08 dB |
+| ff_cold | c | 8.44 mA | 20.79 dB | -12.75 dB | 0.21 dB | 1.54 deg | 1.40 | 2.61 dB | 2.84 dB |
+| ff_hot | c | 11.22 mA | 20.73 dB | -12.36 dB | 0.17 dB | 1.60 deg | 1.43 | 3.98 dB | 4.21 dB |
+
+On c every specification row holds at every corner, and of the project rows only the supply-current spread misses (2.62% against 2%, 2.59% before; out of reach, three records). Over 30 samples at ss_hot the noise figure with the gate adder reads 4.96 to 5.22 dB and S11 -9.19 to -8.74 dB on c; on rc the noise figure reads 5.16 to 5.38 dB and S11 -9.10 to -8.77 dB. The vb3 headroom is 0.348 V at ss_hot (0.325 V at worst of 30 samples), the power 13.68 mW, the transient gain 21.99 dB at tt, IIP3 -2.92 dBm, the kick ratio 0.024 (ss_hot), mu 1.40 at least on c, and the model meets the transistors within 0.35 dB. On rc every RF row holds at the five corners; the noise figure at ss_hot is 5.26 dB, within the specification's 5.5 dB but 0.06 dB over the nf_margin row's 5.2 dB, and `signoff run -j 3 signoff/lna_gatefix.toml` (after `make gatefix`) gives 5.22 dB there. The largest value in band now lies at 3 GHz (5.26 dB, 5.16 dB at 5 GHz); in copies of the rc noise run, C_B of 2.2 and 2.4 pF gave 5.244 and 5.240 dB, and fingers of 1.9 and 2.0 um (the wiring as drawn) 5.298 and 5.452 dB, with the peak back at 5 GHz.
+
+At the five corners and 23 crossings, the RF benches on rc and on c (`signoff sim bench/crossings_rc.toml sparam noise --samples 0 -j 4` and `signoff sim bench/crossings.toml sparam noise --samples 0 -j 4`):
+
+| corner or crossing | supply current (c) | rc: S11 | rc: amplitude | rc: phase | rc: NF | c: S11 | c: amplitude | c: phase | c: NF with gate adder |
+|---|---|---|---|---|---|---|---|---|---|
+| ff_cold | 8.44 mA | -12.77 dB | 0.11 dB | 2.00 deg | 3.05 dB | -12.75 dB | 0.21 dB | 1.54 deg | 2.84 dB |
+| ff_cold_1v62_high | 5.62 mA | -10.40 dB | 0.21 dB | 2.48 deg | 3.52 dB | -10.54 dB | 0.17 dB | 1.87 deg | 3.34 dB |
+| ff_cold_1v62_low | 7.56 mA | -12.57 dB | 0.14 dB | 2.46 deg | 3.20 dB | -12.75 dB | 0.25 dB | 1.91 deg | 2.99 dB |
+| ff_cold_1v62_rhigh_clow | 5.62 mA | -10.74 dB | 0.17 dB | 3.39 deg | 3.56 dB | -10.93 dB | 0.29 dB | 2.73 deg | 3.37 dB |
+| ff_cold_1v62_rlow_chigh | 7.56 mA | -12.03 dB | 0.17 dB | 1.70 deg | 3.17 dB | -12.14 dB | 0.14 dB | 1.21 deg | 2.96 dB |
+| ff_cold_1v98_rhigh_clow | 6.33 mA | -11.35 dB | 0.13 dB | 2.78 deg | 3.37 dB | -11.58 dB | 0.25 dB | 2.23 deg | 3.18 dB |
+| ff_hot | 11.22 mA | -12.20 dB | 0.13 dB | 2.07 deg | 4.48 dB | -12.36 dB | 0.17 dB | 1.60 deg | 4.21 dB |
+| ff_hot_1v62_low | 10.30 mA | -11.77 dB | 0.15 dB | 2.69 deg | 4.64 dB | -12.04 dB | 0.18 dB | 2.05 deg | 4.37 dB |
+| ff_hot_1v98_high | 8.45 mA | -10.25 dB | 0.29 dB | 1.89 deg | 4.87 dB | -10.33 dB | 0.12 dB | 1.41 deg | 4.64 dB |
+| fs_cold_1v62_high | 5.30 mA | -9.80 dB | 0.22 dB | 2.08 deg | 3.59 dB | -9.98 dB | 0.19 dB | 1.11 deg | 3.44 dB |
+| fs_hot_1v62_high | 7.30 mA | -9.10 dB | 0.33 dB | 2.15 deg | 5.13 dB | -9.17 dB | 0.16 dB | 1.17 deg | 4.94 dB |
+| fs_hot_1v62_low | 9.83 mA | -11.03 dB | 0.17 dB | 2.39 deg | 4.67 dB | -11.36 dB | 0.19 dB | 1.49 deg | 4.43 dB |
+| fs_hot_1v98_low | 10.49 mA | -11.38 dB | 0.14 dB | 1.83 deg | 4.54 dB | -11.64 dB | 0.19 dB | 1.13 deg | 4.30 dB |
+| sf_cold_1v62_high | 5.32 mA | -10.35 dB | 0.18 dB | 1.60 deg | 3.63 dB | -10.37 dB | 0.20 dB | 0.89 deg | 3.47 dB |
+| sf_hot_1v62_high | 7.40 mA | -9.63 dB | 0.29 dB | 1.62 deg | 5.17 dB | -9.59 dB | 0.13 dB | 0.91 deg | 4.97 dB |
+| sf_hot_1v62_low | 9.93 mA | -11.66 dB | 0.13 dB | 1.99 deg | 4.72 dB | -11.82 dB | 0.21 dB | 1.32 deg | 4.48 dB |
+| sf_hot_1v98_low | 10.67 mA | -12.02 dB | 0.10 dB | 1.45 deg | 4.58 dB | -12.10 dB | 0.20 dB | 0.97 deg | 4.34 dB |
+| ss_cold | 5.19 mA | -9.68 dB | 0.22 dB | 1.55 deg | 3.71 dB | -9.79 dB | 0.19 dB | 0.44 deg | 3.56 dB |
+| ss_cold_1v62_low | 7.06 mA | -11.75 dB | 0.17 dB | 1.87 deg | 3.34 dB | -11.99 dB | 0.28 dB | 0.95 deg | 3.16 dB |
+| ss_cold_1v98_high | 5.67 mA | -10.10 dB | 0.21 dB | 1.08 deg | 3.55 dB | -10.26 dB | 0.18 dB | 0.14 deg | 3.40 dB |
+| ss_hot | 7.21 mA | -8.94 dB | 0.34 dB | 1.58 deg | 5.26 dB | -8.97 dB | 0.17 dB | 0.46 deg | 5.08 dB |
+| ss_hot_1v62_low | 9.72 mA | -10.85 dB | 0.17 dB | 2.02 deg | 4.79 dB | -11.12 dB | 0.19 dB | 1.00 deg | 4.56 dB |
+| ss_hot_1v62_rhigh_clow | 7.21 mA | -9.22 dB | 0.20 dB | 2.62 deg | 5.30 dB | -9.28 dB | 0.23 dB | 1.45 deg | 5.12 dB |
+| ss_hot_1v62_rlow_chigh | 9.72 mA | -10.46 dB | 0.29 dB | 1.14 deg | 4.76 dB | -10.69 dB | 0.12 dB | 0.17 deg | 4.52 dB |
+| ss_hot_1v98_high | 7.66 mA | -9.33 dB | 0.31 dB | 1.04 deg | 5.12 dB | -9.39 dB | 0.15 dB | 0.10 deg | 4.93 dB |
+| tt | 7.60 mA | -10.88 dB | 0.16 dB | 1.70 deg | 4.21 dB | -11.06 dB | 0.20 dB | 1.01 deg | 4.00 dB |
+| tt_cold_1v98_low | 7.88 mA | -12.32 dB | 0.14 dB | 1.63 deg | 3.12 dB | -12.43 dB | 0.25 dB | 1.05 deg | 2.94 dB |
+| tt_hot_1v62_high | 7.33 mA | -9.35 dB | 0.31 dB | 1.90 deg | 5.15 dB | -9.37 dB | 0.14 dB | 1.04 deg | 4.96 dB |
+
+Every RF row holds at every crossing on both views: on rc the noise figure at worst 5.30 dB (ss_hot_1v62_rhigh_clow), the phase 3.39 deg and the amplitude 0.34 dB; on c the noise figure with the gate adder 5.12 dB, the amplitude 0.29 dB and the phase 2.73 deg (ff_cold_1v62_rhigh_clow), mu 1.33 (ss_hot_1v62_rlow_chigh). The other benches on c at the same 28 corners and crossings (`signoff sim bench/crossings.toml operating tran kick startup biasstart --samples 0 -j 4`): transient gain 20.93 dB at worst (ss_cold_1v62_low), kick 0.035 (ff_hot_1v98_high), startup 0.988 to 1.015, startup_off 0.0064 (ff_cold_1v98_rhigh_clow), startup_alive 46.1 uA (ff_cold_1v62_rhigh_clow), bias_startup 1.0001 to 1.0002, bias_restart 1.000, bias_startup_alive 5.20 mA (ss_cold), and the vb3 headroom 0.288 V at fs_hot_1v62_low (0.216 V before).
+
+30 samples at ff_cold_1v62_rhigh_clow, the crossing of the worst phase (`signoff sim bench/crossings_rc.toml sparam --corner ff_cold_1v62_rhigh_clow --samples 30 -j 4`, rc, and `bench/crossings.toml ... -j 3`, c; read from each sample's figures, since the configurations judge only S11 over the samples): on rc the phase reads 3.06 to 3.73 deg and the amplitude 0.12 to 0.25 dB; on c the phase 2.38 to 3.08 deg and the amplitude 0.21 to 0.38 dB, every sample within 0.5 dB, so the crossings_amplitude item of the standard-Vt drawing is closed. At ss_hot_1v62_rhigh_clow, the crossing of the worst noise figure, 30 samples on rc (`signoff sim bench/crossings_rc.toml noise --corner ss_hot_1v62_rhigh_clow --samples 30 -j 7`) read 5.20 to 5.43 dB, every sample within 5.5 dB.
 
 ## Layout rules met
 
@@ -619,7 +684,9 @@ The first spread held the bias voltages fixed and left the mixer load nominal, a
 
 The planted fault `fault_model_figure` (`tests/faults/load_rd_leg_missing.patch`) leaves one leg of R_D out on each side, in `circuit/load.sp` and in the drawing, so LVS still matches and each load is three legs (about 147 ohm) in place of four (110 ohm). It fails the S11 row at ss_hot with -6.69 dB against the limit of -7 dB, where the unpatched core gives -8.18 dB, and misses it by 0.002 dB at ss_cold. The transistors' gain at 4 GHz rises from 21.43 to 23.73 dB at tt. To reproduce it, apply the patch to a copy of the project with `patch -p1`, then run `make gds` and `signoff sim signoff/frost-balun.toml sparam --corner ss_hot --samples 0`. The model's gain at 4 GHz moves from 21.31 to 23.60 dB at tt and from 21.50 to 23.67 dB at ss_hot, and its S11 at 4 GHz from -9.76 to -8.42 dB at ss_hot (`signoff sim signoff/frost-balun.toml model` on the patched copy, extracted core); the model still meets the transistors within 0.43 dB at every corner.
 
-Three other slips were tried the same way at ss_hot and were not taken. One R_D leg left out on the outp side alone fails the imbalance rows (1.84 dB and 7.50 deg). M1 with six of its seven rows (180 fingers) fails S11 by 0.24 dB (-6.76 dB), the amplitude imbalance by 0.03 dB and, in the noise bench, nf_gate_resistance (5.56 dB). M2 with six of its seven rows fails no sparam row at ss_hot or ff_cold.
+With M1, M2 and the replica in low-Vt devices (see "Low-Vt M1 and M2") the S11 row no longer catches this fault: on a patched copy (`patch -p1`, `make gds`, `signoff sim signoff/frost-balun.toml sparam --corner ss_hot --samples 0`, and the same at ss_cold and tt) S11 reads -7.60 dB at ss_hot (-8.97 dB unpatched), -8.66 dB at ss_cold and -9.90 dB at tt, and the least gain rises from 21.57 to 23.81 dB at ss_hot; the s11_mismatch samples were not run on the patched copy. No row bounds the gain from above, so the fault stands as a listed miss in `signoff/pending` (frost-balun:faults:fault_model_figure), and the case stays as it is.
+
+Three other slips were tried the same way at ss_hot (on the standard-Vt design) and were not taken. One R_D leg left out on the outp side alone fails the imbalance rows (1.84 dB and 7.50 deg). M1 with six of its seven rows (180 fingers) fails S11 by 0.24 dB (-6.76 dB), the amplitude imbalance by 0.03 dB and, in the noise bench, nf_gate_resistance (5.56 dB). M2 with six of its seven rows fails no sparam row at ss_hot or ff_cold.
 
 ## Checks of the benches
 
