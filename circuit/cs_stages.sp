@@ -7,7 +7,7 @@
 xcin g1 rfin sky130_fd_pr__cap_mim_m3_1 w=54.62 l=54.62
 
 * first stage M1
-* 3.45 mA in 210 fingers, short ones to keep the gate resistance small
+* 3.5 mA at gm/ID near 16 in 210 fingers, short ones to keep the gate resistance small
 * 1.8 um fingers: on the extraction, less gate and drain capacitance brings the noise figure
 * at 5 GHz down to that at 3 GHz; the replica's fingers follow
 * Low-Vt: at the same current the kit's low-Vt model gives 0.3 dB less noise figure at ss_hot
