@@ -569,7 +569,7 @@ A copy of the rc run at ss_hot with M1's, M2's and the replica's fingers given t
 What changed:
 - M1 and M2 (`circuit/cs_stages.sp`) and the replica (`circuit/mirrors.sp`) are `nfet_01v8_lvt`, drawn with lvtn over their arrays (`layout/lna_core.py`); the model bench takes them by that model name.
 - xpreplica has 57 fingers, not 58 (one less in the top row of the pbias2 mirror), since with the low-Vt pair the supply current at tt rose from 7.594 to 7.721 mA on c and 7.874 mA on rc; it is now 7.600 mA on c and 7.748 mA on rc, and the power at tt 13.68 mW.
-- C_O is 1.8 um square (about 8 fF), not 2.6 um. With the low-Vt pair the phase had room, and C_O tilts the amplitude imbalance up with frequency: in copies of the rc sparam runs, C_O of 2.6 um left 0.448 dB at ss_hot and 0.57 deg at tt; none left 0.240 dB but 4.19 deg at ff_cold_1v62_rhigh_clow; 1.8 um left 0.345 dB at ss_hot and 3.33 deg at that crossing, and -0.289 dB on c there (-0.454 dB before the change).
+- C_O is 1.8 um square (about 8 fF), not 2.6 um. With the low-Vt pair the phase had room, and C_O tilts the amplitude imbalance up with frequency: in copies of the rc sparam runs, C_O of 2.6 um left an amplitude imbalance of 0.448 dB at ss_hot and a phase imbalance of 0.57 deg at tt; without C_O, 0.240 dB at ss_hot but 4.19 deg at ff_cold_1v62_rhigh_clow; 1.8 um left 0.345 dB at ss_hot and 3.33 deg at that crossing, and -0.289 dB on c there (-0.454 dB before the change).
 
 DRC and LVS pass (`signoff run -j2 signoff/core.toml --only drc,lvs`). Nominal at the five corners from the whole runs `signoff run -j 4 signoff/frost-balun.toml` (c) and `signoff run -j 3 signoff/lna_rc.toml` (rc); the gate adder is 0.13 dB an ohm of M1's and M2's hand-counted gate (0.936 and 0.837 ohm), added on c only:
 
