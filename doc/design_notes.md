@@ -739,4 +739,4 @@ Estimate for a whole `.ci/run` on 8 cores, from the two whole runs above at `-j 
 
 The rc noise samples were the largest part: 35 runs of about 66 s made 38 of the 67 CPU-minutes, and 31 of those were the noise post step, whose first search for names that extend other names compared every pair of the 73,737 names in the rc netlist's `.noise` listing. The listing that matches whole names (E8) reads the same file in 0.8 s (`python3 -c "from frost_balun import measure; measure.noise_ranking('build/signoff/core.sim.noise/spec/noise/ss_hot')"`, 22,346 elements adding up to F - 1 = 5.697 on the drawing of the design review), so an rc noise run now takes about 15 s.
 
-The last whole `.ci/run` (a fresh clone of commit 2b002db with CI=true, an empty home folder and the shared folder beside it; `time` of the whole script) took 12.0 minutes of wall time and 72.8 CPU-minutes (68.3 user, 4.5 system), against 30 minutes and 150 CPU-minutes. Package installation, `make test` (81 tests, 4.2 s), `make gds` and `make gatefix` took under half a minute together. The four configurations then ran side by side, each with signoff's default of all 8 cores: `signoff/core.toml` ended after 1.3 minutes, and `signoff/frost-balun.toml`, `signoff/lna_rc.toml` and `signoff/lna_gatefix.toml` had all ended 11.5 minutes after the start (the script waits for each in turn, so their own end times are not told apart). The CPU time of each configuration was not measured apart in this run; the table above gives it for each part at `-j 2`. On a machine of 2 cores the same 73 CPU-minutes would take about 40 minutes of wall time, inside its 120.
+The last whole `.ci/run` (a fresh clone of commit 68f03bc with CI=true, an empty home folder and the shared folder beside it; `time` of the whole script) took 10.9 minutes of wall time and 64.4 CPU-minutes (61.2 user, 3.2 system), against 30 minutes and 150 CPU-minutes. Package installation, `make test` (81 tests, 3.4 s), `make gds` and `make gatefix` took under half a minute together. The four configurations then ran side by side, each with signoff's default of all 8 cores: `signoff/core.toml` ended after 1.5 minutes, and `signoff/frost-balun.toml`, `signoff/lna_rc.toml` and `signoff/lna_gatefix.toml` had all ended 10.4 minutes after the start (the script waits for each in turn, so their own end times are not told apart). The CPU time of each configuration was not measured apart in this run; the table above gives it for each part at `-j 2`. On a machine of 2 cores the same 64 CPU-minutes would take about 35 minutes of wall time, inside its 120.
