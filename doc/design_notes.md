@@ -586,7 +586,7 @@ DRC and LVS pass (`signoff run -j2 signoff/core.toml --only drc,lvs`). Nominal a
 | ff_cold | c | 8.44 mA | 20.79 dB | -12.75 dB | 0.21 dB | 1.54 deg | 1.40 | 2.61 dB | 2.84 dB |
 | ff_hot | c | 11.22 mA | 20.73 dB | -12.36 dB | 0.17 dB | 1.60 deg | 1.43 | 3.98 dB | 4.21 dB |
 
-On c every specification row holds at every corner, and of the project rows only the supply-current spread misses (2.62% against 2%, 2.59% before; out of reach, three records). Over 30 samples at ss_hot the noise figure with the gate adder reads 4.96 to 5.22 dB and S11 -9.19 to -8.74 dB on c; on rc the noise figure reads 5.16 to 5.38 dB and S11 -9.10 to -8.77 dB. The vb3 headroom is 0.348 V at ss_hot (0.325 V at worst of 30 samples), the power 13.68 mW, the transient gain 21.99 dB at tt, IIP3 -2.92 dBm, the kick ratio 0.024 (ss_hot), mu 1.40 at least on c, and the model meets the transistors within 0.35 dB. On rc every RF row holds at the five corners; the noise figure at ss_hot is 5.26 dB, within the specification's 5.5 dB but 0.06 dB over the nf_margin row's 5.2 dB, and `signoff run -j 3 signoff/lna_gatefix.toml` (after `make gatefix`) gives 5.22 dB there. The largest value in band now lies at 3 GHz (5.26 dB, 5.16 dB at 5 GHz); in copies of the rc noise run, C_B of 2.2 and 2.4 pF gave 5.244 and 5.240 dB, and fingers of 1.9 and 2.0 um (the wiring as drawn) 5.298 and 5.452 dB, with the peak back at 5 GHz.
+On c every specification row holds at every corner, and of the project rows only the supply-current spread misses (2.62% against 2%, 2.59% before; out of reach, three records). Over 30 samples at ss_hot the noise figure with the gate adder reads 4.96 to 5.22 dB and S11 -9.19 to -8.74 dB on c; on rc the noise figure reads 5.16 to 5.38 dB and S11 -9.10 to -8.77 dB. The vb3 headroom is 0.348 V at ss_hot (0.325 V at worst of 30 samples), the power 13.68 mW, the transient gain 21.99 dB at tt, IIP3 -2.92 dBm, the kick ratio 0.024 (ss_hot), mu 1.40 at least on c, and the model meets the transistors within 0.35 dB. On rc every RF row holds at the five corners; the noise figure at ss_hot is 5.26 dB, within the specification's 5.5 dB but 0.06 dB over the nf_margin row's 5.2 dB, and `signoff run -j 3 signoff/lna_gatefix.toml` (after `make gatefix`) gives 5.22 dB there. The largest value in band now lies at 3 GHz (5.26 dB, 5.16 dB at 5 GHz); in copies of the rc noise run, C_B of 2.2 and 2.4 pF gave 5.244 and 5.240 dB, and fingers of 1.9 and 2.0 um (the wiring as drawn) 5.298 and 5.452 dB, with the peak back at 5 GHz. A fifth R_F leg, beside one of the drawn four in a copy of the rc netlist, gave 5.209 dB, and S11 at ss_hot went from -8.94 to -8.48 dB in the same copy of the `sparam` run; it was not drawn.
 
 At the five corners and 23 crossings, the RF benches on rc and on c (`signoff sim bench/crossings_rc.toml sparam noise --samples 0 -j 4` and `signoff sim bench/crossings.toml sparam noise --samples 0 -j 4`):
 
