@@ -629,7 +629,8 @@ def draw_mirrors(d):
             d.stack(W - 4.5, y1, W - 0.5, y2, "met1", "met4")
 
     # ---- pbias2 mirror: xpdiode2 and xpreplica (L 8) in three rows, the diode in the middle of
-    # the middle row, all in one orientation, n-taps along every row (latch-up).
+    # the middle row, all in one orientation, n-taps along every row (latch-up). xpreplica's 57
+    # fingers (mirrors.sp): 20 in the bottom row, 9 + 9 beside the diode, 19 in the top row.
     xp0, T0, pitch = 8.0, 29.4, 13.7
     taps = [T0 + k * pitch for k in range(4)]
     for t in taps:
