@@ -19,7 +19,7 @@ L_g and the transformer are off the core, as lumped coils with Q = 10 at 4 GHz, 
 
 ## Results
 
-The core is drawn (`layout/lna_core.py`). Every row is judged on its capacitance extraction (c) by `signoff run signoff/frost-balun.toml`, and the RF rows again on its resistance-and-capacitance extraction (rc) by `signoff run signoff/lna_rc.toml`, each with the reference from its schematic, the coils of `bench/fixture.sp` and the mixer load on both outputs. The figures below are from the whole runs of those two configurations in `.ci/run` on a fresh clone of commit 68f03bc, the drawing as it now stands (the commits after it change only comments and docs); each gives the worst of the five corners, or the corner named. A dash means that the row is not judged on that view.
+The core is drawn (`layout/lna_core.py`). Every row is judged on its capacitance extraction (c) by `signoff run signoff/frost-balun.toml`, and the RF rows again on its resistance-and-capacitance extraction (rc) by `signoff run signoff/lna_rc.toml`, each with the reference from its schematic, the coils of `bench/fixture.sp` and the mixer load on both outputs. The figures below are from the whole runs of those two configurations in `.ci/run` on a fresh clone of commit 77fd85a, the drawing as it now stands; each gives the worst of the five corners, or the corner named. A dash means that the row is not judged on that view.
 
 | figure | limit | c | rc | corner | bench |
 |---|---|---|---|---|---|
