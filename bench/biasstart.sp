@@ -14,7 +14,10 @@ rsource emf pad 50
 * The operating point takes the dc value, the transient the 1 ms ramp from 0 V.
 vdd vdd 0 dc {vdd} pwl(0 0 1m {vdd})
 xcoils pad rfin fb vb1 tapn tapp vdd coils
-xlna vdd 0 rfin fb vb1 tapp tapn outp outn lna
+xlna vdd 0 rfin fb vb1 tapp tapn outp outn
++ en_out_n0 en_out_n1 en_out_n2 en_out_n3 en_out_n4 en_out_n5 en_out_n6 en_out_n7 en_tap_n0 en_tap_n1 en_tap_n2 en_tap_n3 en_tap_n4 en_tap_n5 en_tap_n6 en_tap_n7 lna
+vdvdd dvdd 0 {vdd}
+xsteering en_out_n0 en_out_n1 en_out_n2 en_out_n3 en_out_n4 en_out_n5 en_out_n6 en_out_n7 en_tap_n0 en_tap_n1 en_tap_n2 en_tap_n3 en_tap_n4 en_tap_n5 en_tap_n6 en_tap_n7 dvdd 0 steering
 xmixer outp outn 0 mixer_load
 
 * copy started in the dead state
@@ -24,7 +27,8 @@ xmixer outp outn 0 mixer_load
 vdddead vdddead 0 {vdd}
 rdead 0 paddead 50
 xcoilsdead paddead rfindead fbdead vb1dead tapndead tappdead vdddead coils
-xdead vdddead 0 rfindead fbdead vb1dead tappdead tapndead outpdead outndead lna
+xdead vdddead 0 rfindead fbdead vb1dead tappdead tapndead outpdead outndead
++ en_out_n0 en_out_n1 en_out_n2 en_out_n3 en_out_n4 en_out_n5 en_out_n6 en_out_n7 en_tap_n0 en_tap_n1 en_tap_n2 en_tap_n3 en_tap_n4 en_tap_n5 en_tap_n6 en_tap_n7 lna
 xmixerdead outpdead outndead 0 mixer_load
 .ic v(xdead.xcore.xmirrors_pbias1)={vdd} v(xdead.xcore.xmirrors_cascode)=0
 

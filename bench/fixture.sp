@@ -37,3 +37,43 @@ vmixer vmixer vss 1.8
 xrdp vmixer drainp vss sky130_fd_pr__res_high_po_5p73 l=2.24
 xrdn vmixer drainn vss sky130_fd_pr__res_high_po_5p73 l=2.24
 .ends mixer_load
+
+* gain-step drivers
+* gain_ctrl's last stage held in one step: a kit inverter on each line, its input at the level
+* of the register behind it. gain_step 0, 1 and 2 steer 0, 5 and 8 units (high gain, -6 and -12 dB).
+.param gain_step=0
+.subckt steering en_out_n0 en_out_n1 en_out_n2 en_out_n3 en_out_n4 en_out_n5 en_out_n6 en_out_n7 en_tap_n0 en_tap_n1 en_tap_n2 en_tap_n3 en_tap_n4 en_tap_n5 en_tap_n6 en_tap_n7 dvdd dvss
+.param steered={gain_step == 0 ? 0 : gain_step == 1 ? 5 : 8}
+vout0 out0 dvss {vdd*(0 >= steered)}
+xout0 out0 dvss dvss dvdd dvdd en_out_n0 sky130_fd_sc_hd__inv_2
+vtap0 tap0 dvss {vdd*(0 < steered)}
+xtap0 tap0 dvss dvss dvdd dvdd en_tap_n0 sky130_fd_sc_hd__inv_2
+vout1 out1 dvss {vdd*(1 >= steered)}
+xout1 out1 dvss dvss dvdd dvdd en_out_n1 sky130_fd_sc_hd__inv_2
+vtap1 tap1 dvss {vdd*(1 < steered)}
+xtap1 tap1 dvss dvss dvdd dvdd en_tap_n1 sky130_fd_sc_hd__inv_2
+vout2 out2 dvss {vdd*(2 >= steered)}
+xout2 out2 dvss dvss dvdd dvdd en_out_n2 sky130_fd_sc_hd__inv_2
+vtap2 tap2 dvss {vdd*(2 < steered)}
+xtap2 tap2 dvss dvss dvdd dvdd en_tap_n2 sky130_fd_sc_hd__inv_2
+vout3 out3 dvss {vdd*(3 >= steered)}
+xout3 out3 dvss dvss dvdd dvdd en_out_n3 sky130_fd_sc_hd__inv_2
+vtap3 tap3 dvss {vdd*(3 < steered)}
+xtap3 tap3 dvss dvss dvdd dvdd en_tap_n3 sky130_fd_sc_hd__inv_2
+vout4 out4 dvss {vdd*(4 >= steered)}
+xout4 out4 dvss dvss dvdd dvdd en_out_n4 sky130_fd_sc_hd__inv_2
+vtap4 tap4 dvss {vdd*(4 < steered)}
+xtap4 tap4 dvss dvss dvdd dvdd en_tap_n4 sky130_fd_sc_hd__inv_2
+vout5 out5 dvss {vdd*(5 >= steered)}
+xout5 out5 dvss dvss dvdd dvdd en_out_n5 sky130_fd_sc_hd__inv_2
+vtap5 tap5 dvss {vdd*(5 < steered)}
+xtap5 tap5 dvss dvss dvdd dvdd en_tap_n5 sky130_fd_sc_hd__inv_2
+vout6 out6 dvss {vdd*(6 >= steered)}
+xout6 out6 dvss dvss dvdd dvdd en_out_n6 sky130_fd_sc_hd__inv_2
+vtap6 tap6 dvss {vdd*(6 < steered)}
+xtap6 tap6 dvss dvss dvdd dvdd en_tap_n6 sky130_fd_sc_hd__inv_2
+vout7 out7 dvss {vdd*(7 >= steered)}
+xout7 out7 dvss dvss dvdd dvdd en_out_n7 sky130_fd_sc_hd__inv_2
+vtap7 tap7 dvss {vdd*(7 < steered)}
+xtap7 tap7 dvss dvss dvdd dvdd en_tap_n7 sky130_fd_sc_hd__inv_2
+.ends steering

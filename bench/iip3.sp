@@ -16,7 +16,10 @@ rsource emf pad 50
 * supply and LNA
 vdd vdd 0 {vdd}
 xcoils pad rfin fb vb1 tapn tapp vdd coils
-xlna vdd 0 rfin fb vb1 tapp tapn outp outn lna
+xlna vdd 0 rfin fb vb1 tapp tapn outp outn
++ en_out_n0 en_out_n1 en_out_n2 en_out_n3 en_out_n4 en_out_n5 en_out_n6 en_out_n7 en_tap_n0 en_tap_n1 en_tap_n2 en_tap_n3 en_tap_n4 en_tap_n5 en_tap_n6 en_tap_n7 lna
+vdvdd dvdd 0 {vdd}
+xsteering en_out_n0 en_out_n1 en_out_n2 en_out_n3 en_out_n4 en_out_n5 en_out_n6 en_out_n7 en_tap_n0 en_tap_n1 en_tap_n2 en_tap_n3 en_tap_n4 en_tap_n5 en_tap_n6 en_tap_n7 dvdd 0 steering
 xmixer outp outn 0 mixer_load
 
 .control

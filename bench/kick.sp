@@ -7,10 +7,12 @@ frost-balun kick response
 .options klu
 
 * one LNA with its source at rest, coils and mixer load
-.subckt stand vdd outp outn vb1
+.subckt stand vdd outp outn vb1 dvdd
 rsource 0 pad 50
 xcoils pad rfin fb vb1 tapn tapp vdd coils
-xlna vdd 0 rfin fb vb1 tapp tapn outp outn lna
+xlna vdd 0 rfin fb vb1 tapp tapn outp outn
++ en_out_n0 en_out_n1 en_out_n2 en_out_n3 en_out_n4 en_out_n5 en_out_n6 en_out_n7 en_tap_n0 en_tap_n1 en_tap_n2 en_tap_n3 en_tap_n4 en_tap_n5 en_tap_n6 en_tap_n7 lna
+xsteering en_out_n0 en_out_n1 en_out_n2 en_out_n3 en_out_n4 en_out_n5 en_out_n6 en_out_n7 en_tap_n0 en_tap_n1 en_tap_n2 en_tap_n3 en_tap_n4 en_tap_n5 en_tap_n6 en_tap_n7 dvdd 0 steering
 xmixer outp outn 0 mixer_load
 .ends stand
 
@@ -26,28 +28,31 @@ rgrid grid 0 1k
 vedge edge 0 pwl(0 0 101n 0 101.01n 1 601n 1 601.01n 0)
 redge edge 0 1k
 
+* the gain step's drivers, on their own supply
+vdvdd dvdd 0 {vdd}
+
 * unkicked copy
 * Every response is taken against this copy, which sees the same time steps, so the bias
 * settling that follows the operating point cancels.
 vrest vdd_rest 0 {vdd}
-xrest vdd_rest outp_rest outn_rest vb1_rest stand
+xrest vdd_rest outp_rest outn_rest vb1_rest dvdd stand
 
 * output kick
 * 1 mA for 100 ps into outp disturbs both the differential and the common mode
 vout vdd_out 0 {vdd}
-xout vdd_out outp_out outn_out vb1_out stand
+xout vdd_out outp_out outn_out vb1_out dvdd stand
 ikickout 0 outp_out pulse(0 1m 1n 10p 10p 100p 1)
 
 * bias kick
 * 1 mA for 100 ps into vb1 moves the gates of M1 and M2 by about 10 mV
 vbias vdd_bias 0 {vdd}
-xbias vdd_bias outp_bias outn_bias vb1_bias stand
+xbias vdd_bias outp_bias outn_bias vb1_bias dvdd stand
 ikickbias 0 vb1_bias pulse(0 1m 1n 10p 10p 100p 1)
 
 * supply kick
 * a 100 mV dip of 1 ns disturbs every bias loop at once
 vsupply vdd_supply 0 pwl(0 {vdd} 1n {vdd} 1.05n {vdd-0.1} 2.05n {vdd-0.1} 2.1n {vdd})
-xsupply vdd_supply outp_supply outn_supply vb1_supply stand
+xsupply vdd_supply outp_supply outn_supply vb1_supply dvdd stand
 
 .control
 op

@@ -132,23 +132,23 @@ def mu_factor(s):
     return (1 - np.abs(s11) ** 2) / (np.abs(s22 - np.conj(s11) * delta) + np.abs(s12 * s21))
 
 
-def sparam_curves(directory):
+def sparam_curves(directory, name="sparam.txt", touchstone="lna"):
     # gain, S11, imbalance and mu against frequency from the sparam bench output
-    data = read_table(os.path.join(directory, "sparam.txt"), SPARAM_HEADER)
+    data = read_table(os.path.join(directory, name), SPARAM_HEADER)
     cblock = read_cblock(directory)
     frequency = data[:, 0]
     band = span(frequency, *BAND, "the band figures")
     wide = span(frequency, *MU_RANGE, "mu")
-    print(f"sparam: {len(frequency)} points from {frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz")
+    print(f"{name}: {len(frequency)} points from {frequency[0] / 1e9:g} to {frequency[-1] / 1e9:g} GHz")
 
     # assemble the 3-port and keep it as Touchstone
     s = np.empty((len(frequency), 3, 3), complex)
-    for index, name in enumerate(SPARAM_NAMES):
-        row, column = int(name[2]) - 1, int(name[4]) - 1
+    for index, entry in enumerate(SPARAM_NAMES):
+        row, column = int(entry[2]) - 1, int(entry[4]) - 1
         s[:, row, column] = data[:, 1 + 2 * index] + 1j * data[:, 2 + 2 * index]
-    network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=s, z0=Z0, name="lna")
-    network.write_touchstone(filename="lna", dir=directory)
-    print(f"sparam: wrote {os.path.join(directory, 'lna.s3p')}")
+    network = skrf.Network(frequency=skrf.Frequency.from_f(frequency, unit="hz"), s=s, z0=Z0, name=touchstone)
+    network.write_touchstone(filename=touchstone, dir=directory)
+    print(f"sparam: wrote {os.path.join(directory, touchstone + '.s3p')}")
 
     # remove the series blocking capacitors of ports 2 and 3
     z = network.z.copy()
@@ -163,15 +163,38 @@ def sparam_curves(directory):
     # gain over half the EMF, input match and balance with the outputs open
     z11, z21, z31 = z[:, 0, 0], z[:, 1, 0], z[:, 2, 0]
     with np.errstate(divide="ignore", invalid="ignore"):
-        gain_db = 20 * np.log10(np.abs(2 * (z21 - z31) / (Z0 + z11)))
+        transfer = 2 * (z21 - z31) / (Z0 + z11)
+        gain_db = 20 * np.log10(np.abs(transfer))
         s11_db = 20 * np.log10(np.abs((z11 - Z0) / (z11 + Z0)))
         ratio = z21 / z31
         amplitude = np.abs(20 * np.log10(np.abs(ratio)))
         phase = np.abs(np.degrees(np.angle(-ratio)))
     mu = mu_factor(differential_two_port(z))
 
-    curves = {"gain_db": gain_db, "s11_db": s11_db, "amp_imb_db": amplitude, "phase_imb_deg": phase, "mu": mu}
+    curves = {"gain_db": gain_db, "s11_db": s11_db, "amp_imb_db": amplitude, "phase_imb_deg": phase, "mu": mu,
+              "delay_ps": group_delay(frequency, transfer)}
     return frequency, band, wide, curves
+
+
+def group_delay(frequency, transfer):
+    # -d(phase)/d(omega) of the differential transfer, in ps, by central differences
+    phase = np.unwrap(np.angle(transfer))
+    return -np.gradient(phase, 2 * np.pi * frequency) * 1e12
+
+
+def read_step(directory):
+    # the gain step that the run held, which the sparam deck writes to step.txt
+    path = os.path.join(directory, "step.txt")
+    if not os.path.isfile(path):
+        fail(f"{path} is missing, so the run's gain step is unknown")
+    entries = [line.split() for line in open(path) if line.split()[:1] == ["gain_step"]]
+    try:
+        value = float(entries[0][1]) if len(entries) == 1 and len(entries[0]) == 2 else float("nan")
+    except ValueError:
+        value = float("nan")
+    if value not in (0, 1, 2):
+        fail(f"{path} must hold exactly one line 'gain_step N' with N 0, 1 or 2")
+    return int(value)
 
 
 def sparam(directory):
@@ -185,6 +208,20 @@ def sparam(directory):
     figures["phase_imb_max_deg"], figures["phase_imb_max_at_ghz"] = worst(curves["phase_imb_deg"], frequency, band, np.argmax)
     figures["band_low_ghz"], figures["band_high_ghz"] = band_edges(frequency, gain_db, band)
     figures["mu_min"], figures["mu_min_at_ghz"] = worst(curves["mu"], frequency, wide, np.argmin)
+    delay = curves["delay_ps"][band]
+    figures["group_delay_ps"] = np.mean(delay)
+    figures["group_delay_ripple_ps"] = np.max(delay) - np.min(delay)
+
+    # a step against high gain from the same run: its size at 4 GHz, how far it strays from
+    # that across the band, and how far its group delay strays from high gain's
+    if read_step(directory):
+        high_frequency, _, _, high = sparam_curves(directory, "sparam_high.txt", "lna_high")
+        if len(high_frequency) != len(frequency) or np.any(np.abs(high_frequency - frequency) > 1.0):
+            fail("sparam_high.txt is not on the same frequencies as sparam.txt")
+        step_db = gain_db - high["gain_db"]
+        figures["step_4g_db"] = np.interp(4e9, frequency, step_db)
+        figures["step_flat_db"] = np.max(np.abs(step_db[band] - figures["step_4g_db"]))
+        figures["delay_change_ps"] = np.max(np.abs(delay - high["delay_ps"][band]))
     return figures
 
 

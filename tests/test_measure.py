@@ -162,12 +162,38 @@ def test_broken_sparam_fails(tmp_path, name, message):
         measure.sparam(copy_case(name, tmp_path))
 
 
+def test_step_against_high_gain(tmp_path):
+    print("outputs scaled by -6 dB at 4 GHz, tilted 0.5 dB to each band edge and delayed 10 ps against high gain")
+    figures = measure.sparam(copy_case("step", tmp_path))
+    print(f"step {figures['step_4g_db']:.6f} dB, flatness {figures['step_flat_db']:.6f} dB, "
+          f"delay change {figures['delay_change_ps']:.6f} ps, delay {figures['group_delay_ps']:.6f} ps")
+    assert figures["step_4g_db"] == pytest.approx(-6.0, abs=1e-6)
+    assert figures["step_flat_db"] == pytest.approx(0.5, abs=1e-6)
+    assert figures["delay_change_ps"] == pytest.approx(10.0, abs=1e-6)
+    assert figures["group_delay_ps"] == pytest.approx(10.0, abs=1e-6)
+    assert figures["group_delay_ripple_ps"] == pytest.approx(0.0, abs=1e-6)
+
+
+def test_high_gain_has_no_step(tmp_path):
+    print("a run at high gain prints its group delay and no step figures")
+    figures = measure.sparam(copy_case("imbalance", tmp_path))
+    assert "step_4g_db" not in figures and "group_delay_ps" in figures
+
+
+@pytest.mark.parametrize("name, message", [("step_no_high", "sparam_high.txt is missing"),
+                                           ("step_garbled", "gain_step N")])
+def test_broken_step_fails(tmp_path, name, message):
+    print(f"{name} must fail with '{message}'")
+    with pytest.raises(SystemExit, match=message):
+        measure.sparam(copy_case(name, tmp_path))
+
+
 def test_command_line(tmp_path):
     print("the command prints 'name = number' lines and exits non-zero on a cut file with no figure")
     good = subprocess.run([sys.executable, "-m", "frost_balun.measure", "sparam", "--dir", str(copy_case("imbalance", tmp_path))],
                           cwd=ROOT, capture_output=True, text=True)
     figures = [line for line in good.stdout.splitlines() if " = " in line]
-    assert good.returncode == 0 and len(figures) == 13
+    assert good.returncode == 0 and len(figures) == 15
     assert all(re.fullmatch(r"[a-z0-9_]+ = -?\d+\.\d+", line) for line in figures)
 
     bad = subprocess.run([sys.executable, "-m", "frost_balun.measure", "sparam"],

@@ -24,15 +24,17 @@ def write_wrdata(path, names, columns):
     print(f"wrote {path.relative_to(HERE)} ({len(lines) - 1} rows)")
 
 
-def write_ports(folder, cblock):
+def write_ports(folder, cblock, step=0):
     path = folder / "ports.txt"
     path.write_text(f"* {NOTICE}\ncblock {'none' if cblock is None else f'{cblock:g}'}\n")
     written.append(path)
+    path = folder / "step.txt"
+    path.write_text(f"* {NOTICE}\ngain_step {step}\n")
+    written.append(path)
 
 
-def write_sparam(name, z, cblock=CBLOCK):
-    # add the blocking capacitors and write S in 50 ohm as sparam.txt
-    folder = HERE / name
+def write_s(path, z, cblock):
+    # add the blocking capacitors and write S in 50 ohm
     z = z.copy()
     if cblock is not None:
         z[:, 1, 1] += 1 / (2j * np.pi * FREQUENCY * cblock)
@@ -42,8 +44,16 @@ def write_sparam(name, z, cblock=CBLOCK):
     for entry in SPARAM_NAMES:
         part = s[:, int(entry[2]) - 1, int(entry[4]) - 1]
         columns += [part.real, part.imag]
-    write_wrdata(folder / "sparam.txt", ["frequency"] + [n for n in SPARAM_NAMES for part in "ri"], columns)
-    write_ports(folder, cblock)
+    write_wrdata(path, ["frequency"] + [n for n in SPARAM_NAMES for part in "ri"], columns)
+
+
+def write_sparam(name, z, cblock=CBLOCK, step=0, high=None):
+    # sparam.txt, and for a gain step the high-gain run beside it as sparam_high.txt
+    folder = HERE / name
+    write_s(folder / "sparam.txt", z, cblock)
+    if high is not None:
+        write_s(folder / "sparam_high.txt", high, cblock)
+    write_ports(folder, cblock, step)
     return folder
 
 
@@ -110,6 +120,16 @@ def main():
     # gain falling 3 dB per 1.5 GHz either side of 4 GHz, so its edges are 2.5 and 5.5 GHz
     forward = 200 * 10 ** (-2 * np.abs(FREQUENCY - 4e9) / 1e9 / 20)
     write_sparam("band", pair(50, forward, np.ones(len(FREQUENCY))))
+
+    # a step made by scaling both outputs by 10^((-6 + 0.5 (f - 4 GHz)/GHz)/20), so -6 dB at
+    # 4 GHz and 0.5 dB off it at 3 and 5 GHz, with 10 ps more delay than high gain
+    high = pair(45 - 10j, 200 + 50j, 10 ** (0.2 / 20) * np.exp(1j * np.radians(2)))
+    scale = 10 ** ((-6 + 0.5 * (FREQUENCY - 4e9) / 1e9) / 20) * np.exp(-2j * np.pi * FREQUENCY * 10e-12)
+    stepped = high.copy()
+    stepped[:, 1:, 0] *= scale[:, None]
+    write_sparam("step", stepped, step=2, high=high)
+    write_sparam("step_no_high", stepped, step=2)
+    write_sparam("step_garbled", stepped, step="two", high=high)
 
     # common-mode coupling that a 25 ohm termination would hide
     zm = np.array([[-5, 0, 30], [200, 60 - 20j, 0], [-25, 0, 50]], complex)
