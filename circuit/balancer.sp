@@ -2,13 +2,30 @@
 .subckt balancer d1 d2 outn outp tapn tapp vb3buf vdd vss
 + en_out_n0 en_out_n1 en_out_n2 en_out_n3 en_out_n4 en_out_n5 en_out_n6 en_out_n7 en_tap_n0 en_tap_n1 en_tap_n2 en_tap_n3 en_tap_n4 en_tap_n5 en_tap_n6 en_tap_n7
 
+* common-gate pair
+* M3 and M4 are 60 um each of low-Vt device in 3 um fingers: a fixed part of 5 fingers and eight
+* steered units (seven of 2 fingers, unit 7 of 1), each unit an output device and a twin with the
+* same source that drains into the tap past R_D. Exactly one of a unit's pair is on, so the width
+* at d1 and d2 is 60 um in every step; 5, 10 and 15 fingers at the output give high gain, -6 dB
+* (units 0 to 4 steered) and -12 dB (all eight); design notes, "The gain step".
+* Each device sits in the isolated p-well of its side, body on source.
+
 * fixed part
 xm3 outn g3 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=15 nf=5
 + ad='int((5+1)/2)*3*0.29' as='int((5+2)/2)*3*0.29' pd='2*int((5+1)/2)*(3+0.29)' ps='2*int((5+2)/2)*(3+0.29)'
 xm4 outp g4 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=15 nf=5
 + ad='int((5+1)/2)*3*0.29' as='int((5+2)/2)*3*0.29' pd='2*int((5+1)/2)*(3+0.29)' ps='2*int((5+2)/2)*(3+0.29)'
-xcc3 g3 d2 sky130_fd_pr__cap_mim_m3_1 w=11.1 l=11.1
-xcc4 g4 d1 sky130_fd_pr__cap_mim_m3_1 w=9.4 l=9.4
+
+* cross coupling
+* Each gate has its own C_C from the opposite source, C_C3's 24.6 um2 a finger, C_C4's 28% less
+* (the outn side's offset capacitor in load.sp is balanced at the same phase); a twin's C_C is
+* half its output device's, since a twin carries signal only in the steps.
+xcc3 g3 d2 sky130_fd_pr__cap_mim_m3_1 w=3.85 l=32
+xcc4 g4 d1 sky130_fd_pr__cap_mim_m3_1 w=3.85 l=22.95
+
+* gate feeds
+* 20 kohm each: a unit's C_C is a tenth of C_C3, and the feed keeps the gate's RC near 2 ns,
+* far below the band. The fixed part is fed from vb3buf directly, the units through their switches.
 xrg3 vb3buf g3 vss sky130_fd_pr__res_high_po_0p35 l=19.13
 xrg4 vb3buf g4 vss sky130_fd_pr__res_high_po_0p35 l=19.13
 
@@ -21,15 +38,16 @@ xm3t0 tapn g3t0 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2
 + ad='int((2+1)/2)*3*0.29' as='int((2+2)/2)*3*0.29' pd='2*int((2+1)/2)*(3+0.29)' ps='2*int((2+2)/2)*(3+0.29)'
 xm4t0 tapp g4t0 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2
 + ad='int((2+1)/2)*3*0.29' as='int((2+2)/2)*3*0.29' pd='2*int((2+1)/2)*(3+0.29)' ps='2*int((2+2)/2)*(3+0.29)'
-xcc3o0 g3o0 d2 sky130_fd_pr__cap_mim_m3_1 w=7.02 l=7.02
-xcc4o0 g4o0 d1 sky130_fd_pr__cap_mim_m3_1 w=5.945 l=5.945
-xcc3t0 g3t0 d2 sky130_fd_pr__cap_mim_m3_1 w=7.02 l=7.02
-xcc4t0 g4t0 d1 sky130_fd_pr__cap_mim_m3_1 w=5.945 l=5.945
-xrg3o0 so0 g3o0 vss sky130_fd_pr__res_high_po_0p35 l=49.28
-xrg4o0 so0 g4o0 vss sky130_fd_pr__res_high_po_0p35 l=49.28
-xrg3t0 st0 g3t0 vss sky130_fd_pr__res_high_po_0p35 l=49.28
-xrg4t0 st0 g4t0 vss sky130_fd_pr__res_high_po_0p35 l=49.28
-xspo0 so0 en_out_n0 vb3buf vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcc3o0 g3o0 d2 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=32
+xcc4o0 g4o0 d1 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=22.95
+xcc3t0 g3t0 d2 sky130_fd_pr__cap_mim_m3_1 w=1.84 l=13.4
+xcc4t0 g4t0 d1 sky130_fd_pr__cap_mim_m3_1 w=1.84 l=9.61
+xrg3o0 so0 g3o0 vss sky130_fd_pr__res_high_po_0p35 l=19.13
+xrg4o0 so0 g4o0 vss sky130_fd_pr__res_high_po_0p35 l=19.13
+xrg3t0 st0 g3t0 vss sky130_fd_pr__res_high_po_0p35 l=19.13
+xrg4t0 st0 g4t0 vss sky130_fd_pr__res_high_po_0p35 l=19.13
+* switches at the feeds' bias end: vb3buf while the line is low, vss while high
+xspo0 so0 en_out_n0 vb3buf vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; small: it charges about 0.2 pF
 xsno0 so0 en_out_n0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xspt0 st0 en_tap_n0 vb3buf vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsnt0 st0 en_tap_n0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -43,14 +61,14 @@ xm3t1 tapn g3t1 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2
 + ad='int((2+1)/2)*3*0.29' as='int((2+2)/2)*3*0.29' pd='2*int((2+1)/2)*(3+0.29)' ps='2*int((2+2)/2)*(3+0.29)'
 xm4t1 tapp g4t1 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2
 + ad='int((2+1)/2)*3*0.29' as='int((2+2)/2)*3*0.29' pd='2*int((2+1)/2)*(3+0.29)' ps='2*int((2+2)/2)*(3+0.29)'
-xcc3o1 g3o1 d2 sky130_fd_pr__cap_mim_m3_1 w=7.02 l=7.02
-xcc4o1 g4o1 d1 sky130_fd_pr__cap_mim_m3_1 w=5.945 l=5.945
-xcc3t1 g3t1 d2 sky130_fd_pr__cap_mim_m3_1 w=7.02 l=7.02
-xcc4t1 g4t1 d1 sky130_fd_pr__cap_mim_m3_1 w=5.945 l=5.945
-xrg3o1 so1 g3o1 vss sky130_fd_pr__res_high_po_0p35 l=49.28
-xrg4o1 so1 g4o1 vss sky130_fd_pr__res_high_po_0p35 l=49.28
-xrg3t1 st1 g3t1 vss sky130_fd_pr__res_high_po_0p35 l=49.28
-xrg4t1 st1 g4t1 vss sky130_fd_pr__res_high_po_0p35 l=49.28
+xcc3o1 g3o1 d2 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=32
+xcc4o1 g4o1 d1 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=22.95
+xcc3t1 g3t1 d2 sky130_fd_pr__cap_mim_m3_1 w=1.84 l=13.4
+xcc4t1 g4t1 d1 sky130_fd_pr__cap_mim_m3_1 w=1.84 l=9.61
+xrg3o1 so1 g3o1 vss sky130_fd_pr__res_high_po_0p35 l=19.13
+xrg4o1 so1 g4o1 vss sky130_fd_pr__res_high_po_0p35 l=19.13
+xrg3t1 st1 g3t1 vss sky130_fd_pr__res_high_po_0p35 l=19.13
+xrg4t1 st1 g4t1 vss sky130_fd_pr__res_high_po_0p35 l=19.13
 xspo1 so1 en_out_n1 vb3buf vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsno1 so1 en_out_n1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xspt1 st1 en_tap_n1 vb3buf vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -65,14 +83,14 @@ xm3t2 tapn g3t2 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2
 + ad='int((2+1)/2)*3*0.29' as='int((2+2)/2)*3*0.29' pd='2*int((2+1)/2)*(3+0.29)' ps='2*int((2+2)/2)*(3+0.29)'
 xm4t2 tapp g4t2 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2
 + ad='int((2+1)/2)*3*0.29' as='int((2+2)/2)*3*0.29' pd='2*int((2+1)/2)*(3+0.29)' ps='2*int((2+2)/2)*(3+0.29)'
-xcc3o2 g3o2 d2 sky130_fd_pr__cap_mim_m3_1 w=7.02 l=7.02
-xcc4o2 g4o2 d1 sky130_fd_pr__cap_mim_m3_1 w=5.945 l=5.945
-xcc3t2 g3t2 d2 sky130_fd_pr__cap_mim_m3_1 w=7.02 l=7.02
-xcc4t2 g4t2 d1 sky130_fd_pr__cap_mim_m3_1 w=5.945 l=5.945
-xrg3o2 so2 g3o2 vss sky130_fd_pr__res_high_po_0p35 l=49.28
-xrg4o2 so2 g4o2 vss sky130_fd_pr__res_high_po_0p35 l=49.28
-xrg3t2 st2 g3t2 vss sky130_fd_pr__res_high_po_0p35 l=49.28
-xrg4t2 st2 g4t2 vss sky130_fd_pr__res_high_po_0p35 l=49.28
+xcc3o2 g3o2 d2 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=32
+xcc4o2 g4o2 d1 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=22.95
+xcc3t2 g3t2 d2 sky130_fd_pr__cap_mim_m3_1 w=1.84 l=13.4
+xcc4t2 g4t2 d1 sky130_fd_pr__cap_mim_m3_1 w=1.84 l=9.61
+xrg3o2 so2 g3o2 vss sky130_fd_pr__res_high_po_0p35 l=19.13
+xrg4o2 so2 g4o2 vss sky130_fd_pr__res_high_po_0p35 l=19.13
+xrg3t2 st2 g3t2 vss sky130_fd_pr__res_high_po_0p35 l=19.13
+xrg4t2 st2 g4t2 vss sky130_fd_pr__res_high_po_0p35 l=19.13
 xspo2 so2 en_out_n2 vb3buf vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsno2 so2 en_out_n2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xspt2 st2 en_tap_n2 vb3buf vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -87,14 +105,14 @@ xm3t3 tapn g3t3 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2
 + ad='int((2+1)/2)*3*0.29' as='int((2+2)/2)*3*0.29' pd='2*int((2+1)/2)*(3+0.29)' ps='2*int((2+2)/2)*(3+0.29)'
 xm4t3 tapp g4t3 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2
 + ad='int((2+1)/2)*3*0.29' as='int((2+2)/2)*3*0.29' pd='2*int((2+1)/2)*(3+0.29)' ps='2*int((2+2)/2)*(3+0.29)'
-xcc3o3 g3o3 d2 sky130_fd_pr__cap_mim_m3_1 w=7.02 l=7.02
-xcc4o3 g4o3 d1 sky130_fd_pr__cap_mim_m3_1 w=5.945 l=5.945
-xcc3t3 g3t3 d2 sky130_fd_pr__cap_mim_m3_1 w=7.02 l=7.02
-xcc4t3 g4t3 d1 sky130_fd_pr__cap_mim_m3_1 w=5.945 l=5.945
-xrg3o3 so3 g3o3 vss sky130_fd_pr__res_high_po_0p35 l=49.28
-xrg4o3 so3 g4o3 vss sky130_fd_pr__res_high_po_0p35 l=49.28
-xrg3t3 st3 g3t3 vss sky130_fd_pr__res_high_po_0p35 l=49.28
-xrg4t3 st3 g4t3 vss sky130_fd_pr__res_high_po_0p35 l=49.28
+xcc3o3 g3o3 d2 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=32
+xcc4o3 g4o3 d1 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=22.95
+xcc3t3 g3t3 d2 sky130_fd_pr__cap_mim_m3_1 w=1.84 l=13.4
+xcc4t3 g4t3 d1 sky130_fd_pr__cap_mim_m3_1 w=1.84 l=9.61
+xrg3o3 so3 g3o3 vss sky130_fd_pr__res_high_po_0p35 l=19.13
+xrg4o3 so3 g4o3 vss sky130_fd_pr__res_high_po_0p35 l=19.13
+xrg3t3 st3 g3t3 vss sky130_fd_pr__res_high_po_0p35 l=19.13
+xrg4t3 st3 g4t3 vss sky130_fd_pr__res_high_po_0p35 l=19.13
 xspo3 so3 en_out_n3 vb3buf vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsno3 so3 en_out_n3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xspt3 st3 en_tap_n3 vb3buf vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -109,14 +127,14 @@ xm3t4 tapn g3t4 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2
 + ad='int((2+1)/2)*3*0.29' as='int((2+2)/2)*3*0.29' pd='2*int((2+1)/2)*(3+0.29)' ps='2*int((2+2)/2)*(3+0.29)'
 xm4t4 tapp g4t4 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2
 + ad='int((2+1)/2)*3*0.29' as='int((2+2)/2)*3*0.29' pd='2*int((2+1)/2)*(3+0.29)' ps='2*int((2+2)/2)*(3+0.29)'
-xcc3o4 g3o4 d2 sky130_fd_pr__cap_mim_m3_1 w=7.02 l=7.02
-xcc4o4 g4o4 d1 sky130_fd_pr__cap_mim_m3_1 w=5.945 l=5.945
-xcc3t4 g3t4 d2 sky130_fd_pr__cap_mim_m3_1 w=7.02 l=7.02
-xcc4t4 g4t4 d1 sky130_fd_pr__cap_mim_m3_1 w=5.945 l=5.945
-xrg3o4 so4 g3o4 vss sky130_fd_pr__res_high_po_0p35 l=49.28
-xrg4o4 so4 g4o4 vss sky130_fd_pr__res_high_po_0p35 l=49.28
-xrg3t4 st4 g3t4 vss sky130_fd_pr__res_high_po_0p35 l=49.28
-xrg4t4 st4 g4t4 vss sky130_fd_pr__res_high_po_0p35 l=49.28
+xcc3o4 g3o4 d2 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=32
+xcc4o4 g4o4 d1 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=22.95
+xcc3t4 g3t4 d2 sky130_fd_pr__cap_mim_m3_1 w=1.84 l=13.4
+xcc4t4 g4t4 d1 sky130_fd_pr__cap_mim_m3_1 w=1.84 l=9.61
+xrg3o4 so4 g3o4 vss sky130_fd_pr__res_high_po_0p35 l=19.13
+xrg4o4 so4 g4o4 vss sky130_fd_pr__res_high_po_0p35 l=19.13
+xrg3t4 st4 g3t4 vss sky130_fd_pr__res_high_po_0p35 l=19.13
+xrg4t4 st4 g4t4 vss sky130_fd_pr__res_high_po_0p35 l=19.13
 xspo4 so4 en_out_n4 vb3buf vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsno4 so4 en_out_n4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xspt4 st4 en_tap_n4 vb3buf vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -131,14 +149,14 @@ xm3t5 tapn g3t5 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2
 + ad='int((2+1)/2)*3*0.29' as='int((2+2)/2)*3*0.29' pd='2*int((2+1)/2)*(3+0.29)' ps='2*int((2+2)/2)*(3+0.29)'
 xm4t5 tapp g4t5 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2
 + ad='int((2+1)/2)*3*0.29' as='int((2+2)/2)*3*0.29' pd='2*int((2+1)/2)*(3+0.29)' ps='2*int((2+2)/2)*(3+0.29)'
-xcc3o5 g3o5 d2 sky130_fd_pr__cap_mim_m3_1 w=7.02 l=7.02
-xcc4o5 g4o5 d1 sky130_fd_pr__cap_mim_m3_1 w=5.945 l=5.945
-xcc3t5 g3t5 d2 sky130_fd_pr__cap_mim_m3_1 w=7.02 l=7.02
-xcc4t5 g4t5 d1 sky130_fd_pr__cap_mim_m3_1 w=5.945 l=5.945
-xrg3o5 so5 g3o5 vss sky130_fd_pr__res_high_po_0p35 l=49.28
-xrg4o5 so5 g4o5 vss sky130_fd_pr__res_high_po_0p35 l=49.28
-xrg3t5 st5 g3t5 vss sky130_fd_pr__res_high_po_0p35 l=49.28
-xrg4t5 st5 g4t5 vss sky130_fd_pr__res_high_po_0p35 l=49.28
+xcc3o5 g3o5 d2 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=32
+xcc4o5 g4o5 d1 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=22.95
+xcc3t5 g3t5 d2 sky130_fd_pr__cap_mim_m3_1 w=1.84 l=13.4
+xcc4t5 g4t5 d1 sky130_fd_pr__cap_mim_m3_1 w=1.84 l=9.61
+xrg3o5 so5 g3o5 vss sky130_fd_pr__res_high_po_0p35 l=19.13
+xrg4o5 so5 g4o5 vss sky130_fd_pr__res_high_po_0p35 l=19.13
+xrg3t5 st5 g3t5 vss sky130_fd_pr__res_high_po_0p35 l=19.13
+xrg4t5 st5 g4t5 vss sky130_fd_pr__res_high_po_0p35 l=19.13
 xspo5 so5 en_out_n5 vb3buf vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsno5 so5 en_out_n5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xspt5 st5 en_tap_n5 vb3buf vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -153,14 +171,14 @@ xm3t6 tapn g3t6 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2
 + ad='int((2+1)/2)*3*0.29' as='int((2+2)/2)*3*0.29' pd='2*int((2+1)/2)*(3+0.29)' ps='2*int((2+2)/2)*(3+0.29)'
 xm4t6 tapp g4t6 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2
 + ad='int((2+1)/2)*3*0.29' as='int((2+2)/2)*3*0.29' pd='2*int((2+1)/2)*(3+0.29)' ps='2*int((2+2)/2)*(3+0.29)'
-xcc3o6 g3o6 d2 sky130_fd_pr__cap_mim_m3_1 w=7.02 l=7.02
-xcc4o6 g4o6 d1 sky130_fd_pr__cap_mim_m3_1 w=5.945 l=5.945
-xcc3t6 g3t6 d2 sky130_fd_pr__cap_mim_m3_1 w=7.02 l=7.02
-xcc4t6 g4t6 d1 sky130_fd_pr__cap_mim_m3_1 w=5.945 l=5.945
-xrg3o6 so6 g3o6 vss sky130_fd_pr__res_high_po_0p35 l=49.28
-xrg4o6 so6 g4o6 vss sky130_fd_pr__res_high_po_0p35 l=49.28
-xrg3t6 st6 g3t6 vss sky130_fd_pr__res_high_po_0p35 l=49.28
-xrg4t6 st6 g4t6 vss sky130_fd_pr__res_high_po_0p35 l=49.28
+xcc3o6 g3o6 d2 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=32
+xcc4o6 g4o6 d1 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=22.95
+xcc3t6 g3t6 d2 sky130_fd_pr__cap_mim_m3_1 w=1.84 l=13.4
+xcc4t6 g4t6 d1 sky130_fd_pr__cap_mim_m3_1 w=1.84 l=9.61
+xrg3o6 so6 g3o6 vss sky130_fd_pr__res_high_po_0p35 l=19.13
+xrg4o6 so6 g4o6 vss sky130_fd_pr__res_high_po_0p35 l=19.13
+xrg3t6 st6 g3t6 vss sky130_fd_pr__res_high_po_0p35 l=19.13
+xrg4t6 st6 g4t6 vss sky130_fd_pr__res_high_po_0p35 l=19.13
 xspo6 so6 en_out_n6 vb3buf vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsno6 so6 en_out_n6 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xspt6 st6 en_tap_n6 vb3buf vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -175,14 +193,14 @@ xm3t7 tapn g3t7 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=1
 + ad='int((1+1)/2)*3*0.29' as='int((1+2)/2)*3*0.29' pd='2*int((1+1)/2)*(3+0.29)' ps='2*int((1+2)/2)*(3+0.29)'
 xm4t7 tapp g4t7 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=1
 + ad='int((1+1)/2)*3*0.29' as='int((1+2)/2)*3*0.29' pd='2*int((1+1)/2)*(3+0.29)' ps='2*int((1+2)/2)*(3+0.29)'
-xcc3o7 g3o7 d2 sky130_fd_pr__cap_mim_m3_1 w=4.964 l=4.964
-xcc4o7 g4o7 d1 sky130_fd_pr__cap_mim_m3_1 w=4.204 l=4.204
-xcc3t7 g3t7 d2 sky130_fd_pr__cap_mim_m3_1 w=4.964 l=4.964
-xcc4t7 g4t7 d1 sky130_fd_pr__cap_mim_m3_1 w=4.204 l=4.204
-xrg3o7 so7 g3o7 vss sky130_fd_pr__res_high_po_0p35 l=99.53
-xrg4o7 so7 g4o7 vss sky130_fd_pr__res_high_po_0p35 l=99.53
-xrg3t7 st7 g3t7 vss sky130_fd_pr__res_high_po_0p35 l=99.53
-xrg4t7 st7 g4t7 vss sky130_fd_pr__res_high_po_0p35 l=99.53
+xcc3o7 g3o7 d2 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=16
+xcc4o7 g4o7 d1 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=11.475
+xcc3t7 g3t7 d2 sky130_fd_pr__cap_mim_m3_1 w=1.84 l=6.7
+xcc4t7 g4t7 d1 sky130_fd_pr__cap_mim_m3_1 w=1.84 l=4.805
+xrg3o7 so7 g3o7 vss sky130_fd_pr__res_high_po_0p35 l=19.13
+xrg4o7 so7 g4o7 vss sky130_fd_pr__res_high_po_0p35 l=19.13
+xrg3t7 st7 g3t7 vss sky130_fd_pr__res_high_po_0p35 l=19.13
+xrg4t7 st7 g4t7 vss sky130_fd_pr__res_high_po_0p35 l=19.13
 xspo7 so7 en_out_n7 vb3buf vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsno7 so7 en_out_n7 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xspt7 st7 en_tap_n7 vb3buf vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58

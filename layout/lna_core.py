@@ -39,15 +39,18 @@ class Drawing:
         self.layout.dbu = 1.0 / UM
         self.cell = self.layout.create_cell(name)
         self.ox, self.oy = 0.0, 0.0  # origin of the block being drawn
+        self.mirror = None  # while set, every shape is drawn mirrored about x = mirror
         self.figures = {}  # figures computed from the drawn geometry, printed by main
 
     def box(self, layer, x1, y1, x2, y2):
-        """A rectangle in the block's frame; returns it in the block's frame."""
+        """A rectangle in the block's frame; returns it in the block's frame, as given even while
+        drawing mirrored."""
         a1, a2 = sorted((x1, x2))
         b1, b2 = sorted((y1, y2))
+        c1, c2 = (a1, a2) if self.mirror is None else (2 * self.mirror - a2, 2 * self.mirror - a1)
         idx = self.layout.layer(*LAYERS[layer])
-        self.cell.shapes(idx).insert(db.Box(round((a1 + self.ox) * UM), round((b1 + self.oy) * UM),
-                                            round((a2 + self.ox) * UM), round((b2 + self.oy) * UM)))
+        self.cell.shapes(idx).insert(db.Box(round((c1 + self.ox) * UM), round((b1 + self.oy) * UM),
+                                            round((c2 + self.ox) * UM), round((b2 + self.oy) * UM)))
         return (a1, b1, a2, b2)
 
     def label(self, layer, x, y, text):
@@ -149,9 +152,10 @@ class Drawing:
         self.cuts("mcon", x1 + 0.06 + tx, y1 + 0.06 + ty, x2 - 0.06 - tx, y2 - 0.06 - ty, 0.17, 0.19)
         return self.box("met1", x1, y1, x2, y2)
 
-    def isowell(self, x1, y1, x2, y2):
+    def isowell(self, x1, y1, x2, y2, bare_ends=False):
         """Isolated p-well opening (x1, y1, x2, y2): deep n-well 1.03 past it and an n-well ring from
-        1.03 inside to 0.4 outside the deep n-well, tapped all round. Returns the ring's met1."""
+        1.03 inside to 0.4 outside the deep n-well, tapped all round. With bare_ends the taps along
+        the bottom and top stop at li, so met1 can cross the ring there. Returns the ring's met1."""
         self.box("dnwell", x1 - 1.03, y1 - 1.03, x2 + 1.03, y2 + 1.03)
         o = 1.43
         ring = [(x1 - o, y1 - o, x2 + o, y1), (x1 - o, y2, x2 + o, y2 + o),
@@ -160,7 +164,16 @@ class Drawing:
             self.box("nwell", *r)
         t = [(x1 - o + 0.4, y1 - o + 0.4, x2 + o - 0.4, y1 - 0.4), (x1 - o + 0.4, y2 + 0.4, x2 + o - 0.4, y2 + o - 0.4),
              (x1 - o + 0.4, y1 - 0.4, x1 - 0.4, y2 + 0.4), (x2 + 0.4, y1 - 0.4, x2 + o - 0.4, y2 + 0.4)]
-        return [self.tap(*r, kind="n", trim=0.0 if k < 2 else 0.9) for k, r in enumerate(t)]
+        straps = []
+        for k, r in enumerate(t):
+            if k < 2 and bare_ends:
+                self.box("tap", *r)
+                self.box("nsdm", r[0] - 0.125, r[1] - 0.125, r[2] + 0.125, r[3] + 0.125)
+                self.cuts("licon", r[0] + 0.12, r[1] + 0.12, r[2] - 0.12, r[3] - 0.12, 0.17, 0.17)
+                straps.append(self.box("li", *r))
+            else:
+                straps.append(self.tap(*r, kind="n", trim=0.0 if k < 2 else 0.9))
+        return straps
 
     def keep_free(self, layers, x1, y1, x2, y2):
         """Stop if anything on these layers overlaps the box (in the cell's frame)."""
@@ -179,7 +192,7 @@ def _cut_row(x1, x2, size, space, group=0):
     and column so); with group, every (group + 1)th cut is left out, so the row is groups of
     that many cuts."""
     n = ncut(x2 - x1, size, space)
-    o = (x1 + x2 - (n - 1) * (size + space) - size) / 2
+    o = round((x1 + x2 - (n - 1) * (size + space) - size) / 2 / 0.005) * 0.005  # on the 5 nm grid
     return [o + i * (size + space) for i in range(n) if not group or i % (group + 1) != group]
 
 
@@ -332,6 +345,210 @@ def _rf_cg(d, x0, y0, inner):
     return xr, row, ring
 
 
+# M3's and M4's finger width (balancer)
+CG_FINGER = 3.0
+
+
+def _cg_islands(d, x0, y0, groups, exit_down, flip=False, gap=0.8):
+    """One row of low-Vt islands of CG_FINGER fingers (L 0.15) from the lower left (x0, y0) of the
+    first diffusion, one island a gate group of nf fingers. Each island's fingers are contacted at
+    both ends, on a poly bus above and below the diffusion, and the two met1 buses meet in a met1
+    strap at the island's left, which runs on past the row (down when exit_down, else up) as the
+    gate's own way out. Sources and drains alternate from the left (a source first); each strip
+    has its mcon and met1 only under its own met2 strap, the sources' 0.4 um in from the bottom
+    edge and the drains' 0.4 um in from the top edge (the other way round with flip), both lifted
+    to met3 by via2 rows. Returns
+    {"islands": [{"box", "strap"}], "ss", "ds": the straps' y ranges, "s", "d": the met1 strips,
+    "right": the last diffusion's right edge}."""
+    sd, l, w = 0.29, 0.15, CG_FINGER
+    yt = y0 + w
+    ss, ds = (y0 + 0.4, y0 + 0.8), (yt - 0.8, yt - 0.4)
+    if flip:
+        ss, ds = ds, ss
+    row = {"islands": [], "ss": ss, "ds": ds, "s": [], "d": []}
+    x = x0
+    for nf in groups:
+        xr = x + nf * l + (nf + 1) * sd
+        d.box("diff", x, y0, xr, yt)
+        for i in range(nf):
+            xg = x + sd + i * (sd + l)
+            d.box("poly", xg, y0 - 0.16, xg + l, yt + 0.16)
+        # the gate buses, each at least one contact long
+        a, b = x + sd, xr - sd
+        if b - a < 0.33:
+            a, b = (a + b) / 2 - 0.165, (a + b) / 2 + 0.165
+        for yb in (yt + 0.16, y0 - 0.49):
+            d.box("poly", a, yb, b, yb + 0.33)
+            d.box("npc", a - 0.05, yb - 0.02, b + 0.05, yb + 0.35)
+            d.box("li", a, yb + 0.08, b, yb + 0.25)
+            d.cuts("licon", a + 0.08, yb + 0.08, b - 0.08, yb + 0.25, 0.17, 0.17)
+            d.cuts("mcon", a + 0.03, yb + 0.08, b - 0.03, yb + 0.25, 0.17, 0.19)
+            d.box("met1", x - 0.5, yb + 0.05, xr, yb + 0.28)
+        # the gate strap, out past the row by 0.6 um
+        strap = d.box("met1", x - 0.5, y0 - 1.05 if exit_down else y0 - 0.44,
+                      x - 0.24, yt + 0.44 if exit_down else yt + 1.05)
+        for i in range(nf + 1):
+            xs = x + i * (sd + l)
+            kind = "s" if i % 2 == 0 else "d"
+            h1, h2 = ss if kind == "s" else ds
+            c1, c2 = (y0, yt) if kind == "s" else (h1 - 0.1, h2 + 0.1)
+            d.cuts("licon", xs + 0.06, c1 + 0.08, xs + 0.23, c2 - 0.08, 0.17, 0.17)
+            d.box("li", xs + 0.06, c1, xs + 0.23, c2)
+            d.cuts("mcon", xs + 0.06, h1 + 0.06, xs + 0.23, h2 - 0.06, 0.17, 0.19)
+            row[kind].append(d.box("met1", xs + 0.015, h1, xs + 0.275, h2))
+            d.stack(xs + 0.015, h1, xs + 0.275, h2, "met1", "met2")
+        row["islands"].append({"box": (x, y0, xr, yt), "strap": strap, "nf": nf})
+        row["right"] = xr
+        x = xr + gap
+    d.box("nsdm", x0 - 0.125, y0 - 0.125, row["right"] + 0.125, yt + 0.125)
+    d.box("lvtn", x0 - 0.18, y0 - 0.67, row["right"] + 0.18, yt + 0.67)
+    for kind, (s1, s2) in (("s", ss), ("d", ds)):
+        d.box("met2", row[kind][0][0], s1, row[kind][-1][2], s2)
+        d.stack(row[kind][0][0], s1, row[kind][-1][2], s2, "met2", "met3")
+    return row
+
+
+# the balancer's gate groups from the left (balancer.sp): the output row (the fixed part, then
+# units 0 to 7) and the twin row (units 0 to 7)
+OUT_GROUPS = [("f", 5)] + [(f"o{k}", 2) for k in range(7)] + [("o7", 1)]
+TWIN_GROUPS = [(f"t{k}", 2) for k in range(7)] + [("t7", 1)]
+# C_C of each group as a capm column (w, l), the C_C3 group's: C_C3's 24.64 um2 a finger for the
+# output row and half that for the twins, which only carry signal in the steps; the C_C4 group's
+# columns are the same width and CC4_SCALE as long (C_C4 28% smaller than C_C3)
+CC_COLUMNS = {"f": (3.85, 32.0), "o7": (1.54, 16.0), "t7": (1.84, 6.7),
+              **{f"o{k}": (1.54, 32.0) for k in range(7)}, **{f"t{k}": (1.84, 13.4) for k in range(7)}}
+CC4_SCALE = 0.7172
+# the gate tracks below the output row and above the twin row: pitch and first track
+TRACK, TRACK_W = 0.7, 0.33
+LOW_TRACK = 103.95
+
+
+def cc_size(group, scale):
+    """The capm (w, l) of a group's C_C, rounded to the 5 nm grid as drawn."""
+    w, l = CC_COLUMNS[group]
+    return w, round(l * scale / 0.005) * 0.005
+
+
+def _balancer_half(d, ports, scale):
+    """M3 with its C_C3 group (scale 1), or M4 with its C_C4 group (scale CC4_SCALE, drawn with
+    d.mirror set), in the RF block's frame, from the left half's geometry.
+
+    The output row (drains low, on outn) and the twin row (drains high, on tapn) share one isolated
+    p-well, their sources on one met3 plate between the rows (d1), which meets d1's bar at the
+    left end. Each island's gate strap leaves its row (the output row's down, the twin row's up)
+    through the ring, whose top and bottom taps have no met1, to its own track: met2 from there to
+    the block's left edge, where the feed resistors are, and met3 to its capm column, whose met4
+    lead drops onto it. The columns stand on one met3 plate (d2): the output row's right of the
+    rows, the twins' over the twin row. outn and tapn rise on met5 from pads over the rows."""
+    sd = 0.29
+    x0 = 13.0
+    y0 = LOW_TRACK + TRACK * (len(OUT_GROUPS) - 1) + TRACK_W + 0.3 + 1.43 + 0.55
+    out = _cg_islands(d, x0, y0, [nf for _, nf in OUT_GROUPS], True, flip=True)
+    yt = y0 + CG_FINGER + 1.34
+    twin = _cg_islands(d, x0, yt, [nf for _, nf in TWIN_GROUPS], False)
+    ytop = yt + CG_FINGER
+
+    # body taps at both ends, tied to the source straps; the d1 plate between the rows
+    right = out["right"] + 0.5
+    for x in (x0 - 1.24, right):
+        d.tap(x, y0, x + 0.5, ytop)
+        for (s1, s2) in (out["ss"], twin["ss"]):
+            d.stack(x, s1, x + 0.5, s2, "met1", "met3")
+    for row in (out, twin):
+        d.box("met2", x0 - 1.24, row["ss"][0], right + 0.5, row["ss"][1])
+    d.box("met3", 10.2, out["ss"][0], right + 0.5, twin["ss"][1])
+    d.box("met3", 10.2, 101.8, 11.6, twin["ss"][1])
+    ring = d.isowell(x0 - 1.5, y0 - 0.55, right + 0.69, ytop + 0.55, bare_ends=True)
+
+    # vdd: up the block's left edge on met2, on met1 past the gate tracks to the ring
+    d.box("met2", 3.5, 6.6, 4.3, 103.3)
+    d.stack(3.5, 102.5, 4.3, 103.3, "met1", "met2")
+    d.box("met1", 3.5, 102.5, 4.3, y0 + 3.0)
+    d.box("met1", 3.5, y0 + 2.2, ring[2][2], y0 + 3.0)
+
+    # the gate tracks
+    # a MIM's bottom plate keeps 1.2 um from other met3 (capm.2b_a)
+    high_track = ytop + 0.55 + 1.43 + 0.3
+    plate_lo = LOW_TRACK + TRACK * (len(OUT_GROUPS) - 1) + TRACK_W + 1.2
+    plate_hi = high_track + TRACK * (len(TWIN_GROUPS) - 1) + TRACK_W + 1.2
+    leads, tracks = {}, {}
+    columns = [("out", OUT_GROUPS, 34.2, plate_lo), ("twin", TWIN_GROUPS, 12.2, plate_hi)]
+    for name, groups, xc, yc in columns:
+        for group, _ in groups:
+            w, l = cc_size(group, scale)
+            full = CC_COLUMNS[group][0]
+            # capm at the foot of its slot, where the lead leaves
+            top, _ = d.mim(xc, yc + 0.2, w, l, tab=False)
+            leads[group] = (xc + full / 2, yc + 0.2 + 0.195)
+            xc += full + 0.84
+    for name, groups, xc, yc in columns:
+        # one met3 plate under each set of columns, joined
+        width = sum(CC_COLUMNS[g][0] for g, _ in groups) + 0.84 * (len(groups) - 1)
+        tall = max(CC_COLUMNS[g][1] for g, _ in groups)
+        d.box("met3", xc, yc, xc + width + (0.4 if name == "twin" else 1.4), yc + tall + 0.4)
+    d.box("met3", 32.8, plate_hi - 1.0, 34.5, plate_hi + max(CC_COLUMNS[g][1] for g, _ in TWIN_GROUPS) + 0.4)
+
+    for row, groups, first, down in ((out, OUT_GROUPS, LOW_TRACK, True), (twin, TWIN_GROUPS, high_track, False)):
+        for k, ((group, _), island) in enumerate(zip(groups, row["islands"])):
+            y = first + k * TRACK
+            tracks[group] = y
+            sx1, sy1, sx2, sy2 = island["strap"]
+            xs = (sx1 + sx2) / 2
+            d.box("met1", sx1, y, sx2, sy1) if down else d.box("met1", sx1, sy2, sx2, y + TRACK_W)
+            d.stack(xs - 0.185, y - 0.02, xs + 0.185, y + TRACK_W + 0.02, "met1", "met3")
+            d.box("met2", -2.0, y, xs + 0.165, y + TRACK_W)
+            lx, ly = leads[group]
+            d.box("met3", min(xs - 0.165, lx - 0.25), y, max(xs + 0.165, lx + 0.25), y + TRACK_W)
+            d.stack(lx - 0.25, y, lx + 0.25, y + TRACK_W, "met3", "met4")
+            d.box("met4", lx - 0.25, y, lx + 0.25, ly + 0.3)
+
+    # outn from a pad over the output row's drain strap, tapn from one over the twin row's, on met5
+    pads = {}
+    for (x1, x2), row, lo, name in (((19.1, 20.7), out, True, "out_pad"), ((27.2, 28.8), twin, False, "tap_pad")):
+        s1, s2 = row["ds"]
+        p1, p2 = (s1, s1 + 1.42) if lo else (s2 - 1.42, s2)
+        d.stack(x1, p1, x2, p2, "met3", "met5")
+        pads[name] = p1
+    return {"outn": (19.1, 20.7), "tapn": (27.2, 28.8), "tracks": tracks, **pads}
+
+
+# the feed resistors' switch nodes in the order of their bus lines from the bottom: the fixed
+# part's feeds straight from vb3buf, then each unit's output device's switch, then each twin's
+FEED_NODES = ["f"] + [f"o{k}" for k in range(8)] + [f"t{k}" for k in range(8)]
+FEED_BUS = 66.0                                # the bus's first line in the RF block's frame
+
+
+def _feed_bank(d, tracks):
+    """The gate feeds of one side (balancer.sp), left of the RF block in its frame: 17
+    res_high_po_0p35 legs of 20 kohm at 1.5 um pitch, each fed at its upper head by its gate's
+    met2 track and at its lower head by its switch node's line of the bus below the bank, which
+    runs on to the left; one npc, rpm and psdm box over the bank. Returns the lines' left ends."""
+    body, l = 80.2, 19.13
+    x_right = -4.0
+    n = len(FEED_NODES)
+    for i, group in enumerate(reversed(FEED_NODES)):
+        x = x_right - 1.5 * i
+        lo, hi = d.res(x, body, 0.35, l)
+        y = tracks[group]
+        d.box("met1", x + 0.025, hi[1], x + 0.325, y + TRACK_W)
+        d.stack(x + 0.025, y, x + 0.325, y + TRACK_W, "met1", "met2")
+        d.box("met2", x, y, -2.0, y + TRACK_W)
+        j = FEED_NODES.index(group)
+        yl = FEED_BUS + j * TRACK
+        d.box("met1", x + 0.025, yl, x + 0.325, lo[3])
+        d.stack(x + 0.025, yl, x + 0.325, yl + TRACK_W, "met1", "met2")
+    x_left = x_right - 1.5 * (n - 1)
+    for layer, grow in (("npc", 0.095), ("rpm", 0.46), ("psdm", 0.46)):
+        d.box(layer, x_left - grow, body - 2.08 - 0.2, x_right + 0.35 + grow, body + l + 2.08 + 0.2)
+    ends = []
+    for j in range(n):
+        yl = FEED_BUS + j * TRACK
+        # each line reaches its own leg's lower head
+        leg = x_right - 1.5 * (n - 1 - FEED_NODES.index(FEED_NODES[j]))
+        ends.append(d.box("met2", x_left - 1.0, yl, leg + 0.325, yl + TRACK_W))
+    return ends
+
+
 def _rf_gate_ohm(nrow, nf, feed, route):
     """Whole gate resistance (ohm) of a _rf_cs array from its drawn sizes with Magic's sky130A
     values (poly 48.2 ohm/sq, licon on poly 152 ohm, mcon 9.3 ohm, met1 0.125 ohm/sq, via 4.5 ohm,
@@ -370,7 +587,7 @@ def draw_rf(d):
     free of met4 and met5 for vb1."""
     A = 60.0                                   # the mirror axis, x = width / 2
     W = 2 * A
-    H = 160.6                                  # the top edge, checked against R_D's below
+    H = 172.3                                  # the top edge, checked against R_D's below
     X = lambda x: 2 * A - x
 
     def mb(layer, x1, y1, x2, y2):             # a box and its mirror image
@@ -382,11 +599,8 @@ def draw_rf(d):
         d.stack(X(x2), y1, X(x1), y2, lo, hi)
 
     ports = {}
-    # bottom rails: vb3 and vdd, with met4 stubs down to y = 0
-    d.box("met2", 2.0, 5.0, W - 2.0, 5.8)
+    # bottom rail: vdd, with a met4 stub down to y = 0
     d.box("met2", 3.5, 6.6, W - 3.5, 7.4)
-    d.stack(A - 12.0, 5.0, A - 10.0, 5.8, "met2", "met4")
-    ports["vb3"] = ("met4", d.box("met4", A - 12.0, 0.0, A - 10.0, 5.8))
     d.stack(A + 10.0, 6.6, A + 15.0, 7.4, "met2", "met4")
     ports["vdd"] = ("met4", d.box("met4", A + 10.0, 0.0, A + 15.0, 7.4))
 
@@ -475,51 +689,26 @@ def draw_rf(d):
     d.stack(94.7, 53.2, 96.7, 55.2, "met1", "met4")
     ports["vb2"] = ("met4", d.box("met4", 94.7, 0.0, 96.7, 55.2))
 
-    # C_C4 (d1 below, g4 above) left of the axis and C_C3 (d2, g3) right of it, each beside the
-    # device whose drain feeds its bottom plate; the gates cross over above them
-    ycc = 104.1
-    d.mim(A + 2.8, ycc, 22.2, 22.2, tab=False)
-    # C_C4's capm is smaller than C_C3's (see balancer.sp), drawn in the corner where g4 leaves it;
-    # its bottom plate keeps C_C3's size, so d1's plate and its feeds stay as they were
-    cc4 = 18.8
-    d.mim(A - 25.0 + 22.2 - cc4, ycc + 22.2 - cc4, cc4, cc4, tab=False)
-    d.box("met3", A - 25.2, ycc - 0.2, A - 25.0 + 22.4, ycc + 22.4)
-    # M3 and M4 above M1 and M2, their sources on met3 bars that meet the drain collectors and
-    # run over to the C_C bottom plates; d1 on down to C_B's corner
-    y3 = ycc + 0.5
-    xr3, row3, ring = _rf_cg(d, 13.0, y3, 1)
-    _rf_cg(d, X(xr3), y3, -1)
-    mb("met3", 13.0, 101.8, xr3, row3["ss"][1])
-    mb("met3", xr3 - 2.0, 101.8, 33.0, 103.6)
-    mb("met3", 30.0, 101.8, 35.2, 104.5)
-    d.box("met3", 55.4, 99.0, 62.0, 101.0)
-    d.box("met3", 55.4, 99.0, 57.4, 104.5)
-    # room above M3 and M4 for a second row of 20 fingers in each p-well (twins of a later gain
-    # step that drain into the taps), and a met3 way from it up to the near tap bus; draw_core
-    # checks that nothing is drawn there
-    rx1, rx2, ry = ring[2][0] - 0.4, ring[3][2] + 0.4, ring[1][3] + 0.4
-    ports["room"] = [(rx1, ry, rx2, ry + 5.0), (X(rx2), ry, X(rx1), ry + 5.0)]
-    # vdd to the rings
-    mb("met2", 3.5, 105.5, ring[2][2], 106.3)
-    ms(ring[2][0], 105.5, ring[2][2], 106.3, "met1", "met2")
-    mb("met2", 3.5, 6.6, 4.3, 106.3)
-    # R_G3 and R_G4 beside the feeders: g3 / g4 at the bottom, vb3 on met1 from the sides at the top
-    for x in (27.2, X(27.55)):
-        d.res(x, 110.9, 0.35, 4.06)
-    ms(26.4, 108.8, 28.4, 110.9, "met1", "met4")
-    mb("met1", 2.0, 115.5, 27.6, 116.5)
-    ms(2.0, 115.5, 2.8, 116.5, "met1", "met2")
-    mb("met2", 2.0, 5.0, 2.8, 116.5)
-    mb("met4", xr3 + 0.5, 106.5, 28.0, y3 + 3.45)
-    # g3 from C_C3's top plate over to M3 on met4; g4 from C_C4's over to M4 on met5 above it
-    d.box("met4", 64.0, 126.0, 66.0, 129.8)
-    d.box("met4", 26.0, 128.6, 66.0, 129.8)
-    mb("met4", 26.0, 106.5, 28.0, 129.8)
-    d.stack(53.6, 126.0, 56.4, 127.9, "met4", "met5")
-    d.box("met5", 53.6, 126.0, 56.4, 131.8)
-    d.box("met5", 53.6, 130.2, 94.0, 131.8)
-    d.stack(92.0, 130.2, 94.0, 131.8, "met4", "met5")
-    d.box("met4", 92.0, 106.5, 94.0, 131.8)
+    # d1 from M1's drain collector on one met3 bar to the left end of M3's rows and across to the
+    # C_C4 group's plate and C_B's corner; d2 from M2's on a bar to the right end of M4's rows and
+    # on met2 under the bar to the C_C3 group's plate
+    d.box("met3", 9.0, 101.8, 62.7, 103.6)
+    d.box("met3", 60.5, 99.6, 62.5, 101.8)
+    d.box("met3", X(22.29), 101.8, X(9.0), 103.6)
+    d.stack(X(xd1 + 2.0), 100.0, X(xd1), 100.8, "met2", "met3")
+    d.box("met2", 57.3, 100.0, X(xd1), 100.8)
+    for x in (57.3, X(58.1)):
+        d.box("met2", x, 100.0 if x < A else 101.8, x + 0.8, 111.7)
+        d.stack(x, 111.1, x + 0.8, 111.7, "met2", "met3")
+    d.stack(X(58.1), 101.8, X(57.3), 103.6, "met2", "met3")
+
+    # M3 and its C_C3 group, then M4 and its C_C4 group drawn as its mirror image
+    half = _balancer_half(d, ports, 1.0)
+    ports["feed_bus"] = _feed_bank(d, half["tracks"])
+    d.mirror = A
+    _balancer_half(d, ports, CC4_SCALE)
+    _feed_bank(d, half["tracks"])
+    d.mirror = None
 
     # R_D: D n p n p n p n p D, legs 1.77 um apart; outputs at the bottom heads, on met4 buses
     # 4 um apart below the row (outn lower, its links on met1 under the outp bus, which gives
@@ -527,7 +716,7 @@ def draw_rf(d):
     # top heads on met2 buses drawn as mirror images: in each half the outer side's legs take the
     # near bus and the other side's the far one, and the two cross on the axis (tapp on met3);
     # the dummies shorted on p-taps beside them
-    yp, yn = 133.3, 139.3
+    yp, yn = 145.04, 151.04
     yr = yn + 2.0 + 0.6 + 2.08
     ytop = yr + 6.5 + 2.08
     assert abs(H - (ytop + 8.0)) < 0.05
@@ -546,8 +735,8 @@ def draw_rf(d):
         d.stack(x, yo, x + 1.6, yo + 2.0, "met1", "met4")
         d.box("met1", legs[i] + 0.865, yr + 6.6, legs[i] + 4.865, yq + 1.5)
         d.stack(legs[i] + 0.865, yq, legs[i] + 4.865, yq + 1.5, "met1", "met2")
-    d.box("met4", 19.9, yp, legs[7] + 3.665, yp + 2.0)
-    d.box("met4", legs[2] + 2.065, yn, X(19.9), yn + 2.0)
+    d.box("met4", 19.1, yp, legs[7] + 3.665, yp + 2.0)
+    d.box("met4", legs[2] + 2.065, yn, X(19.1), yn + 2.0)
     t1, t2 = ytop + 0.5, ytop + 4.0
     d.box("met2", legs[1] + 0.865, t1, A + 1.3, t1 + 1.5)           # tapn, near, left
     d.box("met2", A + 0.3, t1, A + 1.3, t2 + 1.5)
@@ -558,9 +747,15 @@ def draw_rf(d):
     d.box("met3", A - 1.3, t1, A + 2.6, t1 + 1.5)
     d.stack(A + 1.6, t1, A + 2.6, t1 + 1.5, "met2", "met3")
     d.box("met2", A + 1.6, t1, legs[8] + 4.865, t1 + 1.5)           # tapp, near, right
-    # outputs: M3's and M4's drain bars straight up on met4 to their pins
-    ms(19.9, row3["ds"][0], 21.9, row3["ds"][0] + 2.0, "met3", "met4")
-    mb("met4", 19.9, row3["ds"][0], 21.9, H)
+    # outputs: up on met5 from the pads over M3's and M4's output rows to their buses and pins;
+    # taps: up on met5 from the pads over the twin rows to their pins
+    x1, x2 = half["outn"]
+    mb("met5", x1, half["out_pad"], x2, H)
+    d.stack(x1, yp, x2, yp + 2.0, "met4", "met5")
+    d.stack(X(x2), yn, X(x1), yn + 2.0, "met4", "met5")
+    x1, x2 = half["tapn"]
+    mb("met5", x1, half["tap_pad"], x2, H)
+    mb("met5", x1, H - 4.0, legs[1] + 1.865, H)
     for net, x in (("outn", 18.9), ("outp", X(22.9))):
         d.stack(x, H - 4.0, x + 4.0, H, "met4", "met5")
         ports[net] = ("met5", d.box("met5", x, H - 4.0, x + 4.0, H))
@@ -570,8 +765,6 @@ def draw_rf(d):
     top, _ = d.mim(24.8, H - 0.8 - co, co, co, tab=False)
     d.box("met4", 22.5, top[1], top[0] + 0.5, top[3])
     d.box("met3", 24.6, H - 1.0 - co, legs[1] + 1.2, H - 0.6)
-    ways = [(11.0, ry + 5.0, 19.0, t1 + 3.0), (11.0, t1 + 1.5, legs[1] + 0.865, t1 + 3.0)]
-    ports["way"] = ways + [(X(b[2]), b[1], X(b[0]), b[3]) for b in ways]
     for net, x, yq in (("tapn", legs[1] + 0.865, t1), ("tapp", X(legs[1] + 4.865), t1)):
         d.stack(x, yq, x + 4.0, yq + 1.5, "met2", "met3")
         d.box("met3", x, yq, x + 4.0, H)
@@ -805,6 +998,41 @@ def draw_mirrors(d):
     return (W, H), ports
 
 
+def _switch(d, x, y):
+    """One switch pair of the balancer's gate feeds (balancer.sp), its column from (x, y), the lower
+    left of the nfet's diffusion: the nfet (W 0.5) from the output to vss below, the pfet (W 1)
+    from the output to vb3buf above, in the n-well, one poly gate through both, contacted on a
+    pad at its left between them. The nfet's source reaches the p-tap below on li, the pfet's the
+    vb3buf rail above on met1. Returns the gate's met1 pad and the drains' met1 link."""
+    xg = x + 0.29
+    ypf = y + 2.8
+    d.box("diff", x, y, x + 0.73, y + 0.5)
+    d.box("nsdm", x - 0.125, y - 0.125, x + 0.855, y + 0.625)
+    d.box("diff", x, ypf, x + 0.73, ypf + 1.0)
+    d.box("psdm", x - 0.125, ypf - 0.125, x + 0.855, ypf + 1.125)
+    d.box("poly", xg, y - 0.13, xg + 0.15, ypf + 1.13)
+    d.box("poly", x - 0.62, y + 1.2, xg + 0.15, y + 1.53)
+    d.box("npc", x - 0.67, y + 1.15, x - 0.24, y + 1.58)
+    d.box("licon", x - 0.54, y + 1.28, x - 0.37, y + 1.45)
+    d.box("li", x - 0.62, y + 1.28, x - 0.29, y + 1.45)
+    d.box("mcon", x - 0.54, y + 1.28, x - 0.37, y + 1.45)
+    gate = d.box("met1", x - 0.62, y + 1.22, x - 0.29, y + 1.51)
+    for yd, h in ((y, 0.5), (ypf, 1.0)):
+        for xs in (x, x + 0.44):
+            d.cuts("licon", xs + 0.06, yd + 0.08, xs + 0.23, yd + h - 0.08, 0.17, 0.17)
+    # nfet source down to the tap on li, pfet source up to the rail on met1
+    d.box("li", x + 0.06, y - 1.4, x + 0.23, y + 0.5)
+    d.box("li", x + 0.06, ypf, x + 0.23, ypf + 1.0)
+    d.cuts("mcon", x + 0.06, ypf + 0.08, x + 0.23, ypf + 0.92, 0.17, 0.19)
+    d.box("met1", x + 0.02, ypf, x + 0.27, y + 4.5)
+    # drains joined on li and met1
+    d.box("li", x + 0.5, y, x + 0.67, ypf + 1.0)
+    d.cuts("mcon", x + 0.5, y + 0.08, x + 0.67, y + 0.42, 0.17, 0.19)
+    d.cuts("mcon", x + 0.5, ypf + 0.08, x + 0.67, ypf + 0.92, 0.17, 0.19)
+    link = d.box("met1", x + 0.46, y, x + 0.72, ypf + 1.0)
+    return gate, link
+
+
 def draw_core(d):
     """The mirrors at the bottom and the RF block above them, its vb1 channel over the mirrors'
     vb1 stub; vb2, vb3, vdd and vss cross the gap on met3 tracks between met4 risers."""
@@ -814,11 +1042,12 @@ def draw_core(d):
     (wr, hr), rp = draw_rf(d)
     xr, yr = d.ox, d.oy
     d.ox, d.oy = 0.0, 0.0
-    room, way = rp.pop("room"), rp.pop("way")
+    bus = [(b[0] + xr, b[1] + yr, b[2] + xr, b[3] + yr) for b in rp.pop("feed_bus")]
+    ports = {}
     rp = {net: (layer, (b[0] + xr, b[1] + yr, b[2] + xr, b[3] + yr)) for net, (layer, b) in rp.items()}
 
     # gap: one met3 track a net, met4 from each stub down or up to it
-    tracks = {"vdd": (hm + 8.0, 3.0), "vb2": (hm + 12.0, 2.0), "vb3": (hm + 15.0, 2.0)}
+    tracks = {"vdd": (hm + 8.0, 3.0), "vb2": (hm + 12.0, 2.0)}
     for net, (y, w) in tracks.items():
         lo, hi = mp[net][1], rp[net][1]
         d.box("met4", lo[0], hm, lo[2], y + w)
@@ -843,12 +1072,72 @@ def draw_core(d):
     d.box("met3", sense[2] - 4.0, ys1, xm + 2.0, ys2)
     d.stack(xm - 2.0, ys1, xm + 2.0, ys2, "met3", "met5")
 
+    # the feed bus: each line of the left bank runs left, down beside the RF block, across the gap
+    # under the tracks, up the right side and into the right bank, one met2 line a node, the lines
+    # nested at every turn so that none crosses another
+    axis = xr + wr / 2
+    lines = []
+    for j, b in enumerate(bus):
+        xl, yg = 49.0 - TRACK * j, hm + 1.5 + TRACK * (len(bus) - 1 - j)
+        for x1, x2 in ((xl, b[0]), (2 * axis - b[0], 2 * axis - xl)):
+            d.box("met2", x1, b[1], x2, b[3])
+        for x in (xl, 2 * axis - xl - TRACK_W):
+            d.box("met2", x, yg, x + TRACK_W, b[3])
+        d.box("met2", xl, yg, 2 * axis - xl, yg + TRACK_W)
+        lines.append((xl, yg))
+
+    # the switches: a row of 16 pairs left of the bus, the output devices' then the twins',
+    # their gates fed from the pins on the core's left edge on nested met2 lines below, their
+    # outputs lifted on met2 and carried on met3 to their lines of the bus
+    sx, sy = 4.0, 200.0
+    columns = [(f"en_out_n{k}", 1 + k) for k in range(8)] + [(f"en_tap_n{k}", 9 + k) for k in range(8)]
+    last = sx + 2.0 * (len(columns) - 1)
+    for k, (pin, j) in enumerate(columns):
+        x = sx + 2.0 * k
+        gate, link = _switch(d, x, sy)
+        ye = sy - 2.2 - TRACK * k
+        d.box("met2", 0.0, ye, x - 0.31, ye + TRACK_W)
+        d.box("met2", x - 0.6, ye, x - 0.31, sy + 1.51)
+        d.stack(x - 0.62, sy + 1.22, x - 0.29, sy + 1.51, "met1", "met2")
+        ports[pin] = ("met2", (0.0, ye, 1.0, ye + TRACK_W))
+        yo = sy + 6.3 + TRACK * k
+        d.stack(x + 0.46, sy + 3.0, x + 0.72, sy + 3.4, "met1", "met2")
+        d.box("met2", x + 0.425, sy + 3.0, x + 0.755, yo + TRACK_W)
+        d.stack(x + 0.405, yo - 0.02, x + 0.775, yo + TRACK_W + 0.02, "met2", "met3")
+        xl = lines[j][0]
+        d.box("met3", x + 0.405, yo, xl + TRACK_W, yo + TRACK_W)
+        d.stack(xl - 0.02, yo - 0.02, xl + TRACK_W + 0.02, yo + TRACK_W + 0.02, "met2", "met3")
+    d.tap(sx - 1.0, sy - 1.4, last + 1.73, sy - 0.9)
+    d.box("nwell", sx - 1.2, sy + 2.2, last + 1.93, sy + 5.8)
+    d.tap(sx - 1.0, sy + 4.9, last + 1.73, sy + 5.4, kind="n")
+    # vb3buf: the pfets' rail, on to the bus's first line
+    d.box("met1", sx - 0.2, sy + 4.2, lines[0][0] + TRACK_W, sy + 4.5)
+    d.stack(lines[0][0] - 0.02, sy + 4.1, lines[0][0] + TRACK_W + 0.02, sy + 4.6, "met1", "met2")
+    # vss from the mirrors' rail, vdd from the gap's track, up the left edge
+    d.box("met4", 0.0, hm, 1.8, sy - 0.9)
+    d.stack(0.0, sy - 1.4, 1.8, sy - 0.9, "met1", "met4")
+    d.box("met1", 0.0, sy - 1.4, sx, sy - 0.9)
+    vdd_track = tracks["vdd"]
+    d.box("met3", 2.3, vdd_track[0], mp["vdd"][1][0], vdd_track[0] + vdd_track[1])
+    d.stack(2.3, vdd_track[0], 4.0, vdd_track[0] + vdd_track[1], "met3", "met4")
+    d.box("met4", 2.3, vdd_track[0], 4.0, sy + 5.4)
+    d.stack(2.3, sy + 4.9, 4.0, sy + 5.4, "met1", "met4")
+    d.box("met1", 2.3, sy + 4.9, sx, sy + 5.4)
+    # vb3 from the mirrors across the gap to the bus's vb3buf line, until a follower buffers it
+    vb3 = mp["vb3"][1]
+    y3 = hm + 15.0
+    d.box("met4", vb3[0], hm, vb3[2], y3 + 2.0)
+    d.stack(vb3[0], y3, vb3[2], y3 + 2.0, "met3", "met4")
+    d.box("met3", vb3[0], y3, 189.0, y3 + 2.0)
+    d.box("met3", 188.0, lines[0][1] - 0.02, 189.0, y3 + 2.0)
+    d.stack(188.0, lines[0][1] - 0.02, 189.0, lines[0][1] + TRACK_W + 0.02, "met2", "met3")
+
     # vb1: up the RF block's free channel to a pin on the top edge
     vb1 = mp["vb1"][1]
     top = yr + hr
     d.box("met4", vb1[0], hm, vb1[2], top)
     d.stack(vb1[0] - 1.0, top - 4.0, vb1[2] + 1.0, top, "met4", "met5")
-    ports = {"vb1": ("met5", (vb1[0] - 1.0, top - 4.0, vb1[2] + 1.0, top))}
+    ports["vb1"] = ("met5", (vb1[0] - 1.0, top - 4.0, vb1[2] + 1.0, top))
 
     # every port labelled on its metal: coil pins, rfin and outputs on the top edge,
     # iref and the supplies at the bottom
@@ -856,10 +1145,6 @@ def draw_core(d):
     ports.update({"iref": mp["iref"], "vdd": mp["vdd_bottom"], "vss": ("met5", (xm - 20.0, 0.0, xm + 20.0, 4.0))})
     for net, (layer, b) in ports.items():
         d.label(layer, (b[0] + b[2]) / 2, (b[1] + b[3]) / 2, net)
-    below = [k for k in LAYERS if k not in ("met4", "via4", "met5")]
-    for boxes, layers in ((room, below), (way, ["met3"])):
-        for b in boxes:
-            d.keep_free(layers, b[0] + xr, b[1] + yr, b[2] + xr, b[3] + yr)
     return (max(wm, xr + wr), top), ports
 
 
