@@ -7,8 +7,10 @@ CROSSING_RC_BENCHES := sparam noise
 PYTHON ?= python3
 
 LAYOUT := build/layout/lna_core.gds
+LOGIC_MODELS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+LOGIC_SIM = iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 $(LOGIC_MODELS)/primitives.v $(LOGIC_MODELS)/sky130_fd_sc_hd.v
 
-.PHONY: typ corners crossings gds png layout gatefix post model datasheet test
+.PHONY: typ corners crossings gds png layout gatefix post model datasheet test logic logic-netlist
 
 # whole LNA at 1.8 V, 27 C
 typ: gds
@@ -62,3 +64,25 @@ datasheet:
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# gain_ctrl's bench and reset test in Icarus with the kit's cell models, on the RTL and on the
+# synthesised netlist; the signoff bench gain_ctrl runs this
+logic: logic-netlist
+	echo "gain_ctrl bench, RTL"
+	$(LOGIC_SIM) -o build/logic/bench_rtl.vvp logic/gain_ctrl.sv logic/gain_ctrl_tb.sv
+	vvp -n build/logic/bench_rtl.vvp
+	echo "gain_ctrl reset test, RTL"
+	$(LOGIC_SIM) -o build/logic/reset_rtl.vvp logic/gain_ctrl.sv logic/gain_ctrl_reset_tb.sv
+	vvp -n build/logic/reset_rtl.vvp
+	echo "gain_ctrl bench, netlist"
+	$(LOGIC_SIM) -o build/logic/bench_netlist.vvp build/logic/gain_ctrl.v logic/gain_ctrl_tb.sv
+	vvp -n build/logic/bench_netlist.vvp
+	echo "gain_ctrl reset test, netlist"
+	$(LOGIC_SIM) -o build/logic/reset_netlist.vvp build/logic/gain_ctrl.v logic/gain_ctrl_reset_tb.sv
+	vvp -n build/logic/reset_netlist.vvp
+
+# gain_ctrl synthesised to the kit's cells at tt (build/logic/gain_ctrl.v, cell counts in
+# build/logic/gain_ctrl.stat)
+logic-netlist:
+	mkdir -p build/logic
+	yosys -q -l build/logic/synth.log -c logic/synth.tcl
