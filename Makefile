@@ -10,7 +10,7 @@ LAYOUT := build/layout/lna_core.gds
 LOGIC_MODELS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 LOGIC_SIM = iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 $(LOGIC_MODELS)/primitives.v $(LOGIC_MODELS)/sky130_fd_sc_hd.v
 
-.PHONY: typ corners crossings gds png layout gatefix post model datasheet test logic logic-netlist
+.PHONY: typ corners crossings gds png layout gatefix post model datasheet test logic logic-netlist logic-spice
 
 # whole LNA at 1.8 V, 27 C
 typ: gds
@@ -86,3 +86,7 @@ logic: logic-netlist
 logic-netlist:
 	mkdir -p build/logic
 	yosys -q -l build/logic/synth.log -c logic/synth.tcl
+
+# its transistor-level copy, build/logic/gain_ctrl.spice, of the kit's cells
+logic-spice: logic-netlist
+	$(PYTHON) -m frost_balun.logic_spice
