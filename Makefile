@@ -10,7 +10,7 @@ LAYOUT := build/layout/lna_core.gds
 LOGIC_MODELS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 LOGIC_SIM = iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 $(LOGIC_MODELS)/primitives.v $(LOGIC_MODELS)/sky130_fd_sc_hd.v
 
-.PHONY: typ corners crossings gds png layout gatefix post model datasheet test logic logic-netlist logic-spice
+.PHONY: typ corners crossings gds png layout gatefix post model datasheet test logic logic-netlist logic-spice logic-cosim
 
 # whole LNA at 1.8 V, 27 C
 typ: gds
@@ -86,6 +86,11 @@ logic: logic-netlist
 logic-netlist:
 	mkdir -p build/logic
 	yosys -q -l build/logic/synth.log -c logic/synth.tcl
+
+# gain_ctrl's RTL for d_cosim, which the step-change bench runs (build/logic/gain_ctrl_cosim.vvp)
+logic-cosim:
+	mkdir -p build/logic
+	$(LOGIC_SIM) -s gain_ctrl_cosim -o build/logic/gain_ctrl_cosim.vvp logic/gain_ctrl.sv bench/gain_ctrl_cosim.sv
 
 # its transistor-level copy, build/logic/gain_ctrl.spice, of the kit's cells
 logic-spice: logic-netlist
