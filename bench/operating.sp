@@ -22,7 +22,8 @@ let idd_ma = -i(vdd)*1000
 let iref_ua = 1e6*@m.xlna.xreference.xmpo.msky130_fd_pr__pfet_01v8[id]
 let vds1 = v(xlna.xcore.d1)
 let vds2 = v(xlna.xcore.d2)
-let vsd_vb3_source = v(vdd)-v(xlna.xcore.xmirrors_stack)
+* vb3 feeds only gates, through 5 kohm and its filter, so it equals the stack node at DC in both views
+let vsd_vb3_source = v(vdd)-v(xlna.xcore.vb3)
 echo "idd_ma = $&idd_ma"
 echo "iref_ua = $&iref_ua"
 echo "vd1 = $&vds1"
