@@ -32,5 +32,13 @@ echo "vb1 = $&v(vb1)"
 echo "vb3 = $&v(xlna.xcore.vb3)"
 echo "vout = $&v(outp)"
 echo "vsd_vb3_source = $&vsd_vb3_source"
+* DC level of each pin
+echo "v_rfin = $&v(rfin)"
+echo "v_fb = $&v(fb)"
+echo "v_vb1 = $&v(vb1)"
+echo "v_tapp = $&v(tapp)"
+echo "v_tapn = $&v(tapn)"
+echo "v_outp = $&v(outp)"
+echo "v_outn = $&v(outn)"
 .endc
 .end

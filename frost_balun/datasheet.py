@@ -115,6 +115,19 @@ PINS = {
 }
 
 
+# each pin's DC level as the operating bench prints it, with its unit; vdd and vss are the corner's supply and ground
+PIN_LEVELS = {
+    "rfin": ("v_rfin", "V"),
+    "fb": ("v_fb", "V"),
+    "vb1": ("v_vb1", "V"),
+    "tapp": ("v_tapp", "V"),
+    "tapn": ("v_tapn", "V"),
+    "outp": ("v_outp", "V"),
+    "outn": ("v_outn", "V"),
+    "iref": ("iref_ua", "uA"),
+}
+
+
 def fail(message):
     raise SystemExit(f"datasheet: error: {message}")
 
@@ -396,6 +409,13 @@ def corner_names(config):
     return [corner["name"] for corner in config["corners"]]
 
 
+def operating_by_corner(run, corners):
+    # the operating bench's supply current and each pin's DC level at each corner
+    names = ["idd_ma"] + [name for name, _ in PIN_LEVELS.values()]
+    return {corner: {name: figure(os.path.join(run, "spec", "operating", corner), name) for name in names}
+            for corner in corners}
+
+
 def sparam_by_corner(run, corners):
     # gain, S11 and imbalance curves from each corner's sparam.txt, read from a copy of the run folder
     curves = {}
@@ -671,6 +691,25 @@ def per_corner_table(rows, corners):
     return table(["figure"] + corners + ["unit"], lines)
 
 
+def pin_level_table(operating, config, pins):
+    # each pin's DC level at each corner: vdd and vss from the corner, the rest from the operating bench
+    corners = corner_names(config)
+    lines = []
+    for pin in pins:
+        if pin == "vdd":
+            cells, unit = [f"{corner['vdd']:.3f}" for corner in config["corners"]], "V"
+        elif pin == "vss":
+            cells, unit = ["0.000" for corner in corners], "V"
+        elif pin in PIN_LEVELS:
+            name, unit = PIN_LEVELS[pin]
+            digits = 1 if unit == "uA" else 3
+            cells = [f"{round(operating[corner][name], digits) + 0.0:.{digits}f}" for corner in corners]
+        else:
+            fail(f"the datasheet has no DC level of pin {pin}")
+        lines.append(f"| {pin} | {' | '.join(cells)} | {unit} |")
+    return table(["pin"] + corners + ["unit"], lines)
+
+
 def noise_table(breakdown, corners):
     # the largest groups at any corner, then the rest, F - 1 and the NF at 5 GHz
     largest = {}
@@ -739,8 +778,7 @@ def write_datasheet(options):
         fail(f"the ports of {TOP} and {CORE_NETLIST} and the datasheet's pin table differ in {', '.join(unknown)}")
 
     # figures at each corner
-    operating = {corner: {name: figure(os.path.join(run, "spec", "operating", corner), name)
-                          for name in ("idd_ma", "iref_ua")} for corner in corners}
+    operating = operating_by_corner(run, corners)
     power = {corner: figure(os.path.join(run, "spec", "tran", corner), "power_mw") for corner in corners}
     sparam = sparam_by_corner(run, corners)
     nf = nf_by_corner(run, corners)
@@ -811,7 +849,13 @@ def write_datasheet(options):
               "pair (nfet_01v8, 40 um by 0.15 um, gates at 0.8 V through 20 kohm, 2 mA tail), which draws nothing "
               "from vdd. The drawn core has rfin, fb, vb1, tapn, outn, outp and tapp on met5 at its top edge, and iref, "
               "vdd and vss on met4 at its bottom edge. iref joins the core to the reference and is not a pin of `lna`.",
-              ""]
+              "", "### DC level of each pin", "",
+              pin_level_table(operating, config, pins), "",
+              "Each level comes from the operating point of the operating bench at that corner "
+              f"({', '.join(f'operating.{name}' for name, _ in PIN_LEVELS.values())}), of {made_by}. View: {view}. "
+              "vdd is the corner's supply and vss the ground. iref is the current that the reference drives into the "
+              "core. The reference stays a schematic, so until it is drawn here you must draw it yourself when you "
+              "integrate the LNA.", ""]
 
     lines += ["## Operating conditions", "",
               "Every row holds at each of these corners unless it names fewer. The input is driven from 50 ohm, "

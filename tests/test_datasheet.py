@@ -147,3 +147,46 @@ def test_power_over_counts_samples(run):
     (run / "spec" / "operating" / "tt_sample_2" / "run.log").write_text("idd_ma = 7.9\nidd_ma = 8.1\n")
     with pytest.raises(SystemExit, match="prints idd_ma as 7.9, 8.1"):
         datasheet.power_over(str(run), {"where": "tt, sigma/mean of 3 samples"}, 1.8, 14)
+
+
+PINS = ["vdd", "vss", "rfin", "fb", "vb1", "tapp", "tapn", "outp", "outn", "iref"]
+
+
+def test_pin_levels_known(run):
+    print("the small run's operating bench at tt and ss_cold gives each pin's DC level, vdd and vss the corner's")
+    config = datasheet.read_config(str(CASE / "datasheet.toml"))
+    operating = datasheet.operating_by_corner(str(run), ["tt", "ss_cold"])
+    lines = datasheet.pin_level_table(operating, config, PINS).splitlines()
+    for line in lines:
+        print(line)
+    assert lines == [
+        "| pin | tt | ss_cold | unit |",
+        "|---|---|---|---|",
+        "| vdd | 1.800 | 1.620 | V |",
+        "| vss | 0.000 | 0.000 | V |",
+        "| rfin | 0.000 | 0.000 | V |",
+        "| fb | 0.697 | 0.771 | V |",
+        "| vb1 | 0.697 | 0.771 | V |",
+        "| tapp | 1.793 | 1.615 | V |",
+        "| tapn | 1.793 | 1.615 | V |",
+        "| outp | 1.407 | 1.324 | V |",
+        "| outn | 1.407 | 1.324 | V |",
+        "| iref | 66.2 | 46.8 | uA |"]
+
+
+@pytest.mark.parametrize("name", ["idd_ma"] + [name for name, _ in datasheet.PIN_LEVELS.values()])
+def test_missing_pin_level_fails(run, name):
+    print(f"an operating run.log at ss_cold without {name} must stop")
+    path = run / "spec" / "operating" / "ss_cold" / "run.log"
+    kept = [line for line in path.read_text().splitlines() if not line.startswith(f"{name} = ")]
+    path.write_text("\n".join(kept) + "\n")
+    with pytest.raises(SystemExit, match=f"ss_cold prints no {name} in its logs"):
+        datasheet.operating_by_corner(str(run), ["tt", "ss_cold"])
+
+
+def test_pin_without_level_fails(run):
+    print("a pin that the operating bench does not print must stop")
+    config = datasheet.read_config(str(CASE / "datasheet.toml"))
+    operating = datasheet.operating_by_corner(str(run), ["tt", "ss_cold"])
+    with pytest.raises(SystemExit, match="no DC level of pin enable"):
+        datasheet.pin_level_table(operating, config, PINS + ["enable"])
