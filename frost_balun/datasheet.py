@@ -416,6 +416,17 @@ def operating_by_corner(run, corners):
             for corner in corners}
 
 
+def rc_power(run, config, corner):
+    # power of an rc run at one corner: its vdd times the sparam bench's supply current, which the rc rows judge
+    folder = os.path.join(run, "spec", "sparam", corner)
+    vdd = next((entry["vdd"] for entry in config["corners"] if entry["name"] == corner), None)
+    if vdd is None:
+        fail(f"the configuration of {run} has no corner {corner}")
+    current = figure(folder, "idd_ma")
+    return {"idd_ma": current, "power_mw": vdd * current, "vdd": vdd, "view": netlist_view(folder, config),
+            "run": f"sparam/{corner}"}
+
+
 def sparam_by_corner(run, corners):
     # gain, S11 and imbalance curves from each corner's sparam.txt, read from a copy of the run folder
     curves = {}
@@ -795,6 +806,7 @@ def write_datasheet(options):
     rc_rows = results(options.rc_run, rc_config)[0]
     say(f"read {len(rc_rows)} rows from {options.rc_run}/spec (signoff {rc_report['version']}, "
         f"{rc_report['verdict']}, {rc_report['time']})")
+    rc_tt = rc_power(options.rc_run, rc_config, "tt")
     model = model_figures(run, rows)
     if model is None:
         say("values.csv holds no model rows, so the model bench was not in this run")
@@ -894,10 +906,12 @@ def write_datasheet(options):
     power_row, spread_row = find_row(rows, "power"), find_row(rows, "supply_current_spread")
     tt_vdd = next(corner["vdd"] for corner in config["corners"] if corner["name"] == "tt")
     sampled, over, sampled_label = power_over(run, spread_row, tt_vdd, bound(config, "power", "max"))
+    rc_cells = {"tt": f"{rc_tt['power_mw']:.2f} mW"}
     lines += ["## Power and supply current", "",
-              table(["corner", "vdd", "supply current", "power", "iref"],
+              table(["corner", "vdd", "supply current", "power", "power on the resistance extraction", "iref"],
                     [f"| {corner['name']} | {corner['vdd']:g} V | {operating[corner['name']]['idd_ma']:.3f} mA | "
-                     f"{power[corner['name']]:.2f} mW | {operating[corner['name']]['iref_ua']:.1f} uA |"
+                     f"{power[corner['name']]:.2f} mW | {rc_cells.get(corner['name'], '-')} | "
+                     f"{operating[corner['name']]['iref_ua']:.1f} uA |"
                      for corner in config["corners"]]), "",
               "Supply current and iref come from the operating bench (operating.idd_ma, operating.iref_ua) and power "
               f"from the tran bench's mean supply power with a -40 dBm tone (tran.power_mw), of {made_by}. View: {view}. "
@@ -906,8 +920,11 @@ def write_datasheet(options):
               f"{bound(config, 'supply_current_spread', 'max'):.0%} at most. Taken as the operating point's supply "
               f"current times {tt_vdd:g} V, {over} of those {len(sampled)} samples draw more than "
               f"{limit_text(power_row)} (worst {sampled.max():.2f} mW, `spec/{sampled_label}`); the power row "
-              "judges the nominal circuit.",
-              ""]
+              "judges the nominal circuit.", "",
+              "The power on the resistance extraction is given at tt only. It is computed as "
+              f"{rc_tt['vdd']:g} V times the supply current of {rc_tt['idd_ma']:.3f} mA that the sparam bench's operating point "
+              f"draws there (sparam.idd_ma, which the supply_current row of {options.rc_config} judges), from "
+              f"`{options.rc_run}/spec/{rc_tt['run']}` of {rc_made_by}. View: {rc_tt['view']}.", ""]
 
     lines += ["## Noise", "",
               "![Noise figure against frequency](datasheet_nf.png)", "",

@@ -190,3 +190,18 @@ def test_pin_without_level_fails(run):
     operating = datasheet.operating_by_corner(str(run), ["tt", "ss_cold"])
     with pytest.raises(SystemExit, match="no DC level of pin enable"):
         datasheet.pin_level_table(operating, config, PINS + ["enable"])
+
+
+def test_rc_power(run):
+    print("7.74807 mA at tt on the rc run: 1.8 V times it, 13.95 mW, on the resistance extraction")
+    config = datasheet.read_config(str(CASE / "datasheet.toml"))
+    config["cells"][0]["parasitics"] = "rc"
+    found = datasheet.rc_power(str(run), config, "tt")
+    assert found["power_mw"] == pytest.approx(13.946526)
+    assert (found["idd_ma"], found["vdd"], found["run"]) == (7.74807, 1.8, "sparam/tt")
+    assert found["view"] == "extracted core (R and C), reference as schematic"
+    with pytest.raises(SystemExit, match="has no corner ff_hot"):
+        datasheet.rc_power(str(run), config, "ff_hot")
+    (run / "spec" / "sparam" / "tt" / "run.log").write_text("gain_min_db = 20.36\n")
+    with pytest.raises(SystemExit, match="sparam/tt prints no idd_ma in its logs"):
+        datasheet.rc_power(str(run), config, "tt")
