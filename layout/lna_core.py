@@ -863,15 +863,59 @@ def draw_core(d):
     return (max(wm, xr + wr), top), ports
 
 
+def _label_places(xs, pitch):
+    """Places for labels at these x in order, at least pitch apart: each run of labels too close
+    together is spread evenly about its mean."""
+    runs = [[x] for x in sorted(xs)]
+
+    def place(run):
+        mean = sum(run) / len(run)
+        return [mean + (index - (len(run) - 1) / 2) * pitch for index in range(len(run))]
+
+    index = 0
+    while index < len(runs) - 1:
+        if place(runs[index + 1])[0] - place(runs[index])[-1] < pitch:
+            runs[index:index + 2] = [runs[index] + runs[index + 1]]
+            index = max(index - 1, 0)
+        else:
+            index += 1
+    return [x for run in runs for x in place(run)]
+
+
 def png(gds, path):
-    """A picture of the drawn core in the kit's layer colours."""
+    """A picture of the drawn core in the kit's layer colours, each pin named outside its edge
+    on a leader line, since the pins on the top edge sit closer than their names are long."""
     import klayout.lay as lay
+    pitch, rise = 30.0, 22.0  # um between names, and from the edge to a name
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
+    view.set_config("text-visible", "false")
+    view.set_config("ruler-color", "#000000")
     view.load_layout(gds, True)
     view.load_layer_props(os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp"))
     view.max_hier()
-    view.zoom_fit()
+
+    # the pins from the GDS labels, in a row above the top edge and a row below the bottom edge
+    layout, cell = view.cellview(0).layout(), view.cellview(0).cell
+    bounds = cell.dbbox()
+    pins = [(shape.dtext.x, shape.dtext.y, shape.text_string)
+            for index in layout.layer_indexes() for shape in cell.shapes(index).each(db.Shapes.STexts)]
+    frame = db.DBox(bounds)
+    for upper in (True, False):
+        row = sorted(pin for pin in pins if (pin[1] > bounds.center().y) == upper)
+        y = bounds.top + rise if upper else bounds.bottom - rise
+        for (x, y_pin, name), x_name in zip(row, _label_places([pin[0] for pin in row], pitch)):
+            leader = lay.Annotation()
+            leader.p1, leader.p2 = db.DPoint(x, y_pin), db.DPoint(x_name, y)
+            leader.fmt = name
+            leader.style = lay.Annotation.StyleLine
+            leader.outline = lay.Annotation.OutlineDiag
+            leader.main_position = lay.Annotation.PositionP2
+            leader.main_xalign = lay.Annotation.AlignCenter
+            leader.main_yalign = lay.Annotation.AlignBottom if upper else lay.Annotation.AlignTop
+            view.insert_annotation(leader)
+            frame += db.DPoint(x_name, y)
+    view.zoom_box(frame.enlarged(12.0, 12.0))
     view.save_image(path, 800, 800)
 
 
