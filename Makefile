@@ -62,3 +62,19 @@ datasheet:
 
 test:
 	$(PYTHON) -m pytest -q tests
+
+# the kit's files that signoff, Magic, KLayout and the picture read: a wrong PDK_ROOT stops here, before
+# Magic's bare "the cell was not read"
+KIT_FILES := sky130A/libs.tech/combined/sky130.lib.spice sky130A/libs.tech/magic/sky130A.magicrc \
+	sky130A/libs.tech/magic/sky130A.tech sky130A/libs.tech/klayout/tech/sky130A.lyp \
+	sky130A/libs.tech/klayout/drc/sky130A_mr.drc
+KIT_GOALS := typ corners crossings png layout gatefix post model
+ifneq ($(filter $(KIT_GOALS),$(or $(MAKECMDGOALS),$(.DEFAULT_GOAL))),)
+ifeq ($(PDK_ROOT),)
+$(error PDK_ROOT is not set; set PDK_ROOT to the folder that holds sky130A)
+endif
+KIT_MISSING := $(strip $(foreach file,$(KIT_FILES),$(if $(wildcard $(PDK_ROOT)/$(file)),,$(file))))
+ifneq ($(KIT_MISSING),)
+$(error PDK_ROOT is $(PDK_ROOT), which lacks $(KIT_MISSING); set PDK_ROOT to the folder that holds sky130A)
+endif
+endif
