@@ -859,8 +859,9 @@ def write_datasheet(options):
               f"bench/fixture.sp, each with the series loss of Q = {coils['qcoil']:g} at {coils['fqcoil'] / 1e9:g} GHz, "
               "and each primary half is coupled to L2 by k/sqrt(2). Each output drives one gate of a Gilbert mixer RF "
               "pair (nfet_01v8, 40 um by 0.15 um, gates at 0.8 V through 20 kohm, 2 mA tail), which draws nothing "
-              "from vdd. The drawn core has rfin, fb, vb1, tapn, outn, outp and tapp on met5 at its top edge, and iref, "
-              "vdd and vss on met4 at its bottom edge. iref joins the core to the reference and is not a pin of `lna`.",
+              "from vdd. The drawn core has rfin, fb, vb1, tapn, outn, outp and tapp on met5 at its top edge, and iref "
+              "and vdd on met4 and vss on met5 at its bottom edge. iref joins the core to the reference and is not a "
+              "pin of `lna`.",
               "", "### DC level of each pin", "",
               pin_level_table(operating, config, pins), "",
               "Each level comes from the operating point of the operating bench at that corner "

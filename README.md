@@ -58,13 +58,13 @@ The picture is the drawn core from `make png`: the mirrors and their nine filter
 
 ## Getting started
 
-You need ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3.11 or later, and the sign-off command `signoff`, which runs the benches at the corners and judges every row. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need ngspice 45, Magic 8.3 (signoff runs it for DRC, LVS and the extractions, with the kit's technology), the sky130A PDK under `$PDK_ROOT`, Python 3.11 or later, and the sign-off command `signoff`, which runs the benches at the corners and judges every row. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 1. Install the Python packages: `python3 -m pip install -r requirements.txt`.
-2. Draw the core: `make gds`. It writes `build/layout/lna_core.gds` and, beside it, the figures of its geometry (M1's and M2's gate resistance, whole and the fingers' own part). Every run that simulates the LNA needs it.
+2. Draw the core: `make gds`. It writes `build/layout/lna_core.gds` and, beside it, `lna_core.figures` with M1's and M2's whole gate resistance from the drawn geometry (`m1_gate_ohm` and `m2_gate_ohm`, which the noise bench's post step reads), and prints the two. Every run that simulates the LNA needs it.
 3. Run the typical corner: `make typ`. It prints gain, S11, noise figure and imbalance of the whole LNA at 1.8 V and 27 C as a table, on the capacitance extraction, and leaves the three-port S-parameters as Touchstone in `build/signoff/frost-balun.sim.sparam/spec/sparam/tt/lna.s3p` (port 1 the pad, ports 2 and 3 outp and outn through the bench's 10 nF blocking capacitors, each output also loaded by the mixer, 50 ohm).
 4. Run the measurement code's tests: `make test`.
-5. Run one bench at one corner while you work: `signoff sim signoff/frost-balun.toml sparam --corner tt` on the capacitance extraction, or `signoff sim signoff/lna_rc.toml noise --corner ss_hot` on the resistance extraction. Add `--samples 0` to leave out the mismatch samples of the sampled rows. The benches are listed in each configuration.
+5. Run one bench at one corner while you work: `signoff sim signoff/frost-balun.toml sparam --corner tt` on the capacitance extraction, or `signoff sim signoff/lna_rc.toml noise --corner ss_hot` on the resistance extraction. Add `--samples 0` to leave out the mismatch samples of the sampled rows. Without it the rc example runs 31 simulations, the nominal one and the 30 mismatch samples of its sampled noise row: one run, `signoff sim signoff/lna_rc.toml noise --corner ss_hot --samples 0 -j 2`, took 36 s of wall time on a shared machine (13 s of extraction, 21 s of ngspice and 1 s of post step), so the 31 take about 6 minutes on 2 cores (`-j 2`), an estimate from that one run. The benches are listed in each configuration. When signoff says that a row is "met on the schematic" (in its output and its `spec/table.md`, with "schematic" in the netlist column of its `spec/values.csv`), it means the extraction of lna_core that the configuration names, capacitance or resistance, with the reference from its schematic: only the reference is a schematic. `--schematic` simulates lna_core's schematic instead.
 6. Sign off: `signoff run signoff/frost-balun.toml` (every row of the specification on the capacitance extraction), `signoff run signoff/lna_rc.toml` (the RF rows on the resistance extraction), `signoff run signoff/lna_gatefix.toml` (the noise rows on the resistance extraction with M1's and M2's gate fingers as drawn, after `make gatefix`) and `signoff run signoff/core.toml` (DRC, LVS and the core's own gain row). Each takes minutes, so start it in the background.
 
 The other targets:

@@ -192,7 +192,7 @@ With both, every binding row passes on the extracted core at the five corners (`
 
 ## Gate resistance of the drawn core
 
-`layout/lna_core.py` computes M1's and M2's whole gate resistance from the sizes it draws, with Magic's sky130A values (poly 48.2 ohm/sq, 152 ohm a poly contact, 9.3 ohm an mcon, 0.125 ohm/sq on met1 and met2, 0.047 ohm/sq on met3 and met4, 4.5 and 3.41 ohm a via): the fingers in parallel, each contacted at both ends (R_sh W / 12 L), the shared buses with their two contact rows, the feeder's vias and the route from the capacitor plate. `make gds` prints and writes them to `build/layout/lna_core.figures`: 0.898 ohm for M1 and 0.795 ohm for M2.
+`layout/lna_core.py` computes M1's and M2's whole gate resistance from the sizes it draws, with Magic's sky130A values (poly 48.2 ohm/sq, 152 ohm a poly contact, 9.3 ohm an mcon, 0.125 ohm/sq on met1 and met2, 0.047 ohm/sq on met3 and met4, 4.5 and 3.41 ohm a via): the fingers in parallel, each contacted at both ends (R_sh W / 12 L), the shared buses with their two contact rows, the feeder's vias and the route from the capacitor plate. `make gds` prints and writes them to `build/layout/lna_core.figures`: 0.936 ohm for M1 and 0.837 ohm for M2 on the drawing of commit 77fd85a (drawn layout). The first drawing gave 0.898 and 0.795 ohm; the contacts in groups ("Gate-bus contacts in groups") and the 1.8 um fingers ("Noise margin on the drawn core") moved them to the present figures.
 
 The capacitance extraction carries no resistance, so the cost is kept as project rows, not in the netlist: `nf_gate_resistance` adds 0.13 dB for each ohm of M1's and M2's together to the noise row's figure at every corner and holds it to 5.5 dB (5.33 dB at ss_hot), and `gate_resistance` holds M1's to 1 ohm. The noise bench's post step reads the figures file. This was chosen over a resistor in the netlist because the extracted netlist is Magic's and must match the schematic that LVS compares, which can hold no such resistor. The rate is the larger of the design review's 0.13 dB per ohm and what a copy of the schematic gave at ss_hot with 1 ohm in series with one gate (`signoff sim ... noise --corner ss_hot`, no other estimates): 0.089 dB per ohm for M1's gate and 0.002 dB per ohm for M2's. The same copies moved S11 by 0.03 dB or less per ohm, inside its margin of 1.2 dB at ss_hot, so S11 carries no such row.
 
@@ -692,7 +692,7 @@ Three other slips were tried the same way at ss_hot (on the standard-Vt design) 
 
 A lone res_high_po gives exactly the noise of an ideal resistor of the same value in `.noise` at every corner (`resnoise` bench, noise_ratio 1.000), so the kit's poly resistors make their thermal noise and the noise figures can be trusted on that count.
 
-The sparam deck sees the outputs through 10 nF bench capacitors, because a port keeps its 50 ohm at DC. Its operating point gives outp at 1.4081 V and 0.944 V across M4 at tt, equal to the tran deck's operating point (the sparam and tran runs at tt of `signoff run signoff/frost-balun.toml`, capacitance extraction of the drawing in "The drawing after the noise, phase and wiring changes"; 1.4586 V and 1.044 V on the schematic of the first landing).
+The sparam deck sees the outputs through 10 nF bench capacitors, because a port keeps its 50 ohm at DC. Its operating point gives outp at 1.4074 V and 1.0208 V across M4 at tt (vout_dc and vds_m4), equal to the tran deck's operating point (the sparam and tran runs at tt of `signoff run -j 2 --only spec signoff/frost-balun.toml`, capacitance extraction of the drawing of commit 77fd85a; 1.4586 V and 1.044 V on the schematic of the first landing).
 
 The tran deck first failed to measure power, because the supply node was not saved for the transient. It now saves it.
 
