@@ -115,6 +115,19 @@ PINS = {
 }
 
 
+# each pin's DC level as the operating bench prints it, with its unit; vdd and vss are the corner's supply and ground
+PIN_LEVELS = {
+    "rfin": ("v_rfin", "V"),
+    "fb": ("v_fb", "V"),
+    "vb1": ("v_vb1", "V"),
+    "tapp": ("v_tapp", "V"),
+    "tapn": ("v_tapn", "V"),
+    "outp": ("v_outp", "V"),
+    "outn": ("v_outn", "V"),
+    "iref": ("iref_ua", "uA"),
+}
+
+
 def fail(message):
     raise SystemExit(f"datasheet: error: {message}")
 
@@ -396,6 +409,24 @@ def corner_names(config):
     return [corner["name"] for corner in config["corners"]]
 
 
+def operating_by_corner(run, corners):
+    # the operating bench's supply current and each pin's DC level at each corner
+    names = ["idd_ma"] + [name for name, _ in PIN_LEVELS.values()]
+    return {corner: {name: figure(os.path.join(run, "spec", "operating", corner), name) for name in names}
+            for corner in corners}
+
+
+def rc_power(run, config, corner):
+    # power of an rc run at one corner: its vdd times the sparam bench's supply current, which the rc rows judge
+    folder = os.path.join(run, "spec", "sparam", corner)
+    vdd = next((entry["vdd"] for entry in config["corners"] if entry["name"] == corner), None)
+    if vdd is None:
+        fail(f"the configuration of {run} has no corner {corner}")
+    current = figure(folder, "idd_ma")
+    return {"idd_ma": current, "power_mw": vdd * current, "vdd": vdd, "view": netlist_view(folder, config),
+            "run": f"sparam/{corner}"}
+
+
 def sparam_by_corner(run, corners):
     # gain, S11 and imbalance curves from each corner's sparam.txt, read from a copy of the run folder
     curves = {}
@@ -671,6 +702,25 @@ def per_corner_table(rows, corners):
     return table(["figure"] + corners + ["unit"], lines)
 
 
+def pin_level_table(operating, config, pins):
+    # each pin's DC level at each corner: vdd and vss from the corner, the rest from the operating bench
+    corners = corner_names(config)
+    lines = []
+    for pin in pins:
+        if pin == "vdd":
+            cells, unit = [f"{corner['vdd']:.3f}" for corner in config["corners"]], "V"
+        elif pin == "vss":
+            cells, unit = ["0.000" for corner in corners], "V"
+        elif pin in PIN_LEVELS:
+            name, unit = PIN_LEVELS[pin]
+            digits = 1 if unit == "uA" else 3
+            cells = [f"{round(operating[corner][name], digits) + 0.0:.{digits}f}" for corner in corners]
+        else:
+            fail(f"the datasheet has no DC level of pin {pin}")
+        lines.append(f"| {pin} | {' | '.join(cells)} | {unit} |")
+    return table(["pin"] + corners + ["unit"], lines)
+
+
 def noise_table(breakdown, corners):
     # the largest groups at any corner, then the rest, F - 1 and the NF at 5 GHz
     largest = {}
@@ -739,8 +789,7 @@ def write_datasheet(options):
         fail(f"the ports of {TOP} and {CORE_NETLIST} and the datasheet's pin table differ in {', '.join(unknown)}")
 
     # figures at each corner
-    operating = {corner: {name: figure(os.path.join(run, "spec", "operating", corner), name)
-                          for name in ("idd_ma", "iref_ua")} for corner in corners}
+    operating = operating_by_corner(run, corners)
     power = {corner: figure(os.path.join(run, "spec", "tran", corner), "power_mw") for corner in corners}
     sparam = sparam_by_corner(run, corners)
     nf = nf_by_corner(run, corners)
@@ -757,6 +806,7 @@ def write_datasheet(options):
     rc_rows = results(options.rc_run, rc_config)[0]
     say(f"read {len(rc_rows)} rows from {options.rc_run}/spec (signoff {rc_report['version']}, "
         f"{rc_report['verdict']}, {rc_report['time']})")
+    rc_tt = rc_power(options.rc_run, rc_config, "tt")
     model = model_figures(run, rows)
     if model is None:
         say("values.csv holds no model rows, so the model bench was not in this run")
@@ -809,9 +859,16 @@ def write_datasheet(options):
               f"bench/fixture.sp, each with the series loss of Q = {coils['qcoil']:g} at {coils['fqcoil'] / 1e9:g} GHz, "
               "and each primary half is coupled to L2 by k/sqrt(2). Each output drives one gate of a Gilbert mixer RF "
               "pair (nfet_01v8, 40 um by 0.15 um, gates at 0.8 V through 20 kohm, 2 mA tail), which draws nothing "
-              "from vdd. The drawn core has rfin, fb, vb1, tapn, outn, outp and tapp on met5 at its top edge, and iref, "
-              "vdd and vss on met4 at its bottom edge. iref joins the core to the reference and is not a pin of `lna`.",
-              ""]
+              "from vdd. The drawn core has rfin, fb, vb1, tapn, outn, outp and tapp on met5 at its top edge, and iref "
+              "and vdd on met4 and vss on met5 at its bottom edge. iref joins the core to the reference and is not a "
+              "pin of `lna`.",
+              "", "### DC level of each pin", "",
+              pin_level_table(operating, config, pins), "",
+              "Each level comes from the operating point of the operating bench at that corner "
+              f"({', '.join(f'operating.{name}' for name, _ in PIN_LEVELS.values())}), of {made_by}. View: {view}. "
+              "vdd is the corner's supply and vss the ground. iref is the current that the reference drives into the "
+              "core. The reference stays a schematic, so until it is drawn here you must draw it yourself when you "
+              "integrate the LNA.", ""]
 
     lines += ["## Operating conditions", "",
               "Every row holds at each of these corners unless it names fewer. The input is driven from 50 ohm, "
@@ -850,10 +907,12 @@ def write_datasheet(options):
     power_row, spread_row = find_row(rows, "power"), find_row(rows, "supply_current_spread")
     tt_vdd = next(corner["vdd"] for corner in config["corners"] if corner["name"] == "tt")
     sampled, over, sampled_label = power_over(run, spread_row, tt_vdd, bound(config, "power", "max"))
+    rc_cells = {"tt": f"{rc_tt['power_mw']:.2f} mW"}
     lines += ["## Power and supply current", "",
-              table(["corner", "vdd", "supply current", "power", "iref"],
+              table(["corner", "vdd", "supply current", "power", "power on the resistance extraction", "iref"],
                     [f"| {corner['name']} | {corner['vdd']:g} V | {operating[corner['name']]['idd_ma']:.3f} mA | "
-                     f"{power[corner['name']]:.2f} mW | {operating[corner['name']]['iref_ua']:.1f} uA |"
+                     f"{power[corner['name']]:.2f} mW | {rc_cells.get(corner['name'], '-')} | "
+                     f"{operating[corner['name']]['iref_ua']:.1f} uA |"
                      for corner in config["corners"]]), "",
               "Supply current and iref come from the operating bench (operating.idd_ma, operating.iref_ua) and power "
               f"from the tran bench's mean supply power with a -40 dBm tone (tran.power_mw), of {made_by}. View: {view}. "
@@ -862,8 +921,11 @@ def write_datasheet(options):
               f"{bound(config, 'supply_current_spread', 'max'):.0%} at most. Taken as the operating point's supply "
               f"current times {tt_vdd:g} V, {over} of those {len(sampled)} samples draw more than "
               f"{limit_text(power_row)} (worst {sampled.max():.2f} mW, `spec/{sampled_label}`); the power row "
-              "judges the nominal circuit.",
-              ""]
+              "judges the nominal circuit.", "",
+              "The power on the resistance extraction is given at tt only. It is computed as "
+              f"{rc_tt['vdd']:g} V times the supply current of {rc_tt['idd_ma']:.3f} mA that the sparam bench's operating point "
+              f"draws there (sparam.idd_ma, which the supply_current row of {options.rc_config} judges), from "
+              f"`{options.rc_run}/spec/{rc_tt['run']}` of {rc_made_by}. View: {rc_tt['view']}.", ""]
 
     lines += ["## Noise", "",
               "![Noise figure against frequency](datasheet_nf.png)", "",
