@@ -3,21 +3,23 @@
 + en_out_n0 en_out_n1 en_out_n2 en_out_n3 en_out_n4 en_out_n5 en_out_n6 en_out_n7 en_tap_n0 en_tap_n1 en_tap_n2 en_tap_n3 en_tap_n4 en_tap_n5 en_tap_n6 en_tap_n7
 
 * common-gate pair
-* M3 and M4 are 60 um each of low-Vt device in 3 um fingers: a fixed part of 5 fingers and eight
-* steered units (seven of 2 fingers, unit 7 of 1), each unit an output device and a twin with the
+* M3 and M4 are 60 um each of low-Vt device: a fixed part of 15 um and eight steered units (seven
+* of 6 um, unit 7 of 3 um), each unit an output device and a twin with the
 * same source that drains into the tap past R_D. Exactly one of a unit's pair is on, so the width
-* at d1 and d2 is 60 um in every step; 5, 10 and 15 fingers at the output give high gain, -6 dB
+* at d1 and d2 is 60 um in every step; 60, 30 and 15 um at the output give high gain, -6 dB
 * (units 0 to 4 steered) and -12 dB (all eight); design notes, "The gain step".
-* Each device sits in the isolated p-well of its side, body on source.
+* Fingers of 1.5 um, contacted at one end, keep a group's gate resistance that of 3 um fingers
+* contacted at both, and let the groups share their diffusion. Each device sits in the isolated
+* p-well of its side, body on source.
 
 * fixed part
-xm3 outn g3 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=15 nf=5
-+ ad='int((5+1)/2)*3*0.29' as='int((5+2)/2)*3*0.29' pd='2*int((5+1)/2)*(3+0.29)' ps='2*int((5+2)/2)*(3+0.29)'
-xm4 outp g4 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=15 nf=5
-+ ad='int((5+1)/2)*3*0.29' as='int((5+2)/2)*3*0.29' pd='2*int((5+1)/2)*(3+0.29)' ps='2*int((5+2)/2)*(3+0.29)'
+xm3 outn g3 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=15 nf=10
++ ad='int((10+1)/2)*1.5*0.29' as='int((10+2)/2)*1.5*0.29' pd='2*int((10+1)/2)*(1.5+0.29)' ps='2*int((10+2)/2)*(1.5+0.29)'
+xm4 outp g4 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=15 nf=10
++ ad='int((10+1)/2)*1.5*0.29' as='int((10+2)/2)*1.5*0.29' pd='2*int((10+1)/2)*(1.5+0.29)' ps='2*int((10+2)/2)*(1.5+0.29)'
 
 * cross coupling
-* Each gate has its own C_C from the opposite source, C_C3's 24.6 um2 a finger, C_C4's 28% less
+* Each gate has its own C_C from the opposite source, C_C3's 24.6 um2 for 3 um of device, C_C4's 28% less
 * (the outn side's offset capacitor in load.sp is balanced at the same phase); a twin's C_C is
 * half its output device's, since a twin carries signal only in the steps.
 xcc3 g3 d2 sky130_fd_pr__cap_mim_m3_1 w=3.85 l=32
@@ -30,14 +32,14 @@ xrg3 vb3buf g3 vss sky130_fd_pr__res_high_po_0p35 l=19.13
 xrg4 vb3buf g4 vss sky130_fd_pr__res_high_po_0p35 l=19.13
 
 * unit 0
-xm3o0 outn g3o0 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2
-+ ad='int((2+1)/2)*3*0.29' as='int((2+2)/2)*3*0.29' pd='2*int((2+1)/2)*(3+0.29)' ps='2*int((2+2)/2)*(3+0.29)'
-xm4o0 outp g4o0 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2
-+ ad='int((2+1)/2)*3*0.29' as='int((2+2)/2)*3*0.29' pd='2*int((2+1)/2)*(3+0.29)' ps='2*int((2+2)/2)*(3+0.29)'
-xm3t0 tapn g3t0 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2
-+ ad='int((2+1)/2)*3*0.29' as='int((2+2)/2)*3*0.29' pd='2*int((2+1)/2)*(3+0.29)' ps='2*int((2+2)/2)*(3+0.29)'
-xm4t0 tapp g4t0 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2
-+ ad='int((2+1)/2)*3*0.29' as='int((2+2)/2)*3*0.29' pd='2*int((2+1)/2)*(3+0.29)' ps='2*int((2+2)/2)*(3+0.29)'
+xm3o0 outn g3o0 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=4
++ ad='int((4+1)/2)*1.5*0.29' as='int((4+2)/2)*1.5*0.29' pd='2*int((4+1)/2)*(1.5+0.29)' ps='2*int((4+2)/2)*(1.5+0.29)'
+xm4o0 outp g4o0 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=4
++ ad='int((4+1)/2)*1.5*0.29' as='int((4+2)/2)*1.5*0.29' pd='2*int((4+1)/2)*(1.5+0.29)' ps='2*int((4+2)/2)*(1.5+0.29)'
+xm3t0 tapn g3t0 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=4
++ ad='int((4+1)/2)*1.5*0.29' as='int((4+2)/2)*1.5*0.29' pd='2*int((4+1)/2)*(1.5+0.29)' ps='2*int((4+2)/2)*(1.5+0.29)'
+xm4t0 tapp g4t0 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=4
++ ad='int((4+1)/2)*1.5*0.29' as='int((4+2)/2)*1.5*0.29' pd='2*int((4+1)/2)*(1.5+0.29)' ps='2*int((4+2)/2)*(1.5+0.29)'
 xcc3o0 g3o0 d2 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=32
 xcc4o0 g4o0 d1 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=22.95
 xcc3t0 g3t0 d2 sky130_fd_pr__cap_mim_m3_1 w=1.84 l=13.4
@@ -53,14 +55,14 @@ xspt0 st0 en_tap_n0 vb3buf vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 a
 xsnt0 st0 en_tap_n0 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * unit 1
-xm3o1 outn g3o1 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2
-+ ad='int((2+1)/2)*3*0.29' as='int((2+2)/2)*3*0.29' pd='2*int((2+1)/2)*(3+0.29)' ps='2*int((2+2)/2)*(3+0.29)'
-xm4o1 outp g4o1 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2
-+ ad='int((2+1)/2)*3*0.29' as='int((2+2)/2)*3*0.29' pd='2*int((2+1)/2)*(3+0.29)' ps='2*int((2+2)/2)*(3+0.29)'
-xm3t1 tapn g3t1 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2
-+ ad='int((2+1)/2)*3*0.29' as='int((2+2)/2)*3*0.29' pd='2*int((2+1)/2)*(3+0.29)' ps='2*int((2+2)/2)*(3+0.29)'
-xm4t1 tapp g4t1 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2
-+ ad='int((2+1)/2)*3*0.29' as='int((2+2)/2)*3*0.29' pd='2*int((2+1)/2)*(3+0.29)' ps='2*int((2+2)/2)*(3+0.29)'
+xm3o1 outn g3o1 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=4
++ ad='int((4+1)/2)*1.5*0.29' as='int((4+2)/2)*1.5*0.29' pd='2*int((4+1)/2)*(1.5+0.29)' ps='2*int((4+2)/2)*(1.5+0.29)'
+xm4o1 outp g4o1 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=4
++ ad='int((4+1)/2)*1.5*0.29' as='int((4+2)/2)*1.5*0.29' pd='2*int((4+1)/2)*(1.5+0.29)' ps='2*int((4+2)/2)*(1.5+0.29)'
+xm3t1 tapn g3t1 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=4
++ ad='int((4+1)/2)*1.5*0.29' as='int((4+2)/2)*1.5*0.29' pd='2*int((4+1)/2)*(1.5+0.29)' ps='2*int((4+2)/2)*(1.5+0.29)'
+xm4t1 tapp g4t1 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=4
++ ad='int((4+1)/2)*1.5*0.29' as='int((4+2)/2)*1.5*0.29' pd='2*int((4+1)/2)*(1.5+0.29)' ps='2*int((4+2)/2)*(1.5+0.29)'
 xcc3o1 g3o1 d2 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=32
 xcc4o1 g4o1 d1 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=22.95
 xcc3t1 g3t1 d2 sky130_fd_pr__cap_mim_m3_1 w=1.84 l=13.4
@@ -75,14 +77,14 @@ xspt1 st1 en_tap_n1 vb3buf vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 a
 xsnt1 st1 en_tap_n1 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * unit 2
-xm3o2 outn g3o2 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2
-+ ad='int((2+1)/2)*3*0.29' as='int((2+2)/2)*3*0.29' pd='2*int((2+1)/2)*(3+0.29)' ps='2*int((2+2)/2)*(3+0.29)'
-xm4o2 outp g4o2 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2
-+ ad='int((2+1)/2)*3*0.29' as='int((2+2)/2)*3*0.29' pd='2*int((2+1)/2)*(3+0.29)' ps='2*int((2+2)/2)*(3+0.29)'
-xm3t2 tapn g3t2 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2
-+ ad='int((2+1)/2)*3*0.29' as='int((2+2)/2)*3*0.29' pd='2*int((2+1)/2)*(3+0.29)' ps='2*int((2+2)/2)*(3+0.29)'
-xm4t2 tapp g4t2 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2
-+ ad='int((2+1)/2)*3*0.29' as='int((2+2)/2)*3*0.29' pd='2*int((2+1)/2)*(3+0.29)' ps='2*int((2+2)/2)*(3+0.29)'
+xm3o2 outn g3o2 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=4
++ ad='int((4+1)/2)*1.5*0.29' as='int((4+2)/2)*1.5*0.29' pd='2*int((4+1)/2)*(1.5+0.29)' ps='2*int((4+2)/2)*(1.5+0.29)'
+xm4o2 outp g4o2 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=4
++ ad='int((4+1)/2)*1.5*0.29' as='int((4+2)/2)*1.5*0.29' pd='2*int((4+1)/2)*(1.5+0.29)' ps='2*int((4+2)/2)*(1.5+0.29)'
+xm3t2 tapn g3t2 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=4
++ ad='int((4+1)/2)*1.5*0.29' as='int((4+2)/2)*1.5*0.29' pd='2*int((4+1)/2)*(1.5+0.29)' ps='2*int((4+2)/2)*(1.5+0.29)'
+xm4t2 tapp g4t2 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=4
++ ad='int((4+1)/2)*1.5*0.29' as='int((4+2)/2)*1.5*0.29' pd='2*int((4+1)/2)*(1.5+0.29)' ps='2*int((4+2)/2)*(1.5+0.29)'
 xcc3o2 g3o2 d2 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=32
 xcc4o2 g4o2 d1 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=22.95
 xcc3t2 g3t2 d2 sky130_fd_pr__cap_mim_m3_1 w=1.84 l=13.4
@@ -97,14 +99,14 @@ xspt2 st2 en_tap_n2 vb3buf vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 a
 xsnt2 st2 en_tap_n2 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * unit 3
-xm3o3 outn g3o3 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2
-+ ad='int((2+1)/2)*3*0.29' as='int((2+2)/2)*3*0.29' pd='2*int((2+1)/2)*(3+0.29)' ps='2*int((2+2)/2)*(3+0.29)'
-xm4o3 outp g4o3 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2
-+ ad='int((2+1)/2)*3*0.29' as='int((2+2)/2)*3*0.29' pd='2*int((2+1)/2)*(3+0.29)' ps='2*int((2+2)/2)*(3+0.29)'
-xm3t3 tapn g3t3 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2
-+ ad='int((2+1)/2)*3*0.29' as='int((2+2)/2)*3*0.29' pd='2*int((2+1)/2)*(3+0.29)' ps='2*int((2+2)/2)*(3+0.29)'
-xm4t3 tapp g4t3 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2
-+ ad='int((2+1)/2)*3*0.29' as='int((2+2)/2)*3*0.29' pd='2*int((2+1)/2)*(3+0.29)' ps='2*int((2+2)/2)*(3+0.29)'
+xm3o3 outn g3o3 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=4
++ ad='int((4+1)/2)*1.5*0.29' as='int((4+2)/2)*1.5*0.29' pd='2*int((4+1)/2)*(1.5+0.29)' ps='2*int((4+2)/2)*(1.5+0.29)'
+xm4o3 outp g4o3 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=4
++ ad='int((4+1)/2)*1.5*0.29' as='int((4+2)/2)*1.5*0.29' pd='2*int((4+1)/2)*(1.5+0.29)' ps='2*int((4+2)/2)*(1.5+0.29)'
+xm3t3 tapn g3t3 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=4
++ ad='int((4+1)/2)*1.5*0.29' as='int((4+2)/2)*1.5*0.29' pd='2*int((4+1)/2)*(1.5+0.29)' ps='2*int((4+2)/2)*(1.5+0.29)'
+xm4t3 tapp g4t3 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=4
++ ad='int((4+1)/2)*1.5*0.29' as='int((4+2)/2)*1.5*0.29' pd='2*int((4+1)/2)*(1.5+0.29)' ps='2*int((4+2)/2)*(1.5+0.29)'
 xcc3o3 g3o3 d2 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=32
 xcc4o3 g4o3 d1 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=22.95
 xcc3t3 g3t3 d2 sky130_fd_pr__cap_mim_m3_1 w=1.84 l=13.4
@@ -119,14 +121,14 @@ xspt3 st3 en_tap_n3 vb3buf vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 a
 xsnt3 st3 en_tap_n3 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * unit 4
-xm3o4 outn g3o4 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2
-+ ad='int((2+1)/2)*3*0.29' as='int((2+2)/2)*3*0.29' pd='2*int((2+1)/2)*(3+0.29)' ps='2*int((2+2)/2)*(3+0.29)'
-xm4o4 outp g4o4 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2
-+ ad='int((2+1)/2)*3*0.29' as='int((2+2)/2)*3*0.29' pd='2*int((2+1)/2)*(3+0.29)' ps='2*int((2+2)/2)*(3+0.29)'
-xm3t4 tapn g3t4 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2
-+ ad='int((2+1)/2)*3*0.29' as='int((2+2)/2)*3*0.29' pd='2*int((2+1)/2)*(3+0.29)' ps='2*int((2+2)/2)*(3+0.29)'
-xm4t4 tapp g4t4 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2
-+ ad='int((2+1)/2)*3*0.29' as='int((2+2)/2)*3*0.29' pd='2*int((2+1)/2)*(3+0.29)' ps='2*int((2+2)/2)*(3+0.29)'
+xm3o4 outn g3o4 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=4
++ ad='int((4+1)/2)*1.5*0.29' as='int((4+2)/2)*1.5*0.29' pd='2*int((4+1)/2)*(1.5+0.29)' ps='2*int((4+2)/2)*(1.5+0.29)'
+xm4o4 outp g4o4 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=4
++ ad='int((4+1)/2)*1.5*0.29' as='int((4+2)/2)*1.5*0.29' pd='2*int((4+1)/2)*(1.5+0.29)' ps='2*int((4+2)/2)*(1.5+0.29)'
+xm3t4 tapn g3t4 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=4
++ ad='int((4+1)/2)*1.5*0.29' as='int((4+2)/2)*1.5*0.29' pd='2*int((4+1)/2)*(1.5+0.29)' ps='2*int((4+2)/2)*(1.5+0.29)'
+xm4t4 tapp g4t4 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=4
++ ad='int((4+1)/2)*1.5*0.29' as='int((4+2)/2)*1.5*0.29' pd='2*int((4+1)/2)*(1.5+0.29)' ps='2*int((4+2)/2)*(1.5+0.29)'
 xcc3o4 g3o4 d2 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=32
 xcc4o4 g4o4 d1 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=22.95
 xcc3t4 g3t4 d2 sky130_fd_pr__cap_mim_m3_1 w=1.84 l=13.4
@@ -141,14 +143,14 @@ xspt4 st4 en_tap_n4 vb3buf vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 a
 xsnt4 st4 en_tap_n4 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * unit 5
-xm3o5 outn g3o5 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2
-+ ad='int((2+1)/2)*3*0.29' as='int((2+2)/2)*3*0.29' pd='2*int((2+1)/2)*(3+0.29)' ps='2*int((2+2)/2)*(3+0.29)'
-xm4o5 outp g4o5 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2
-+ ad='int((2+1)/2)*3*0.29' as='int((2+2)/2)*3*0.29' pd='2*int((2+1)/2)*(3+0.29)' ps='2*int((2+2)/2)*(3+0.29)'
-xm3t5 tapn g3t5 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2
-+ ad='int((2+1)/2)*3*0.29' as='int((2+2)/2)*3*0.29' pd='2*int((2+1)/2)*(3+0.29)' ps='2*int((2+2)/2)*(3+0.29)'
-xm4t5 tapp g4t5 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2
-+ ad='int((2+1)/2)*3*0.29' as='int((2+2)/2)*3*0.29' pd='2*int((2+1)/2)*(3+0.29)' ps='2*int((2+2)/2)*(3+0.29)'
+xm3o5 outn g3o5 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=4
++ ad='int((4+1)/2)*1.5*0.29' as='int((4+2)/2)*1.5*0.29' pd='2*int((4+1)/2)*(1.5+0.29)' ps='2*int((4+2)/2)*(1.5+0.29)'
+xm4o5 outp g4o5 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=4
++ ad='int((4+1)/2)*1.5*0.29' as='int((4+2)/2)*1.5*0.29' pd='2*int((4+1)/2)*(1.5+0.29)' ps='2*int((4+2)/2)*(1.5+0.29)'
+xm3t5 tapn g3t5 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=4
++ ad='int((4+1)/2)*1.5*0.29' as='int((4+2)/2)*1.5*0.29' pd='2*int((4+1)/2)*(1.5+0.29)' ps='2*int((4+2)/2)*(1.5+0.29)'
+xm4t5 tapp g4t5 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=4
++ ad='int((4+1)/2)*1.5*0.29' as='int((4+2)/2)*1.5*0.29' pd='2*int((4+1)/2)*(1.5+0.29)' ps='2*int((4+2)/2)*(1.5+0.29)'
 xcc3o5 g3o5 d2 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=32
 xcc4o5 g4o5 d1 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=22.95
 xcc3t5 g3t5 d2 sky130_fd_pr__cap_mim_m3_1 w=1.84 l=13.4
@@ -163,14 +165,14 @@ xspt5 st5 en_tap_n5 vb3buf vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 a
 xsnt5 st5 en_tap_n5 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * unit 6
-xm3o6 outn g3o6 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2
-+ ad='int((2+1)/2)*3*0.29' as='int((2+2)/2)*3*0.29' pd='2*int((2+1)/2)*(3+0.29)' ps='2*int((2+2)/2)*(3+0.29)'
-xm4o6 outp g4o6 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2
-+ ad='int((2+1)/2)*3*0.29' as='int((2+2)/2)*3*0.29' pd='2*int((2+1)/2)*(3+0.29)' ps='2*int((2+2)/2)*(3+0.29)'
-xm3t6 tapn g3t6 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2
-+ ad='int((2+1)/2)*3*0.29' as='int((2+2)/2)*3*0.29' pd='2*int((2+1)/2)*(3+0.29)' ps='2*int((2+2)/2)*(3+0.29)'
-xm4t6 tapp g4t6 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=2
-+ ad='int((2+1)/2)*3*0.29' as='int((2+2)/2)*3*0.29' pd='2*int((2+1)/2)*(3+0.29)' ps='2*int((2+2)/2)*(3+0.29)'
+xm3o6 outn g3o6 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=4
++ ad='int((4+1)/2)*1.5*0.29' as='int((4+2)/2)*1.5*0.29' pd='2*int((4+1)/2)*(1.5+0.29)' ps='2*int((4+2)/2)*(1.5+0.29)'
+xm4o6 outp g4o6 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=4
++ ad='int((4+1)/2)*1.5*0.29' as='int((4+2)/2)*1.5*0.29' pd='2*int((4+1)/2)*(1.5+0.29)' ps='2*int((4+2)/2)*(1.5+0.29)'
+xm3t6 tapn g3t6 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=4
++ ad='int((4+1)/2)*1.5*0.29' as='int((4+2)/2)*1.5*0.29' pd='2*int((4+1)/2)*(1.5+0.29)' ps='2*int((4+2)/2)*(1.5+0.29)'
+xm4t6 tapp g4t6 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=6 nf=4
++ ad='int((4+1)/2)*1.5*0.29' as='int((4+2)/2)*1.5*0.29' pd='2*int((4+1)/2)*(1.5+0.29)' ps='2*int((4+2)/2)*(1.5+0.29)'
 xcc3o6 g3o6 d2 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=32
 xcc4o6 g4o6 d1 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=22.95
 xcc3t6 g3t6 d2 sky130_fd_pr__cap_mim_m3_1 w=1.84 l=13.4
@@ -185,14 +187,14 @@ xspt6 st6 en_tap_n6 vb3buf vdd sky130_fd_pr__pfet_01v8 L=0.15 W=1 nf=1 ad=0.29 a
 xsnt6 st6 en_tap_n6 vss vss sky130_fd_pr__nfet_01v8 L=0.15 W=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * unit 7
-xm3o7 outn g3o7 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=1
-+ ad='int((1+1)/2)*3*0.29' as='int((1+2)/2)*3*0.29' pd='2*int((1+1)/2)*(3+0.29)' ps='2*int((1+2)/2)*(3+0.29)'
-xm4o7 outp g4o7 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=1
-+ ad='int((1+1)/2)*3*0.29' as='int((1+2)/2)*3*0.29' pd='2*int((1+1)/2)*(3+0.29)' ps='2*int((1+2)/2)*(3+0.29)'
-xm3t7 tapn g3t7 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=1
-+ ad='int((1+1)/2)*3*0.29' as='int((1+2)/2)*3*0.29' pd='2*int((1+1)/2)*(3+0.29)' ps='2*int((1+2)/2)*(3+0.29)'
-xm4t7 tapp g4t7 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=1
-+ ad='int((1+1)/2)*3*0.29' as='int((1+2)/2)*3*0.29' pd='2*int((1+1)/2)*(3+0.29)' ps='2*int((1+2)/2)*(3+0.29)'
+xm3o7 outn g3o7 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=2
++ ad='int((2+1)/2)*1.5*0.29' as='int((2+2)/2)*1.5*0.29' pd='2*int((2+1)/2)*(1.5+0.29)' ps='2*int((2+2)/2)*(1.5+0.29)'
+xm4o7 outp g4o7 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=2
++ ad='int((2+1)/2)*1.5*0.29' as='int((2+2)/2)*1.5*0.29' pd='2*int((2+1)/2)*(1.5+0.29)' ps='2*int((2+2)/2)*(1.5+0.29)'
+xm3t7 tapn g3t7 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=2
++ ad='int((2+1)/2)*1.5*0.29' as='int((2+2)/2)*1.5*0.29' pd='2*int((2+1)/2)*(1.5+0.29)' ps='2*int((2+2)/2)*(1.5+0.29)'
+xm4t7 tapp g4t7 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=3 nf=2
++ ad='int((2+1)/2)*1.5*0.29' as='int((2+2)/2)*1.5*0.29' pd='2*int((2+1)/2)*(1.5+0.29)' ps='2*int((2+2)/2)*(1.5+0.29)'
 xcc3o7 g3o7 d2 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=16
 xcc4o7 g4o7 d1 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=11.475
 xcc3t7 g3t7 d2 sky130_fd_pr__cap_mim_m3_1 w=1.84 l=6.7

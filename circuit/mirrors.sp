@@ -25,7 +25,7 @@ xlevel level level vss vss sky130_fd_pr__nfet_01v8 L=8 W=2 nf=1 ad=0.58 as=0.58 
 xpreplica replica pbias2 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=8 W=677.16 nf=57 ad=99.91 as=99.91 pd=705.9 ps=705.9 ; about 490 uA, trimmed for 3.5 mA in M1 at tt
 xpstack stack pbias1 vdd vdd sky130_fd_pr__pfet_01v8_lvt L=2 W=400 nf=20 ad=58 as=63.8 pd=405.8 ps=446.4 ; 20 uA, 2.5 times xpdiode1
 xrshift stack replica vss sky130_fd_pr__res_high_po_1p41 l=96 ; 23 kohm, vb3 about 0.46 V above vb1, so d1 sits near 0.4 V and the vb3 source keeps 0.2 V when hot at 1.62 V
-xcascode replica vb3 tail tail sky130_fd_pr__nfet_01v8_lvt L=0.15 W=9 nf=3 ad=1.74 as=1.74 pd=13.16 ps=13.16 ; M3 copy, 3 of its 20 fingers at its current density, so tail tracks d1
+xcascode replica vb3 tail tail sky130_fd_pr__nfet_01v8_lvt L=0.15 W=9 nf=6 ad=1.305 as=1.74 pd=10.74 ps=14.32 ; M3 copy in its 1.5 um fingers, 9 of its 60 um at its current density, so tail tracks d1
 xreplica tail replica vss vss sky130_fd_pr__nfet_01v8_lvt L=0.15 W=55.8 nf=31 ad=8.352 as=8.352 pd=66.88 ps=66.88 ; M1 copy, 31 of its 210 low-Vt fingers of 1.8 um, large for matching
 
 * vb1 filter

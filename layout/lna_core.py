@@ -346,81 +346,92 @@ def _rf_cg(d, x0, y0, inner):
 
 
 # M3's and M4's finger width (balancer)
-CG_FINGER = 3.0
+CG_FINGER = 1.5
 
 
-def _cg_islands(d, x0, y0, groups, exit_down, flip=False, gap=0.8):
-    """One row of low-Vt islands of CG_FINGER fingers (L 0.15) from the lower left (x0, y0) of the
-    first diffusion, one island a gate group of nf fingers. Each island's fingers are contacted at
-    both ends, on a poly bus above and below the diffusion, and the two met1 buses meet in a met1
-    strap at the island's left, which runs on past the row (down when exit_down, else up) as the
-    gate's own way out. Sources and drains alternate from the left (a source first); each strip
-    has its mcon and met1 only under its own met2 strap, the sources' 0.4 um in from the bottom
-    edge and the drains' 0.4 um in from the top edge (the other way round with flip), both lifted
-    to met3 by via2 rows. Returns
-    {"islands": [{"box", "strap"}], "ss", "ds": the straps' y ranges, "s", "d": the met1 strips,
-    "right": the last diffusion's right edge}."""
+def _cg_row(d, x0, y0, groups, exit_down):
+    """One row of low-Vt fingers of CG_FINGER (L 0.15) from the lower left (x0, y0) of its
+    diffusion, in gate groups of nf fingers from the left. The fingers are contacted at one end
+    only (the bottom when exit_down, else the top), on a poly bus cut between groups, each group's
+    segment with its own met1; short fingers keep a group's gate resistance near that of 3 um
+    fingers fed at both ends. Sources and drains alternate from the left, sharing strips across
+    groups; the drains' met2 strap runs 0.1 um in from the gate side, the sources' from the far
+    side, both lifted to met3 by via2 rows. Returns {"segments": [(x1, x2)], "bus": the segments'
+    met1 y range, "ss", "ds": the straps' y ranges, "right": the diffusion's right edge}."""
     sd, l, w = 0.29, 0.15, CG_FINGER
+    nf = sum(groups)
+    xr = x0 + nf * l + (nf + 1) * sd
     yt = y0 + w
-    ss, ds = (y0 + 0.4, y0 + 0.8), (yt - 0.8, yt - 0.4)
-    if flip:
-        ss, ds = ds, ss
-    row = {"islands": [], "ss": ss, "ds": ds, "s": [], "d": []}
-    x = x0
-    for nf in groups:
-        xr = x + nf * l + (nf + 1) * sd
-        d.box("diff", x, y0, xr, yt)
-        for i in range(nf):
-            xg = x + sd + i * (sd + l)
-            d.box("poly", xg, y0 - 0.16, xg + l, yt + 0.16)
-        # the gate buses, each at least one contact long
-        a, b = x + sd, xr - sd
-        if b - a < 0.33:
-            a, b = (a + b) / 2 - 0.165, (a + b) / 2 + 0.165
-        for yb in (yt + 0.16, y0 - 0.49):
-            d.box("poly", a, yb, b, yb + 0.33)
-            d.box("npc", a - 0.05, yb - 0.02, b + 0.05, yb + 0.35)
-            d.box("li", a, yb + 0.08, b, yb + 0.25)
-            d.cuts("licon", a + 0.08, yb + 0.08, b - 0.08, yb + 0.25, 0.17, 0.17)
-            d.cuts("mcon", a + 0.03, yb + 0.08, b - 0.03, yb + 0.25, 0.17, 0.19)
-            d.box("met1", x - 0.5, yb + 0.05, xr, yb + 0.28)
-        # the gate strap, out past the row by 0.6 um
-        strap = d.box("met1", x - 0.5, y0 - 1.05 if exit_down else y0 - 0.44,
-                      x - 0.24, yt + 0.44 if exit_down else yt + 1.05)
-        for i in range(nf + 1):
-            xs = x + i * (sd + l)
-            kind = "s" if i % 2 == 0 else "d"
-            h1, h2 = ss if kind == "s" else ds
-            c1, c2 = (y0, yt) if kind == "s" else (h1 - 0.1, h2 + 0.1)
-            d.cuts("licon", xs + 0.06, c1 + 0.08, xs + 0.23, c2 - 0.08, 0.17, 0.17)
-            d.box("li", xs + 0.06, c1, xs + 0.23, c2)
-            d.cuts("mcon", xs + 0.06, h1 + 0.06, xs + 0.23, h2 - 0.06, 0.17, 0.19)
-            row[kind].append(d.box("met1", xs + 0.015, h1, xs + 0.275, h2))
-            d.stack(xs + 0.015, h1, xs + 0.275, h2, "met1", "met2")
-        row["islands"].append({"box": (x, y0, xr, yt), "strap": strap, "nf": nf})
-        row["right"] = xr
-        x = xr + gap
-    d.box("nsdm", x0 - 0.125, y0 - 0.125, row["right"] + 0.125, yt + 0.125)
-    d.box("lvtn", x0 - 0.18, y0 - 0.67, row["right"] + 0.18, yt + 0.67)
+    d.box("diff", x0, y0, xr, yt)
+    d.box("nsdm", x0 - 0.125, y0 - 0.125, xr + 0.125, yt + 0.125)
+    d.box("lvtn", x0 - 0.18, y0 - 0.67, xr + 0.18, yt + 0.67)
+    yb = y0 - 0.49 if exit_down else yt + 0.16
+    for i in range(nf):
+        xg = x0 + sd + i * (sd + l)
+        d.box("poly", xg, y0 - 0.16 if exit_down else y0 - 0.13, xg + l, yt + 0.13 if exit_down else yt + 0.16)
+    d.box("npc", x0 + sd - 0.05, yb - 0.02, xr - sd + 0.05, yb + 0.35)
+    segments, first = [], 0
+    for n in groups:
+        a = x0 + sd + first * (sd + l)
+        b = a + n * l + (n - 1) * sd
+        d.box("poly", a, yb, b, yb + 0.33)
+        d.box("li", a, yb + 0.08, b, yb + 0.25)
+        d.cuts("licon", a + 0.08, yb + 0.08, b - 0.08, yb + 0.25, 0.17, 0.17)
+        d.cuts("mcon", a + 0.06, yb + 0.08, b - 0.06, yb + 0.25, 0.17, 0.19)
+        d.box("met1", a, yb + 0.05, b, yb + 0.28)
+        segments.append((a, b))
+        first += n
+    lo, hi = (y0 + 0.1, y0 + 0.5), (yt - 0.5, yt - 0.1)
+    ds, ss = (lo, hi) if exit_down else (hi, lo)
+    row = {"segments": segments, "bus": (yb + 0.05, yb + 0.28), "ss": ss, "ds": ds, "right": xr, "s": [], "d": []}
+    for i in range(nf + 1):
+        xs = x0 + i * (sd + l)
+        kind = "s" if i % 2 == 0 else "d"
+        h1, h2 = ss if kind == "s" else ds
+        c1, c2 = (y0, yt) if kind == "s" else (h1 - 0.1, h2 + 0.1)
+        d.cuts("licon", xs + 0.06, c1 + 0.08, xs + 0.23, c2 - 0.08, 0.17, 0.17)
+        d.box("li", xs + 0.06, c1, xs + 0.23, c2)
+        d.cuts("mcon", xs + 0.06, h1 + 0.06, xs + 0.23, h2 - 0.06, 0.17, 0.19)
+        row[kind].append(d.box("met1", xs + 0.015, h1, xs + 0.275, h2))
+        d.stack(xs + 0.015, h1, xs + 0.275, h2, "met1", "met2")
     for kind, (s1, s2) in (("s", ss), ("d", ds)):
         d.box("met2", row[kind][0][0], s1, row[kind][-1][2], s2)
         d.stack(row[kind][0][0], s1, row[kind][-1][2], s2, "met2", "met3")
     return row
 
 
-# the balancer's gate groups from the left (balancer.sp): the output row (the fixed part, then
-# units 0 to 7) and the twin row (units 0 to 7)
-OUT_GROUPS = [("f", 5)] + [(f"o{k}", 2) for k in range(7)] + [("o7", 1)]
-TWIN_GROUPS = [(f"t{k}", 2) for k in range(7)] + [("t7", 1)]
-# C_C of each group as a capm column (w, l), the C_C3 group's: C_C3's 24.64 um2 a finger for the
-# output row and half that for the twins, which only carry signal in the steps; the C_C4 group's
-# columns are the same width and CC4_SCALE as long (C_C4 28% smaller than C_C3)
+def _hres(d, x, y, l):
+    """A res_high_po_0p35 leg lying along x, its body from (x, y) to (x + l, y + 0.35), with a
+    head at each end as Drawing.res draws them; the caller draws one npc, rpm and psdm box over
+    its bank. Returns the met1 of the left and right heads."""
+    w, head = 0.35, 2.08
+    d.box("poly", x - head, y, x + l + head, y + w)
+    d.box("polyres", x, y, x + l, y + w)
+    heads = []
+    for xb, xh in ((x - head, x), (x + l, x + l + head)):
+        xs = xh - 2.0 if xh == x else xb
+        d.box("licon", xs, y + w / 2 - 0.095, xs + 2.0, y + w / 2 + 0.095)
+        xlo, xhi = (xb, xh + 0.08) if xh == x else (xb - 0.08, xh)
+        d.box("li", xlo, y, xhi, y + w)
+        d.cuts("mcon", xlo + 0.1, y + 0.04, xhi - 0.1, y + w - 0.04, 0.17, 0.19)
+        heads.append(d.box("met1", xlo + 0.03, y + 0.05, xhi - 0.03, y + w - 0.05))
+    return heads
+
+
+# the balancer's gate groups from the left (balancer.sp), in fingers of CG_FINGER: the output row
+# (the fixed part, then units 0 to 7) and the twin row (units 0 to 7)
+OUT_GROUPS = [("f", 10)] + [(f"o{k}", 4) for k in range(7)] + [("o7", 2)]
+TWIN_GROUPS = [(f"t{k}", 4) for k in range(7)] + [("t7", 2)]
+# C_C of each group as a capm column (w, l), the C_C3 group's: C_C3's 24.64 um2 for each 3 um of
+# device in the output row and half that in the twin row, since a twin carries signal only in
+# the steps; the C_C4 group's columns are the same width and CC4_SCALE as long (C_C4 28% smaller)
 CC_COLUMNS = {"f": (3.85, 32.0), "o7": (1.54, 16.0), "t7": (1.84, 6.7),
               **{f"o{k}": (1.54, 32.0) for k in range(7)}, **{f"t{k}": (1.84, 13.4) for k in range(7)}}
 CC4_SCALE = 0.7172
-# the gate tracks below the output row and above the twin row: pitch and first track
-TRACK, TRACK_W = 0.7, 0.33
-LOW_TRACK = 103.95
+# the gate channels: a track a gate at this pitch, each a feed resistor of this body length
+TRACK, TRACK_W = 0.7, 0.35
+LOW_TRACK = 103.95                             # the lowest, its pads 0.3 um above d1's bar
+FEED_L = 19.13                                 # 20 kohm of res_high_po_0p35
 
 
 def cc_size(group, scale):
@@ -429,124 +440,107 @@ def cc_size(group, scale):
     return w, round(l * scale / 0.005) * 0.005
 
 
-def _balancer_half(d, ports, scale):
+def _gate_channel(d, segments, groups, first, step, row_edge, leads):
+    """The gate channel of one row: each group's feed resistor lies along its own track, the
+    leftmost group's nearest the row, so that no gate strap crosses another group's resistor. A
+    strap drops from the group's bus to the gate-side head of its resistor, where a stack takes
+    the gate up to met3 and across to its capm column's lead; the resistor's far head takes the
+    switch node on met2 to the block's left edge. Returns {group: the switch node's track y}."""
+    ends = {}
+    for k, ((group, _), (a, b)) in enumerate(zip(groups, segments)):
+        y = first + step * k
+        xh = a + 0.4 - 2.08                   # the gate-side head ends just right of the strap
+        heads = _hres(d, xh - FEED_L, y, FEED_L)
+        d.box("met1", a, min(y + 0.05, row_edge), a + 0.26, max(y + 0.30, row_edge))
+        d.stack(a - 0.055, y - 0.01, a + 0.315, y + 0.36, "met1", "met3")
+        lx, ly = leads[group]
+        d.box("met3", min(a - 0.055, lx - 0.25), y, max(a + 0.315, lx + 0.25), y + TRACK_W)
+        d.stack(lx - 0.25, y, lx + 0.25, y + TRACK_W, "met3", "met4")
+        d.box("met4", lx - 0.25, min(y, ly), lx + 0.25, max(y + TRACK_W, ly))
+        far = heads[0]
+        d.stack(far[0], y - 0.01, far[0] + 0.6, y + 0.36, "met1", "met2")
+        d.box("met2", -2.0, y, far[0] + 0.6, y + TRACK_W)
+        ends[group] = y
+    lo = min(first, first + step * (len(groups) - 1))
+    hi = max(first, first + step * (len(groups) - 1)) + TRACK_W
+    x1 = min(a for a, _ in segments) + 0.4 - 2.08 - FEED_L - 2.08
+    x2 = max(a for a, _ in segments) + 0.4
+    for layer, grow in (("npc", 0.095), ("rpm", 0.46), ("psdm", 0.46)):
+        d.box(layer, x1 - 0.2, lo - grow, x2 + 0.2, hi + grow)
+    return ends
+
+
+def _balancer_half(d, scale):
     """M3 with its C_C3 group (scale 1), or M4 with its C_C4 group (scale CC4_SCALE, drawn with
     d.mirror set), in the RF block's frame, from the left half's geometry.
 
-    The output row (drains low, on outn) and the twin row (drains high, on tapn) share one isolated
-    p-well, their sources on one met3 plate between the rows (d1), which meets d1's bar at the
-    left end. Each island's gate strap leaves its row (the output row's down, the twin row's up)
-    through the ring, whose top and bottom taps have no met1, to its own track: met2 from there to
-    the block's left edge, where the feed resistors are, and met3 to its capm column, whose met4
-    lead drops onto it. The columns stand on one met3 plate (d2): the output row's right of the
-    rows, the twins' over the twin row. outn and tapn rise on met5 from pads over the rows."""
-    sd = 0.29
+    The output row (gates down, drains on outn) and the twin row above it (gates up, drains on
+    tapn) share one isolated p-well, their sources on one met3 plate between the rows (d1), which
+    meets d1's bar at the left end. Each gate group leaves its row through the ring, whose top and
+    bottom taps have no met1, into its row's gate channel (_gate_channel). The C_C columns stand on
+    one met3 plate (d2): the output row's right of the rows, the twins' over the twin channel.
+    outn and tapn leave their drain straps on met4 and rise on met5."""
     x0 = 13.0
-    y0 = LOW_TRACK + TRACK * (len(OUT_GROUPS) - 1) + TRACK_W + 0.3 + 1.43 + 0.55
-    out = _cg_islands(d, x0, y0, [nf for _, nf in OUT_GROUPS], True, flip=True)
-    yt = y0 + CG_FINGER + 1.34
-    twin = _cg_islands(d, x0, yt, [nf for _, nf in TWIN_GROUPS], False)
+    n_out, n_twin = len(OUT_GROUPS), len(TWIN_GROUPS)
+    top_low = LOW_TRACK + TRACK * (n_out - 1)
+    y1 = top_low + TRACK_W + 0.5 + 1.43             # the p-well opening's bottom
+    y0 = y1 + 0.6
+    out = _cg_row(d, x0, y0, [nf for _, nf in OUT_GROUPS], True)
+    yt = y0 + CG_FINGER + 0.7
+    twin = _cg_row(d, x0, yt, [nf for _, nf in TWIN_GROUPS], False)
     ytop = yt + CG_FINGER
+    y2 = ytop + 0.6
 
     # body taps at both ends, tied to the source straps; the d1 plate between the rows
-    right = out["right"] + 0.5
-    for x in (x0 - 1.24, right):
+    right = out["right"] + 0.4
+    for x in (x0 - 0.9, right):
         d.tap(x, y0, x + 0.5, ytop)
         for (s1, s2) in (out["ss"], twin["ss"]):
             d.stack(x, s1, x + 0.5, s2, "met1", "met3")
     for row in (out, twin):
-        d.box("met2", x0 - 1.24, row["ss"][0], right + 0.5, row["ss"][1])
+        d.box("met2", x0 - 0.9, row["ss"][0], right + 0.5, row["ss"][1])
     d.box("met3", 10.2, out["ss"][0], right + 0.5, twin["ss"][1])
     d.box("met3", 10.2, 101.8, 11.6, twin["ss"][1])
-    ring = d.isowell(x0 - 1.5, y0 - 0.55, right + 0.69, ytop + 0.55, bare_ends=True)
+    ring = d.isowell(x0 - 1.1, y1, right + 0.7, y2, bare_ends=True)
 
-    # vdd: up the block's left edge on met2, on met1 past the gate tracks to the ring
-    d.box("met2", 3.5, 6.6, 4.3, 103.3)
-    d.stack(3.5, 102.5, 4.3, 103.3, "met1", "met2")
-    d.box("met1", 3.5, 102.5, 4.3, y0 + 3.0)
-    d.box("met1", 3.5, y0 + 2.2, ring[2][2], y0 + 3.0)
+    # vdd: from the bottom rail up the block's left side on met4, on met1 into the ring
+    d.stack(5.5, 6.6, 7.0, 7.4, "met2", "met4")
+    d.box("met4", 5.5, 6.6, 7.0, y0 + 1.2)
+    d.stack(5.5, y0 + 0.4, 7.0, y0 + 1.2, "met1", "met4")
+    d.box("met1", 5.5, y0 + 0.4, ring[2][2], y0 + 1.2)
 
-    # the gate tracks
-    # a MIM's bottom plate keeps 1.2 um from other met3 (capm.2b_a)
-    high_track = ytop + 0.55 + 1.43 + 0.3
-    plate_lo = LOW_TRACK + TRACK * (len(OUT_GROUPS) - 1) + TRACK_W + 1.2
-    plate_hi = high_track + TRACK * (len(TWIN_GROUPS) - 1) + TRACK_W + 1.2
-    leads, tracks = {}, {}
-    columns = [("out", OUT_GROUPS, 34.2, plate_lo), ("twin", TWIN_GROUPS, 12.2, plate_hi)]
-    for name, groups, xc, yc in columns:
+    # the C_C columns, each capm at the foot of its slot, where its lead leaves, on one d2 plate
+    high_track = y2 + 1.43 + 0.5
+    plate_lo = top_low + TRACK_W + 1.2              # a bottom plate keeps 1.2 um from other met3
+    plate_hi = high_track + TRACK * (n_twin - 1) + TRACK_W + 1.2
+    leads = {}
+    for groups, xc, yc in ((OUT_GROUPS, 34.2, plate_lo), (TWIN_GROUPS, 12.2, plate_hi)):
+        start = xc
         for group, _ in groups:
             w, l = cc_size(group, scale)
-            full = CC_COLUMNS[group][0]
-            # capm at the foot of its slot, where the lead leaves
-            top, _ = d.mim(xc, yc + 0.2, w, l, tab=False)
-            leads[group] = (xc + full / 2, yc + 0.2 + 0.195)
-            xc += full + 0.84
-    for name, groups, xc, yc in columns:
-        # one met3 plate under each set of columns, joined
-        width = sum(CC_COLUMNS[g][0] for g, _ in groups) + 0.84 * (len(groups) - 1)
+            d.mim(xc, yc + 0.2, w, l, tab=False)
+            leads[group] = (xc + CC_COLUMNS[group][0] / 2, yc + 0.2 + 0.195 + 0.3)
+            xc += CC_COLUMNS[group][0] + 0.84
         tall = max(CC_COLUMNS[g][1] for g, _ in groups)
-        d.box("met3", xc, yc, xc + width + (0.4 if name == "twin" else 1.4), yc + tall + 0.4)
-    d.box("met3", 32.8, plate_hi - 1.0, 34.5, plate_hi + max(CC_COLUMNS[g][1] for g, _ in TWIN_GROUPS) + 0.4)
+        d.box("met3", start, yc, xc - 0.84 + (0.4 if groups is TWIN_GROUPS else 1.4), yc + tall + 0.4)
+    d.box("met3", 32.8, plate_hi - 1.0, 34.5, plate_hi + CC_COLUMNS["t0"][1] + 0.4)
 
-    for row, groups, first, down in ((out, OUT_GROUPS, LOW_TRACK, True), (twin, TWIN_GROUPS, high_track, False)):
-        for k, ((group, _), island) in enumerate(zip(groups, row["islands"])):
-            y = first + k * TRACK
-            tracks[group] = y
-            sx1, sy1, sx2, sy2 = island["strap"]
-            xs = (sx1 + sx2) / 2
-            d.box("met1", sx1, y, sx2, sy1) if down else d.box("met1", sx1, sy2, sx2, y + TRACK_W)
-            d.stack(xs - 0.185, y - 0.02, xs + 0.185, y + TRACK_W + 0.02, "met1", "met3")
-            d.box("met2", -2.0, y, xs + 0.165, y + TRACK_W)
-            lx, ly = leads[group]
-            d.box("met3", min(xs - 0.165, lx - 0.25), y, max(xs + 0.165, lx + 0.25), y + TRACK_W)
-            d.stack(lx - 0.25, y, lx + 0.25, y + TRACK_W, "met3", "met4")
-            d.box("met4", lx - 0.25, y, lx + 0.25, ly + 0.3)
+    # the gate channels: the output row's below it, leftmost group on the top track; the twins'
+    # above, leftmost on the bottom
+    ends = _gate_channel(d, out["segments"], OUT_GROUPS, top_low, -TRACK, out["bus"][0], leads)
+    ends.update(_gate_channel(d, twin["segments"], TWIN_GROUPS, high_track, TRACK, twin["bus"][1], leads))
 
-    # outn from a pad over the output row's drain strap, tapn from one over the twin row's, on met5
+    # outn and tapn: each drain strap on met4 too, widened where it rises on met5
     pads = {}
-    for (x1, x2), row, lo, name in (((19.1, 20.7), out, True, "out_pad"), ((27.2, 28.8), twin, False, "tap_pad")):
+    for (x1, x2), row, name in (((19.1, 20.7), out, "out_pad"), ((27.2, 28.8), twin, "tap_pad")):
         s1, s2 = row["ds"]
-        p1, p2 = (s1, s1 + 1.42) if lo else (s2 - 1.42, s2)
-        d.stack(x1, p1, x2, p2, "met3", "met5")
+        d.stack(row["d"][0][0], s1, row["d"][-1][2], s2, "met3", "met4")
+        d.box("met4", row["d"][0][0], s1, max(row["d"][-1][2], x2), s2)
+        p1 = s1 if row is out else s2 - 1.42
+        d.box("met4", x1, p1, x2, p1 + 1.42)
+        d.stack(x1, p1, x2, p1 + 1.42, "met4", "met5")
         pads[name] = p1
-    return {"outn": (19.1, 20.7), "tapn": (27.2, 28.8), "tracks": tracks, **pads}
-
-
-# the feed resistors' switch nodes in the order of their bus lines from the bottom: the fixed
-# part's feeds straight from vb3buf, then each unit's output device's switch, then each twin's
-FEED_NODES = ["f"] + [f"o{k}" for k in range(8)] + [f"t{k}" for k in range(8)]
-FEED_BUS = 66.0                                # the bus's first line in the RF block's frame
-
-
-def _feed_bank(d, tracks):
-    """The gate feeds of one side (balancer.sp), left of the RF block in its frame: 17
-    res_high_po_0p35 legs of 20 kohm at 1.5 um pitch, each fed at its upper head by its gate's
-    met2 track and at its lower head by its switch node's line of the bus below the bank, which
-    runs on to the left; one npc, rpm and psdm box over the bank. Returns the lines' left ends."""
-    body, l = 80.2, 19.13
-    x_right = -4.0
-    n = len(FEED_NODES)
-    for i, group in enumerate(reversed(FEED_NODES)):
-        x = x_right - 1.5 * i
-        lo, hi = d.res(x, body, 0.35, l)
-        y = tracks[group]
-        d.box("met1", x + 0.025, hi[1], x + 0.325, y + TRACK_W)
-        d.stack(x + 0.025, y, x + 0.325, y + TRACK_W, "met1", "met2")
-        d.box("met2", x, y, -2.0, y + TRACK_W)
-        j = FEED_NODES.index(group)
-        yl = FEED_BUS + j * TRACK
-        d.box("met1", x + 0.025, yl, x + 0.325, lo[3])
-        d.stack(x + 0.025, yl, x + 0.325, yl + TRACK_W, "met1", "met2")
-    x_left = x_right - 1.5 * (n - 1)
-    for layer, grow in (("npc", 0.095), ("rpm", 0.46), ("psdm", 0.46)):
-        d.box(layer, x_left - grow, body - 2.08 - 0.2, x_right + 0.35 + grow, body + l + 2.08 + 0.2)
-    ends = []
-    for j in range(n):
-        yl = FEED_BUS + j * TRACK
-        # each line reaches its own leg's lower head
-        leg = x_right - 1.5 * (n - 1 - FEED_NODES.index(FEED_NODES[j]))
-        ends.append(d.box("met2", x_left - 1.0, yl, leg + 0.325, yl + TRACK_W))
-    return ends
+    return {"outn": (19.1, 20.7), "tapn": (27.2, 28.8), "ends": ends, **pads}
 
 
 def _rf_gate_ohm(nrow, nf, feed, route):
@@ -703,11 +697,10 @@ def draw_rf(d):
     d.stack(X(58.1), 101.8, X(57.3), 103.6, "met2", "met3")
 
     # M3 and its C_C3 group, then M4 and its C_C4 group drawn as its mirror image
-    half = _balancer_half(d, ports, 1.0)
-    ports["feed_bus"] = _feed_bank(d, half["tracks"])
+    half = _balancer_half(d, 1.0)
+    ports["feed_lines"] = half["ends"]
     d.mirror = A
-    _balancer_half(d, ports, CC4_SCALE)
-    _feed_bank(d, half["tracks"])
+    _balancer_half(d, CC4_SCALE)
     d.mirror = None
 
     # R_D: D n p n p n p n p D, legs 1.77 um apart; outputs at the bottom heads, on met4 buses
@@ -899,12 +892,14 @@ def draw_mirrors(d):
     xa, xb, xc = 45.8, 51.92, 58.04
     for x1 in (xa, xb, xc):
         ring = d.isowell(x1, yi1, x1 + 4.69, yi2)
-        d.tap(x1 + 0.3, yi1 + 0.3, x1 + 0.8, yi2 - 0.3)
+        # C's tap closer to its edge, which leaves room for M3's six short fingers
+        tx = x1 + (0.15 if x1 == xc else 0.3)
+        d.tap(tx, yi1 + 0.3, tx + 0.5, yi2 - 0.3)
     d.box("met1", ring[0][0], ring[0][1], 98.0, ring[0][3])  # rings to vdd
     d.box("met1", 97.5, ring[0][1], 98.0, yt2 - 20.4)
     A = d.mos(xa + 1.4, ytc - 8, 8, 1, 1)
     B = d.mos(xb + 1.4, ytc - 6, 6, 1, 1)
-    C = d.mos(xc + 1.4, ytc - 3, 3, 0.15, 3, lvt=True)
+    C = d.mos(xc + 1.0, ytc - CG_FINGER, CG_FINGER, 0.15, 6, lvt=True)
     R = d.mos(65.66, ytc - CS_FINGER, CS_FINGER, 0.15, 31, lvt=True)
     d.box("met1", xa + 0.3, 4.0, A["s"][0][2], 4.6)  # sink1 = A's source and well
     d.box("met1", xb + 0.3, 6.0, B["s"][0][2], 6.6)  # level = B's source and well
@@ -1042,7 +1037,7 @@ def draw_core(d):
     (wr, hr), rp = draw_rf(d)
     xr, yr = d.ox, d.oy
     d.ox, d.oy = 0.0, 0.0
-    bus = [(b[0] + xr, b[1] + yr, b[2] + xr, b[3] + yr) for b in rp.pop("feed_bus")]
+    feeds = sorted(rp.pop("feed_lines").items(), key=lambda item: item[1])
     ports = {}
     rp = {net: (layer, (b[0] + xr, b[1] + yr, b[2] + xr, b[3] + yr)) for net, (layer, b) in rp.items()}
 
@@ -1072,25 +1067,27 @@ def draw_core(d):
     d.box("met3", sense[2] - 4.0, ys1, xm + 2.0, ys2)
     d.stack(xm - 2.0, ys1, xm + 2.0, ys2, "met3", "met5")
 
-    # the feed bus: each line of the left bank runs left, down beside the RF block, across the gap
-    # under the tracks, up the right side and into the right bank, one met2 line a node, the lines
-    # nested at every turn so that none crosses another
+    # the feed bus: each switch node's line leaves the RF block's left edge at its gate's track,
+    # runs left, down beside the block, across the gap under the tracks, up the right side and
+    # into the block at the same track, one met2 line a node, the lines nested at every turn so
+    # that none crosses another
     axis = xr + wr / 2
-    lines = []
-    for j, b in enumerate(bus):
-        xl, yg = 49.0 - TRACK * j, hm + 1.5 + TRACK * (len(bus) - 1 - j)
-        for x1, x2 in ((xl, b[0]), (2 * axis - b[0], 2 * axis - xl)):
-            d.box("met2", x1, b[1], x2, b[3])
+    lines = {}
+    for j, (group, y) in enumerate(feeds):
+        y += yr
+        xl, yg = 49.0 - TRACK * j, hm + 1.5 + TRACK * (len(feeds) - 1 - j)
+        for x1, x2 in ((xl, xr - 2.0), (2 * axis - xr + 2.0, 2 * axis - xl)):
+            d.box("met2", x1, y, x2, y + TRACK_W)
         for x in (xl, 2 * axis - xl - TRACK_W):
-            d.box("met2", x, yg, x + TRACK_W, b[3])
+            d.box("met2", x, yg, x + TRACK_W, y + TRACK_W)
         d.box("met2", xl, yg, 2 * axis - xl, yg + TRACK_W)
-        lines.append((xl, yg))
+        lines[group] = (xl, yg)
 
     # the switches: a row of 16 pairs left of the bus, the output devices' then the twins',
     # their gates fed from the pins on the core's left edge on nested met2 lines below, their
     # outputs lifted on met2 and carried on met3 to their lines of the bus
     sx, sy = 4.0, 200.0
-    columns = [(f"en_out_n{k}", 1 + k) for k in range(8)] + [(f"en_tap_n{k}", 9 + k) for k in range(8)]
+    columns = [(f"en_out_n{k}", f"o{k}") for k in range(8)] + [(f"en_tap_n{k}", f"t{k}") for k in range(8)]
     last = sx + 2.0 * (len(columns) - 1)
     for k, (pin, j) in enumerate(columns):
         x = sx + 2.0 * k
@@ -1111,8 +1108,8 @@ def draw_core(d):
     d.box("nwell", sx - 1.2, sy + 2.2, last + 1.93, sy + 5.8)
     d.tap(sx - 1.0, sy + 4.9, last + 1.73, sy + 5.4, kind="n")
     # vb3buf: the pfets' rail, on to the bus's first line
-    d.box("met1", sx - 0.2, sy + 4.2, lines[0][0] + TRACK_W, sy + 4.5)
-    d.stack(lines[0][0] - 0.02, sy + 4.1, lines[0][0] + TRACK_W + 0.02, sy + 4.6, "met1", "met2")
+    d.box("met1", sx - 0.2, sy + 4.2, lines["f"][0] + TRACK_W, sy + 4.5)
+    d.stack(lines["f"][0] - 0.02, sy + 4.1, lines["f"][0] + TRACK_W + 0.02, sy + 4.6, "met1", "met2")
     # vss from the mirrors' rail, vdd from the gap's track, up the left edge
     d.box("met4", 0.0, hm, 1.8, sy - 0.9)
     d.stack(0.0, sy - 1.4, 1.8, sy - 0.9, "met1", "met4")
@@ -1129,8 +1126,8 @@ def draw_core(d):
     d.box("met4", vb3[0], hm, vb3[2], y3 + 2.0)
     d.stack(vb3[0], y3, vb3[2], y3 + 2.0, "met3", "met4")
     d.box("met3", vb3[0], y3, 189.0, y3 + 2.0)
-    d.box("met3", 188.0, lines[0][1] - 0.02, 189.0, y3 + 2.0)
-    d.stack(188.0, lines[0][1] - 0.02, 189.0, lines[0][1] + TRACK_W + 0.02, "met2", "met3")
+    d.box("met3", 188.0, lines["f"][1] - 0.02, 189.0, y3 + 2.0)
+    d.stack(188.0, lines["f"][1] - 0.02, 189.0, lines["f"][1] + TRACK_W + 0.02, "met2", "met3")
 
     # vb1: up the RF block's free channel to a pin on the top edge
     vb1 = mp["vb1"][1]
