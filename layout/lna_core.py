@@ -1033,9 +1033,134 @@ def _switch(d, x, y):
     return gate, link
 
 
+def draw_follower(d):
+    """The vb3 follower (follower.sp) in its own frame with the lower left at (0, 0): its seven
+    decoupling MIMs in two columns, four on the left and three on the right, and its devices
+    above the right column: the sinks on iref at the bottom, the input pair above them, the PMOS
+    row in its n-well at the top and xrgate's legs on the left. Returns its size and its ports
+    as {net: (layer, box)}."""
+    W, H = 70.0, 143.0
+    ports = {}
+
+    # ---- decoupling: one met3 bottom plate on vss under both columns, top plates joined on met4
+    cells = [(1.5 + 34 * c, 1.5 + 34 * r) for c in range(2) for r in range(4) if (c, r) != (1, 3)]
+    for x, y in cells:
+        d.mim(x, y, 32, 32, tab=False)
+    d.box("met3", 1.3, 1.3, 67.7, 101.7)
+    d.box("met3", 1.3, 101.7, 33.7, 135.7)
+    for x, y in cells:
+        if (x, y + 34) in cells:
+            d.box("met4", x + 10.0, y + 31.5, x + 22.0, y + 34.5)
+        if (x + 34, y) in cells:
+            d.box("met4", x + 31.5, y + 10.0, x + 34.5, y + 22.0)
+
+    # ---- sinks on iref (L 8), tops aligned under one gate bus, sources down to the p-tap
+    yts = 111.0
+    d.tap(35.5, 104.0, 68.5, 104.5)
+    ref = d.mos(36.0, yts - 1, 1, 8, 1)
+    sink = d.mos(45.58, yts - 4, 4, 8, 1)
+    tail = d.mos(55.16, yts - 5, 5, 8, 1)
+    for m in (ref, sink, tail):
+        _mir_to(d, m["s"], 104.5)
+    d.box("met1", 35.0, yts + 0.21, tail["box"][2] - 0.26, yts + 0.44)  # iref bus
+    # iref from the right edge under the plate, up to the bus's left end
+    _mir_via(d, 35.3, yts + 0.21, yts + 0.81, "met1", "met2")
+    d.box("met2", 35.0, 28.36, 35.6, yts + 0.81)
+    ports["iref"] = ("met2", d.box("met2", 35.0, 28.36, W, 28.96))
+
+    # ---- input pair (L 2) and the side p-tap, its sources on the tail bar
+    ypd = 113.5
+    ina = d.mos(57.0, ypd, 8, 2, 2)
+    inb = d.mos(63.0, ypd, 8, 2, 2)
+    d.tap(69.0, 104.0, 69.5, 122.0)
+    for layer, grow in (("tap", 0.0), ("psdm", 0.125), ("met1", 0.0)):  # the corner between them
+        d.box(layer, 68.5 - grow, 104.0 - grow, 69.0 + grow, 104.5 + grow)
+    _mir_bar(d, ina["s"] + inb["s"], ypd + 0.5, ypd + 1.1)  # tail
+    t = tail["d"][0]
+    d.stack(t[0], yts - 0.8, t[2], yts - 0.2, "met1", "met2")
+    d.box("met2", t[0], yts - 0.8, t[2], ypd + 1.1)
+
+    # ---- PMOS row: xreplica, xpass, xpa, xpb, tops aligned, sources down to the n-tap
+    ytp = 131.5
+    rep = d.mos(50.5, ytp - 2, 2, 0.5, 1, kind="p", lvt=True)
+    pas = d.mos(53.08, ytp - 4, 4, 0.5, 2, kind="p", lvt=True)
+    pa = d.mos(57.0, ytp - 6, 6, 1.5, 2, kind="p", lvt=True)
+    pb = d.mos(63.0, ytp - 6, 6, 1.5, 2, kind="p", lvt=True)
+    d.tap(50.0, 123.6, 67.0, 124.1, kind="n")
+    for m in (rep, pas, pa, pb):
+        _mir_to(d, m["s"], 124.1)
+    d.box("lvtn", 50.32, ytp - 6.31, 67.05, ytp + 0.67)
+    d.box("nwell", 49.6, 122.9, 67.3, 132.4)
+    _mir_to(d, rep["d"] + pa["d"], ytp + 0.21)  # diodes
+    d.box("met1", pa["box"][2], ytp + 0.21, pb["box"][0], ytp + 0.44)  # pd: xpa and xpb gates
+    ports["vdd"] = ("met4", d.box("met4", 60.9, 123.6, 62.7, H))
+    d.stack(60.9, 123.6, 62.7, 124.1, "met1", "met4")
+
+    # ---- xrgate: five legs of 24 um in series, gref at leg 0's foot, gate at leg 4's head
+    xs = [43.0 - 1.5 * k for k in range(5)]
+    yr, lr = 115.5, 24.0
+    legs = [d.res(x, yr, 0.35, lr) for x in xs]
+    for layer, grow in (("npc", 0.095), ("rpm", 0.46), ("psdm", 0.46)):
+        d.box(layer, xs[-1] - grow, yr - 2.08 - 0.2, xs[0] + 0.35 + grow, yr + lr + 2.08 + 0.2)
+    for k in range(4):
+        end = 1 if k % 2 == 0 else 0  # heads joined alternately at the top and the foot
+        a, b = legs[k + 1][end], legs[k][end]
+        d.box("met1", a[0], a[1], b[2], b[3])
+
+    # ---- nets between the rows on met2
+    # gref: xrefsink's drain, leg 0's foot and xreplica's diode
+    r = ref["d"][0]
+    d.stack(r[0], yts - 0.8, r[2], yts - 0.2, "met1", "met2")
+    d.box("met2", r[0], yts - 0.8, r[2], 112.5)
+    d.box("met1", xs[0] + 0.025, 112.0, xs[0] + 0.325, legs[0][0][1] + 0.1)
+    d.stack(xs[0] + 0.025, 112.0, xs[0] + 0.325, 112.5, "met1", "met2")
+    g = rep["d"][0]
+    d.box("met2", xs[0] + 0.025, 112.0, g[2], 112.5)
+    d.stack(g[0], ytp - 1.7, g[2], ytp - 1.1, "met1", "met2")
+    d.box("met2", g[0], 112.0, g[2], ytp - 1.1)
+    # pd: xina's drain up to xpa's
+    a, b = ina["d"][0], pa["d"][0]
+    d.stack(a[0], ypd + 7.1, a[2], ypd + 7.7, "met1", "met2")
+    d.stack(b[0], ytp - 5.5, b[2], ytp - 4.9, "met1", "met2")
+    d.box("met2", b[0], ypd + 7.1, a[2], ytp - 4.9)
+    # gate: xinb's drain, xpb's, xpass's gate and leg 4's head on a line above the row
+    a, b = inb["d"][0], pb["d"][0]
+    d.stack(a[0], ypd + 7.1, a[2], ypd + 7.7, "met1", "met2")
+    d.stack(b[0], ytp - 5.5, b[2], ytp - 4.9, "met1", "met2")
+    d.box("met2", b[0], ypd + 7.1, a[2], 142.5)
+    _mir_via(d, 54.0, ytp + 0.21, ytp + 0.81, "met1", "met2")
+    d.box("met2", 53.7, ytp + 0.21, 54.3, 142.5)
+    top = legs[4][1]
+    d.box("met1", xs[4] + 0.025, top[1], xs[4] + 0.325, 142.5)
+    d.stack(xs[4] + 0.025, 142.0, xs[4] + 0.325, 142.5, "met1", "met2")
+    d.box("met2", xs[4] + 0.025, 142.0, a[2], 142.5)
+    # vb3buf: xsink's drain, xpass's, xina's gate, then on met4 to the top plates
+    s, p = sink["d"][0], pas["d"][0]
+    d.stack(s[0], yts - 0.8, s[2], yts - 0.2, "met1", "met2")
+    d.stack(p[0], ytp - 3.5, p[2], ytp - 2.9, "met1", "met2")
+    d.box("met2", s[0], yts - 0.8, s[2], ytp - 2.9)
+    _mir_via(d, 57.9, ypd + 8.21, ypd + 8.81, "met1", "met2")
+    d.box("met2", s[0], ypd + 8.21, 58.2, ypd + 8.81)
+    d.stack(53.7, ypd + 8.21, 55.0, ypd + 9.7, "met2", "met4")
+    d.box("met4", 33.0, ypd + 8.21, 55.0, ypd + 9.7)
+    ports["vb3buf"] = ("met4", d.box("met4", 18.0, 135.0, 21.0, H))
+    # vb3: xinb's gate from its bus's right end up to a met4 lead
+    _mir_via(d, 67.95, ypd + 8.21, ypd + 8.81, "met1", "met2", 0.7)
+    d.box("met2", 67.7, ypd + 8.21, 68.3, 134.5)
+    d.stack(67.7, 133.0, 68.7, 134.5, "met2", "met4")
+    ports["vb3"] = ("met4", d.box("met4", 67.7, 133.0, 68.7, H))
+
+    # ---- vss: the taps up to met4 at the right edge, the plate's met3 out to the right edge
+    d.stack(69.0, 105.0, 69.5, 107.0, "met1", "met4")
+    ports["vss"] = ("met4", d.box("met4", 69.0, 105.0, W, 107.0))
+    ports["vss_plate"] = ("met3", d.box("met3", 67.7, 75.0, W, 101.0))
+    return (W, H), ports
+
+
 def draw_core(d):
     """The mirrors at the bottom and the RF block above them, its vb1 channel over the mirrors'
-    vb1 stub; vb2, vb3, vdd and vss cross the gap on met3 tracks between met4 risers."""
+    vb1 stub, and the follower left of the mirrors; vb2, vb3, vdd and vss cross the gap on met3
+    tracks between met4 risers."""
     (wm, hm), mp = draw_mirrors(d)
     gap = 20.0
     d.ox, d.oy = 80.0, hm + gap
@@ -1123,14 +1248,36 @@ def draw_core(d):
     d.box("met4", 2.3, vdd_track[0], 4.0, sy + 5.4)
     d.stack(2.3, sy + 4.9, 4.0, sy + 5.4, "met1", "met4")
     d.box("met1", 2.3, sy + 4.9, sx, sy + 5.4)
-    # vb3 from the mirrors across the gap to the bus's vb3buf line, until a follower buffers it
+    # the follower left of the mirrors: iref from the mirrors' gate bus, vss from their rail and
+    # plate, vdd from the gap's track, vb3 from the mirrors across the gap, vb3buf to the bus's
+    # first line above the gap
+    xf = -71.0
+    d.ox = xf
+    _, fp = draw_follower(d)
+    d.ox = 0.0
+    fp = {net: (layer, (b[0] + xf, b[1], b[2] + xf, b[3])) for net, (layer, b) in fp.items()}
+    b = fp["iref"][1]
+    d.box("met2", b[0], b[1], 7.2, b[3])
+    _mir_via(d, 6.9, b[1], b[3], "met1", "met2")
+    d.box("met4", fp["vss"][1][0], fp["vss"][1][1], 0.5, fp["vss"][1][3])
+    d.box("met3", fp["vss_plate"][1][0], fp["vss_plate"][1][1], 0.5, fp["vss_plate"][1][3])
+    b = fp["vdd"][1]
+    d.box("met3", b[0], vdd_track[0], 2.3, vdd_track[0] + vdd_track[1])
+    d.stack(b[0], vdd_track[0], b[2], vdd_track[0] + vdd_track[1], "met3", "met4")
+    d.box("met4", b[0], b[3], b[2], vdd_track[0] + vdd_track[1])
     vb3 = mp["vb3"][1]
     y3 = hm + 15.0
     d.box("met4", vb3[0], hm, vb3[2], y3 + 2.0)
     d.stack(vb3[0], y3, vb3[2], y3 + 2.0, "met3", "met4")
-    d.box("met3", vb3[0], y3, 189.0, y3 + 2.0)
-    d.box("met3", 188.0, lines[0][1] - 0.02, 189.0, y3 + 2.0)
-    d.stack(188.0, lines[0][1] - 0.02, 189.0, lines[0][1] + TRACK_W + 0.02, "met2", "met3")
+    b = fp["vb3"][1]
+    d.box("met3", b[0], y3, vb3[2], y3 + 2.0)
+    d.stack(b[0], y3, b[2], y3 + 2.0, "met3", "met4")
+    d.box("met4", b[0], b[3], b[2], y3 + 2.0)
+    b, yb = fp["vb3buf"][1], hm + 26.0
+    d.box("met4", b[0], b[3], b[2], yb + 2.0)
+    d.stack(b[0], yb, b[2], yb + 2.0, "met3", "met4")
+    d.box("met3", b[0], yb, lines[0][0] + TRACK_W + 0.02, yb + 2.0)
+    d.stack(lines[0][0] - 0.02, yb, lines[0][0] + TRACK_W + 0.02, yb + 2.0, "met2", "met3")
 
     # vb1: up the RF block's free channel to a pin on the top edge
     vb1 = mp["vb1"][1]
