@@ -23,11 +23,11 @@ xmixer outp outn 0 mixer_load
 * register is carried as out_off and brought to the inverter's input as its level (high: on).
 vdvdd dvdd 0 {vdd}
 * 125 MHz clock, reset released at 21 ns; code 10 loaded on the edge at 42 ns (a walk to
-* -12 dB on the edges 50 to 114 ns), code 00 on the edge at 282 ns (back on 290 to 354 ns)
+* -12 dB on the edges 50 to 170 ns), code 00 on the edge at 330 ns (back on 338 to 458 ns)
 vclk clk_a 0 pulse(0 {vdd} 2n 0.1n 0.1n 3.9n 8n)
 vrst rst_a 0 pwl(0 0 21n 0 21.1n {vdd})
-vload load_a 0 pwl(0 0 35n 0 35.1n {vdd} 43n {vdd} 43.1n 0 275n 0 275.1n {vdd} 283n {vdd} 283.1n 0)
-vcode1 code1_a 0 pwl(0 {vdd} 200n {vdd} 200.1n 0)
+vload load_a 0 pwl(0 0 35n 0 35.1n {vdd} 43n {vdd} 43.1n 0 323n 0 323.1n {vdd} 331n {vdd} 331.1n 0)
+vcode1 code1_a 0 pwl(0 {vdd} 250n {vdd} 250.1n 0)
 vcode0 code0_a 0 0
 ain [clk_a rst_a load_a code1_a code0_a] [clk rst_n load code1 code0] to_logic
 .model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2})
@@ -63,7 +63,7 @@ xprobe probe_d vb1 0 0 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=1.8 nf=1 ad=0.522 as
 * no operating point of its own: the Icarus run behind d_cosim can't be started twice
 save outp outn vb1 xlna.xcore.d1 xlna.xcore.vb3 xlna.xcore.vb3buf xmixer.gatep xmixer.gaten busy_a vdd#branch
 save @m.xprobe.msky130_fd_pr__nfet_01v8_lvt[vdsat] @m.xlna.xreference.xmpo.msky130_fd_pr__pfet_01v8[id]
-tran 50p 510n 0 200p
+tran 50p 610n 0 200p
 meas tran idd find i(vdd) at=30n
 meas tran iref find @m.xlna.xreference.xmpo.msky130_fd_pr__pfet_01v8[id] at=30n
 let idd_ma = -1000*idd
@@ -73,8 +73,8 @@ echo "iref_ua = $&iref_ua"
 
 * the walk happened: the outputs' DC rises as R_D's current falls, and comes back
 meas tran out_high find v(outp) at=30n
-meas tran out_low_gain find v(outp) at=270n
-meas tran out_back find v(outp) at=510n
+meas tran out_low_gain find v(outp) at=320n
+meas tran out_back find v(outp) at=610n
 let out_rise_mv = 1000*(out_low_gain - out_high)
 let out_return_mv = 1000*abs(out_back - out_high)
 echo "out_rise_mv = $&out_rise_mv"
@@ -84,25 +84,25 @@ meas tran walk_up_end when v(busy_a)=0.8 fall=2
 
 * vb3's dip below its level before the walks, and vb3buf's
 meas tran vb3_before find v(xlna.xcore.vb3) at=30n
-meas tran vb3_least min v(xlna.xcore.vb3) from=30n to=510n
+meas tran vb3_least min v(xlna.xcore.vb3) from=30n to=610n
 let vb3_dip_mv = 1000*(vb3_before - vb3_least)
 echo "vb3_dip_mv = $&vb3_dip_mv"
 meas tran vb3buf_before find v(xlna.xcore.vb3buf) at=30n
-meas tran vb3buf_least min v(xlna.xcore.vb3buf) from=30n to=510n
+meas tran vb3buf_least min v(xlna.xcore.vb3buf) from=30n to=610n
 let vb3buf_dip_mv = 1000*(vb3buf_before - vb3buf_least)
 echo "vb3buf_dip_mv = $&vb3buf_dip_mv"
 
 * d1 above M1's saturation voltage through both walks
 let headroom = v(xlna.xcore.d1) - @m.xprobe.msky130_fd_pr__nfet_01v8_lvt[vdsat]
-meas tran d1_headroom min headroom from=30n to=510n
+meas tran d1_headroom min headroom from=30n to=610n
 let d1_headroom_mv = 1000*d1_headroom
 echo "d1_headroom_mv = $&d1_headroom_mv"
 
 * the common mode at the mixer's gates, against its level before the walks
 let cm = (v(xmixer.gatep) + v(xmixer.gaten))/2
 meas tran cm_before find cm at=30n
-meas tran cm_most max cm from=30n to=510n
-meas tran cm_least min cm from=30n to=510n
+meas tran cm_most max cm from=30n to=610n
+meas tran cm_least min cm from=30n to=610n
 let mixer_cm_mv = 1000*max(abs(cm_most - cm_before), abs(cm_before - cm_least))
 echo "mixer_cm_mv = $&mixer_cm_mv"
 .endc

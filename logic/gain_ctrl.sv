@@ -1,13 +1,11 @@
 // Gain-control logic of frost-balun
 //
-// Walks the balancer's steered units between the gain steps, one unit a clock. Unit i's
-// output device is on while the position p (in half-steps) is below 2i+2 and its twin while p
-// is at least 2i+1, so at p = 2i+1 both are on and the width at d1 and d2 never drops. The
-// position is held in the units' own registers: out_on is a thermometer from the top, tap_on
-// one from the bottom, and p is the number of output devices off plus the number of twins on.
-// A load registers the code, and the walk to it starts on the next rising edge. Each en line
-// is a register output through one kit inverter, and the registers are clocked through a kit
-// clock gate only on a load or during a walk.
+// Unit i's output device is on while the walk's position p (in half-steps) is below 2i+2 and
+// its twin while p is at least 2i+1, so at p = 2i+1 both are on and the width at d1 and d2 never
+// drops. p moves one half-step a clock: a unit's twin takes over one clock before its output
+// device lets go, and the next unit starts a clock after that. A unit a clock moved the mixer's
+// common mode too fast (design notes, "The gain-step walk"). p is held in the units' own
+// registers: out_on is a thermometer from the top, tap_on one from the bottom.
 
 `timescale 1ns / 1ps
 `default_nettype none
@@ -36,6 +34,7 @@ module gain_ctrl #(
     logic [UNITS-1:0] out_above;
     logic             up;
     logic             down;
+    logic             handover;
     wire              gclk;
 
     // target as a thermometer: unit i ends steered when i < T (operators, not a case, so that
@@ -55,10 +54,13 @@ module gain_ctrl #(
     assign tap_below = {tap_on[UNITS-2:0], 1'b1};
     assign out_above = {1'b1, out_on[UNITS-1:1]};
 
-    // next position: a twin turns on once the unit below hands over, and the output device it
-    // takes over from turns off a clock later; a walk down does the same in reverse
-    assign tap_next = up ? tap_on | (target & tap_below) : down ? tap_on & ~out_on : tap_on;
-    assign out_next = up ? out_on & ~tap_on : down ? out_on | (~target & out_above) : out_on;
+    // next position: with no unit in its hand-over, the next twin turns on (walking down, the
+    // next output device); with one in its hand-over, the device it takes over from lets go
+    assign handover = |(out_on & tap_on);
+    assign tap_next = up ? (handover ? tap_on : tap_on | (target & tap_below))
+                    : down ? (handover ? tap_on & ~out_on : tap_on) : tap_on;
+    assign out_next = up ? (handover ? out_on & ~tap_on : out_on)
+                    : down ? (handover ? out_on : out_on | (~target & out_above)) : out_on;
 
     // registers clocked only on a load or during a walk
     sky130_fd_sc_hd__dlclkp_1 clock_gate (

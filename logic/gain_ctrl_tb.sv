@@ -63,14 +63,8 @@ module gain_ctrl_tb;
     endfunction
 
     function automatic int next_position(int position, int target);
-        if (position < 2 * target) begin
-            if (position % 2 == 0) return position + 1;
-            return (position + 2 < 2 * target) ? position + 2 : 2 * target;
-        end
-        if (position > 2 * target) begin
-            if (position % 2 == 0) return position - 1;
-            return (position - 2 > 2 * target) ? position - 2 : 2 * target;
-        end
+        if (position < 2 * target) return position + 1;
+        if (position > 2 * target) return position - 1;
         return position;
     endfunction
 
