@@ -521,9 +521,10 @@ def _balancer_half(d, scale):
             d.mim(xc, yc + 0.2, w, l, tab=False)
             leads[group] = (xc + CC_COLUMNS[group][0] / 2, yc + 0.2 + 0.195 + 0.3)
             xc += CC_COLUMNS[group][0] + 0.84
-        tall = max(CC_COLUMNS[g][1] for g, _ in groups)
+        # the plate only as tall as its capms: C_C4's are shorter, and the plate loads d1
+        tall = max(cc_size(g, scale)[1] for g, _ in groups)
         d.box("met3", start, yc, xc - 0.84 + (0.4 if groups is TWIN_GROUPS else 1.4), yc + tall + 0.4)
-    d.box("met3", 32.8, plate_hi - 1.0, 34.5, plate_hi + CC_COLUMNS["t0"][1] + 0.4)
+    d.box("met3", 32.8, plate_hi - 1.0, 34.5, plate_hi + cc_size("t0", scale)[1] + 0.4)
 
     # the gate channels: the output row's below it, leftmost group on the top track; the twins'
     # above, leftmost on the bottom
