@@ -1,10 +1,13 @@
 frost-balun model bench: the whole LNA
 * Run by 'python3 -m frost_balun.modelbench' in signoff's run folder, which holds
-* signoff's header.spice (models, corner, temperature, vdd) and cells.spice (the
-* extracted lna_core and the schematic blocks), beside a copy of bench/fixture.sp.
+* signoff's header.spice (models, corner, temperature, vdd, and gain_step on a row run at
+* a step) and cells.spice (the extracted lna_core and the schematic blocks), beside a copy
+* of bench/fixture.sp and step.sp, which the bench writes.
 .include header.spice
 .include cells.spice
 .include fixture.sp
+* the fixture's own gain_step would override the header's: step.sp sets it again
+.include step.sp
 
 * source: the EMF behind 50 ohm, noiseless, so F = 1 + inoise^2 / (4 k 290 K 50 ohm)
 vemf emf 0 dc 0 ac 1
@@ -19,6 +22,9 @@ vdvdd dvdd 0 {vdd}
 xsteering en_out_n0 en_out_n1 en_out_n2 en_out_n3 en_out_n4 en_out_n5 en_out_n6 en_out_n7 en_tap_n0 en_tap_n1 en_tap_n2 en_tap_n3 en_tap_n4 en_tap_n5 en_tap_n6 en_tap_n7 dvdd 0 steering
 xreference vdd 0 iref reference
 xmixer outp outn 0 mixer_load
+
+* the step this run holds, read back by the control block
+vstep stepvalue 0 {gain_step}
 
 .control
 set num_threads=1
@@ -37,6 +43,21 @@ echo ".param vtapp=$&v(tapp)" >> bias.sp
 echo ".param vfb=$&v(fb)" >> bias.sp
 echo ".param vreplica=$&v(xcore.xmirrors_replica)" >> bias.sp
 echo ".param vtail=$&v(xcore.xmirrors_tail)" >> bias.sp
+echo ".param vg3=$&v(xcore.xbalancer_g3)" >> bias.sp
+echo ".param vg4=$&v(xcore.xbalancer_g4)" >> bias.sp
+* each unit's gates, output device (o) and twin (t) of M3 and M4, and its switch nodes
+foreach unit 0 1 2 3 4 5 6 7
+  foreach kind o t
+    foreach side 3 4
+      let gate = v(xcore.xbalancer_g$side$kind$unit)
+      echo ".param vg$side$kind$unit=$&gate" >> bias.sp
+    end
+    let switch = v(xcore.xbalancer_s$kind$unit)
+    echo ".param vs$kind$unit=$&switch" >> bias.sp
+  end
+end
+let step_now = v(stepvalue)
+echo "gain_step $&step_now" > step.txt
 let idd_ma = -i(vdd)*1000
 echo "idd_ma = $&idd_ma"
 

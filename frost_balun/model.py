@@ -23,7 +23,21 @@ BOLTZMANN = 1.380649e-23
 T0 = 290.0
 GROUND = "0"
 
-# the transistors of the network: role, drain, gate, source, body
+# the balancer's steered units: unit k of each side is an output device (o) into the output
+# and its twin (t) into the tap past R_D, both on that side's source, each with its own C_C
+# from the opposite source and its own feed from a switch node that the switch holds at an
+# AC ground. A steered unit's output device is off and its twin on, otherwise the reverse;
+# an off device keeps its capacitances and the gm of its gate voltage.
+UNITS = 8
+# each unit device: name, drain, source, opposite source
+UNIT_DEVICES = tuple((f"{side}{kind}{k}", drain, source, opposite)
+                     for k in range(UNITS)
+                     for side, output, tap, source, opposite in (("3", "outn", "tapn", "d1", "d2"),
+                                                                 ("4", "outp", "tapp", "d2", "d1"))
+                     for kind, drain in (("o", output), ("t", tap)))
+
+# the transistors of the network: role, drain, gate, source, body (m3 and m4 are the balancer's
+# fixed parts)
 TRANSISTORS = (
     ("m1", "d1", "g1", GROUND, GROUND),
     ("m2", "d2", "g2", GROUND, GROUND),
@@ -31,18 +45,18 @@ TRANSISTORS = (
     ("m4", "outp", "g4", "d2", "d2"),
     ("mixp", "drainp", "gatep", "tail", GROUND),
     ("mixn", "drainn", "gaten", "tail", GROUND),
-)
+) + tuple((f"m{name}", drain, f"g{name}", source, source) for name, drain, source, _ in UNIT_DEVICES)
 # the two-terminal passives: role, node, node (bias nets are AC ground)
 RESISTORS = (
     ("rf", "fb", "g1"), ("rdn", "outn", "tapn"), ("rdp", "outp", "tapp"),
     ("rb2", "g2", GROUND), ("rg3", "g3", GROUND), ("rg4", "g4", GROUND),
     ("rgmixp", "gatep", GROUND), ("rgmixn", "gaten", GROUND),
     ("rdmixp", "drainp", GROUND), ("rdmixn", "drainn", GROUND),
-)
+) + tuple((f"rg{name}", f"g{name}", GROUND) for name, *_ in UNIT_DEVICES)
 CAPACITORS = (
     ("cin", "g1", "rfin"), ("cb", "g2", "d1"), ("cc3", "g3", "d2"), ("cc4", "g4", "d1"),
     ("cmixp", "outp", "gatep"), ("cmixn", "outn", "gaten"),
-)
+) + tuple((f"cc{name}", f"g{name}", opposite) for name, _, _, opposite in UNIT_DEVICES)
 MOS_FIELDS = ("gm", "gds", "gmbs", "cgs", "cgd", "cgb", "cdb", "csb", "noise")
 
 
@@ -151,7 +165,8 @@ def build_network(p, frequency):
     """The LNA with its coils and mixer load, from the parameters of the block runs.
 
     p holds: the fixture's coils; each transistor role as gm, gds, gmbs, cgs, cgd, cgb,
-    cdb, csb; each resistor and capacitor role; 'ground_caps', each resistor's body
+    cdb, csb, the balancer's units on or off as the step has them; each resistor and
+    capacitor role; 'ground_caps', each resistor's body
     capacitance to the substrate; and 'wiring', the extracted capacitance between nodes.
     """
     net = Network(frequency)

@@ -1,12 +1,14 @@
 """The model bench: the nodal model against the transistors at one corner.
 
 signoff runs 'python3 -m frost_balun.modelbench' once for each corner in the project's root,
-with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_TEMP set. In SIGNOFF_DIR it
-1. runs bench/model_lna.sp: the LNA with the extracted core, its operating point, and the
-   transistors' differential gain and noise figure;
-2. runs bench/model_blocks.sp: one finger of each kind of each RF transistor, one leg of each
-   resistor, each MIM and the mixer load, with their ports held at the LNA's operating point,
-   for the small-signal values and each finger's drain noise;
+with SIGNOFF_DIR, SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_TEMP set, and SIGNOFF_GAIN_STEP
+on a row run at a gain step. In SIGNOFF_DIR it
+1. runs bench/model_lna.sp: the LNA with the extracted core in that step, its operating point,
+   and the transistors' differential gain and noise figure;
+2. runs bench/model_blocks.sp: one finger of each kind of each RF transistor, the balancer's
+   output devices and twins each on its own, one leg of each resistor, each MIM and the mixer
+   load, with their ports held at the LNA's operating point, for the small-signal values and
+   each finger's drain noise;
 3. builds the nodal model from those values, the finger and leg counts and the wiring
    capacitance of the extracted netlist, and prints the model's gain at 4 GHz beside the
    transistors', gain_error_db, and both noise figures at 5 GHz.
@@ -30,36 +32,52 @@ GAIN_HZ = 4e9
 NOISE_HZ = 5e9
 CORE = "lna_core"
 
-# extracted net names of the core and the model's nodes; every other net is a bias or
-# supply net, an AC ground of the model
+LVT = "sky130_fd_pr__nfet_01v8_lvt"
+
+# extracted net names of the core and the model's nodes; every other net is a bias, switch
+# or supply net, an AC ground of the model
 NODES = {"rfin": "rfin", "g1": "g1", "d1": "d1", "d2": "d2", "xstages_g2": "g2",
          "xbalancer_g3": "g3", "xbalancer_g4": "g4", "outn": "outn", "outp": "outp",
          "tapn": "tapn", "tapp": "tapp", "fb": "fb"}
 
 # each RF transistor role: kit device, gate net, drain net, source net (extracted names)
 MOS_ROLES = {
-    "m1": ("sky130_fd_pr__nfet_01v8_lvt", "g1", "d1", "vss"),
-    "m2": ("sky130_fd_pr__nfet_01v8_lvt", "xstages_g2", "d2", "vss"),
-    "m3": ("sky130_fd_pr__nfet_01v8_lvt", "xbalancer_g3", "outn", "d1"),
-    "m4": ("sky130_fd_pr__nfet_01v8_lvt", "xbalancer_g4", "outp", "d2"),
+    "m1": (LVT, "g1", "d1", "vss"),
+    "m2": (LVT, "xstages_g2", "d2", "vss"),
+    "m3": (LVT, "xbalancer_g3", "outn", "d1"),
+    "m4": (LVT, "xbalancer_g4", "outp", "d2"),
     # M1's copy in the mirrors, whose gate voltage is vb1 and vb2: not in the network,
     # but its mismatch moves both branches' bias in the long spread
-    "replica": ("sky130_fd_pr__nfet_01v8_lvt", "xmirrors_replica", "xmirrors_tail", "vss"),
+    "replica": (LVT, "xmirrors_replica", "xmirrors_tail", "vss"),
 }
 # each passive role by the two nets it joins
 PASSIVE_ROLES = {
     "cin": {"g1", "rfin"}, "cb": {"xstages_g2", "d1"}, "cc3": {"xbalancer_g3", "d2"},
     "cc4": {"xbalancer_g4", "d1"}, "rf": {"fb", "g1"}, "rdn": {"outn", "tapn"},
-    "rdp": {"outp", "tapp"}, "rb2": {"xstages_g2", "vb2"}, "rg3": {"vb3", "xbalancer_g3"},
-    "rg4": {"vb3", "xbalancer_g4"}, "co": {"outn", "tapn"},
+    "rdp": {"outp", "tapp"}, "rb2": {"xstages_g2", "vb2"}, "co": {"outn", "tapn"},
+    # the fixed parts' feeds, from the balancer's vb3buf, which the core ties to vb3
+    "rg3": {"vb3", "xbalancer_g3"}, "rg4": {"vb3", "xbalancer_g4"},
 }
 # roles the model takes only where the extracted core has them
 OPTIONAL_ROLES = {"co"}
 # the voltage (a .param of bias.sp) each net is held at in the block deck
-HELD = {"g1": "vg1", "d1": "vd1", "d2": "vd2", "xstages_g2": "vvb2", "xbalancer_g3": "vvb3",
-        "xbalancer_g4": "vvb3", "outn": "voutn", "outp": "voutp", "tapn": "vtapn",
+HELD = {"g1": "vg1", "d1": "vd1", "d2": "vd2", "xstages_g2": "vvb2", "xbalancer_g3": "vg3",
+        "xbalancer_g4": "vg4", "outn": "voutn", "outp": "voutp", "tapn": "vtapn",
         "tapp": "vtapp", "fb": "vfb", "rfin": "0", "vss": "0", "vb2": "vvb2", "vb3": "vvb3",
         "xmirrors_replica": "vreplica", "xmirrors_tail": "vtail"}
+
+# the balancer's units: each output device and twin with its gate, its C_C from the opposite
+# source and its feed from its switch node (so<k> for the output devices, st<k> for the twins),
+# each gate and switch node held at its own voltage
+for name, drain, source, opposite in model.UNIT_DEVICES:
+    kind, unit = name[1], name[2:]
+    gate, switch = f"xbalancer_g{name}", f"xbalancer_s{kind}{unit}"
+    NODES[gate] = f"g{name}"
+    MOS_ROLES[f"m{name}"] = (LVT, gate, drain, source)
+    PASSIVE_ROLES[f"cc{name}"] = {gate, opposite}
+    PASSIVE_ROLES[f"rg{name}"] = {switch, gate}
+    HELD[gate], HELD[switch] = f"vg{name}", f"vs{kind}{unit}"
+
 MOS_SHOW = ("id", "gm", "gds", "gmbs", "cgs", "cgd", "cgb", "cgso", "cgdo", "cgbo", "capbd", "capbs")
 
 
@@ -175,14 +193,14 @@ def kinds(mos, passives):
     """Each finger kind and passive kind of the extracted core with its instance name.
 
     Yields (name, role, count, instance): the instance line's nodes are name + d, g, s, b
-    (the body on the source node for M3 and M4, which sit in their own p-wells), or
-    name + 1, 2 for a passive, and held() holds each at its net's voltage.
+    (the body on the source node for the balancer's devices, which sit in their own p-wells),
+    or name + 1, 2 for a passive, and held() holds each at its net's voltage.
     """
     for role, variants in mos.items():
         kind, gate, drain, source = MOS_ROLES[role]
         for number, (params, count) in enumerate(sorted(variants.items())):
             name = f"{role}{chr(ord('a') + number)}"
-            body = "s" if role in ("m3", "m4") else "b"
+            body = "s" if role.startswith(("m3", "m4")) else "b"
             ports = [held(f"{name}g", gate), held(f"{name}s", source), held(f"{name}b", "vss")]
             yield name, role, count, (f"{name}d {name}g {name}s {name}{body} {kind} {params}", drain, ports)
     for role, variants in passives.items():
@@ -251,6 +269,39 @@ def read_params(path):
         if name not in values:
             fail(f"{path} gives no {name}")
     return values
+
+
+def read_step(path):
+    """The gain step that the LNA deck ran, from its 'gain_step N' line in step.txt."""
+    words = text_of(path).split()
+    try:
+        step = float(words[1]) if len(words) == 2 and words[0] == "gain_step" else float("nan")
+    except ValueError:
+        step = float("nan")
+    if not np.isfinite(step):
+        fail(f"{path} must hold exactly one line 'gain_step N'")
+    return step
+
+
+def steered_units(bias):
+    """The units whose twins the LNA's operating point has on, from their gate voltages.
+
+    A gate is on when it sits above half of vb3; exactly one device of each unit must be on,
+    and M3's and M4's units must agree.
+    """
+    on = {name: bias[f"vg{name}"] > bias["vvb3"] / 2 for name, *_ in model.UNIT_DEVICES}
+    steered = {"3": [], "4": []}
+    for unit in range(model.UNITS):
+        for side in steered:
+            output, twin = on[f"{side}o{unit}"], on[f"{side}t{unit}"]
+            if output == twin:
+                fail(f"unit {unit} of M{side} has {'both' if output else 'neither'} of its output device "
+                     f"and twin on in the LNA's operating point")
+            if twin:
+                steered[side].append(unit)
+    if steered["3"] != steered["4"]:
+        fail(f"M3 steers units {steered['3']} and M4 units {steered['4']}")
+    return steered["3"]
 
 
 def read_show(path):
@@ -390,6 +441,34 @@ def environment():
     return values
 
 
+def write_step(path, step):
+    """step.sp: gain_step from signoff's SIGNOFF_GAIN_STEP, or the fixture's where none is asked for."""
+    lines = ["* the gain step of this run, written by frost_balun.modelbench"]
+    if step is None:
+        lines.append("* none asked for, so the fixture's gain_step stands")
+    else:
+        try:
+            value = float(step)
+        except ValueError:
+            value = float("nan")
+        if not np.isfinite(value):
+            fail(f"SIGNOFF_GAIN_STEP is '{step}', not a number")
+        lines.append(f".param gain_step={value:g}")
+    Path(path).write_text("\n".join(lines) + "\n")
+
+
+def check_step(step_path, asked, bias):
+    """The step the LNA deck ran is the one asked for, and its units are steered as one."""
+    step = read_step(step_path)
+    if asked is not None and step != float(asked):
+        fail(f"the LNA deck ran gain step {step:g}, but signoff asked for {asked}")
+    steered = steered_units(bias)
+    if (step == 0) != (not steered):
+        fail(f"gain step {step:g} with units {steered or 'none'} steered to the taps")
+    print(f"modelbench: gain step {step:g}, units steered to the taps: "
+          f"{' '.join(str(unit) for unit in steered) or 'none'}")
+
+
 def prepare(directory, header, netlist):
     """Signoff's header and cells, the fixture and the two decks, side by side in the run folder."""
     directory = Path(directory)
@@ -412,9 +491,11 @@ def bench():
     for role in MOS_ROLES:
         print(f"{role}: " + ", ".join(f"{count} x ({params})" for params, count in sorted(mos[role].items())))
 
-    # the transistors, then the blocks at their operating point
-    run_ngspice(directory, "model_lna.sp", ["bias.sp", "lna_gain.txt", "lna_nf.txt"])
-    read_params(directory / "bias.sp")
+    # the transistors in the step asked for, then the blocks at their operating point
+    asked = os.environ.get("SIGNOFF_GAIN_STEP") or None
+    write_step(directory / "step.sp", asked)
+    run_ngspice(directory, "model_lna.sp", ["bias.sp", "step.txt", "lna_gain.txt", "lna_nf.txt"])
+    check_step(directory / "step.txt", asked, read_params(directory / "bias.sp"))
     names = write_fingers(directory / "fingers.sp", mos, passives)
     run_ngspice(directory, "model_blocks.sp", ["blocks_show.txt", "blocks_noise.txt"])
     p = parameters(directory, names, wiring, float(env["SIGNOFF_TEMP"]) + 273.15)
