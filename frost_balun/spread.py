@@ -29,6 +29,13 @@ MOS_KEYS = ("gm", "gds", "gmbs", "cgs", "cgd", "cgb", "cdb", "csb", "id")
 STACKED = {"m3": "m1", "m4": "m2"}
 
 
+def carrying(nominal):
+    """The balancer's devices that are on (M3's and M4's fixed parts and the units the step has
+    on), each with the common-source device whose current it carries; an off device carries none."""
+    return {role: STACKED[role[:2]] for role in nominal
+            if role[:2] in STACKED and nominal[role]["id"] > 1e-3 * nominal[STACKED[role[:2]]]["id"]}
+
+
 def write_copies(path, mos, passives, copies):
     """COPIES copies of each finger kind and each passive kind, ports held at the LNA's voltages."""
     lines = ["* copies of each RF finger kind, resistor leg and MIM, written by frost_balun.spread"]
@@ -68,11 +75,12 @@ def copy_values(devices, kinds, copies):
     return values
 
 
-def current_slopes(kinds, values):
-    """d log g / d log Id of gm, gds and gmbs of each RF transistor, fitted over its copies."""
+def current_slopes(kinds, values, nominal):
+    """d log g / d log Id of gm, gds and gmbs of M1, M2 and each balancer device that is on,
+    fitted over its copies."""
     slopes = {}
     for name, (role, _, sort) in kinds.items():
-        if role in ("m1", "m2", "m3", "m4") and role not in slopes:
+        if (role in ("m1", "m2") or role in carrying(nominal)) and role not in slopes:
             current = np.log(values[name][:, MOS_KEYS.index("id")])
             slopes[role] = {key: float(np.polyfit(current, np.log(values[name][:, MOS_KEYS.index(key)]), 1)[0])
                             for key in ("gm", "gds", "gmbs")}
@@ -110,9 +118,9 @@ def draw(nominal, kinds, values, slopes, generator):
     for role in ("m1", "m2"):
         scaled = {key: p[role][key] * shift ** slopes[role][key] for key in ("gm", "gds", "gmbs")}
         p[role] = {**p[role], **scaled, "id": p[role]["id"] * shift}
-    # M3 and M4 carry the current that M1 and M2 set, whatever their own threshold:
-    # their conductances follow that current along their own gm-Id slope
-    for upper, lower in STACKED.items():
+    # M3 and M4 carry the current that M1 and M2 set, whatever their own threshold: the
+    # conductances of each of their devices that is on follow that current along its own gm-Id slope
+    for upper, lower in carrying(nominal).items():
         ratio = p[lower]["id"] / nominal[lower]["id"]
         for key in ("gm", "gds", "gmbs"):
             p[upper][key] = nominal[upper][key] * ratio ** slopes[upper][key]
@@ -176,7 +184,7 @@ def main(arguments=None):
         print(f"{name}: {len(array)} copies, sigma/mean of its {'gm' if array.shape[1] > 1 else 'value'} "
               f"{first.std(ddof=1) / abs(first.mean()):.4f}")
 
-    slopes = current_slopes(kinds, values)
+    slopes = current_slopes(kinds, values, nominal)
     for role, slope in slopes.items():
         print(f"{role}: " + ", ".join(f"d log {key} / d log Id {value:.3f}" for key, value in slope.items()))
 
