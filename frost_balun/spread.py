@@ -36,26 +36,37 @@ def carrying(nominal):
             if role[:2] in STACKED and nominal[role]["id"] > 1e-3 * nominal[STACKED[role[:2]]]["id"]}
 
 
-def write_copies(path, mos, passives, copies):
-    """COPIES copies of each finger kind and each passive kind, ports held at the LNA's voltages."""
+def write_copies(path, mos, passives, copies, bias):
+    """COPIES copies of each finger kind and each passive kind, ports held at the LNA's voltages.
+
+    Kinds that are the same device held at the same voltages, such as the balancer's units
+    that the step has alike, share one set of copies. Returns the kinds and, for each, the
+    kind whose copies it draws from.
+    """
     lines = ["* copies of each RF finger kind, resistor leg and MIM, written by frost_balun.spread"]
-    kinds = {}
+    kinds, pools, first = {}, {}, {}
     for name, role, count, (instance, drain, ports) in modelbench.kinds(mos, passives):
         kinds[name] = (role, count, "passive" if drain is None else "mos")
-        lines += ports + ([] if drain is None else [modelbench.held(f"{name}d", drain)])
-        lines += [f"x{name}_{k:03d} {instance}" for k in range(copies)]
+        held = ports + ([] if drain is None else [modelbench.held(f"{name}d", drain)])
+        # the instance and the voltages it is held at, without the kind's own name
+        key = re.sub(r"\{(\w+)\}", lambda match: repr(bias[match.group(1)]), " ".join([instance] + held).replace(name, "@"))
+        pools[name] = first.setdefault(key, name)
+        if pools[name] == name:
+            lines += held + [f"x{name}_{k:03d} {instance}" for k in range(copies)]
     # the mixer load: both sides of each copy draw their own mismatch
     lines += [modelbench.held("mixoutp", "outp"), modelbench.held("mixoutn", "outn")]
     lines += [f"xmix_{k:03d} mixoutp mixoutn 0 mixer_load" for k in range(copies)]
-    kinds["mix"] = ("mix", 1, "mixer")
+    kinds["mix"], pools["mix"] = ("mix", 1, "mixer"), "mix"
     Path(path).write_text("\n".join(lines) + "\n")
-    return kinds
+    return kinds, pools
 
 
-def copy_values(devices, kinds, copies):
+def copy_values(devices, kinds, pools, copies):
     """For each kind, an array of its copies' values: MOS_KEYS for fingers, R or C for passives."""
     values = {}
     for name, (role, _, sort) in kinds.items():
+        if pools[name] != name:
+            continue
         rows = []
         for k in range(copies):
             prefix = f"x{name}_{k:03d}."
@@ -72,7 +83,7 @@ def copy_values(devices, kinds, copies):
             else:
                 rows.append([modelbench.under(devices, "r." + prefix, "resistance")])
         values[name] = np.array(rows)
-    return values
+    return {name: values[pool] for name, pool in pools.items()}
 
 
 def current_slopes(kinds, values, nominal):
@@ -174,15 +185,19 @@ def main(arguments=None):
     (out / "header.spice").write_text((sample_run / "header.spice").read_text())
     (out / "bias.sp").write_text((nominal_run / "bias.sp").read_text())
     (out / "fixture.sp").write_text((model.ROOT / "bench" / "fixture.sp").read_text())
-    kinds = write_copies(out / "copies.sp", mos, passives, options.copies)
+    kinds, pools = write_copies(out / "copies.sp", mos, passives, options.copies,
+                                modelbench.read_params(nominal_run / "bias.sp"))
     deck = out / "model_spread.sp"
     deck.write_text((model.ROOT / "bench" / "model_spread.sp").read_text())
     modelbench.run_ngspice(out, deck.name, ["spread_show.txt"])
-    values = copy_values(modelbench.read_show(out / "spread_show.txt"), kinds, options.copies)
+    values = copy_values(modelbench.read_show(out / "spread_show.txt"), kinds, pools, options.copies)
     for name, array in values.items():
         first = array[:, 0]  # gm, or the passive's value
-        print(f"{name}: {len(array)} copies, sigma/mean of its {'gm' if array.shape[1] > 1 else 'value'} "
-              f"{first.std(ddof=1) / abs(first.mean()):.4f}")
+        if pools[name] == name:
+            print(f"{name}: {len(array)} copies, sigma/mean of its {'gm' if array.shape[1] > 1 else 'value'} "
+                  f"{first.std(ddof=1) / abs(first.mean()):.4f}")
+        else:
+            print(f"{name}: draws from the copies of {pools[name]}")
 
     slopes = current_slopes(kinds, values, nominal)
     for role, slope in slopes.items():
