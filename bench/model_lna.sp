@@ -36,6 +36,7 @@ echo ".param vd2=$&v(xcore.d2)" >> bias.sp
 echo ".param vvb1=$&v(vb1)" >> bias.sp
 echo ".param vvb2=$&v(xcore.vb2)" >> bias.sp
 echo ".param vvb3=$&v(xcore.vb3)" >> bias.sp
+echo ".param vvb3buf=$&v(xcore.vb3buf)" >> bias.sp
 echo ".param voutn=$&v(outn)" >> bias.sp
 echo ".param voutp=$&v(outp)" >> bias.sp
 echo ".param vtapn=$&v(tapn)" >> bias.sp

@@ -55,15 +55,15 @@ PASSIVE_ROLES = {
     "cin": {"g1", "rfin"}, "cb": {"xstages_g2", "d1"}, "cc3": {"xbalancer_g3", "d2"},
     "cc4": {"xbalancer_g4", "d1"}, "rf": {"fb", "g1"}, "rdn": {"outn", "tapn"},
     "rdp": {"outp", "tapp"}, "rb2": {"xstages_g2", "vb2"}, "co": {"outn", "tapn"},
-    # the fixed parts' feeds, from the balancer's vb3buf, which the core ties to vb3
-    "rg3": {"vb3", "xbalancer_g3"}, "rg4": {"vb3", "xbalancer_g4"},
+    # the fixed parts' feeds, from vb3buf, the follower's copy of vb3
+    "rg3": {"vb3buf", "xbalancer_g3"}, "rg4": {"vb3buf", "xbalancer_g4"},
 }
 # roles the model takes only where the extracted core has them
 OPTIONAL_ROLES = {"co"}
 # the voltage (a .param of bias.sp) each net is held at in the block deck
 HELD = {"g1": "vg1", "d1": "vd1", "d2": "vd2", "xstages_g2": "vvb2", "xbalancer_g3": "vg3",
         "xbalancer_g4": "vg4", "outn": "voutn", "outp": "voutp", "tapn": "vtapn",
-        "tapp": "vtapp", "fb": "vfb", "rfin": "0", "vss": "0", "vb2": "vvb2", "vb3": "vvb3",
+        "tapp": "vtapp", "fb": "vfb", "rfin": "0", "vss": "0", "vb2": "vvb2", "vb3": "vvb3", "vb3buf": "vvb3buf",
         "xmirrors_replica": "vreplica", "xmirrors_tail": "vtail"}
 
 # the balancer's units: each output device and twin with its gate, its C_C from the opposite
@@ -289,7 +289,7 @@ def steered_units(bias):
     A gate is on when it sits above half of vb3; exactly one device of each unit must be on,
     and M3's and M4's units must agree.
     """
-    on = {name: bias[f"vg{name}"] > bias["vvb3"] / 2 for name, *_ in model.UNIT_DEVICES}
+    on = {name: bias[f"vg{name}"] > bias["vvb3buf"] / 2 for name, *_ in model.UNIT_DEVICES}
     steered = {"3": [], "4": []}
     for unit in range(model.UNITS):
         for side in steered:

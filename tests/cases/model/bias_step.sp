@@ -5,6 +5,7 @@
 .param vvb1=0.696736
 .param vvb2=0.696736
 .param vvb3=1.19951
+.param vvb3buf=1.19951
 .param voutn=1.60508
 .param voutp=1.60508
 .param vtapn=1.79304

@@ -16,8 +16,8 @@ X12 g1 fb vss sky130_fd_pr__res_high_po_5p73 l=0.51
 X13 tapn outn vss sky130_fd_pr__res_high_po_5p73 l=6.5
 X14 tapp outp vss sky130_fd_pr__res_high_po_5p73 l=6.5
 X15 xstages_g2 vb2 vss sky130_fd_pr__res_high_po_0p35 l=9.1
-X16 vb3 xbalancer_g3 vss sky130_fd_pr__res_high_po_0p35 l=4.06
-X17 vb3 xbalancer_g4 vss sky130_fd_pr__res_high_po_0p35 l=4.06
+X16 vb3buf xbalancer_g3 vss sky130_fd_pr__res_high_po_0p35 l=4.06
+X17 vb3buf xbalancer_g4 vss sky130_fd_pr__res_high_po_0p35 l=4.06
 C0 d1 g1 1.25e-14
 C1 g1 vss 5e-14
 C2 vss g1 5e-15
