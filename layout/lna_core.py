@@ -349,8 +349,8 @@ def _rf_cg(d, x0, y0, inner):
 CG_FINGER = 1.5
 
 
-def _cg_row(d, x0, y0, groups, exit_down):
-    """One row of low-Vt fingers of CG_FINGER (L 0.15) from the lower left (x0, y0) of its
+def _cg_row(d, x0, y0, groups, exit_down, length=0.15):
+    """One row of low-Vt fingers of CG_FINGER (L length) from the lower left (x0, y0) of its
     diffusion, in gate groups of nf fingers from the left. The fingers are contacted at one end
     only (the bottom when exit_down, else the top), on a poly bus cut between groups, each group's
     segment with its own met1; short fingers keep a group's gate resistance near that of 3 um
@@ -358,7 +358,7 @@ def _cg_row(d, x0, y0, groups, exit_down):
     groups; the drains' met2 strap runs 0.1 um in from the gate side, the sources' from the far
     side, both lifted to met3 by via2 rows. Returns {"segments": [(x1, x2)], "bus": the segments'
     met1 y range, "ss", "ds": the straps' y ranges, "right": the diffusion's right edge}."""
-    sd, l, w = 0.29, 0.15, CG_FINGER
+    sd, l, w = 0.29, length, CG_FINGER
     nf = sum(groups)
     xr = x0 + nf * l + (nf + 1) * sd
     yt = y0 + w
@@ -424,10 +424,17 @@ OUT_GROUPS = [("f", 10)] + [(f"o{k}", 4) for k in range(7)] + [("o7", 2)]
 TWIN_GROUPS = [(f"t{k}", 4) for k in range(7)] + [("t7", 2)]
 # C_C of each group as a capm column (w, l), the C_C3 group's: C_C3's 24.64 um2 for each 3 um of
 # device in the output row and half that in the twin row, since a twin carries signal only in
-# the steps; the C_C4 group's columns are the same width and CC4_SCALE as long (C_C4 28% smaller)
+# the steps; the C_C4 group's columns are the same width, CC4_SCALE as long in the output row
+# (C_C4 28% smaller) and TWIN_CC4_SCALE as long in the twin row (C_C4t 12% larger than C_C3t),
+# which holds the -12 dB step's phase imbalance at the cold fast crossing on the rc extraction
 CC_COLUMNS = {"f": (3.85, 32.0), "o7": (1.54, 16.0), "t7": (1.84, 6.7),
               **{f"o{k}": (1.54, 32.0) for k in range(7)}, **{f"t{k}": (1.84, 13.4) for k in range(7)}}
 CC4_SCALE = 0.7172
+TWIN_CC4_SCALE = 15.0 / 13.4
+# the twins' channel length: longer than the output devices' 0.15, to offset part of the
+# threshold drop that their larger drain voltage brings in the steps; a longer one leaves the
+# -12 dB step too shallow at the fast corners (balancer.sp)
+TWIN_L = 0.155
 # the gate channels: a track a gate at this pitch, each a feed resistor of this body length
 TRACK, TRACK_W = 0.7, 0.35
 LOW_TRACK = 103.95                             # the lowest, its pads 0.3 um above d1's bar
@@ -470,9 +477,10 @@ def _gate_channel(d, segments, groups, first, step, row_edge, leads):
     return ends
 
 
-def _balancer_half(d, scale):
-    """M3 with its C_C3 group (scale 1), or M4 with its C_C4 group (scale CC4_SCALE, drawn with
-    d.mirror set), in the RF block's frame, from the left half's geometry.
+def _balancer_half(d, scale, twin_scale):
+    """M3 with its C_C3 group (scales 1), or M4 with its C_C4 group (scale CC4_SCALE for the
+    output row's columns and twin_scale TWIN_CC4_SCALE for the twins', drawn with d.mirror set),
+    in the RF block's frame, from the left half's geometry.
 
     The output row (gates down, drains on outn) and the twin row above it (gates up, drains on
     tapn) share one isolated p-well, their sources on one met3 plate between the rows (d1), which
@@ -487,7 +495,7 @@ def _balancer_half(d, scale):
     y0 = y1 + 0.6
     out = _cg_row(d, x0, y0, [nf for _, nf in OUT_GROUPS], True)
     yt = y0 + CG_FINGER + 0.7
-    twin = _cg_row(d, x0, yt, [nf for _, nf in TWIN_GROUPS], False)
+    twin = _cg_row(d, x0, yt, [nf for _, nf in TWIN_GROUPS], False, TWIN_L)
     ytop = yt + CG_FINGER
     y2 = ytop + 0.6
 
@@ -514,14 +522,14 @@ def _balancer_half(d, scale):
     plate_lo = top_low + TRACK_W + 1.2              # a bottom plate keeps 1.2 um from other met3
     plate_hi = high_track + TRACK * (n_twin - 1) + TRACK_W + 1.2
     leads = {}
-    for groups, xc, yc in ((OUT_GROUPS, 34.2, plate_lo), (TWIN_GROUPS, 12.2, plate_hi)):
+    for groups, xc, yc, s in ((OUT_GROUPS, 34.2, plate_lo, scale), (TWIN_GROUPS, 12.2, plate_hi, twin_scale)):
         start = xc
         for group, _ in groups:
-            w, l = cc_size(group, scale)
+            w, l = cc_size(group, s)
             d.mim(xc, yc + 0.2, w, l, tab=False)
             leads[group] = (xc + CC_COLUMNS[group][0] / 2, yc + 0.2 + 0.195 + 0.3)
             xc += CC_COLUMNS[group][0] + 0.84
-        tall = max(CC_COLUMNS[g][1] for g, _ in groups)
+        tall = max(max(CC_COLUMNS[g][1], cc_size(g, s)[1]) for g, _ in groups)
         d.box("met3", start, yc, xc - 0.84 + (0.4 if groups is TWIN_GROUPS else 1.4), yc + tall + 0.4)
     d.box("met3", 32.8, plate_hi - 1.0, 34.5, plate_hi + CC_COLUMNS["t0"][1] + 0.4)
 
@@ -697,10 +705,10 @@ def draw_rf(d):
     d.stack(X(58.1), 101.8, X(57.3), 103.6, "met2", "met3")
 
     # M3 and its C_C3 group, then M4 and its C_C4 group drawn as its mirror image
-    half = _balancer_half(d, 1.0)
+    half = _balancer_half(d, 1.0, 1.0)
     ports["feed_lines"] = half["ends"]
     d.mirror = A
-    _balancer_half(d, CC4_SCALE)
+    _balancer_half(d, CC4_SCALE, TWIN_CC4_SCALE)
     d.mirror = None
 
     # R_D: D n p n p n p n p D, legs 1.77 um apart; outputs at the bottom heads, on met4 buses
