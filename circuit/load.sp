@@ -22,10 +22,13 @@ xrf2 fb g1 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 xrf3 fb g1 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 xrf4 fb g1 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 
-* C_O, about 8 fF across the outn side's R_D: it delays outn by the few degrees that outp lags at
-* every corner, most at fast, cold, low supply with resistors high; across R_D rather than to vss,
-* which costs S11. It tilts the amplitude imbalance up with frequency, so it is no larger than the
-* low-Vt M1 and M2 leave the phase needing (design notes, "Low-Vt M1 and M2")
-xco outn tapn sky130_fd_pr__cap_mim_m3_1 w=1.8 l=1.8
+* C_D, about 70 fF across each side's R_D: R_D with the output node's capacitance to vss takes
+* part of the output current away from the primary above the band, and C_D returns it, which
+* lifts the loop gain at 5 GHz; in copies of the extracted netlist 70 fF took S11 at ss_hot from
+* -6.8 to -7.9 dB and the noise figure down by 0.02 dB, for about 1.2 dB of gain at 4 GHz
+* (design notes, "The gain step"). The outn side's also holds C_O, about 6 fF more: it delays
+* outn by the degree or two that outp lags at every corner.
+xcdn outn tapn sky130_fd_pr__cap_mim_m3_1 w=6.12 l=6.12
+xcdp outp tapp sky130_fd_pr__cap_mim_m3_1 w=5.92 l=5.92
 
 .ends load

@@ -189,9 +189,10 @@ def build_network(p, frequency):
         net.resistor(a, b, p[role])
     for role, a, b in CAPACITORS:
         net.capacitor(a, b, p[role])
-    if "co" in p:
-        # C_O, the outn side's offset capacitor across R_D, where the extracted core has one
-        net.capacitor("outn", "tapn", p["co"])
+    for role, a, b in (("cdn", "outn", "tapn"), ("cdp", "outp", "tapp")):
+        if role in p:
+            # C_D across R_D (the outn side's with C_O in it), where the extracted core has it
+            net.capacitor(a, b, p[role])
     for (a, b), farad in list(p.get("ground_caps", {}).items()) + list(p.get("wiring", {}).items()):
         net.capacitor(a, b, farad)
     return net

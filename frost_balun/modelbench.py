@@ -54,12 +54,14 @@ MOS_ROLES = {
 PASSIVE_ROLES = {
     "cin": {"g1", "rfin"}, "cb": {"xstages_g2", "d1"}, "cc3": {"xbalancer_g3", "d2"},
     "cc4": {"xbalancer_g4", "d1"}, "rf": {"fb", "g1"}, "rdn": {"outn", "tapn"},
-    "rdp": {"outp", "tapp"}, "rb2": {"xstages_g2", "vb2"}, "co": {"outn", "tapn"},
+    "rdp": {"outp", "tapp"}, "rb2": {"xstages_g2", "vb2"},
+    # C_D across each side's R_D, the outn side's with C_O in it
+    "cdn": {"outn", "tapn"}, "cdp": {"outp", "tapp"},
     # the fixed parts' feeds, from vb3buf, the follower's copy of vb3
     "rg3": {"vb3buf", "xbalancer_g3"}, "rg4": {"vb3buf", "xbalancer_g4"},
 }
 # roles the model takes only where the extracted core has them
-OPTIONAL_ROLES = {"co"}
+OPTIONAL_ROLES = {"cdn", "cdp"}
 # the voltage (a .param of bias.sp) each net is held at in the block deck
 HELD = {"g1": "vg1", "d1": "vd1", "d2": "vd2", "xstages_g2": "vvb2", "xbalancer_g3": "vg3",
         "xbalancer_g4": "vg4", "outn": "voutn", "outp": "voutp", "tapn": "vtapn",
@@ -146,7 +148,7 @@ def read_core(path):
             if "fet" in device:
                 classify_mos(mos, device, nets, params)
             else:
-                # C_O and R_D's outn legs join the same two nets: a role's first letter names its kind
+                # C_D and R_D's legs join the same two nets: a role's first letter names its kind
                 role = next((name for name, pair in PASSIVE_ROLES.items()
                              if set(nets[:2]) == pair and name.startswith("c") == ("cap_" in device)), None)
                 if role:

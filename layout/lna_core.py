@@ -425,16 +425,16 @@ TWIN_GROUPS = [(f"t{k}", 4) for k in range(7)] + [("t7", 2)]
 # C_C of each group as a capm column (w, l), the C_C3 group's: C_C3's 24.64 um2 for each 3 um of
 # device in the output row and half that in the twin row, since a twin carries signal only in
 # the steps; the C_C4 group's columns are the same width, CC4_SCALE as long in the output row
-# (C_C4 28% smaller) and TWIN_CC4_SCALE as long in the twin row (C_C4t 12% larger than C_C3t),
+# (C_C4 39% smaller) and TWIN_CC4_SCALE as long in the twin row (C_C4t 12% larger than C_C3t),
 # which holds the -12 dB step's phase imbalance at the cold fast crossing on the rc extraction
 CC_COLUMNS = {"f": (3.85, 32.0), "o7": (1.54, 16.0), "t7": (1.84, 6.7),
               **{f"o{k}": (1.54, 32.0) for k in range(7)}, **{f"t{k}": (1.84, 13.4) for k in range(7)}}
-CC4_SCALE = 0.7172
+CC4_SCALE = 19.5 / 32
 TWIN_CC4_SCALE = 15.0 / 13.4
 # the twins' channel length: longer than the output devices' 0.15, to offset part of the
 # threshold drop that their larger drain voltage brings in the steps; a longer one leaves the
 # -12 dB step too shallow at the fast corners (balancer.sp)
-TWIN_L = 0.155
+TWIN_L = 0.16
 # the gate channels: a track a gate at this pitch, each a feed resistor of this body length
 TRACK, TRACK_W = 0.7, 0.35
 LOW_TRACK = 103.95                             # the lowest, its pads 0.3 um above d1's bar
@@ -761,12 +761,18 @@ def draw_rf(d):
     for net, x in (("outn", 18.9), ("outp", X(22.9))):
         d.stack(x, H - 4.0, x + 4.0, H, "met4", "met5")
         ports[net] = ("met5", d.box("met5", x, H - 4.0, x + 4.0, H))
-    # C_O: the outn-side offset capacitor across R_D (see load.sp), top plate on outn's pin stack,
-    # bottom plate on tapn's riser, above the way to the tap bus
-    co = 1.8
-    top, _ = d.mim(24.8, H - 0.8 - co, co, co, tab=False)
-    d.box("met4", 22.5, top[1], top[0] + 0.5, top[3])
-    d.box("met3", 24.6, H - 1.0 - co, legs[1] + 1.2, H - 0.6)
+    # C_D across each R_D (the outn side's with C_O in it, see load.sp): capm between the output's
+    # pin stack and the tap's riser, over the tap buses; the top plate on the pin's met4, the
+    # bottom plate on the riser's met3, so its substrate capacitance falls on the tap
+    for size, sign in ((6.12, 1), (5.92, -1)):
+        x = 23.4 if sign > 0 else X(23.4) - size
+        top, plate = d.mim(x, 165.3, size, size, tab=False)
+        if sign > 0:
+            d.box("met4", 22.5, 168.3, top[0] + 0.5, top[3])
+            d.box("met3", plate[2] - 0.5, plate[1], legs[1] + 1.2, plate[3])
+        else:
+            d.box("met4", top[2] - 0.5, 168.3, X(22.5), top[3])
+            d.box("met3", X(legs[1] + 1.2), plate[1], plate[0] + 0.5, plate[3])
     for net, x, yq in (("tapn", legs[1] + 0.865, t1), ("tapp", X(legs[1] + 4.865), t1)):
         d.stack(x, yq, x + 4.0, yq + 1.5, "met2", "met3")
         d.box("met3", x, yq, x + 4.0, H)
