@@ -55,6 +55,20 @@ module gain_ctrl_reset_tb;
                      found, when, $time, busy, en_out_n, en_tap_n);
     endtask
 
+    // a load of c, then its whole walk, counted each clock
+    task automatic walk_to(input logic [1:0] c);
+        load = 1'b1;
+        code = c;
+        @(negedge clk);
+        load = 1'b0;
+        code = 2'b00;
+        count("after the load");
+        repeat (2 * UNITS + 4) begin
+            @(negedge clk);
+            count("in the walk");
+        end
+    endtask
+
     initial begin
         // power-up: registers unknown, clock running, inputs known
         repeat (3) @(negedge clk);
@@ -74,24 +88,8 @@ module gain_ctrl_reset_tb;
             @(negedge clk);
             count("after release");
         end
-        load = 1'b1;
-        code = 2'b10;
-        @(negedge clk);
-        load = 1'b0;
-        code = 2'b00;
-        count("after the load");
-        repeat (2 * UNITS + 4) begin
-            @(negedge clk);
-            count("in the walk");
-        end
-        load = 1'b1;
-        @(negedge clk);
-        load = 1'b0;
-        count("after the load");
-        repeat (2 * UNITS + 4) begin
-            @(negedge clk);
-            count("in the walk");
-        end
+        walk_to(2'b10);
+        walk_to(2'b00);
 
         $display("unknown output bits before reset: %0d of %0d", at_power_up, WIDTH);
         $display("output bits counted after reset: %0d", bits);

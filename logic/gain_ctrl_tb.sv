@@ -172,6 +172,16 @@ module gain_ctrl_tb;
         settle(2);
     endtask
 
+    // from step start, a load of first, and after delay clocks of its walk a load of second
+    task automatic change_mid_walk(input logic [1:0] start, input logic [1:0] first,
+                                   input logic [1:0] second, input int delay);
+        go_to(start);
+        step(1'b1, first);
+        repeat (delay - 1) step(1'b0, any_code());
+        step(1'b1, second);
+        settle(1);
+    endtask
+
     // asynchronous reset between edges, held for some clocks with the clock running; checked
     // 2 ns later, past the unit delay of the kit's flip-flop models
     task automatic reset_for(input int clocks, input logic held_load);
@@ -202,35 +212,11 @@ module gain_ctrl_tb;
         // a change of code after each number of clocks of a walk: reversals out of each
         // hand-over in both directions, and a walk that goes on or stops short
         for (int delay = 1; delay <= UNITS + 2; delay++) begin
-            go_to(2'b00);
-            step(1'b1, 2'b10);
-            repeat (delay - 1) step(1'b0, any_code());
-            step(1'b1, 2'b00);
-            settle(1);
-
-            go_to(2'b10);
-            step(1'b1, 2'b00);
-            repeat (delay - 1) step(1'b0, any_code());
-            step(1'b1, 2'b11);
-            settle(1);
-
-            go_to(2'b00);
-            step(1'b1, 2'b11);
-            repeat (delay - 1) step(1'b0, any_code());
-            step(1'b1, 2'b01);
-            settle(1);
-
-            go_to(2'b10);
-            step(1'b1, 2'b00);
-            repeat (delay - 1) step(1'b0, any_code());
-            step(1'b1, 2'b01);
-            settle(1);
-
-            go_to(2'b00);
-            step(1'b1, 2'b01);
-            repeat (delay - 1) step(1'b0, any_code());
-            step(1'b1, 2'b10);
-            settle(1);
+            change_mid_walk(2'b00, 2'b10, 2'b00, delay);
+            change_mid_walk(2'b10, 2'b00, 2'b11, delay);
+            change_mid_walk(2'b00, 2'b11, 2'b01, delay);
+            change_mid_walk(2'b10, 2'b00, 2'b01, delay);
+            change_mid_walk(2'b00, 2'b01, 2'b10, delay);
         end
 
         // load held high: the same code, a code each clock, and two codes in turn

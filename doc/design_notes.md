@@ -644,7 +644,9 @@ Once the core is simulated from its layout, a fault in a block's schematic alone
 
 The layout fault `m4_deep_nwell_missing` (`signoff/core.toml`) leaves the deep n-well out under M4, so M4's p-well is the substrate and the tap that ties its body to d2 ties d2 to vss. LVS catches it: d2 merges with vss.
 
-With the fault that moves a model figure (next section), every fault the specification asks for is planted: in circuits, `startup_stuck_on` (fails startup_off), `startup_missing` (fails startup_alive), `mirrors_startup_missing` (fails bias_restart) and `fault_model_figure` (fails s11); in the layout, `m4_deep_nwell_missing` (fails LVS in `signoff/core.toml`). The project has no logic. The kick part of `startup_missing` (`startup_missing_kick`) stays a listed miss in `signoff/pending`: each of the kick bench's LNA copies starts from the operating point, where ngspice finds the reference's live state.
+With the fault that moves a model figure (next section), every fault the specification asks for is planted: in circuits, `startup_stuck_on` (fails startup_off), `startup_missing` (fails startup_alive), `mirrors_startup_missing` (fails bias_restart), `fault_model_figure` (a listed miss, next section) and `fixed_part_small` (fails step_12db on rc, below); in the layout, `m4_deep_nwell_missing` (fails LVS in `signoff/core.toml`); in the logic, `gain_ctrl_twin_late` (fails logic_bench). The kick part of `startup_missing` (`startup_missing_kick`) stays a listed miss in `signoff/pending`: each of the kick bench's LNA copies starts from the operating point, where ngspice finds the reference's live state.
+
+The layout fault `m4_deep_nwell_missing` now leaves the deep n-well out under M4's output and twin rows, the half of the balancer drawn as the mirror image; its patch and that of `replica_tie_at_pin` were made again against the drawing of the gain step, since the old ones no longer applied.
 
 ## The gain and noise model
 
@@ -717,6 +719,38 @@ Every deck without a noise analysis sets `.options klu`: operating, sparam, tran
 | sparam | rc | 17 | 15.3 s | 5.6 s | none |
 
 decay_ratio, ratio_bias, the supply currents and iref are the same to the last digit in the kick bench. The two sub-ratios that differ are the outp kick's and the supply dip's, whose later deviations are 22 nV and 8 uV, far under the solver's tolerances, so their low digits are round-off under either solver: the 20 ps grid tried for the kick bench halved ratio_supply. They are four and two orders under the vb1 kick's ratio that the row reads, so KLU stays in the kick deck.
+
+## The gain step
+
+The step sets the gain for the following VGA at 0, -6 and -12 dB against high gain at 4 GHz (architecture, "Gain step for the following VGA"). M3 and M4 keep 60 um each of low-Vt device, split into a fixed part of 15 um and eight units (seven of 6 um and unit 7 of 3 um). Each unit is an output device, which drains into outn or outp, and a twin of the same width on the same source, which drains into tapn or tapp past R_D. Exactly one of a unit's pair is on, so d1 and d2 see 60 um of common-gate device in every step, and the output keeps 60, 30 or 15 um: high gain, -6 dB (units 0 to 4 steered) and -12 dB (all eight). Every device has its own C_C from the opposite source and its own 20 kohm feed (`circuit/balancer.sp`); a unit's feeds are switched at their bias end, to vb3buf or to vss, by a small PMOS and NMOS driven from one of the kit's inverters. vb3buf is a buffered copy of vb3 (`circuit/follower.sp`, 19.5 uA at tt and 14.5 pF of MIM on its output), so the charge that a change of step moves does not come from vb3 (G1 in the design review).
+
+### Sizing the units on rc
+
+The plan's formula put -12 dB near a quarter of the current at the output; the fifth review round (H2) found that a fifth gives -13.6 dB on rc, because the feedback changes once the output capacitance stops taking current. A quarter (15 of 60 um) and a half (30 of 60 um) were drawn and read on the resistance extraction, five corners (`signoff sim signoff/lna_rc.toml sparam --samples 0`, the drawing of this section): the -6 dB step at 4 GHz is -6.07 to -6.34 dB and the -12 dB step -11.27 to -12.04 dB, each within 0.4 dB of flat across 3.0 to 5.0 GHz. The -12 dB step is shallowest at ff_cold. The twins drain into the taps, about R_D's drop above the outputs, so they run at a larger drain voltage than the output devices, and their threshold falls: with L 0.15 the supply current rose 3.9% in the -12 dB step at ff_hot, and the twins now have L 0.16, which holds it within 1.1% at the five corners (supply_current_step, 0.98 to 1.02). L 0.165 left the -12 dB step at ff_cold at -11.14 dB in a copy of the rc netlist, too near its window's edge.
+
+### Centring each step
+
+High gain is centred by C_C4 against C_C3 (the output devices' C_C4 is 39% smaller) and by C_O, about 6 fF across the outn side's R_D, which acts through R_D's voltage (H1). In a step R_D's voltage falls to a half or a quarter, and the twins put the rest of the current into the taps. The twins' own C_C ratio acts only while they are on: with C_C4t 12% larger than C_C3t the -12 dB step's phase imbalance at the crossing ff_cold_1v62_rhigh_clow read 4.68 deg on rc, where the output devices' ratio gave 5.85 deg (runs of the twins' L 0.155, before C_D below). On rc at the five corners the phase imbalance of the steps is 1.35 to 3.88 deg.
+
+The amplitude imbalance of the steps is not centred: 0.26 to 0.85 dB at -6 dB and 0.49 to 1.71 dB at -12 dB on rc, against 0.5 dB, worst at ss_hot and rising with frequency in every step. The architecture's primary is two uncoupled halves, so what the balancer leaves unequal in M3's and M4's whole currents meets the reactance of half the primary at the taps as common mode, and in a step the outputs carry the taps' voltage with only part of R_D's. A copy of the -12 dB schematic deck with the halves coupled (k = 0.8) halved the rise across the band. The twins' C_C ratio, C_O and capacitance at the taps moved it by less than 0.2 dB; the three attempts are in `doc/attempts/amplitude_imbalance_step_1.md` to `_3.md`, and the row stays pending (`signoff/pending`).
+
+### What high gain pays for the step
+
+The step costs high gain its input match and noise. On the drawing before the step, S11 at ss_hot was -8.97 dB on c and -8.94 dB on rc, and the noise figure 5.26 dB on rc; with the units, twins and follower drawn, S11 read -6.82 dB on c and -7.72 dB on rc, and the noise figure 5.48 dB on rc, with its largest value moved from 3 to 5 GHz (`signoff sim signoff/frost-balun.toml sparam --samples 0` and `signoff sim signoff/lna_rc.toml sparam --samples 0`, `... noise --corner ss_hot --samples 0`).
+
+Copies of the extracted netlists, each changed by a scratch script and rerun with its own deck, located the cost:
+
+| copy (ss_hot) | view | S11 | noise figure |
+|---|---|---|---|
+| as drawn | c / rc | -6.82 dB / -7.72 dB | 5.48 dB (rc) |
+| twins' C_C removed (c), or at 2% of its size (rc) | c / rc | -8.22 dB (c, from -6.98 dB in that copy) | 5.41 dB |
+| twins' C_C to vss in place of the opposite source | c | -8.10 dB (from -6.98 dB) | |
+| twins' C_C at a quarter of the output devices' (half of now) | rc | | 5.47 dB; the -12 dB step at ff_cold -10.90 dB, out of its window |
+| metal and contact resistance of d1 and d2 shorted | rc | | 5.38 dB |
+
+An off twin's gate is held to vss only through its 20 kohm feed, so its C_C and its gate capacitance to its own source (its body is its source) couple d1 to d2. d1 and d2 move in antiphase, which doubles the load of that coupling on each. The rest is in the drawing: the wiring capacitance of d1 rose from 187 to 260 fF and of d2 from 113 to 192 fF on rc, and the resistance from M1's drains to the output devices' sources from 6.4 to 7.5 ohm, since each 1.5 um finger's source contact is 166 ohm against 69 ohm for the 3 um fingers before (a scratch sum of the rc netlist's resistors with each group's terminals joined). At 5 GHz M3's share of F - 1 rose from 0.21 to 0.29, M2's from 0.54 to 0.61 and M1's from 0.95 to 0.99, and d1's and d2's wiring added 0.03 (`python3 -m frost_balun.measure noise` ranking, summed by net with a scratch script).
+
+C_D won back the match. The current of each output splits between R_D, into the primary, and the output node's capacitance to vss, which does not reach the primary; above the band that share grows, and the feedback falls. In copies of the c netlist at ss_hot, 30 fF from each output to vss took S11 from -6.82 to -5.73 dB, and 40 fF across each R_D to -7.72 dB. About 70 fF across each R_D (`circuit/load.sp`, C_O folded into the outn side's) was drawn, at the cost of about 1.2 dB of gain at 4 GHz, and C_C4 went from 28% to 39% smaller than C_C3 to recentre the amplitude imbalance, which C_D had tilted up with frequency (0.60 dB at ss_hot on rc in a copy): S11 at ss_hot is now -8.39 dB on c and -8.86 dB on rc, and the amplitude imbalance 0.39 dB on rc (0.46 dB on c at ff_cold). The noise figure moved by 0.002 dB (5.482 dB). The high gain's cost in noise is 0.22 dB at ss_hot on rc against the 0.1 dB allowed for it, which stays pending with its attempts (`doc/attempts/nf_step_cost_1.md` to `_3.md`).
 
 ## Time of a CI run
 
