@@ -18,7 +18,11 @@ xsteering en_out_n0 en_out_n1 en_out_n2 en_out_n3 en_out_n4 en_out_n5 en_out_n6 
 xmixer outp outn 0 mixer_load
 
 .control
+* the operating point with KLU, which finds it in a quarter of the time on the rc extraction; the
+* noise analyses with the default solver, since KLU breaks .noise, from that point
+option klu
 op
+option sparse
 let idd_ma = -i(vdd)*1000
 echo "idd_ma = $&idd_ma"
 let iref_ua = 1e6*@m.xlna.xreference.xmpo.msky130_fd_pr__pfet_01v8[id]

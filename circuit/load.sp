@@ -28,7 +28,7 @@ xrf4 fb g1 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 * -6.8 to -7.9 dB and the noise figure down by 0.02 dB, for about 1.2 dB of gain at 4 GHz
 * (design notes, "The gain step"). The outn side's also holds C_O, about 6 fF more: it delays
 * outn by the degree or two that outp lags at every corner.
-xcdn outn tapn sky130_fd_pr__cap_mim_m3_1 w=6.12 l=6.12
-xcdp outp tapp sky130_fd_pr__cap_mim_m3_1 w=5.92 l=5.92
+xcdn outn tapn sky130_fd_pr__cap_mim_m3_1 w=7.24 l=7.24
+xcdp outp tapp sky130_fd_pr__cap_mim_m3_1 w=7.07 l=7.07
 
 .ends load

@@ -425,11 +425,11 @@ TWIN_GROUPS = [(f"t{k}", 4) for k in range(7)] + [("t7", 2)]
 # C_C of each group as a capm column (w, l), the C_C3 group's: C_C3's 24.64 um2 for each 3 um of
 # device in the output row and half that in the twin row, since a twin carries signal only in
 # the steps; the C_C4 group's columns are the same width, CC4_SCALE as long in the output row
-# (C_C4 39% smaller) and TWIN_CC4_SCALE as long in the twin row (C_C4t 12% larger than C_C3t),
+# (C_C4 45% smaller) and TWIN_CC4_SCALE as long in the twin row (C_C4t 12% larger than C_C3t),
 # which holds the -12 dB step's phase imbalance at the cold fast crossing on the rc extraction
 CC_COLUMNS = {"f": (3.85, 32.0), "o7": (1.54, 16.0), "t7": (1.84, 6.7),
               **{f"o{k}": (1.54, 32.0) for k in range(7)}, **{f"t{k}": (1.84, 13.4) for k in range(7)}}
-CC4_SCALE = 19.5 / 32
+CC4_SCALE = 17.55 / 32
 TWIN_CC4_SCALE = 15.0 / 13.4
 # the twins' channel length: longer than the output devices' 0.15, to offset part of the
 # threshold drop that their larger drain voltage brings in the steps; a longer one leaves the
@@ -651,7 +651,7 @@ def draw_rf(d):
 
     # M1 | C_B | M2: C_B's top plate (g2) beside M2's inner feeder, its bottom plate (d1) reached
     # from C_C4's above; each array's gate fed at its inner end
-    cb, _ = d.mim(60.5, 71.5, 28.13, 28.13, tab=False)
+    cb, _ = d.mim(60.5 - 28.13, 71.5, 56.26, 28.13, tab=False)
     nr, nf, x1, ycs = 7, 30, 10.8, 70.0
     xr1, rows, buses = _rf_cs(d, x1, ycs, nr, nf, 1)
     _rf_cs(d, X(xr1), ycs, nr, nf, -1)
@@ -764,9 +764,9 @@ def draw_rf(d):
     # C_D across each R_D (the outn side's with C_O in it, see load.sp): capm between the output's
     # pin stack and the tap's riser, over the tap buses; the top plate on the pin's met4, the
     # bottom plate on the riser's met3, so its substrate capacitance falls on the tap
-    for size, sign in ((6.12, 1), (5.92, -1)):
+    for size, sign in ((7.24, 1), (7.07, -1)):
         x = 23.4 if sign > 0 else X(23.4) - size
-        top, plate = d.mim(x, 165.3, size, size, tab=False)
+        top, plate = d.mim(x, 164.7, size, size, tab=False)
         if sign > 0:
             d.box("met4", 22.5, 168.3, top[0] + 0.5, top[3])
             d.box("met3", plate[2] - 0.5, plate[1], legs[1] + 1.2, plate[3])
