@@ -10,7 +10,7 @@ LAYOUT := build/layout/lna_core.gds
 LOGIC_MODELS = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 LOGIC_SIM = iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 $(LOGIC_MODELS)/primitives.v $(LOGIC_MODELS)/sky130_fd_sc_hd.v
 
-.PHONY: typ corners crossings gds png layout gatefix post model datasheet test logic logic-netlist logic-spice logic-cosim
+.PHONY: typ corners crossings records gds png layout gatefix post model datasheet test logic logic-netlist logic-spice logic-cosim
 
 # whole LNA at 1.8 V, 27 C
 typ: gds
@@ -50,6 +50,19 @@ post: gds
 crossings: gds
 	signoff sim bench/crossings_rc.toml $(CROSSING_RC_BENCHES) --samples 0
 	signoff sim bench/crossings.toml $(CROSSING_BENCHES) --samples 0
+
+# records outside CI, each in its own folder of build/records: on the capacitance extraction, a
+# walk to -12 dB with a 4 GHz tone at tt, a reset in the -12 dB step at ss_cold and ss_hot, and
+# IIP3 in the -12 dB step at tt; on the resistance extraction, 30 fixed-seed mismatch samples of
+# the -12 dB step at the crossing with resistors high and MIMs low. That last run judges every row
+# of the crossings there, the supply current's band for tt and the -6 dB step's row among them, so
+# it ends in a failure even when each of its runs gives its figures.
+records: gds logic-cosim
+	signoff sim bench/records.toml settling --corner tt --out build/records/settling
+	signoff sim bench/records.toml resetstep --corner ss_cold,ss_hot -j 2 --out build/records/resetstep
+	signoff sim $(CONFIG) iip3 --corner tt --at gain_step=2 --out build/records/iip3
+	signoff sim bench/crossings_rc.toml sparam --corner ff_cold_1v62_rhigh_clow --at gain_step=2 \
+		--samples 30 -j 2 --out build/records/sparam_mismatch
 
 # the model against the transistors at tt, and its long mismatch spread of the imbalance
 # (fixed seed; the sample count is printed)
@@ -101,7 +114,7 @@ logic-spice: logic-netlist
 KIT_FILES := sky130A/libs.tech/combined/sky130.lib.spice sky130A/libs.tech/magic/sky130A.magicrc \
 	sky130A/libs.tech/magic/sky130A.tech sky130A/libs.tech/klayout/tech/sky130A.lyp \
 	sky130A/libs.tech/klayout/drc/sky130A_mr.drc
-KIT_GOALS := typ corners crossings png layout gatefix post model logic logic-netlist logic-spice logic-cosim
+KIT_GOALS := typ corners crossings records png layout gatefix post model logic logic-netlist logic-spice logic-cosim
 ifneq ($(filter $(KIT_GOALS),$(or $(MAKECMDGOALS),$(.DEFAULT_GOAL))),)
 ifeq ($(PDK_ROOT),)
 $(error PDK_ROOT is not set; set PDK_ROOT to the folder that holds sky130A)
