@@ -56,7 +56,7 @@ xinvtap6 tap_on6_a 0 0 dvdd dvdd en_tap_n6 sky130_fd_sc_hd__inv_2
 xinvtap7 tap_on7_a 0 0 dvdd dvdd en_tap_n7 sky130_fd_sc_hd__inv_2
 
 * time grid
-* Breakpoints every 10 ps hold the step to 5 ps or less where the tone's amplitude is measured,
+* Breakpoints every 10 ps hold the step to about 5 ps where the tone's amplitude is measured,
 * from 10 ns before each window (the input network rings down in about 1 ns); between the
 * windows the solver's error control sets the step, under 50 ps.
 vgridhigh gridhigh 0 pulse(0 1 20n 10p 10p 10p 40p 360)
