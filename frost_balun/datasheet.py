@@ -73,6 +73,26 @@ LABELS = {
     "nf_gate_resistance": "Noise figure with 0.13 dB per ohm of drawn gate resistance",
     "gate_resistance": "M1's whole gate resistance",
     "resistor_noise": "Noise of a lone res_high_po over 4kTR",
+    "nf_margin": "Noise figure at ss_hot, held 0.3 dB inside the limit",
+    "supply_current": "Supply current at tt",
+    "step_6db": "The -6 dB step at 4 GHz, against high gain",
+    "step_12db": "The -12 dB step at 4 GHz, against high gain",
+    "step_flatness": "Each step's largest departure from its 4 GHz value in band",
+    "s11_step": "S11 in each step, largest in band",
+    "amplitude_imbalance_step": "Amplitude imbalance in each step, largest in band",
+    "phase_imbalance_step": "Phase imbalance in each step, largest in band",
+    "stability_step": "Stability factor mu in each step, 0.1 to 20 GHz",
+    "supply_current_step": "Supply current in each step over high gain's",
+    "nf_step_6db": "Noise figure in the -6 dB step, largest in band",
+    "nf_step_12db": "Noise figure in the -12 dB step, largest in band",
+    "power_step": "Total power in the -6 and -12 dB steps",
+    "model_step": "Model gain at 4 GHz less the transistors' in each step",
+    "step_vb3_dip": "vb3's dip through a walk to -12 dB and back",
+    "step_d1_headroom": "d1 above M1's saturation voltage through the walks",
+    "step_mixer_cm": "Common mode at the mixer's gates through the walks",
+    "step_walked": "Outputs' DC rise at -12 dB",
+    "logic_bench": "gain_ctrl outputs that differ from its reference model",
+    "logic_reset": "gain_ctrl outputs unknown or floating after reset",
 }
 
 # figures that the drawn geometry gives, not a simulation of the core alone
@@ -265,23 +285,47 @@ def figure(folder, name):
     return values[0]
 
 
+# a point of a table.md 'Where': a corner, then the parameters of a row's 'at' as NAME=VALUE
+POINT = r"(\w+(?: \w+=[\w.+-]+)*)"
+
+
+def point_where(corner, changes=()):
+    # a corner with some parameters changed, written as signoff writes it in table.md and values.csv
+    return " ".join([corner, *(f"{name}={value}" for name, value in dict(changes).items())])
+
+
+def parse_point(point):
+    # the corner and the parameters of a point such as 'ss_hot gain_step=2'
+    if not re.fullmatch(POINT, point):
+        fail(f"'{point}' is not a corner with NAME=VALUE parameters")
+    corner, *changes = point.split(" ")
+    return corner, dict(change.split("=", 1) for change in changes)
+
+
+def point_folder(point):
+    # a point's run folder as signoff names it: each character but a letter, digit, _ . + or - becomes _
+    return re.sub(r"[^\w.+-]", "_", point)
+
+
 def run_folder(run, bench, where):
-    # the bench's run folder (or folders) that a table.md 'Where' names
+    # the bench's run folder (or folders) that a table.md or values.csv 'Where' names
     spec = os.path.join(run, "spec", bench)
-    statistic = re.fullmatch(r"(\w+), \S+ of (\d+) samples", where)
-    sample = re.fullmatch(r"(\w+) sample (\d+)", where)
+    statistic = re.fullmatch(POINT + r", \S+ of (\d+) samples", where)
+    sample = re.fullmatch(POINT + r" sample (\d+)", where)
     if statistic:
-        corner, count = statistic.group(1), int(statistic.group(2))
-        folders = [os.path.join(spec, f"{corner}_sample_{index}") for index in range(1, count + 1)]
-        label = f"{bench}/{corner}_sample_1..{count}"
+        point, count = point_folder(statistic.group(1)), int(statistic.group(2))
+        names = [f"{point}_sample_{index}" for index in range(1, count + 1)]
+        label = f"{bench}/{point}_sample_1..{count}"
     elif sample:
-        folders = [os.path.join(spec, f"{sample.group(1)}_sample_{sample.group(2)}")]
-        label = f"{bench}/{sample.group(1)}_sample_{sample.group(2)}"
-    elif re.fullmatch(r"\w+", where):
-        folders = [os.path.join(spec, where)]
-        label = f"{bench}/{where}"
+        names = [f"{point_folder(sample.group(1))}_sample_{sample.group(2)}"]
+        label = f"{bench}/{names[0]}"
+    elif re.fullmatch(POINT, where):
+        names = [point_folder(where)]
+        label = f"{bench}/{names[0]}"
     else:
-        fail(f"table.md gives '{where}' as a corner, which names no run folder")
+        fail(f"'{where}' names no run folder of {bench}: it is neither a corner with NAME=VALUE parameters, "
+             "nor one with a sample, nor a statistic of samples")
+    folders = [os.path.join(spec, name) for name in names]
     missing = [folder for folder in folders if not os.path.isdir(folder)]
     if missing:
         fail(f"{missing[0]} is missing ({len(missing)} of {len(folders)} run folders of {bench} at {where})")
@@ -427,6 +471,146 @@ def rc_power(run, config, corner):
             "run": f"sparam/{corner}"}
 
 
+# the gain step
+
+STEP_PARAMETER = "gain_step"
+STEP_LABELS = {0: "high gain", 1: "-6 dB", 2: "-12 dB"}
+# c times 1 ps, in mm
+MM_PER_PS = 299792458 * 1e-12 * 1e3
+
+# each figure of the gain-step table: bench, printed name, label, unit, digits, and which value
+# over the corners it gives (least, greatest, or both as a range); step_only figures are
+# measured against high gain from the same run, so high gain has none
+STEP_FIGURES = [
+    ("sparam", "gain_4g_db", "Differential gain at 4 GHz, least", "dB", 2, "least", False),
+    ("sparam", "step_4g_db", "Step at 4 GHz against high gain", "dB", 2, "range", True),
+    ("sparam", "step_flat_db", "Flatness: the step's largest departure from its 4 GHz value across 3.0 to 5.0 GHz",
+     "dB", 2, "greatest", True),
+    ("noise", "nf_max_db", "Noise figure, largest in band", "dB", 2, "greatest", False),
+    ("sparam", "s11_max_db", "S11, largest in band", "dB", 2, "greatest", False),
+    ("sparam", "amp_imb_max_db", "Amplitude imbalance, largest in band", "dB", 2, "greatest", False),
+    ("sparam", "phase_imb_max_deg", "Phase imbalance, largest in band", "deg", 2, "greatest", False),
+    ("sparam", "group_delay_ps", "Differential group delay, mean across 3.0 to 5.0 GHz", "ps", 1, "range", False),
+    ("sparam", "group_delay_ripple_ps", "Group delay ripple across 3.0 to 5.0 GHz (greatest less least)", "ps", 1,
+     "greatest", False),
+    ("sparam", "delay_change_ps", "Group delay change against high gain, largest in band", "ps", 1, "greatest", True),
+    ("sparam", "idd_ratio", "Supply current over high gain's", "", 3, "range", True),
+]
+
+
+def step_pattern():
+    # the run folder of a corner in gain step N, as a pattern
+    return point_folder(point_where("CORNER", {STEP_PARAMETER: "N"}))
+
+
+def gain_steps(config):
+    # high gain (no step asked for) and each gain step that a row's 'at' asks for, with its label
+    found = []
+    for spec in config["specs"]:
+        values = spec.get("at", {}).get(STEP_PARAMETER, [])
+        for value in values if isinstance(values, list) else [values]:
+            if value not in found:
+                found.append(value)
+    if not found:
+        fail(f"no row of the configuration asks for {STEP_PARAMETER} in its 'at'")
+    return [(None, step_label(None))] + [(value, step_label(value)) for value in sorted(found)]
+
+
+def step_label(value):
+    # the label of a gain step as a point's parameter gives it (None: high gain)
+    if value is None:
+        return STEP_LABELS[0]
+    try:
+        number = float(value)
+    except ValueError:
+        number = float("nan")
+    if number not in STEP_LABELS or number == 0:
+        fail(f"{STEP_PARAMETER} = {value} is not one of the steps 1 and 2")
+    return STEP_LABELS[int(number)]
+
+
+def step_point(corner, step):
+    return point_where(corner, {} if step is None else {STEP_PARAMETER: step})
+
+
+def step_figures(run, config, values):
+    # each figure of STEP_FIGURES in each step at each corner, from its run folder, checked
+    # against any values.csv entry of a row with that figure at that point; and the view of each bench
+    figures = {spec["name"]: spec["figure"] for spec in config["specs"]}
+    held = {}
+    for entry in values:
+        held.setdefault((figures[entry["row"]], entry["where"]), []).append(entry)
+    table, views = {}, {}
+    for step, _ in gain_steps(config):
+        for corner in corner_names(config):
+            point = step_point(corner, step)
+            for bench, name, _, _, _, _, step_only in STEP_FIGURES:
+                if step_only and step is None:
+                    continue
+                folders, label = run_folder(run, bench, point)
+                value = figure(folders[0], name)
+                for entry in held.get((f"{bench}.{name}", point), []):
+                    if not math.isclose(value, entry["value"], rel_tol=2e-4, abs_tol=1e-4):
+                        fail(f"{label} prints {name} = {value:g}, but values.csv gives {entry['value']:g} for row "
+                             f"{entry['row']} there; the run folder and the table are of different runs")
+                table[(step, corner, name)] = (value, label)
+                views.setdefault(bench, set()).add(netlist_view(folders[0], config))
+    for bench, found in views.items():
+        if len(found) != 1:
+            fail(f"the {bench} runs of the gain steps in {run} simulated different views: {'; '.join(sorted(found))}")
+    return table, {bench: found.pop() for bench, found in views.items()}
+
+
+def step_cell(found, step, corners, name, unit, digits, pick):
+    # one cell of the gain-step table: the value over the corners, with the corner it is at
+    values = [(found[(step, corner, name)][0], corner) for corner in corners]
+    least, greatest = min(values), max(values)
+    unit = f" {unit}" if unit else ""
+    if pick == "range" and f"{least[0]:.{digits}f}" == f"{greatest[0]:.{digits}f}":
+        return f"{least[0]:.{digits}f}{unit} at every corner"
+    if pick == "range":
+        return f"{least[0]:.{digits}f} ({least[1]}) to {greatest[0]:.{digits}f}{unit} ({greatest[1]})"
+    value, corner = least if pick == "least" else greatest
+    text = f"{value:.{digits}f}{unit}"
+    if name == "delay_change_ps":
+        text += f" ({value * MM_PER_PS:.1f} mm)"
+    return f"{text}, {corner}"
+
+
+def step_table(found, config):
+    # figures down, steps across
+    steps = gain_steps(config)
+    corners = corner_names(config)
+    lines = []
+    for bench, name, label, unit, digits, pick, step_only in STEP_FIGURES:
+        cells = ["-" if step_only and step is None else step_cell(found, step, corners, name, unit, digits, pick)
+                 for step, _ in steps]
+        runs = " and ".join(f"`{bench}/{folder}`" for folder in
+                            (["CORNER"] if not step_only else []) + [step_pattern()])
+        lines.append(f"| {label} | {' | '.join(cells)} | {bench}.{name} | {runs} |")
+    return table(["figure"] + [label for _, label in steps] + ["printed as", "run"], lines)
+
+
+def power_by_step(run, config, rows):
+    # tran.power_mw at tt in high gain and each step, from values.csv, with its run folder and view
+    found = []
+    for row in rows:
+        if row["figure"] != "tran.power_mw":
+            continue
+        for entry in row["values"]:
+            if not re.fullmatch(POINT, entry["where"]):
+                continue
+            corner, changes = parse_point(entry["where"])
+            if corner != "tt" or set(changes) - {STEP_PARAMETER}:
+                continue
+            label = step_label(changes.get(STEP_PARAMETER))
+            folders, run_label = run_folder(run, "tran", entry["where"])
+            if label not in [item[0] for item in found]:
+                found.append((label, entry["value"], run_label, netlist_view(folders[0], config)))
+    order = list(STEP_LABELS.values())
+    return sorted(found, key=lambda item: order.index(item[0]))
+
+
 def sparam_by_corner(run, corners):
     # gain, S11 and imbalance curves from each corner's sparam.txt, read from a copy of the run folder
     curves = {}
@@ -551,19 +735,20 @@ def read_spread(path):
 
 
 def model_figures(run, rows):
-    # the model bench's figures at each corner of its rows, or None when the run had no model rows
+    # the model bench's figures at each point of its rows (a corner, or a corner in a gain step),
+    # or None when the run had no model rows
     model_rows = [row for row in rows if row["figure"].startswith("model.") and row["values"]]
     if not model_rows:
         return None
-    corners = []
+    points = []
     for row in model_rows:
-        corners += [entry["where"] for entry in row["values"] if entry["where"] not in corners]
+        points += [entry["where"] for entry in row["values"] if entry["where"] not in points]
     table = {}
-    for corner in corners:
-        folder = os.path.join(run, "spec", "model", corner)
-        if not os.path.isdir(folder):
-            fail(f"{folder} is missing, though values.csv holds model rows at {corner}")
-        table[corner] = {name: figure(folder, name) for name in MODEL_FIGURES}
+    for point in points:
+        folders, _ = run_folder(run, "model", point)
+        if len(folders) != 1:
+            fail(f"values.csv holds model rows at '{point}', which names {len(folders)} run folders, not one")
+        table[point] = {name: figure(folders[0], name) for name in MODEL_FIGURES}
     return table
 
 
@@ -600,6 +785,115 @@ def readme_overview(path):
     if intro is None or diagram is None:
         fail(f"{path} has no first paragraph or no block diagram")
     return intro, diagram.group(1).rstrip("\n")
+
+
+# gain_ctrl
+
+GAIN_CTRL = os.path.join("logic", "gain_ctrl.sv")
+# the AGC's clock, as the architecture's section "Gain-control logic" gives it
+CLOCK_HZ = 125e6
+# the walk moves half a unit a clock: a unit's twin turns on a clock before its output device lets go
+CLOCKS_PER_UNIT = 2
+# each code with the RTL parameter that gives its units steered to the taps (none: high gain)
+CODES = [("00", None, "high gain"), ("01", "STEP6", "-6 dB"), ("10", "STEP12", "-12 dB"), ("11", "STEP12", "-12 dB")]
+WALKS = [("high gain", "-6 dB"), ("high gain", "-12 dB"), ("-6 dB", "-12 dB")]
+DIRECTIONS = {"input": "in", "output": "out", "inout": "inout"}
+GAIN_CTRL_PINS = {
+    "clk": "the AGC's clock, {clock_mhz:g} MHz; the registers see it only on a load or during a walk, through a "
+           "clock gate of the kit's cells",
+    "rst_n": "power-up reset, active low and asynchronous: selects high gain at once, with no walk",
+    "code": "gain code, taken on a load: {codes}",
+    "load": "takes code on a rising clock edge where it is high",
+    "busy": "high while a walk is under way",
+    "en_out_n": "to the core: the gate-feed switch of each of the {units} units' output device, low while that "
+                "device is on",
+    "en_tap_n": "to the core: the gate-feed switch of each unit's twin, which drains into the transformer tap, low "
+                "while the twin is on",
+}
+# not ports of the RTL: the supply and ground of its cells
+GAIN_CTRL_SUPPLIES = [("dvdd", "supply", "the logic's own 1.8 V, apart from the LNA's vdd"),
+                      ("dvss", "ground", "the logic's own ground, apart from the LNA's vss")]
+
+
+def verilog_module(path, name):
+    # a module's parameters (name: integer default) and ports (name, direction, width or None),
+    # from its ANSI header
+    if not os.path.isfile(path):
+        fail(f"{path} is missing")
+    text = re.sub(r"//[^\n]*|/\*.*?\*/", "", open(path).read(), flags=re.S)
+    header = re.search(rf"\bmodule\s+{name}\s*(?:#\s*\(([^()]*)\))?\s*\(([^()]*)\)\s*;", text)
+    if header is None:
+        fail(f"{path} has no module {name} with a header of parameters and ports that can be read")
+    parameters = {}
+    for item in filter(str.strip, (header.group(1) or "").split(",")):
+        match = re.fullmatch(r"\s*parameter\s+(?:int\s+|integer\s+)?(\w+)\s*=\s*(\d+)\s*", item)
+        if match is None:
+            fail(f"{path}: the parameter '{' '.join(item.split())}' of {name} is not 'parameter NAME = INTEGER'")
+        parameters[match.group(1)] = int(match.group(2))
+    ports = []
+    for item in header.group(2).split(","):
+        match = re.fullmatch(r"\s*(input|output|inout)\s+(?:wire\s+|logic\s+)?(?:\[([^\]:]+):([^\]]+)\]\s*)?(\w+)\s*",
+                             item)
+        if match is None:
+            fail(f"{path}: the port '{' '.join(item.split())}' of {name} is not 'DIRECTION [wire] [HIGH:LOW] NAME'")
+        direction, high, low, port = match.groups()
+        width = None if high is None else (verilog_number(high, parameters, path), verilog_number(low, parameters, path))
+        ports.append((port, direction, width))
+    return parameters, ports
+
+
+def verilog_number(expression, parameters, path):
+    # a bus bound such as UNITS-1, from integers, parameters, + and -
+    terms = re.findall(r"[+-]|\w+", expression)
+    if "".join(terms) != "".join(expression.split()) or not terms:
+        fail(f"{path}: the bus bound '{expression.strip()}' is not a sum of integers and parameters")
+    total, sign = 0, 1
+    for term in terms:
+        if term in "+-":
+            sign = 1 if term == "+" else -1
+        elif term.isdigit():
+            total += sign * int(term)
+        elif term in parameters:
+            total += sign * parameters[term]
+        else:
+            fail(f"{path}: the bus bound '{expression.strip()}' names {term}, which is no parameter of the module")
+    return total
+
+
+def gain_ctrl_pins(path):
+    # each pin with its direction and function, in the order of the RTL's ports, then the supplies
+    parameters, ports = verilog_module(path, "gain_ctrl")
+    unknown = ([port for port, _, _ in ports if port not in GAIN_CTRL_PINS]
+               + [pin for pin in GAIN_CTRL_PINS if pin not in [port for port, _, _ in ports]])
+    if unknown:
+        fail(f"the ports of gain_ctrl in {path} and the datasheet's pin table differ in {', '.join(unknown)}")
+    if "UNITS" not in parameters:
+        fail(f"{path} gives gain_ctrl no parameter UNITS")
+    fill = {"clock_mhz": CLOCK_HZ / 1e6, "units": parameters["UNITS"],
+            "codes": ", ".join(f"{code} {label}" for code, _, label in CODES)}
+    lines = []
+    for port, direction, width in ports:
+        name = port if width is None else f"{port}[{width[0]}:{width[1]}]"
+        lines.append(f"| {name} | {DIRECTIONS[direction]} | {GAIN_CTRL_PINS[port].format(**fill)} |")
+    lines += [f"| {pin} | {direction} | {function} |" for pin, direction, function in GAIN_CTRL_SUPPLIES]
+    return lines, parameters
+
+
+def walks(parameters, path):
+    # each walk out of high gain and between the steps: its code, units, clocks and time
+    units, codes = {}, {}
+    for code, parameter, label in CODES:
+        if parameter is not None and parameter not in parameters:
+            fail(f"{path} gives gain_ctrl no parameter {parameter}, the units steered at {label}")
+        units[label] = 0 if parameter is None else parameters[parameter]
+        codes[label] = f"{codes[label]} or {code}" if label in codes else code
+    found = []
+    for start, end in WALKS:
+        moved = abs(units[end] - units[start])
+        clocks = CLOCKS_PER_UNIT * moved
+        found.append({"from": start, "to": end, "code": codes[end], "units": moved, "clocks": clocks,
+                      "ns": clocks / CLOCK_HZ * 1e9})
+    return found
 
 
 def read_pending(path):
@@ -803,10 +1097,15 @@ def write_datasheet(options):
         say(f"read {len(spread)} draws of the model's phase spread from {options.spread}")
     rc_config = read_config(options.rc_config)
     rc_report = read_report(options.rc_run)
-    rc_rows = results(options.rc_run, rc_config)[0]
+    rc_rows, rc_values = results(options.rc_run, rc_config)
     say(f"read {len(rc_rows)} rows from {options.rc_run}/spec (signoff {rc_report['version']}, "
         f"{rc_report['verdict']}, {rc_report['time']})")
     rc_tt = rc_power(options.rc_run, rc_config, "tt")
+    steps, step_views = step_figures(options.rc_run, rc_config, rc_values)
+    say(f"read the gain steps' figures from {options.rc_run}/spec")
+    step_power = power_by_step(run, config, rows)
+    control_pins, control_parameters = gain_ctrl_pins(options.gain_ctrl)
+    control_walks = walks(control_parameters, options.gain_ctrl)
     model = model_figures(run, rows)
     if model is None:
         say("values.csv holds no model rows, so the model bench was not in this run")
@@ -904,6 +1203,56 @@ def write_datasheet(options):
               "Amplitude and phase imbalance against frequency at the five corners, from the same sparam.txt files "
               f"of {made_by}. View: {view}. The dashed lines are the limits in band.", ""]
 
+    view_text = ("; ".join(f"{bench} runs, {found}" for bench, found in step_views.items())
+                 if len(set(step_views.values())) > 1 else next(iter(step_views.values())))
+    step_labels = ", ".join(f"{value} for {label}" for value, label in gain_steps(rc_config) if value is not None)
+    lines += ["## Gain step", "",
+              "A two-bit code on gain_ctrl (see the gain-control pins below) sets the gain to high gain, -6 dB or "
+              f"-12 dB. The table gives each step on the resistance extraction, by {rc_made_by}. View: {view_text}. "
+              f"Each cell is taken over the {len(rc_config['corners'])} corners and names the corner where it is; a "
+              "range gives the least and the greatest value. Each figure is what the bench prints under the name "
+              f"in the \"printed as\" column, read from the run folders under `{options.rc_run}/spec/` in the run "
+              f"column, where CORNER is the cell's corner and N is the step ({step_labels}).", "",
+              step_table(steps, rc_config), "",
+              "In a step, the sparam bench simulates high gain in the same run, so the step, its flatness, the group "
+              "delay change and the supply current ratio are taken against high gain at the same corner. The group "
+              "delay is minus the derivative of the differential gain's phase with respect to angular frequency. "
+              f"A delay is converted to a length at the speed of light: 1 ps is {MM_PER_PS:.2f} mm of one-way path.",
+              ""]
+    if step_power:
+        power_text = ", ".join(f"{value:.2f} mW at {label} (`spec/{run_label}`)"
+                               for label, value, run_label, _ in step_power)
+        lines += [f"Power at tt on the capacitance extraction, from the tran bench's mean supply power with a -40 dBm "
+                  f"tone (tran.power_mw) of {made_by}: {power_text}. View: {step_power[0][3]}. It is held to "
+                  + " and ".join(f"{limit_text(row)} by the {row['name']} row" for row in rows
+                                 if row["figure"] == "tran.power_mw") + ".", ""]
+
+    walk_lines = [f"| {walk['from']} to {walk['to']} | {walk['code']} | {walk['units']} | {walk['clocks']} | "
+                  f"{walk['ns']:g} ns |" for walk in control_walks]
+    lines += ["## Gain-control pins and timing", "",
+              f"`gain_ctrl` ({options.gain_ctrl}) is the synchronous block that sets the gain step. It takes the "
+              f"code on a load and walks the {control_parameters['UNITS']} units of the steered width from the "
+              "present step to the new one, half a unit a clock: in each unit the twin that takes over turns on a "
+              "clock before the device that it takes over from turns off, so d1 and d2 never lose their common-gate "
+              "width. Its pins, from the RTL's port list with the bus widths from its parameters:", "",
+              table(["pin", "direction", "function"], control_pins), "",
+              "dvdd and dvss are not ports of the RTL: they are the supply and ground of its cells.", "",
+              "### Walks", "",
+              table(["walk", "code", "units", "clocks", f"time at {CLOCK_HZ / 1e6:g} MHz"], walk_lines), "",
+              f"The units come from the RTL's parameters STEP6 and STEP12 ({control_parameters['STEP6']} and "
+              f"{control_parameters['STEP12']} of {control_parameters['UNITS']} units), at {CLOCKS_PER_UNIT} clocks "
+              "a unit. The clocks are counted from the rising edge that takes the code: the walk's first move is on "
+              "the next edge, and its last move that many clocks after the edge that took the code. A walk back to "
+              "a higher gain takes as long as the same walk out. A code taken during a walk is taken from where the "
+              "walk stands.", "",
+              "busy rises just after the edge that takes a new code and falls just after the walk's last edge, so it "
+              "is high for the whole walk. While busy and load are both low, the clock gate holds the registers' "
+              "clock still, so no clock edge reaches the core.", "",
+              "rst_n is asynchronous and active low. It sets the code to 00, every output device on and every twin "
+              "off at once, with no clock: high gain with no walk. Because that moves the outputs' DC level in one "
+              "jump, reset is for power-up only. To return to high gain in use, load code 00, which walks like any "
+              "other change. Code 11, which the AGC does not use, selects -12 dB as code 10 does.", ""]
+
     power_row, spread_row = find_row(rows, "power"), find_row(rows, "supply_current_spread")
     tt_vdd = next(corner["vdd"] for corner in config["corners"] if corner["name"] == "tt")
     sampled, over, sampled_label = power_over(run, spread_row, tt_vdd, bound(config, "power", "max"))
@@ -955,13 +1304,15 @@ def write_datasheet(options):
         lines += ["The model bench was not in this run: values.csv holds no model rows, so the model's agreement "
                   "with the transistors is not given here.", ""]
     else:
-        model_lines = [f"| {corner} | " + " | ".join(f"{found[name]:.2f}" for name in MODEL_FIGURES) + " |"
-                       for corner, found in model.items()]
+        model_lines = [f"| {point} | " + " | ".join(f"{found[name]:.2f}" for name in MODEL_FIGURES) + " |"
+                       for point, found in model.items()]
+        held = [f"{limit_text(row)} ({row['name']})" for row in rows
+                if row["figure"] == "model.gain_error_db" and row["values"]]
         lines += [table(["corner", "model gain (dB)", "LNA gain (dB)", "gain error (dB)", "model NF at 5 GHz (dB)",
                          "LNA NF at 5 GHz (dB)"], model_lines), "",
                   f"Gain at 4 GHz and NF at 5 GHz of the model (view: model) beside those of the LNA ({view}), from "
-                  f"the model bench of {made_by} (`spec/model/CORNER`). The gain error is held to "
-                  f"{limit_text(find_row(rows, 'model_agreement'))}.", ""]
+                  f"the model bench of {made_by} (`spec/model/CORNER`, and `spec/model/{step_pattern()}` for a corner "
+                  f"in a gain step). The gain error is held to {' and '.join(held)}.", ""]
 
     area = find_row(rows, "area")
     lines += ["## Area", "",
@@ -995,6 +1346,7 @@ def main(arguments=None):
     parser.add_argument("--output", default=OUTPUT, help=f"the datasheet to write (default {OUTPUT})")
     parser.add_argument("--rc-run", default=RC_RUN, help=f"the run's folder of the resistance extraction (default {RC_RUN})")
     parser.add_argument("--rc-config", default=RC_CONFIG, help=f"its configuration (default {RC_CONFIG})")
+    parser.add_argument("--gain-ctrl", default=GAIN_CTRL, help=f"gain_ctrl's RTL (default {GAIN_CTRL})")
     parser.add_argument("--spread", default=SPREAD, help=f"the model's phase spread (default {SPREAD})")
     write_datasheet(parser.parse_args(arguments))
 

@@ -205,3 +205,224 @@ def test_rc_power(run):
     (run / "spec" / "sparam" / "tt" / "run.log").write_text("gain_min_db = 20.36\n")
     with pytest.raises(SystemExit, match="sparam/tt prints no idd_ma in its logs"):
         datasheet.rc_power(str(run), config, "tt")
+
+
+# rows with 'at', and the gain step
+
+STEP_CASE = CASES / "gain_step"
+RC_VIEW = "extracted core (R and C), reference as schematic"
+
+
+@pytest.fixture
+def step_run(tmp_path, monkeypatch):
+    # a copy of the small run with high gain and two gain steps at tt and ss_hot
+    monkeypatch.chdir(ROOT)
+    folder = tmp_path / "run"
+    shutil.copytree(STEP_CASE / "run", folder)
+    return folder
+
+
+def step_config():
+    return datasheet.read_config(str(STEP_CASE / "gain_step.toml"))
+
+
+@pytest.mark.parametrize("where, names, label", [
+    ("tt", ["tt"], "sparam/tt"),
+    ("ss_hot gain_step=2", ["ss_hot_gain_step_2"], "sparam/ss_hot_gain_step_2"),
+    ("tt gain_step=2.0", ["tt_gain_step_2.0"], "sparam/tt_gain_step_2.0"),
+    ("tt temp=-40 vdd=1.0", ["tt_temp_-40_vdd_1.0"], "sparam/tt_temp_-40_vdd_1.0"),
+    ("ss_hot sample 3", ["ss_hot_sample_3"], "sparam/ss_hot_sample_3"),
+    ("ss_hot gain_step=1 sample 3", ["ss_hot_gain_step_1_sample_3"], "sparam/ss_hot_gain_step_1_sample_3"),
+    ("tt gain_step=1, sigma/mean of 2 samples", ["tt_gain_step_1_sample_1", "tt_gain_step_1_sample_2"],
+     "sparam/tt_gain_step_1_sample_1..2"),
+])
+def test_run_folder_points(tmp_path, where, names, label):
+    print(f"'{where}' names the run folders {', '.join(names)}")
+    for name in names:
+        (tmp_path / "spec" / "sparam" / name).mkdir(parents=True)
+    folders, found = datasheet.run_folder(str(tmp_path), "sparam", where)
+    assert folders == [str(tmp_path / "spec" / "sparam" / name) for name in names]
+    assert found == label
+
+
+@pytest.mark.parametrize("where", ["ss hot", "tt, gain_step=2", "tt gain_step=", "tt gain_step=1 sample x",
+                                   "tt gain step=1", "", "tt gain_step=1,"])
+def test_run_folder_unmapped_fails(tmp_path, where):
+    print(f"'{where}' maps to no run folder and must stop")
+    (tmp_path / "spec" / "sparam" / "tt").mkdir(parents=True)
+    with pytest.raises(SystemExit, match="names no run folder of sparam"):
+        datasheet.run_folder(str(tmp_path), "sparam", where)
+
+
+def test_results_with_at_rows(step_run):
+    print("rows with 'at' find their worst value's run folder, named CORNER_gain_step_N")
+    rows = datasheet.results(str(step_run), step_config())[0]
+    found = {row["name"]: (row["where"], row["run"], row["view"]) for row in rows}
+    for name, entry in found.items():
+        print(name, entry)
+    assert found["step_12db"] == ("tt gain_step=2", "sparam/tt_gain_step_2", RC_VIEW)
+    assert found["nf_step_12db"] == ("ss_hot gain_step=2", "noise/ss_hot_gain_step_2", RC_VIEW)
+    assert found["nf_mismatch"] == ("ss_hot sample 2", "noise/ss_hot_sample_2", RC_VIEW)
+
+
+def test_results_missing_step_folder_fails(step_run):
+    print("the worst value's run folder of a step gone must stop")
+    shutil.rmtree(step_run / "spec" / "sparam" / "ss_hot_gain_step_1")
+    with pytest.raises(SystemExit, match="sparam/ss_hot_gain_step_1 is missing"):
+        datasheet.results(str(step_run), step_config())
+
+
+def test_gain_steps():
+    print("high gain and the steps 1 and 2 that the rows' 'at' ask for; a step 3 must stop")
+    config = step_config()
+    assert datasheet.gain_steps(config) == [(None, "high gain"), (1, "-6 dB"), (2, "-12 dB")]
+    config["specs"][-1]["at"] = {"gain_step": 3}
+    with pytest.raises(SystemExit, match="gain_step = 3 is not one of the steps 1 and 2"):
+        datasheet.gain_steps(config)
+    config["specs"] = [spec for spec in config["specs"] if "at" not in spec]
+    with pytest.raises(SystemExit, match="no row of the configuration asks for gain_step"):
+        datasheet.gain_steps(config)
+
+
+def test_step_table_known(step_run):
+    print("the small run's gain-step table: worst corners, ranges, and nothing against high gain at high gain")
+    config = step_config()
+    values = datasheet.read_values(str(step_run / "spec" / "values.csv"))
+    found, views = datasheet.step_figures(str(step_run), config, values)
+    assert views == {"sparam": RC_VIEW, "noise": RC_VIEW}
+    lines = datasheet.step_table(found, config).splitlines()
+    for line in lines:
+        print(line)
+    both, steps = "`sparam/CORNER` and `sparam/CORNER_gain_step_N`", "`sparam/CORNER_gain_step_N`"
+    assert lines == [
+        "| figure | high gain | -6 dB | -12 dB | printed as | run |",
+        "|---|---|---|---|---|---|",
+        f"| Differential gain at 4 GHz, least | 19.60 dB, ss_hot | 13.35 dB, ss_hot | 7.66 dB, ss_hot | "
+        f"sparam.gain_4g_db | {both} |",
+        f"| Step at 4 GHz against high gain | - | -6.25 (ss_hot) to -6.23 dB (tt) | -11.94 (ss_hot) to -11.75 dB (tt) | "
+        f"sparam.step_4g_db | {steps} |",
+        f"| Flatness: the step's largest departure from its 4 GHz value across 3.0 to 5.0 GHz | - | 0.27 dB, tt | "
+        f"0.33 dB, tt | sparam.step_flat_db | {steps} |",
+        "| Noise figure, largest in band | 5.26 dB, ss_hot | 6.90 dB, ss_hot | 10.70 dB, ss_hot | noise.nf_max_db | "
+        "`noise/CORNER` and `noise/CORNER_gain_step_N` |",
+        f"| S11, largest in band | -8.86 dB, ss_hot | -11.16 dB, ss_hot | -12.21 dB, ss_hot | sparam.s11_max_db | {both} |",
+        f"| Amplitude imbalance, largest in band | 0.39 dB, ss_hot | 1.06 dB, ss_hot | 1.71 dB, ss_hot | "
+        f"sparam.amp_imb_max_db | {both} |",
+        f"| Phase imbalance, largest in band | 1.92 deg, ss_hot | 2.50 deg, ss_hot | 3.23 deg, ss_hot | "
+        f"sparam.phase_imb_max_deg | {both} |",
+        f"| Differential group delay, mean across 3.0 to 5.0 GHz | 61.2 (tt) to 63.5 ps (ss_hot) | "
+        f"75.0 (tt) to 77.0 ps (ss_hot) | 85.0 (tt) to 87.2 ps (ss_hot) | sparam.group_delay_ps | {both} |",
+        f"| Group delay ripple across 3.0 to 5.0 GHz (greatest less least) | 10.1 ps, ss_hot | 13.0 ps, ss_hot | "
+        f"17.4 ps, ss_hot | sparam.group_delay_ripple_ps | {both} |",
+        f"| Group delay change against high gain, largest in band | - | 15.5 ps (4.6 mm), ss_hot | "
+        f"30.0 ps (9.0 mm), ss_hot | sparam.delay_change_ps | {steps} |",
+        f"| Supply current over high gain's | - | 0.997 (ss_hot) to 1.004 (tt) | 1.009 at every corner | "
+        f"sparam.idd_ratio | {steps} |"]
+
+
+def test_step_figures_against_values(step_run):
+    print("a run folder that prints another value than values.csv holds at that point must stop")
+    path = step_run / "spec" / "values.csv"
+    path.write_text(path.read_text().replace("amplitude_imbalance_step,ss_hot gain_step=2,1.71",
+                                             "amplitude_imbalance_step,ss_hot gain_step=2,1.2"))
+    values = datasheet.read_values(str(path))
+    with pytest.raises(SystemExit, match="ss_hot_gain_step_2 prints amp_imb_max_db = 1.71, but values.csv gives 1.2"):
+        datasheet.step_figures(str(step_run), step_config(), values)
+
+
+@pytest.mark.parametrize("bench, folder, name", [("noise", "tt_gain_step_1", "nf_max_db"),
+                                                 ("sparam", "ss_hot_gain_step_2", "delay_change_ps"),
+                                                 ("sparam", "tt", "group_delay_ps")])
+def test_step_figures_missing_fails(step_run, bench, folder, name):
+    print(f"{bench}/{folder} without {name} must stop")
+    for log in (step_run / "spec" / bench / folder).glob("*.log"):
+        log.write_text("".join(line for line in log.read_text().splitlines(True) if not line.startswith(name)))
+    values = datasheet.read_values(str(step_run / "spec" / "values.csv"))
+    with pytest.raises(SystemExit, match=f"{folder} prints no {name} in its logs"):
+        datasheet.step_figures(str(step_run), step_config(), values)
+
+
+def test_step_folder_missing_fails(step_run):
+    print("a step's noise run gone must stop")
+    shutil.rmtree(step_run / "spec" / "noise" / "tt_gain_step_2")
+    values = datasheet.read_values(str(step_run / "spec" / "values.csv"))
+    with pytest.raises(SystemExit, match="noise/tt_gain_step_2 is missing"):
+        datasheet.step_figures(str(step_run), step_config(), values)
+
+
+def test_model_rows_in_steps(run):
+    print("a model row at 'tt gain_step=2' reads spec/model/tt_gain_step_2")
+    names = datasheet.MODEL_FIGURES
+    rows = [{"figure": "model.gain_error_db", "values": [{"where": "tt gain_step=2", "value": 0.03}]}]
+    with pytest.raises(SystemExit, match="model/tt_gain_step_2 is missing"):
+        datasheet.model_figures(str(run), rows)
+    folder = run / "spec" / "model" / "tt_gain_step_2"
+    folder.mkdir(parents=True)
+    (folder / "command.log").write_text("".join(f"{name} = {index + 0.5}\n" for index, name in enumerate(names)))
+    assert datasheet.model_figures(str(run), rows) == {
+        "tt gain_step=2": {name: index + 0.5 for index, name in enumerate(names)}}
+
+
+def test_power_by_step(run):
+    print("tran.power_mw at tt in high gain and both steps, in that order; a sample and another corner are left out")
+    rows = [{"name": "power", "figure": "tran.power_mw", "values": [{"where": "tt", "value": 13.9}]},
+            {"name": "power_step", "figure": "tran.power_mw",
+             "values": [{"where": "tt gain_step=2", "value": 14.01}, {"where": "tt gain_step=1", "value": 13.95},
+                        {"where": "ss_cold gain_step=1", "value": 12.0}, {"where": "tt sample 1", "value": 13.8}]}]
+    for name in ("tt", "tt_gain_step_1", "tt_gain_step_2"):
+        folder = run / "spec" / "tran" / name
+        folder.mkdir(parents=True)
+        shutil.copy(run / "spec" / "sparam" / "tt" / "cells.spice", folder)
+    config = datasheet.read_config(str(CASE / "datasheet.toml"))
+    found = datasheet.power_by_step(str(run), config, rows)
+    assert found == [("high gain", 13.9, "tran/tt", VIEW), ("-6 dB", 13.95, "tran/tt_gain_step_1", VIEW),
+                     ("-12 dB", 14.01, "tran/tt_gain_step_2", VIEW)]
+
+
+# gain_ctrl
+
+GAIN_CTRL_CASE = CASES / "gain_ctrl"
+
+
+def test_gain_ctrl_pins_of_the_rtl(monkeypatch):
+    print("gain_ctrl's pins from the project's RTL, then its supplies")
+    monkeypatch.chdir(ROOT)
+    lines, parameters = datasheet.gain_ctrl_pins(datasheet.GAIN_CTRL)
+    for line in lines:
+        print(line)
+    assert [line.split(" | ")[0:2] for line in lines] == [
+        ["| clk", "in"], ["| rst_n", "in"], ["| code[1:0]", "in"], ["| load", "in"], ["| busy", "out"],
+        [f"| en_out_n[{parameters['UNITS'] - 1}:0]", "out"], [f"| en_tap_n[{parameters['UNITS'] - 1}:0]", "out"],
+        ["| dvdd", "supply"], ["| dvss", "ground"]]
+    assert "00 high gain, 01 -6 dB, 10 -12 dB, 11 -12 dB" in lines[2]
+
+
+def test_walks_of_a_small_header():
+    print("six units, 3 at -6 dB: 6 clocks (48 ns) out to -6 dB, 12 (96 ns) to -12 dB, 6 between them")
+    lines, parameters = datasheet.gain_ctrl_pins(str(GAIN_CTRL_CASE / "short_walk.sv"))
+    assert parameters == {"UNITS": 6, "STEP6": 3, "STEP12": 6}
+    assert lines[5].startswith("| en_out_n[5:0] | out | to the core: the gate-feed switch of each of the 6 units'")
+    found = [(walk["from"], walk["to"], walk["code"], walk["units"], walk["clocks"], walk["ns"])
+             for walk in datasheet.walks(parameters, "short_walk.sv")]
+    assert found == [("high gain", "-6 dB", "01", 3, 6, 48.0), ("high gain", "-12 dB", "10 or 11", 6, 12, 96.0),
+                     ("-6 dB", "-12 dB", "10 or 11", 3, 6, 48.0)]
+    with pytest.raises(SystemExit, match="no parameter STEP6"):
+        datasheet.walks({"UNITS": 6, "STEP12": 6}, "short_walk.sv")
+
+
+@pytest.mark.parametrize("name, message", [("no_busy.sv", "pin table differ in busy"),
+                                           ("bad_bound.sv", "names WIDTH, which is no parameter"),
+                                           ("bad_port.sv", "the port 'inout' of gain_ctrl is not"),
+                                           ("absent.sv", "absent.sv is missing")])
+def test_gain_ctrl_header_fails(name, message):
+    print(f"{name} must stop with '{message}'")
+    with pytest.raises(SystemExit, match=message):
+        datasheet.gain_ctrl_pins(str(GAIN_CTRL_CASE / name))
+
+
+def test_gain_ctrl_without_module_fails(tmp_path):
+    print("a file without a module gain_ctrl must stop")
+    path = tmp_path / "other.sv"
+    path.write_text("module other (input wire a);\nendmodule\n")
+    with pytest.raises(SystemExit, match="has no module gain_ctrl"):
+        datasheet.gain_ctrl_pins(str(path))
