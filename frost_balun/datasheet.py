@@ -440,6 +440,15 @@ def rc_line(row, c_rows):
             f"{row['run']} | {row['status']} |")
 
 
+def missed_text(missed):
+    # one line a row not met, with its worst value where it has one
+    lines = []
+    for row in missed:
+        found = f"{worst_text(row)} ({row['where']}), limit {limit_text(row)}" if row["worst"] else f"limit {limit_text(row)}"
+        lines.append(f"- {row['label']} (`{row['name']}`): {row['status']}, {found}.")
+    return "\n".join(lines) if lines else "None."
+
+
 def power_over(run, row, vdd, limit):
     # the sampled supply currents at tt, as operating-point power, and how many exceed the power limit
     folders, label = run_folder(run, "operating", row["where"])
@@ -1214,6 +1223,7 @@ def write_datasheet(options):
               f"in the \"printed as\" column, read from the run folders under `{options.rc_run}/spec/` in the run "
               f"column, where CORNER is the cell's corner and N is the step ({step_labels}).", "",
               step_table(steps, rc_config), "",
+              "The rows that hold the steps to their limits are in the table of the resistance extraction above. "
               "In a step, the sparam bench simulates high gain in the same run, so the step, its flatness, the group "
               "delay change and the supply current ratio are taken against high gain at the same corner. The group "
               "delay is minus the derivative of the differential gain's phase with respect to angular frequency. "
@@ -1323,19 +1333,19 @@ def write_datasheet(options):
               "above them, its pins on the top edge.", ""]
 
     missed = [row for row in rows if not row["status"].startswith(("met", "measured"))]
-    missed_lines = []
-    for row in missed:
-        found = f"{worst_text(row)}, limit {limit_text(row)}" if row["worst"] else f"limit {limit_text(row)}"
-        missed_lines.append(f"- {row['label']} (`{row['name']}`): {row['status']}, {found}.")
+    rc_missed = [row for row in rc_rows if not row["status"].startswith(("met", "measured"))]
     lines += ["## Not met", "",
               f"Rows that {made_by} did not meet:", "",
-              "\n".join(missed_lines) if missed_lines else "None.", "",
+              missed_text(missed), "",
+              f"Rows that {rc_made_by} did not meet, on the resistance extraction:", "",
+              missed_text(rc_missed), "",
               f"What is still open, as {PENDING} gives it:", "",
               "```", *pending, "```", ""]
 
     with open(options.output, "w") as handle:
         handle.write("\n".join(lines))
-    say(f"wrote {options.output} ({len(rows)} rows, {len(missed)} not met)")
+    say(f"wrote {options.output} ({len(rows)} rows, {len(missed)} not met; {len(rc_rows)} rows on the resistance "
+        f"extraction, {len(rc_missed)} not met)")
 
 
 def main(arguments=None):

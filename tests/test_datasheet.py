@@ -426,3 +426,13 @@ def test_gain_ctrl_without_module_fails(tmp_path):
     path.write_text("module other (input wire a);\nendmodule\n")
     with pytest.raises(SystemExit, match="has no module gain_ctrl"):
         datasheet.gain_ctrl_pins(str(path))
+
+
+def test_missed_text(step_run):
+    print("the small run's rows not met: the steps' amplitude imbalance, with its worst value and point")
+    rows = datasheet.results(str(step_run), step_config())[0]
+    missed = [row for row in rows if not row["status"].startswith(("met", "measured"))]
+    assert datasheet.missed_text(missed) == ("- Amplitude imbalance in each step, largest in band "
+                                             "(`amplitude_imbalance_step`): missed, 1.71 dB (ss_hot gain_step=2), "
+                                             "limit at most 0.5 dB.")
+    assert datasheet.missed_text([]) == "None."
