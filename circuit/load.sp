@@ -15,12 +15,15 @@ xrdp3 outp tapp vss sky130_fd_pr__res_high_po_5p73 l=6.5
 xrdp4 outp tapp vss sky130_fd_pr__res_high_po_5p73 l=6.5
 
 * R_F
-* 25.4 ohm in four legs, small against the secondary's reactance, so the secondary
-* returns a current close to M/L2 times the primary current; 0.51 um is the shortest body Magic's rules pass
+* 20.3 ohm in five legs, small against the secondary's reactance, so the secondary
+* returns a current close to M/L2 times the primary current; 0.51 um is the shortest body Magic's rules pass.
+* The fifth leg took 0.02 dB of noise figure at ss_hot on the rc extraction for about 0.5 dB of S11
+* there (design notes, "What high gain pays for the step")
 xrf1 fb g1 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 xrf2 fb g1 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 xrf3 fb g1 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 xrf4 fb g1 vss sky130_fd_pr__res_high_po_5p73 l=0.51
+xrf5 fb g1 vss sky130_fd_pr__res_high_po_5p73 l=0.51
 
 * C_D, about 70 fF across each side's R_D: R_D with the output node's capacitance to vss takes
 * part of the output current away from the primary above the band, and C_D returns it, which

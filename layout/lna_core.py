@@ -620,26 +620,30 @@ def draw_rf(d):
     d.box("met5", 111.1, yin, 117.9, H)
     ports["rfin"] = ("met5", d.box("met5", 109.5, H - 4.0, 113.5, H))
 
-    # R_F: four legs in one column, each with its own two heads, so the drawn value is the four
+    # R_F: five legs in one column, each with its own two heads, so the drawn value is the five
     # legs' model value (shared heads would add about 10 ohm of contact); fb / g1 g1 / fb fb / g1 g1 /
-    # fb from the bottom, with one npc, rpm and psdm box over the column. Each g1 pair goes on met4
+    # fb fb / g1 from the bottom, with one npc, rpm and psdm box over the column. Each g1 pair (and the
+    # top head) goes on met4
     # into C_in's top plate, the fb heads join on met2 to the left and up the left edge on met5 to
     # the fb pin
     xf, yf, gap = 24.8, 43.88, 0.5
     pitch = 0.51 + 4.16 + gap
     heads = []
-    for k in range(4):
+    for k in range(5):
         heads += d.res(xf, yf + k * pitch, 5.73, 0.51)
-    y1, y2 = yf - 2.08, yf + 3 * pitch + 0.51 + 2.08
+    y1, y2 = yf - 2.08, yf + 4 * pitch + 0.51 + 2.08
     d.box("npc", xf - 0.095, y1 - 0.095, xf + 5.825, y2 + 0.095)
     for layer in ("rpm", "psdm"):
         d.box(layer, xf - 0.2, y1 - 0.2, xf + 5.93, y2 + 0.2)
-    fbh = [heads[0], (heads[3][0], heads[3][1], heads[4][2], heads[4][3]), heads[7]]
-    for a, b in ((heads[1], heads[2]), (heads[5], heads[6])):
+    d.box("psdm", xf - 0.8, y2 - 0.3, xf + 0.1, y2 + 0.85)  # joins M1's tap psdm at the top corner
+    fbh = [heads[0], (heads[3][0], heads[3][1], heads[4][2], heads[4][3]),
+           (heads[7][0], heads[7][1], heads[8][2], heads[8][3])]
+    for a, b in ((heads[1], heads[2]), (heads[5], heads[6]), (heads[9], heads[9])):
         d.box("met1", a[0], a[1], b[2], b[3])
         d.stack(27.5, a[1], 30.5, b[3], "met1", "met4")
         d.box("met4", 27.5, a[1], cin[0] + 1.0, b[3])
-    d.box("met1", heads[3][0], heads[3][1], heads[4][2], heads[4][3])
+    for a, b in ((heads[3], heads[4]), (heads[7], heads[8])):
+        d.box("met1", a[0], a[1], b[2], b[3])
     for hd in fbh:
         d.stack(24.82, hd[1], 26.5, hd[3], "met1", "met2")
     d.box("met2", 24.82, y1, 26.5, y2)
@@ -696,7 +700,12 @@ def draw_rf(d):
     # C_C4 group's plate and C_B's corner; d2 from M2's on a bar to the right end of M4's rows and
     # on met2 under the bar to the C_C3 group's plate
     d.box("met3", 9.0, 101.8, 62.7, 103.6)
-    d.box("met3", 60.5, 99.6, 62.5, 101.8)
+    # the bar 4 um tall from M1's collector to the riser, where no gate track runs above it
+    d.box("met3", 9.0, 99.6, 29.0, 101.8)
+    # C_B's bottom plate joins the bar in 2 um tabs along its top edge, narrow enough that the bar
+    # keeps the 0.3 um spacing of thin met3 to the gate tracks above it
+    for k in range(8):
+        d.box("met3", 60.5 - 4.0 * k, 99.6, 62.5 - 4.0 * k, 101.8)
     d.box("met3", X(22.29), 101.8, X(9.0), 103.6)
     d.stack(X(xd1 + 2.0), 100.0, X(xd1), 100.8, "met2", "met3")
     d.box("met2", 57.3, 100.0, X(xd1), 100.8)
