@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of frost-balun was reviewed before design work, and a second set of cases came from reading the plan and the specification later. A second review worked cases through the first landing's schematic (D1 to D5), and a third the drawn core on its capacitance extraction and on a resistance-and-capacitance extraction of the same drawing (E1 to E8). Each case below held for the plan unless its fix says otherwise. The last column names the row, test or run that covers it now, or says that nothing covers it yet.
+The plan of frost-balun was reviewed before design work, and a second set of cases came from reading the plan and the specification later. A second review worked cases through the first landing's schematic (D1 to D5), and a third the drawn core on its capacitance extraction and on a resistance-and-capacitance extraction of the same drawing (E1 to E8). A fourth (G1 to G5) and a fifth (H1 to H5) worked the plan of the gain step, the fifth against the drawn core with short runs on copies of the rc netlist. Each case below held for the plan unless its fix says otherwise. The last column names the row, test or run that covers it now, or says that nothing covers it yet.
 
 .. list-table::
    :header-rows: 1
@@ -142,3 +142,53 @@ The plan of frost-balun was reviewed before design work, and a second set of cas
      - low
      - Whole names are matched; an element's parts are its name and one more field.
      - ``tests/test_measure.py`` with rw1, rw10 and rw100
+   * - G1
+     - Every change of step drains vb3 and pulls d1 and d2 under M1 and M2: about 2.2 pC of switched gates and C_C against vb3's 4 pF, a dip of 0.3 V at ss_cold (hand).
+     - high
+     - The switched feeds take their bias from vb3buf, a follower of vb3 (19.5 uA at tt) with 14.5 pF of MIM on its output (``circuit/follower.sp``), which also feeds the fixed parts; vb3 itself biases only the replica cascode and the follower's input. gain_ctrl walks half a unit a clock.
+     - step_vb3_dip and step_d1_headroom rows: the step-change bench on the capacitance extraction at the five corners, both directions between high gain and -12 dB, gain_ctrl's RTL through d_cosim driving the kit's inverters
+   * - G2
+     - The step moves the outputs' DC level by up to 0.3 V, which reaches the mixer gate through its 1 pF and 21 ns feed: 0.24 V of common mode for a 5 ns change (hand).
+     - high
+     - The change is walked: eight units, half a unit a clock at 125 MHz (16 clocks to -12 dB), the twin taking over a clock before its partner lets go; a unit a clock gave 127 mV at ss_hot (design notes, "The gain-step walk").
+     - step_mixer_cm and step_walked rows of the step-change bench; the settling record of ``make records`` at tt (design notes)
+   * - G3
+     - A quarter of the current at the output gives about -10 dB, not -12, and each ohm in a tap route moves the step 0.24 dB.
+     - medium
+     - The units were sized on the rc extraction (15 um fixed part and 45 um of units a side), and tapn and tapp are drawn as mirror images on met5.
+     - step_6db, step_12db and step_flatness rows on rc at the five corners (``signoff/lna_rc.toml``)
+   * - G4
+     - The NF budgets of the steps left out R_D's noise and the split current's, which the step does not divide.
+     - medium
+     - Limits of 7.5 dB at -6 dB and 11.5 dB at -12 dB; the noise bench lists each unit's and R_D's share at 5 GHz in every step (the datasheet's breakdown).
+     - nf_step_6db and nf_step_12db rows on rc at the five corners
+   * - G5
+     - The feedback current moves with the step, which could take a band edge of S11 to -6 dB.
+     - medium
+     - S11 is judged in every step; the steps improve it (about -10.5 dB worst at -6 dB against -8.4 dB in high gain, both at ss_hot on rc).
+     - s11_step row on rc at the five corners
+   * - H1
+     - The low step loses the centring of the imbalance: C_O and C_C4 centre high gain through R_D's voltage, which falls with the step.
+     - high
+     - The twins' C_C4 is 12% larger than their C_C3 and the larger C_B centres the phase: 0.36 to 1.25 deg in the steps on rc. The amplitude imbalance is not centred (1.74 dB at ss_hot at -12 dB): the common-mode current at the taps meets half the primary's reactance in the architecture's uncoupled halves; three attempts are recorded.
+     - amplitude_imbalance_step (pending), phase_imbalance_step, s11_step and stability_step rows on rc at the five corners; 30 samples in the -12 dB step at ff_cold_1v62_rhigh_clow in ``make records`` (design notes)
+   * - H2
+     - The planned unit sizes put the low step outside its window (-13.6 dB at a = 0.2 on rc).
+     - high
+     - a = 0.25 at -12 dB and 0.5 at -6 dB, sized on rc: -11.48 to -12.28 dB and -6.17 to -6.42 dB at the five corners; the twins' L of 0.16 holds the supply current within 1.1% in the steps.
+     - step_6db, step_12db, supply_current_step rows on rc; planted fault fixed_part_small (the fixed part at 6 fingers) fails step_12db
+   * - H3
+     - A reset in a low step switches every unit at once: about 0.3 V at the mixer gate and d1 under M1's Vdsat.
+     - high
+     - The reset is for power-up only and selects high gain at once; a return to high gain in use is code 00 with a load, which walks. The datasheet's pin table says so.
+     - the reset record of ``make records`` at ss_cold and ss_hot (design notes, "Reset in a step"); logic_reset row
+   * - H4
+     - The 125 MHz clock has harmonics in band, and no bench sees them.
+     - medium
+     - gain_ctrl has its own supply pins (dvdd, dvss) and a clock gate of the kit's cells that stops its registers between walks.
+     - logic_bench row (the bench checks that the gated clock is idle between walks); the recorded transient of the routed logic waits for its drawing, which is pending
+   * - H5
+     - A step-change transient on rc does not fit the CI time.
+     - medium
+     - The step-change bench runs on the capacitance extraction with no tone and a coarse step; settling with a tone is a record of ``make records`` at tt.
+     - the timed whole ``.ci/run`` (design notes, "Time of a CI run")

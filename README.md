@@ -1,16 +1,22 @@
 # frost-balun
 
-frost-balun is a 3.0 to 5.0 GHz single-ended-to-differential low-noise amplifier on SKY130 for the receiver of a low-band UWB localization radio. It takes a single 50 ohm antenna input and drives the RF pair of a Gilbert mixer differentially. Transformer shunt-shunt feedback sets the wideband input match, a cross-coupled common-gate balancer forces the two output currents equal, two cascaded common-source stages give the gain, and a constant-gm reference biases everything. There is no trim.
+frost-balun is a 3.0 to 5.0 GHz single-ended-to-differential low-noise amplifier on SKY130 for the receiver of a low-band UWB localization radio. It takes a single 50 ohm antenna input and drives the RF pair of a Gilbert mixer differentially. Transformer shunt-shunt feedback sets the wideband input match, a cross-coupled common-gate balancer forces the two output currents equal, two cascaded common-source stages give the gain, and a constant-gm reference biases everything. A gain step of 0, -6 or -12 dB for the following VGA steers part of the balancer's current past the load, set by a two-bit code through a small logic block, `gain_ctrl`. There is no trim.
 
 ```
- 50 ohm      L_g        +------------------------ lna_core ---------------------------+
- EMF ---/\/\--UUU-- rfin|--C_in--g1--M1--d1--C_B--g2--M2--d2                           |
-                        |        |        \              \                             |
-                        |       R_F        M3 <-C_C x C_C-> M4    (balancer)            |
-                   fb --|--------+          |                |                          |
-                        |            outn --+--R_D-- tapn  tapp --R_D--+-- outp         |
-                        |  mirrors: iref -> vb1, vb2, vb3 (decoupled)                  |
-                        +---------------------------------------------------------------+
+ 50 ohm      L_g        +------------------------ lna_core -------------------------------+
+ EMF ---/\/\--UUU-- rfin|--C_in--g1--M1--d1--C_B--g2--M2--d2                               |
+                        |        |        \              \                                 |
+                        |       R_F        M3 <-C_C x C_C-> M4    (balancer: fixed part     |
+                   fb --|--------+          |                |     and 8 units a side,     |
+                        |                   |  twins         |     each an output device   |
+                        |            outn --+--R_D||C_D--tapn tapp--R_D||C_D--+-- outp     |
+                        |                        (twins drain into the taps)              |
+                        |  mirrors: iref -> vb1, vb2, vb3; follower: vb3 -> vb3buf         |
+                        |  unit switches: vb3buf or vss to each gate feed                 |
+                        +-----------------^--------------------------------------------+
+                                          | en_out_n[7:0], en_tap_n[7:0]
+   gain_ctrl (dvdd, dvss): clk, rst_n, code[1:0], load -> busy, and the enables through
+   the kit's inverters (sky130_fd_sc_hd__inv_2)
    secondary L2: fb .. vb1        primary L1: tapn .. (center tap = vdd) .. tapp
    reference: beta multiplier + start-up -> iref      outp, outn -> mixer RF pair
 ```
@@ -58,7 +64,7 @@ The picture is the drawn core from `make png`: the mirrors and their nine filter
 
 ## Getting started
 
-You need ngspice 45, Magic 8.3 (signoff runs it for DRC, LVS and the extractions, with the kit's technology), the sky130A PDK under `$PDK_ROOT`, Python 3.11 or later, and the sign-off command `signoff`, which runs the benches at the corners and judges every row. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
+You need ngspice 45 with d_cosim, Magic 8.3 (signoff runs it for DRC, LVS and the extractions, with the kit's technology), Icarus Verilog and yosys (for gain_ctrl), the sky130A PDK under `$PDK_ROOT`, Python 3.11 or later, and the sign-off command `signoff`, which runs the benches at the corners and judges every row. Only a last line of `SIGNOFF PASS` from `signoff run` means signed off. `SIGNOFF OPEN` means that everything that failed is on the pending list.
 
 1. Install the Python packages: `python3 -m pip install -r requirements.txt`.
 2. Draw the core: `make gds`. It writes `build/layout/lna_core.gds` and, beside it, `lna_core.figures` with M1's and M2's whole gate resistance from the drawn geometry (`m1_gate_ohm` and `m2_gate_ohm`, which the noise bench's post step reads), and prints the two. Every run that simulates the LNA needs it.
@@ -78,6 +84,9 @@ The other targets:
 | `make crossings` | the RF benches at the corner crossings of `bench/crossings.corners.toml` on the resistance extraction, and the rest on the capacitance extraction; CI does not run it, since CI holds to the specification's five corners |
 | `make png` | draws `doc/lna_core.png` |
 | `make model` | the model bench at tt, the mismatch bench's 100 samples there, and the model's long mismatch spread of the output imbalance at 4 GHz (10,000 samples, seed 1), which writes `build/model/phase_spread.txt`; not part of CI |
+| `make logic` | gain_ctrl's self-checking bench and reset test in Icarus, on the RTL and on the netlist that yosys synthesises to the kit's sky130_fd_sc_hd cells (`logic/synth.tcl`); the `gain_ctrl` bench of `signoff/frost-balun.toml` runs it |
+| `make logic-cosim` | gain_ctrl's RTL for ngspice's d_cosim (`build/logic/gain_ctrl_cosim.vvp`), which the step-change bench needs |
+| `make records` | the records outside CI: a walk to -12 dB with a 4 GHz tone at tt (settling), a reset in the -12 dB step at ss_cold and ss_hot, IIP3 in the -12 dB step at tt, and 30 mismatch samples of the -12 dB step at ff_cold_1v62_rhigh_clow on rc; its last command ends in a failure, because that crossing's run judges every row there (design notes) |
 | `make datasheet` | writes `doc/datasheet.md` and its plots from the last `signoff run` of both configurations (`build/signoff/frost-balun/` and `build/signoff/lna_rc/`), and stops with a message when an input of those runs is missing or garbled |
 
 `.ci/run` is what CI runs. It installs the packages, runs `make test` and `make gds`, runs `signoff run` on each configuration in `signoff/` side by side, and prints `signoff/pending`.
@@ -91,8 +100,11 @@ The other targets:
 | fb | in | top of the transformer secondary |
 | vb1 | out | bias and AC ground of the secondary's other end (10 pF to vss inside) |
 | tapp, tapn | out | ends of the transformer primary, whose center tap is vdd |
+| en_out_n[7:0], en_tap_n[7:0] | in | each unit's output device (en_out_n low: on) and twin (en_tap_n low: on), from gain_ctrl's output inverters; both low for a unit only for the clock of its hand-over |
 | iref | inside | 66 uA at tt from the reference into the mirrors' input diode; it joins the core to the reference inside `lna` and is not a pin of `lna` |
-| vdd, vss | supply | 1.62 to 1.98 V; vss is the only ground and taps the substrate |
+| vdd, vss | supply | 1.62 to 1.98 V; vss is the only ground of the RF core and taps the substrate |
+
+gain_ctrl (`logic/gain_ctrl.sv`) takes clk (125 MHz), rst_n (asynchronous, active low, for power-up only: it selects high gain at once), code[1:0] (00 high gain, 01 -6 dB, 10 and 11 -12 dB) and load (code is taken on a rising clock edge while load is high), and drives busy (high during a walk) and the units' enables on its own supply and ground, dvdd and dvss. A change walks half a unit a clock: 10 clocks (80 ns) from high gain to -6 dB and 16 clocks (128 ns) to -12 dB; a return to high gain in use is code 00 with a load, which walks. The datasheet gives its pins and timing.
 
 The drawn core has rfin, fb, vb1, tapn, outn, outp and tapp on met5 at its top edge, iref and vdd on met4 and vss on met5 at its bottom edge, each labelled on its metal. The vss pin sits below the RF block, at the foot of the met5 sheet that returns M1 and M2.
 
@@ -100,10 +112,11 @@ The drawn core has rfin, fb, vb1, tapn, outn, outp and tapp on met5 at its top e
 
 | folder | contents |
 |---|---|
-| circuit | one SPICE subcircuit a block: cs_stages, balancer, load, mirrors, reference, and lna_core and lna above them |
-| bench | the ngspice decks that signoff runs, `fixture.sp` with the coils and the mixer load, and the corner crossings of `make crossings` (`crossings.corners.toml`, run through `crossings.toml` on the capacitance extraction and `crossings_rc.toml` on the resistance extraction) |
+| circuit | one SPICE subcircuit a block: cs_stages, balancer, load, mirrors, follower, reference, and lna_core and lna above them |
+| logic | gain_ctrl in SystemVerilog, its self-checking bench and reset test, and the yosys script that synthesises it to the kit's cells |
+| bench | the ngspice decks that signoff runs, `fixture.sp` with the coils, the mixer load and the step drivers of the decks without logic, the step-change deck with gain_ctrl's RTL through d_cosim (`stepchange.sp`, `gain_ctrl_cosim.sv`), the records of `make records` (`records.toml`, `settling.sp`, `resetstep.sp`), and the corner crossings of `make crossings` (`crossings.corners.toml`, run through `crossings.toml` on the capacitance extraction and `crossings_rc.toml` on the resistance extraction) |
 | layout | `lna_core.py`, the klayout.db script that draws the core, and `lna_core.cell.toml`, the drawn core's views that both signoff configurations include, each with its own extraction |
-| frost_balun | measurement code (`measure.py`), the nodal gain and noise model with Section II's closed forms (`model.py`), its bench (`modelbench.py`) and long mismatch spread (`spread.py`), the `make typ` table and the datasheet generator (`datasheet.py`) |
+| frost_balun | measurement code (`measure.py`), the nodal gain and noise model with Section II's closed forms (`model.py`), its bench (`modelbench.py`) and long mismatch spread (`spread.py`), the `make typ` table, the datasheet generator (`datasheet.py`) and the writer of a transistor-level copy of gain_ctrl's synthesised netlist (`logic_spice.py`, `make logic-spice`) |
 | signoff | the locked limits, the project's configuration of the whole LNA on the capacitance extraction (`frost-balun.toml`), `lna_rc.toml` for the RF rows on the resistance extraction, `lna_gatefix.toml` for the noise rows with the gate buses as drawn, `core.toml` for the drawn core's DRC and LVS, and `pending` |
 | tests | pytest cases of the measurement code, the model and the datasheet generator, their inputs in `tests/cases`, planted faults in `tests/faults` |
 | doc | design notes, the design review table, the datasheet with its plots, and in `attempts/` the records of the attempts at a row that stays out of reach |

@@ -726,13 +726,13 @@ The step sets the gain for the following VGA at 0, -6 and -12 dB against high ga
 
 ### Sizing the units on rc
 
-The plan's formula put -12 dB near a quarter of the current at the output; the fifth review round (H2) found that a fifth gives -13.6 dB on rc, because the feedback changes once the output capacitance stops taking current. A quarter (15 of 60 um) and a half (30 of 60 um) were drawn and read on the resistance extraction, five corners (`signoff sim signoff/lna_rc.toml sparam --samples 0`, the drawing of this section): the -6 dB step at 4 GHz is -6.07 to -6.34 dB and the -12 dB step -11.27 to -12.04 dB, each within 0.4 dB of flat across 3.0 to 5.0 GHz. The -12 dB step is shallowest at ff_cold. The twins drain into the taps, about R_D's drop above the outputs, so they run at a larger drain voltage than the output devices, and their threshold falls: with L 0.15 the supply current rose 3.9% in the -12 dB step at ff_hot, and the twins now have L 0.16, which holds it within 1.1% at the five corners (supply_current_step, 0.98 to 1.02). L 0.165 left the -12 dB step at ff_cold at -11.14 dB in a copy of the rc netlist, too near its window's edge.
+The plan's formula put -12 dB near a quarter of the current at the output; the fifth review round (H2) found that a fifth gives -13.6 dB on rc, because the feedback changes once the output capacitance stops taking current. A quarter (15 of 60 um) and a half (30 of 60 um) were drawn and read on the resistance extraction, five corners (`signoff sim signoff/lna_rc.toml sparam --samples 0`, the drawing as it stands): the -6 dB step at 4 GHz is -6.17 to -6.42 dB and the -12 dB step -11.48 to -12.28 dB, each within 0.41 dB of flat across 3.0 to 5.0 GHz. The -12 dB step is shallowest at ff_cold. The twins drain into the taps, about R_D's drop above the outputs, so they run at a larger drain voltage than the output devices, and their threshold falls: with L 0.15 the supply current rose 3.9% in the -12 dB step at ff_hot, and the twins now have L 0.16, which holds it within 1.1% at the five corners (supply_current_step, 0.98 to 1.02). L 0.165 left the -12 dB step at ff_cold at -11.14 dB in a copy of the rc netlist, too near its window's edge.
 
 ### Centring each step
 
-High gain is centred by C_C4 against C_C3 (the output devices' C_C4 is 39% smaller) and by C_O, about 6 fF across the outn side's R_D, which acts through R_D's voltage (H1). In a step R_D's voltage falls to a half or a quarter, and the twins put the rest of the current into the taps. The twins' own C_C ratio acts only while they are on: with C_C4t 12% larger than C_C3t the -12 dB step's phase imbalance at the crossing ff_cold_1v62_rhigh_clow read 4.68 deg on rc, where the output devices' ratio gave 5.85 deg (runs of the twins' L 0.155, before C_D below). On rc at the five corners the phase imbalance of the steps is 1.35 to 3.88 deg.
+High gain is centred by C_C4 against C_C3 (the output devices' C_C4 is 39% smaller) and by C_O, about 6 fF across the outn side's R_D, which acts through R_D's voltage (H1). In a step R_D's voltage falls to a half or a quarter, and the twins put the rest of the current into the taps. The twins' own C_C ratio acts only while they are on: with C_C4t 12% larger than C_C3t the -12 dB step's phase imbalance at the crossing ff_cold_1v62_rhigh_clow read 4.68 deg on rc, where the output devices' ratio gave 5.85 deg (runs of the twins' L 0.155, before C_D below). On rc at the five corners the phase imbalance of the steps is now 0.36 to 1.25 deg, since the larger C_B below also centred the phase.
 
-The amplitude imbalance of the steps is not centred: 0.26 to 0.85 dB at -6 dB and 0.49 to 1.71 dB at -12 dB on rc, against 0.5 dB, worst at ss_hot and rising with frequency in every step. The architecture's primary is two uncoupled halves, so what the balancer leaves unequal in M3's and M4's whole currents meets the reactance of half the primary at the taps as common mode, and in a step the outputs carry the taps' voltage with only part of R_D's. A copy of the -12 dB schematic deck with the halves coupled (k = 0.8) halved the rise across the band. The twins' C_C ratio, C_O and capacitance at the taps moved it by less than 0.2 dB; the three attempts are in `doc/attempts/amplitude_imbalance_step_1.md` to `_3.md`, and the row stays pending (`signoff/pending`).
+The amplitude imbalance of the steps is not centred: 0.23 to 0.84 dB at -6 dB and 0.61 to 1.74 dB at -12 dB on rc, against 0.5 dB, worst at ss_hot and rising with frequency in every step. The architecture's primary is two uncoupled halves, so what the balancer leaves unequal in M3's and M4's whole currents meets the reactance of half the primary at the taps as common mode, and in a step the outputs carry the taps' voltage with only part of R_D's. A copy of the -12 dB schematic deck with the halves coupled (k = 0.8) halved the rise across the band. The twins' C_C ratio, C_O and capacitance at the taps moved it by less than 0.2 dB; the three attempts are in `doc/attempts/amplitude_imbalance_step_1.md` to `_3.md`, and the row stays pending (`signoff/pending`).
 
 ### What high gain pays for the step
 
@@ -750,7 +750,11 @@ Copies of the extracted netlists, each changed by a scratch script and rerun wit
 
 An off twin's gate is held to vss only through its 20 kohm feed, so its C_C and its gate capacitance to its own source (its body is its source) couple d1 to d2. d1 and d2 move in antiphase, which doubles the load of that coupling on each. The rest is in the drawing: the wiring capacitance of d1 rose from 187 to 260 fF and of d2 from 113 to 192 fF on rc, and the resistance from M1's drains to the output devices' sources from 6.4 to 7.5 ohm, since each 1.5 um finger's source contact is 166 ohm against 69 ohm for the 3 um fingers before (a scratch sum of the rc netlist's resistors with each group's terminals joined). At 5 GHz M3's share of F - 1 rose from 0.21 to 0.29, M2's from 0.54 to 0.61 and M1's from 0.95 to 0.99, and d1's and d2's wiring added 0.03 (`python3 -m frost_balun.measure noise` ranking, summed by net with a scratch script).
 
-C_D won back the match. The current of each output splits between R_D, into the primary, and the output node's capacitance to vss, which does not reach the primary; above the band that share grows, and the feedback falls. In copies of the c netlist at ss_hot, 30 fF from each output to vss took S11 from -6.82 to -5.73 dB, and 40 fF across each R_D to -7.72 dB. About 70 fF across each R_D (`circuit/load.sp`, C_O folded into the outn side's) was drawn, at the cost of about 1.2 dB of gain at 4 GHz, and C_C4 went from 28% to 39% smaller than C_C3 to recentre the amplitude imbalance, which C_D had tilted up with frequency (0.60 dB at ss_hot on rc in a copy): S11 at ss_hot is now -8.39 dB on c and -8.86 dB on rc, and the amplitude imbalance 0.39 dB on rc (0.46 dB on c at ff_cold). The noise figure moved by 0.002 dB (5.482 dB). The high gain's cost in noise is 0.22 dB at ss_hot on rc against the 0.1 dB allowed for it, which stays pending with its attempts (`doc/attempts/nf_step_cost_1.md` to `_3.md`).
+C_D won back the match. The current of each output splits between R_D, into the primary, and the output node's capacitance to vss, which does not reach the primary; above the band that share grows, and the feedback falls. In copies of the c netlist at ss_hot, 30 fF from each output to vss took S11 from -6.82 to -5.73 dB, and 40 fF across each R_D to -7.72 dB. About 70 fF across each R_D (`circuit/load.sp`, C_O folded into the outn side's) was drawn, at the cost of about 1.2 dB of gain at 4 GHz, and C_C4 went from 28% to 39% smaller than C_C3 to recentre the amplitude imbalance, which C_D had tilted up with frequency (0.60 dB at ss_hot on rc in a copy): S11 at ss_hot was then -8.39 dB on c and -8.86 dB on rc, and the amplitude imbalance 0.39 dB on rc (0.46 dB on c at ff_cold), with the twins' L at 0.155. The noise figure moved by 0.002 dB (5.482 dB; 5.445 dB once the twins' L went to 0.16, when the worst of the nf_mismatch row's 30 samples read 5.576 dB against 5.5).
+
+The noise was then taken at its largest term. At 5 GHz M2's noise reaches the output through d1, against C_B and M2's gate; with the step's capacitance on d1 the noise figure peaks at 5 GHz, where C_B now helps, though at 3 GHz it had not ("Sensitivities of the rc noise figure"). In copies of the rc netlist twice C_B took 0.09 dB off the noise figure at ss_hot and R_F in five legs 0.02 dB, for 0.23 and 0.47 dB of S11 on c; C_C4 10% smaller recentred the amplitude imbalance. C_B was drawn twice as wide over the free room left of it (3.2 pF, `circuit/cs_stages.sp`), with its bottom plate tied to d1's bar in 2 um tabs along its top edge, R_F in five legs (20.3 ohm) and C_D at about 100 fF a side. On rc at ss_hot (`signoff sim signoff/lna_rc.toml noise --corner ss_hot --samples 30`) the noise figure is now 5.365 dB and the 30 samples read 5.245 to 5.529 dB, one over 5.5. The worst sample draws 6.99 mA against 7.35 mA nominal: near this point the noise figure moves about 0.033 dB for each 1% of branch current, so the spread of the bias (the supply_current_spread row) sets the samples' reach, and the power row leaves no current to buy it back. A wider d1 riser cost 0.008 dB in a run of the drawing, its capacitance outweighing its resistance, and was not kept. S11 at ss_hot is now -7.91 dB on c (worst of 30 samples -7.62 dB) and -8.37 dB on rc, the amplitude imbalance 0.42 dB and the phase imbalance 0.48 deg on rc (`signoff sim signoff/lna_rc.toml sparam --samples 0`, `signoff sim signoff/frost-balun.toml sparam --corner ss_hot`).
+
+Against the drawing before the step (5.26 dB), high gain now costs 0.105 dB of noise figure at ss_hot on rc, about the 0.1 dB allowed; C_B and R_F would also have lowered a drawing without the step. The nf_mismatch row stays pending with its best figure, 5.529 dB in one of 30 samples, and the attempts are in `doc/attempts/nf_step_cost_1.md` to `_4.md`.
 
 ## Time of a CI run
 
