@@ -170,7 +170,7 @@ The plan of frost-balun was reviewed before design work, and a second set of cas
    * - H1
      - The low step loses the centring of the imbalance: C_O and C_C4 centre high gain through R_D's voltage, which falls with the step.
      - high
-     - The twins' C_C4 is 12% larger than their C_C3 and the larger C_B centres the phase: 0.36 to 1.25 deg in the steps on rc. The amplitude imbalance is not centred (1.74 dB at ss_hot at -12 dB): the common-mode current at the taps meets half the primary's reactance in the architecture's uncoupled halves; three attempts are recorded.
+     - The twins' C_C4 is 12% larger than their C_C3 and the larger C_B centres the phase: 0.36 to 1.25 deg in the steps on rc. The amplitude imbalance is not centred (1.74 dB at ss_hot at -12 dB): the common-mode current at the taps meets half the primary's reactance in the uncoupled halves of "frost-balun architecture" ("What every bench shares"); three attempts are recorded.
      - amplitude_imbalance_step (pending), phase_imbalance_step, s11_step and stability_step rows on rc at the five corners; 30 samples in the -12 dB step at ff_cold_1v62_rhigh_clow in ``make records`` (design notes)
    * - H2
      - The planned unit sizes put the low step outside its window (-13.6 dB at a = 0.2 on rc).

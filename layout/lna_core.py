@@ -1354,21 +1354,38 @@ def png(gds, path):
     pins = [(shape.dtext.x, shape.dtext.y, shape.text_string)
             for index in layout.layer_indexes() for shape in cell.shapes(index).each(db.Shapes.STexts)]
     frame = db.DBox(bounds)
+
+    def leader(pin, place, xalign, yalign):
+        mark = lay.Annotation()
+        mark.p1, mark.p2 = db.DPoint(pin[0], pin[1]), place
+        mark.fmt = pin[2]
+        mark.style = lay.Annotation.StyleLine
+        mark.outline = lay.Annotation.OutlineDiag
+        mark.main_position = lay.Annotation.PositionP2
+        mark.main_xalign, mark.main_yalign = xalign, yalign
+        view.insert_annotation(mark)
+        return place
+
+    # the gain step's enables sit 0.7 um apart inside the core's left part, too close for a
+    # name each: one name a bank, in a column left of the core, on a leader to the bank's middle
+    banks = {}
+    for pin in pins:
+        if pin[2].startswith("en_"):
+            banks.setdefault(pin[2].rstrip("0123456789"), []).append(pin)
+    for bank, members in sorted(banks.items()):
+        ys = [pin[1] for pin in members]
+        middle = (members[0][0], (min(ys) + max(ys)) / 2, "%s0..%d" % (bank, len(members) - 1))
+        y = middle[1] + (pitch / 4 if bank.startswith("en_out") else -pitch / 4)
+        frame += leader(middle, db.DPoint(bounds.left - rise, y), lay.Annotation.AlignRight,
+                        lay.Annotation.AlignCenter)
     for upper in (True, False):
-        row = sorted(pin for pin in pins if (pin[1] > bounds.center().y) == upper)
+        row = sorted(pin for pin in pins if (pin[1] > bounds.center().y) == upper
+                     and not pin[2].startswith("en_"))
         y = bounds.top + rise if upper else bounds.bottom - rise
-        for (x, y_pin, name), x_name in zip(row, _label_places([pin[0] for pin in row], pitch)):
-            leader = lay.Annotation()
-            leader.p1, leader.p2 = db.DPoint(x, y_pin), db.DPoint(x_name, y)
-            leader.fmt = name
-            leader.style = lay.Annotation.StyleLine
-            leader.outline = lay.Annotation.OutlineDiag
-            leader.main_position = lay.Annotation.PositionP2
-            leader.main_xalign = lay.Annotation.AlignCenter
-            leader.main_yalign = lay.Annotation.AlignBottom if upper else lay.Annotation.AlignTop
-            view.insert_annotation(leader)
-            frame += db.DPoint(x_name, y)
-    view.zoom_box(frame.enlarged(12.0, 12.0))
+        for pin, x_name in zip(row, _label_places([pin[0] for pin in row], pitch)):
+            frame += leader(pin, db.DPoint(x_name, y), lay.Annotation.AlignCenter,
+                            lay.Annotation.AlignBottom if upper else lay.Annotation.AlignTop)
+    view.zoom_box(frame.enlarged(12.0, 12.0) + db.DPoint(frame.left - 60.0, frame.bottom))
     view.save_image(path, 800, 800)
 
 

@@ -25,42 +25,58 @@ L_g and the transformer are off the core, as lumped coils with Q = 10 at 4 GHz, 
 
 ## Results
 
-The core is drawn (`layout/lna_core.py`). Every row is judged on its capacitance extraction (c) by `signoff run signoff/frost-balun.toml`, and the RF rows again on its resistance-and-capacitance extraction (rc) by `signoff run signoff/lna_rc.toml`, each with the reference from its schematic, the coils of `bench/fixture.sp` and the mixer load on both outputs. The figures below are from the whole runs of those two configurations in `.ci/run` on a fresh clone of commit 77fd85a, the drawing as it now stands; each gives the worst of the five corners, or the corner named. A dash means that the row is not judged on that view.
+The core is drawn (`layout/lna_core.py`). Every row is judged on its capacitance extraction (c) by `signoff run signoff/frost-balun.toml`, and the RF rows and the gain step's rows on its resistance-and-capacitance extraction (rc) by `signoff run signoff/lna_rc.toml`, each with the reference from its schematic, the coils of `bench/fixture.sp` and the mixer load on both outputs. The figures below are from the whole runs of those two configurations in `.ci/run` on a fresh clone of commit 2deda3c, the drawing as it now stands; each gives the worst of the five corners, or the corner named. A dash means that the row is not judged on that view.
 
 | figure | limit | c | rc | corner | bench |
 |---|---|---|---|---|---|
-| differential gain, least in 3.0 to 5.0 GHz | at least 8 dB | 20.73 dB | 20.36 dB | ff_hot | sparam |
-| S11, largest in band | at most -7 dB | -8.97 dB | -8.94 dB | ss_hot | sparam |
-| S11, worst of 30 mismatch samples | at most -7 dB | -8.74 dB | -8.77 dB | ss_hot | sparam |
-| noise figure, largest in band | at most 5.5 dB | 4.85 dB | 5.26 dB | ss_hot | noise |
-| noise figure with 0.13 dB per ohm of drawn gate resistance (c only; the rc netlist carries the gate) | at most 5.5 dB | 5.08 dB | - | ss_hot | noise |
-| noise figure, worst of 30 mismatch samples (c with the gate's cost) | at most 5.5 dB | 5.22 dB | 5.38 dB | ss_hot | noise |
-| noise figure at tt (stretch) | at most 4 dB | 3.77 dB | 4.21 dB | tt | noise |
+| differential gain, least in 3.0 to 5.0 GHz | at least 8 dB | 20.16 dB | 19.16 dB | ss_hot | sparam |
+| S11, largest in band | at most -7 dB | -7.91 dB | -8.37 dB | ss_hot | sparam |
+| S11, worst of 30 mismatch samples | at most -7 dB | -7.62 dB | -8.14 dB | ss_hot | sparam |
+| noise figure, largest in band | at most 5.5 dB | 4.78 dB | 5.37 dB | ss_hot | noise |
+| noise figure with 0.13 dB per ohm of drawn gate resistance (c only; the rc netlist carries the gate) | at most 5.5 dB | 5.01 dB | - | ss_hot | noise |
+| noise figure, worst of 30 mismatch samples (c with the gate's cost) | at most 5.5 dB | 5.18 dB | 5.53 dB, not met (pending) | ss_hot | noise |
+| noise figure at tt (stretch) | at most 4 dB | 3.71 dB | 4.19 dB | tt | noise |
 | M1's whole gate resistance, from the drawn geometry | at most 1 ohm | 0.936 ohm (M2 0.837 ohm), drawn | - | all | noise |
-| amplitude imbalance, largest in band | at most 0.5 dB | 0.21 dB (ff_cold) | 0.34 dB (ss_hot) | | sparam |
-| phase imbalance, largest in band | at most 5 deg | 1.60 deg | 2.07 deg | ff_hot | sparam |
-| phase imbalance at 4 GHz, mean plus and minus 3 sigma, 100 samples | within 6 deg | -1.08 to -0.49 deg | - | tt | mismatch |
-| stability factor mu, 0.1 to 20 GHz | above 1 | 1.40 (ff_cold) | 1.56 (ss_hot) | | sparam |
-| supply current | 7.46 to 7.76 mA on rc | 7.60 mA | 7.75 mA | tt | sparam |
-| total power | at most 14 mW | 13.68 mW | - | tt | tran |
-| supply current, sigma over mean of 100 samples | at most 2% | 2.62%, not met (out of reach, three records) | - | tt | operating |
-| transient gain of a 4 GHz tone | at least 8 dB | 21.99 dB at tt, 21.37 dB worst (ff_cold) | - | | tran |
-| kick decay ratio (600 to 700 ns over 0 to 100 ns after the kick) | at most 0.1 | 0.024 | - | ss_hot | kick |
+| amplitude imbalance, largest in band | at most 0.5 dB | 0.43 dB (ff_cold) | 0.42 dB (ss_hot) | | sparam |
+| phase imbalance, largest in band | at most 5 deg | 2.24 deg (ff_hot) | 0.48 deg (ss_hot) | | sparam |
+| phase imbalance at 4 GHz, mean plus and minus 3 sigma, 100 samples | within 6 deg | -1.84 to -1.08 deg | - | tt | mismatch |
+| stability factor mu, 0.1 to 20 GHz | above 1 | 1.38 | 1.77 | ss_cold | sparam |
+| supply current | 7.44 to 7.74 mA on rc | 7.59 mA | 7.71 mA | tt | operating, sparam |
+| total power | at most 14 mW | 13.67 mW (13.75 mW in the -6 dB step) | - | tt | tran |
+| supply current, sigma over mean of 100 samples | at most 2% | 2.58%, not met (out of reach, three records) | - | tt | operating |
+| transient gain of a 4 GHz tone | at least 8 dB | 20.83 dB at tt, 20.55 dB worst (ss_hot) | - | | tran |
+| kick decay ratio (600 to 700 ns over 0 to 100 ns after the kick) | at most 0.1 | 0.073 | - | ss_hot | kick |
 | reference current after a 1 ms ramp over a 1 ns step | 0.95 to 1.05 | 0.988 to 1.002 (schematic, reference only) | - | all | startup |
-| supply current after a 1 ms ramp of the whole LNA over its operating point | 0.98 to 1.02 | 1.0001 to 1.0002 | - | all | biasstart |
+| supply current after a 1 ms ramp of the whole LNA over its operating point | 0.98 to 1.02 | 1.0001 to 1.0003 | - | all | biasstart |
 | vb3 200 us after a start from the dead cascode-bias loop, over its operating point | 0.98 to 1.02 | 1.000 | - | all | biasstart |
-| headroom across the vb3 source PMOS | at least 0.2 V | 0.348 V nominal, 0.325 V worst of 30 samples | - | ss_hot | operating |
-| IIP3 (stretch) | at least -10 dBm | -2.92 dBm | - | tt | iip3 |
-| model gain at 4 GHz less the transistors' gain | at most 1 dB | 0.35 dB (model against c) | - | ss_hot | model |
-| area of the drawn core (stretch, not bound) | none | 63,875 um2, drawn | | | |
+| headroom across the vb3 source PMOS | at least 0.2 V | 0.347 V nominal, 0.331 V worst of 30 samples | - | ss_hot | operating |
+| IIP3 (stretch) | at least -10 dBm | -4.92 dBm (-4.37 dBm in the -12 dB step, a record) | - | tt | iip3 |
+| model gain at 4 GHz less the transistors' gain | at most 1 dB | 0.32 dB (model against c; 0.30 dB in the steps) | - | ss_hot | model |
+| gain_ctrl's bench against its reference model, and unknown outputs after reset | 0 and 0 | 0 failures in 124,717 checks, 0 unknowns (RTL and synthesised netlist) | - | - | gain_ctrl |
+| the -6 dB and -12 dB steps at 4 GHz | each within 1 dB | - | -6.17 to -6.42 dB; -11.48 to -12.28 dB | all | sparam |
+| amplitude imbalance in the steps | at most 0.5 dB | - | 1.74 dB, not met (pending, three records) | ss_hot, -12 dB | sparam |
+| vb3's dip, d1 over M1's Vdsat, and the mixer's common mode through a walk to -12 dB and back | at most 10 mV; above 0; within 100 mV | 0.41 mV; 113.9 mV (ss_cold); 86.5 mV (ss_hot) | - | all | stepchange |
+| area of the drawn core (stretch, not bound) | none | 104,270 um2, drawn | | | |
 
-On rc every RF row holds at the five corners; the project's nf_margin row, 0.3 dB inside the noise limit at ss_hot, is missed by 0.06 dB (5.26 against 5.2 dB), with seven wiring attempts recorded and the analysis in the design notes ("Sensitivities of the rc noise figure", "Low-Vt M1 and M2"). `signoff/lna_gatefix.toml` (`make gatefix`) simulates the rc netlist with each of M1's and M2's fingers a twelfth of its resistance, where Magic takes a quarter, and gives 5.22 dB there. The core's own configuration, `signoff/core.toml`, passes DRC (the KLayout deck and Magic's full rules), LVS and its gain row on rc.
+On rc every specification row holds in high gain at the five corners, and in each step the step rows, S11, phase imbalance, mu, the supply current and the noise figure hold; three rows are missed and stand in `signoff/pending` with their attempts in `doc/attempts/`: the steps' amplitude imbalance (1.74 dB at ss_hot at -12 dB), one of the 30 noise samples at ss_hot (5.53 dB, from a nominal 5.37 dB), and the project's nf_margin row (0.3 dB inside the noise limit). The design notes ("The gain step") give the analysis. `signoff/lna_gatefix.toml` (`make gatefix`) simulates the rc netlist with each of M1's and M2's fingers a twelfth of its resistance, where Magic takes a quarter, and gives 5.31 dB at ss_hot. The core's own configuration, `signoff/core.toml`, passes DRC (the KLayout deck and Magic's full rules), LVS and its gain row on rc.
 
-The datasheet, `doc/datasheet.md` (`make datasheet`), gives every row at each corner with its run, on both views, the noise breakdown, the model's agreement and the plots. The supply-current spread is missed on c: the extraction gives each drawn finger of the M1 replica its own mismatch, and a large enough replica would need more power than the 14 mW limit leaves; three attempts are recorded in `doc/attempts/`. `signoff/pending` lists what is still open. The design notes give the figures at the 28 corners and crossings (`make crossings`).
+### Gain step
 
-![The drawn core: the mirrors with their filter capacitors below, the RF block above with its pins on the top edge](doc/lna_core.png)
+Each step on rc against high gain at the five corners (`signoff run signoff/lna_rc.toml` in the same CI run; the datasheet lists every corner). The receiver ranges by time of arrival, so the table gives the differential group delay in band and its change against high gain (1 ps is 0.3 mm of path).
 
-The picture is the drawn core from `make png`: the mirrors and their nine filter MIMs at the bottom, and above them the RF block, a mirror image about its vertical axis, with C_in at its foot, M1, C_B and M2 above it, M3 and M4 over M1 and M2, the two C_C, the R_D row and the pins on the top edge. The return of M1 and M2 drops down two columns beside C_in onto a met5 sheet over the right of the mirrors, which ends at the vss pin on the bottom edge.
+| step | gain at 4 GHz, least | step at 4 GHz | tilt across 3.0 to 5.0 GHz | NF, largest | S11, largest | amplitude / phase imbalance, worst corner | group delay, mean in band | group delay change |
+|---|---|---|---|---|---|---|---|---|
+| high gain | 19.97 dB (ss_hot) | - | - | 5.37 dB (ss_hot) | -8.37 dB (ss_hot) | 0.42 dB (ss_hot) / 0.48 deg (ss_hot) | 81.9 to 112.5 ps | - |
+| -6 dB | 13.64 dB (ss_hot) | -6.17 to -6.42 dB | 0.29 dB | 6.81 dB (ss_hot) | -10.46 dB (ss_hot) | 0.84 dB (ss_hot) / 0.97 deg (ff_hot) | 70.9 to 99.0 ps | 20.5 ps (6.2 mm), tt |
+| -12 dB | 7.79 dB (ss_cold) | -11.48 to -12.28 dB | 0.40 dB | 9.27 dB (ss_hot) | -11.39 dB (ss_hot) | 1.74 dB (ss_hot) / 1.25 deg (ff_hot) | 60.7 to 87.1 ps | 35.8 ps (10.7 mm), tt |
+
+A walk takes 10 clocks (80 ns) to -6 dB and 16 clocks (128 ns) to -12 dB at 125 MHz, and the output is within 0.01 dB of its final amplitude 150 ns after the walk's last clock (`make records`, tt, c). The supply current moves at most 1.1% in a step.
+
+The datasheet, `doc/datasheet.md` (`make datasheet`), gives every row at each corner with its run, on both views, the gain step and gain_ctrl's pins and timing, the noise breakdown, the model's agreement and the plots. The supply-current spread is missed on c: the extraction gives each drawn finger of the M1 replica its own mismatch, and a large enough replica would need more power than the 14 mW limit leaves; three attempts are recorded in `doc/attempts/`. `signoff/pending` lists what is still open. The design notes give the figures at the 28 corners and crossings (`make crossings`).
+
+![The drawn core: the mirrors with their filter capacitors below, the follower left of them, the RF block above with its pins on the top edge and the gain step's switches left of it](doc/lna_core.png)
+
+The picture is the drawn core from `make png`: the mirrors and their nine filter MIMs at the bottom, the vb3 follower and its decoupling MIMs left of them, and above them the RF block, a mirror image about its vertical axis, with C_in at its foot, M1, C_B and M2 above it, the balancer's output rows over M1 and M2 with the twin rows above them, the C_C columns of both rows beside them, C_D, the R_D row and the pins on the top edge. The 16 switches of the gain step sit in a row left of the RF block, their enables on met2 lines from pins above the follower (named a bank at a time in the picture, since they are 0.7 um apart), and the feed bus's nested met2 lines run from them round the RF block to each unit's gate feed. The return of M1 and M2 drops down two columns beside C_in onto a met5 sheet over the right of the mirrors, which ends at the vss pin on the bottom edge.
 
 ## Getting started
 

@@ -722,7 +722,7 @@ decay_ratio, ratio_bias, the supply currents and iref are the same to the last d
 
 ## The gain step
 
-The step sets the gain for the following VGA at 0, -6 and -12 dB against high gain at 4 GHz (architecture, "Gain step for the following VGA"). M3 and M4 keep 60 um each of low-Vt device, split into a fixed part of 15 um and eight units (seven of 6 um and unit 7 of 3 um). Each unit is an output device, which drains into outn or outp, and a twin of the same width on the same source, which drains into tapn or tapp past R_D. Exactly one of a unit's pair is on, so d1 and d2 see 60 um of common-gate device in every step, and the output keeps 60, 30 or 15 um: high gain, -6 dB (units 0 to 4 steered) and -12 dB (all eight). Every device has its own C_C from the opposite source and its own 20 kohm feed (`circuit/balancer.sp`); a unit's feeds are switched at their bias end, to vb3buf or to vss, by a small PMOS and NMOS driven from one of the kit's inverters. vb3buf is a buffered copy of vb3 (`circuit/follower.sp`, 19.5 uA at tt and 14.5 pF of MIM on its output), so the charge that a change of step moves does not come from vb3 (G1 in the design review).
+The step sets the gain for the following VGA at 0, -6 and -12 dB against high gain at 4 GHz ("frost-balun architecture", "Gain step for the following VGA"). M3 and M4 keep 60 um each of low-Vt device, split into a fixed part of 15 um and eight units (seven of 6 um and unit 7 of 3 um). Each unit is an output device, which drains into outn or outp, and a twin of the same width on the same source, which drains into tapn or tapp past R_D. Exactly one of a unit's pair is on, so d1 and d2 see 60 um of common-gate device in every step, and the output keeps 60, 30 or 15 um: high gain, -6 dB (units 0 to 4 steered) and -12 dB (all eight). Every device has its own C_C from the opposite source and its own 20 kohm feed (`circuit/balancer.sp`); a unit's feeds are switched at their bias end, to vb3buf or to vss, by a small PMOS and NMOS driven from one of the kit's inverters. vb3buf is a buffered copy of vb3 (`circuit/follower.sp`, 19.5 uA at tt and 14.5 pF of MIM on its output), so the charge that a change of step moves does not come from vb3 (G1 in the design review).
 
 ### Sizing the units on rc
 
@@ -732,7 +732,7 @@ The plan's formula put -12 dB near a quarter of the current at the output; the f
 
 High gain is centred by C_C4 against C_C3 (the output devices' C_C4 is 39% smaller) and by C_O, about 6 fF across the outn side's R_D, which acts through R_D's voltage (H1). In a step R_D's voltage falls to a half or a quarter, and the twins put the rest of the current into the taps. The twins' own C_C ratio acts only while they are on: with C_C4t 12% larger than C_C3t the -12 dB step's phase imbalance at the crossing ff_cold_1v62_rhigh_clow read 4.68 deg on rc, where the output devices' ratio gave 5.85 deg (runs of the twins' L 0.155, before C_D below). On rc at the five corners the phase imbalance of the steps is now 0.36 to 1.25 deg, since the larger C_B below also centred the phase.
 
-The amplitude imbalance of the steps is not centred: 0.23 to 0.84 dB at -6 dB and 0.61 to 1.74 dB at -12 dB on rc, against 0.5 dB, worst at ss_hot and rising with frequency in every step. The architecture's primary is two uncoupled halves, so what the balancer leaves unequal in M3's and M4's whole currents meets the reactance of half the primary at the taps as common mode, and in a step the outputs carry the taps' voltage with only part of R_D's. A copy of the -12 dB schematic deck with the halves coupled (k = 0.8) halved the rise across the band. The twins' C_C ratio, C_O and capacitance at the taps moved it by less than 0.2 dB; the three attempts are in `doc/attempts/amplitude_imbalance_step_1.md` to `_3.md`, and the row stays pending (`signoff/pending`).
+The amplitude imbalance of the steps is not centred: 0.23 to 0.84 dB at -6 dB and 0.61 to 1.74 dB at -12 dB on rc, against 0.5 dB, worst at ss_hot and rising with frequency in every step. The primary of "frost-balun architecture" ("What every bench shares") is two uncoupled halves, so what the balancer leaves unequal in M3's and M4's whole currents meets the reactance of half the primary at the taps as common mode, and in a step the outputs carry the taps' voltage with only part of R_D's. A copy of the -12 dB schematic deck with the halves coupled (k = 0.8) halved the rise across the band. The twins' C_C ratio, C_O and capacitance at the taps moved it by less than 0.2 dB; the three attempts are in `doc/attempts/amplitude_imbalance_step_1.md` to `_3.md`, and the row stays pending (`signoff/pending`).
 
 ### What high gain pays for the step
 
@@ -756,6 +756,46 @@ The noise was then taken at its largest term. At 5 GHz M2's noise reaches the ou
 
 Against the drawing before the step (5.26 dB), high gain now costs 0.105 dB of noise figure at ss_hot on rc, about the 0.1 dB allowed; C_B and R_F would also have lowered a drawing without the step. The nf_mismatch row stays pending with its best figure, 5.529 dB in one of 30 samples, and the attempts are in `doc/attempts/nf_step_cost_1.md` to `_4.md`.
 
+### The gain-step walk
+
+gain_ctrl (`logic/gain_ctrl.sv`) takes a new code on a clock edge with load high and walks to it from where it stands. The plan moved a unit a clock, with the twin that takes over turned on a clock before its partner lets go. On the step-change bench (`bench/stepchange.sp`: the whole LNA on the capacitance extraction, no tone, gain_ctrl's RTL in Icarus through ngspice's d_cosim driving the kit's inverters as transistors, a walk from high gain to -12 dB and back) that moved the common mode at the mixer's gates by 127 mV at ss_hot, against 100 mV: R_D's drop falls by about 0.3 V at -12 dB, and a unit a clock ramps the outputs faster than the mixer gate's 21 ns feed follows. The walk now moves half a unit a clock: one clock the unit's twin turns on, the next its output device lets go. High gain to -6 dB takes 10 clocks (80 ns at 125 MHz) and to -12 dB 16 clocks (128 ns), and the common mode moved 87 mV at ss_hot. The units are held in their own registers, so a new code in mid-walk turns back from where the walk stands, and the registers are clocked only during a walk, through the kit's clock gate.
+
+The planted fault `gain_ctrl_twin_late` (`tests/faults/gain_ctrl_twin_late.patch`) turns each output device off, in a walk up, on the same clock as its twin turns on, so the unit has no clock with both on; the logic bench's reference model of the walk catches it (logic_bench row).
+
+### Records of the step outside CI
+
+`make records` runs these on the drawing as it stands; each figure below is from its one run (the wall times shared the machine with a CI run).
+
+Settling (`signoff sim bench/records.toml settling --corner tt`, c extraction): a -40 dBm tone at 4 GHz through a walk from high gain to -12 dB, with gain_ctrl's RTL through d_cosim. The amplitude is the tone's 4 GHz component of the differential output over 16 periods, with the time step held under 10 ps in each measuring window. 150 ns after the walk's last clock (busy falls at 172.1 ns) the output is within 0.0075 dB of its final amplitude, against 0.5 dB, and the step is -12.03 dB.
+
+Reset in a step (`signoff sim bench/records.toml resetstep --corner ss_cold,ss_hot`, c extraction): the same walk to -12 dB, then rst_n low at 330 ns, which clears gain_ctrl's registers and puts all eight units back at once.
+
+| figure | ss_cold | ss_hot |
+|---|---|---|
+| common mode at the mixer's gates, largest move | 144.5 mV | 195.7 mV |
+| d1 less M1's Vdsat, least (194 mV and 255 mV before) | -2.4 mV | 11.1 mV |
+| vb3buf dip | 29.0 mV | 93.6 mV |
+| vb3 dip | 0.74 mV | 2.94 mV |
+
+Against a walk's 100 mV at the mixer gate and d1 above M1's Vdsat, a reset in a step fails both at ss_cold, which is why reset is for power-up only (design review, H3): a return to high gain in use is code 00 with a load, which walks. The datasheet's pin table says so.
+
+IIP3 in the -12 dB step (`signoff sim signoff/frost-balun.toml iip3 --corner tt --at gain_step=2`, c extraction): -4.37 dBm, with an IM3 slope of 3.04. "frost-balun architecture" ("Gain step for the following VGA") expected at least 6 dB above high gain's; it is about the same, because the step acts after M1 and M2, whose third-order products set the intercept, so a step lowers the output's products and the wanted tone alike.
+
+Mismatch in the -12 dB step at the worst phase crossing (`signoff sim bench/crossings_rc.toml sparam --corner ff_cold_1v62_rhigh_clow --at gain_step=2 --samples 30 -j 2`, rc extraction, signoff's fixed seeds): ff, 1.62 V, -40 C, resistors high and capacitors low was the crossing with the most phase imbalance in the design review's a = 0.2 runs (4.69 deg). The figures of each sample are those its sparam post step printed (`post.log` in each sample's folder), read for the 30 samples:
+
+| figure | nominal | least of 30 | mean | greatest of 30 | limit |
+|---|---|---|---|---|---|
+| phase imbalance, worst in band | 1.68 deg | 1.03 deg | 1.86 deg | 2.66 deg | 5 deg |
+| amplitude imbalance, worst in band | 0.87 dB | 0.66 dB | 0.88 dB | 1.02 dB | 0.5 dB |
+| step at 4 GHz | -11.75 dB | -11.79 dB | -11.74 dB | -11.65 dB | -12 +/- 1 dB |
+| S11, worst in band | -13.48 dB | -13.98 dB | -13.35 dB | -12.69 dB | -7 dB |
+
+The phase holds in every sample, with 2.3 deg of room; the amplitude imbalance misses 0.5 dB in the nominal run and in all 30 samples, worst at 5 GHz, as it does at the five corners on rc (the `amplitude_imbalance_step` row, pending with its attempts). signoff judges every row of `bench/crossings_rc.toml` at the one crossing and step given, so the command exits 1: on the amplitude imbalance rows, and on the supply-current and -6 dB step rows, which are meant for tt and for the -6 dB step. `make records` runs it last for that reason.
+
+### Planted fault in the step
+
+`fixed_part_small` (`tests/faults/fixed_part_small.patch`) draws and netlists the fixed part of M3 and M4 with 6 fingers (9 um) in place of 10. The -12 dB step at ff_cold falls to -13.70 dB on rc (`patch -p1` on a copy, `make gds`, DRC and LVS pass, `signoff sim signoff/lna_rc.toml sparam --corner ff_cold --at gain_step=2 --samples 0`), outside step_12db's window, which catches it in `signoff/lna_rc.toml`. The model reads the same extracted devices: its gain at 4 GHz in the -12 dB step at tt moves from 9.16 to 6.42 dB, and it still meets the transistors within 0.04 dB (`signoff sim signoff/frost-balun.toml model --corner tt --at gain_step=2 --samples 0`, c extraction; both runs on the drawing with C_D and the twins' L at 0.16, before the larger C_B). This is the circuit fault that moves a figure of the model and is caught; `fault_model_figure` stays a listed miss ("Planted fault in a model figure").
+
 ## Time of a CI run
 
 `.ci/run` on a fresh clone, with an empty home folder, took 33 minutes before the RF rows moved to the rc extraction: `make test` and `make gds` took seconds, `signoff/core.toml` about 1 minute, the specification rows of `signoff/frost-balun.toml` 7.3 minutes and its planted faults 25 minutes. The faults' time was the kick bench's. signoff plants the faults side by side, one thread each, and gives each fault's own `signoff run` `-j` of the run's cores over the number of faults, at least one (read from signoff's source, since `signoff help` says only "cores to use"); `.ci/run` gives no `-j`, so signoff takes all 8 cores, and each of the five faults gets one. `startup_missing_kick` therefore ran the kick bench's five corners one after another, about 4.5 minutes each. It still does (its five runs ended 30 to 35 s apart in the run below), but a run now takes about 35 s ("Kick response").
@@ -777,4 +817,4 @@ Estimate for a whole `.ci/run` on 8 cores, from the two whole runs above at `-j 
 
 The rc noise samples were the largest part: 35 runs of about 66 s made 38 of the 67 CPU-minutes, and 31 of those were the noise post step, whose first search for names that extend other names compared every pair of the 73,737 names in the rc netlist's `.noise` listing. The listing that matches whole names (E8) reads the same file in 0.8 s (`python3 -c "from frost_balun import measure; measure.noise_ranking('build/signoff/core.sim.noise/spec/noise/ss_hot')"`, 22,346 elements adding up to F - 1 = 5.697 on the drawing of the design review), so an rc noise run now takes about 15 s.
 
-The last whole `.ci/run` (a fresh clone of commit 68f03bc with CI=true, an empty home folder and the shared folder beside it; `time` of the whole script) took 10.9 minutes of wall time and 64.4 CPU-minutes (61.2 user, 3.2 system), against 30 minutes and 150 CPU-minutes. Package installation, `make test` (81 tests, 3.4 s), `make gds` and `make gatefix` took under half a minute together. The four configurations then ran side by side, each with signoff's default of all 8 cores: `signoff/core.toml` ended after 1.5 minutes, and `signoff/frost-balun.toml`, `signoff/lna_rc.toml` and `signoff/lna_gatefix.toml` had all ended 10.4 minutes after the start (the script waits for each in turn, so their own end times are not told apart). The CPU time of each configuration was not measured apart in this run; the table above gives it for each part at `-j 2`. On a machine of 2 cores the same 64 CPU-minutes would take about 35 minutes of wall time, inside its 120.
+The last whole `.ci/run` (a fresh clone of commit 2deda3c, the gain step's design, with an empty home folder and the shared folder beside it; `/usr/bin/time -v` of the whole script) took 24.4 minutes of wall time and 135.7 CPU-minutes (131.4 user, 4.3 system), against 30 minutes and 150 CPU-minutes. `make records` (below, outside CI) ran on the same machine for part of that time, so the figures read high rather than low. Package installation, `make test`, `make gds`, `make logic-cosim` and `make gatefix` took 39 s together. The four configurations then ran side by side, each with its share of the 8 cores (`-j 4` for `signoff/lna_rc.toml`, 3 for `signoff/frost-balun.toml`, 1 for the others): with signoff's default of every core each, the kick bench's LNA copies (about 1.5 GB each) ran out of the machine's 23 GB of memory. `signoff/core.toml` ended after 2.3 minutes (DRC 30 s, LVS 37 s, extraction 55 s, specification rows 126 s, fault 8.5 s), `signoff/frost-balun.toml` and `signoff/lna_gatefix.toml` had ended 19.7 minutes after the start (specification rows 792 s and faults 390 s; 88 s), and `signoff/lna_rc.toml` after 23.7 minutes (specification rows 1289 s, faults 134 s). The step rows at their `.param` values, the step-change bench through d_cosim at five corners in both directions and the 30 rc noise samples are most of the added time.

@@ -17,4 +17,4 @@ Figures, rc, largest in band:
 
 Six of the ten step points are still over 0.5 dB. In every step the imbalance grows with frequency (at ss_hot, -12 dB: +0.30 dB at 2.8 GHz to +1.57 dB at 4.8 GHz on rc), and in the schematic copy with coupled primary halves its rise from 2.8 to 4.8 GHz falls from 0.65 to 0.31 dB.
 
-Analysis. The architecture's coils make the primary two uncoupled halves, so a common-mode current at the taps sees the reactance of half the primary, which grows with frequency, while the differential current sees the coupled network. What the balancer leaves unequal in M3's and M4's whole currents flows into the taps as common mode. In high gain that voltage is small beside R_D's, and C_O and C_C4 centre the outputs on R_D's voltage; in a step the twins put three quarters of the current (at -12 dB) into the taps past R_D, the outputs carry the taps' voltage with a quarter of R_D's, and the common mode at the taps adds to one output and takes from the other. The knobs that act only while the twins are on, their C_C ratio and the taps' capacitance, move the phase of that current, not its common-mode share (attempts 1 and 2). The row stays pending with its best figure, 1.71 dB at ss_hot at -12 dB on rc.
+Analysis. The coils of "frost-balun architecture" ("What every bench shares") make the primary two uncoupled halves, so a common-mode current at the taps sees the reactance of half the primary, which grows with frequency, while the differential current sees the coupled network. What the balancer leaves unequal in M3's and M4's whole currents flows into the taps as common mode. In high gain that voltage is small beside R_D's, and C_O and C_C4 centre the outputs on R_D's voltage; in a step the twins put three quarters of the current (at -12 dB) into the taps past R_D, the outputs carry the taps' voltage with a quarter of R_D's, and the common mode at the taps adds to one output and takes from the other. The knobs that act only while the twins are on, their C_C ratio and the taps' capacitance, move the phase of that current, not its common-mode share (attempts 1 and 2). The row stays pending with its best figure, 1.71 dB at ss_hot at -12 dB on rc.
