@@ -754,7 +754,7 @@ C_D won back the match. The current of each output splits between R_D, into the 
 
 The noise was then taken at its largest term. At 5 GHz M2's noise reaches the output through d1, against C_B and M2's gate; with the step's capacitance on d1 the noise figure peaks at 5 GHz, where C_B now helps, though at 3 GHz it had not ("Sensitivities of the rc noise figure"). In copies of the rc netlist twice C_B took 0.09 dB off the noise figure at ss_hot and R_F in five legs 0.02 dB, for 0.23 and 0.47 dB of S11 on c; C_C4 10% smaller recentred the amplitude imbalance. C_B was drawn twice as wide over the free room left of it (3.2 pF, `circuit/cs_stages.sp`), with its bottom plate tied to d1's bar in 2 um tabs along its top edge, R_F in five legs (20.3 ohm) and C_D at about 100 fF a side. On rc at ss_hot (`signoff sim signoff/lna_rc.toml noise --corner ss_hot --samples 30`) the noise figure is now 5.365 dB and the 30 samples read 5.245 to 5.529 dB, one over 5.5. The worst sample draws 6.99 mA against 7.35 mA nominal: near this point the noise figure moves about 0.033 dB for each 1% of branch current, so the spread of the bias (the supply_current_spread row) sets the samples' reach, and the power row leaves no current to buy it back. A wider d1 riser cost 0.008 dB in a run of the drawing, its capacitance outweighing its resistance, and was not kept. S11 at ss_hot is now -7.91 dB on c (worst of 30 samples -7.62 dB) and -8.37 dB on rc, the amplitude imbalance 0.42 dB and the phase imbalance 0.48 deg on rc (`signoff sim signoff/lna_rc.toml sparam --samples 0`, `signoff sim signoff/frost-balun.toml sparam --corner ss_hot`).
 
-Against the drawing before the step (5.26 dB), high gain now costs 0.105 dB of noise figure at ss_hot on rc, about the 0.1 dB allowed; C_B and R_F would also have lowered a drawing without the step. The nf_mismatch row stays pending with its best figure, 5.529 dB in one of 30 samples, and the attempts are in `doc/attempts/nf_step_cost_1.md` to `_4.md`.
+Against the drawing before the step (5.26 dB), high gain now costs 0.105 dB of noise figure at ss_hot on rc, 0.005 dB over the 0.1 dB allowed (`high_gain_noise_cost` in `signoff/pending`); C_B and R_F would also have lowered a drawing without the step. The nf_margin row's records (the seven wiring attempts and these four) stand in its `out_of_reach`: the row is held 0.3 dB inside the specification's 5.5 dB, which the nominal figure meets. The nf_mismatch row stays pending with its best figure, 5.529 dB in one of 30 samples, and the attempts are in `doc/attempts/nf_step_cost_1.md` to `_4.md`.
 
 ### The gain-step walk
 
