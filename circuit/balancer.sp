@@ -19,8 +19,13 @@ xm4 outp g4 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=15 nf=10
 + ad='int((10+1)/2)*1.5*0.29' as='int((10+2)/2)*1.5*0.29' pd='2*int((10+1)/2)*(1.5+0.29)' ps='2*int((10+2)/2)*(1.5+0.29)'
 
 * cross coupling
-* Each gate has its own C_C from the opposite source, C_C3's 24.6 um2 for 3 um of device, C_C4's 45% less
-* (the outn side's offset capacitor in load.sp is balanced at the same phase). A twin's C_C3 is
+* Each gate has its own C_C from the opposite source, C_C3's 24.6 um2 for 3 um of device. C_C4 is
+* 75% smaller in the fixed part and 20% smaller in the units' output devices: the fixed part is the
+* only output device left at -12 dB, where the taps' common mode that half the primary's reactance
+* puts on both outputs is largest beside the outputs' own swing, and its small C_C4 pulls the
+* outputs back by about 0.7 dB there; the units' larger C_C4 keeps high gain where it was (design
+* notes, "Centring each step"). The outn side's offset capacitor in load.sp is balanced at the
+* same phase. A twin's C_C3 is
 * half its output device's, since a twin carries signal only in the steps; the twins' C_C4 is 12%
 * larger than their C_C3, not smaller, which holds the -12 dB step's phase imbalance on the rc
 * extraction. The twins' L of 0.16 offsets the threshold drop that their larger drain voltage
@@ -29,7 +34,7 @@ xm4 outp g4 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=15 nf=10
 * step at ff_cold is about -11.25 dB, and 0.165 took it to -11.14 dB, near its window's edge, in
 * copies of the rc netlist.
 xcc3 g3 d2 sky130_fd_pr__cap_mim_m3_1 w=3.85 l=32
-xcc4 g4 d1 sky130_fd_pr__cap_mim_m3_1 w=3.85 l=17.55
+xcc4 g4 d1 sky130_fd_pr__cap_mim_m3_1 w=3.85 l=7.9
 
 * gate feeds
 * 20 kohm each: a unit's C_C is a tenth of C_C3, and the feed keeps the gate's RC near 2 ns,
@@ -47,7 +52,7 @@ xm3t0 tapn g3t0 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.16 W=6 nf=4
 xm4t0 tapp g4t0 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.16 W=6 nf=4
 + ad='int((4+1)/2)*1.5*0.29' as='int((4+2)/2)*1.5*0.29' pd='2*int((4+1)/2)*(1.5+0.29)' ps='2*int((4+2)/2)*(1.5+0.29)'
 xcc3o0 g3o0 d2 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=32
-xcc4o0 g4o0 d1 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=17.55
+xcc4o0 g4o0 d1 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=25.45
 xcc3t0 g3t0 d2 sky130_fd_pr__cap_mim_m3_1 w=1.84 l=13.4
 xcc4t0 g4t0 d1 sky130_fd_pr__cap_mim_m3_1 w=1.84 l=15
 xrg3o0 so0 g3o0 vss sky130_fd_pr__res_high_po_0p35 l=19.13
@@ -70,7 +75,7 @@ xm3t1 tapn g3t1 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.16 W=6 nf=4
 xm4t1 tapp g4t1 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.16 W=6 nf=4
 + ad='int((4+1)/2)*1.5*0.29' as='int((4+2)/2)*1.5*0.29' pd='2*int((4+1)/2)*(1.5+0.29)' ps='2*int((4+2)/2)*(1.5+0.29)'
 xcc3o1 g3o1 d2 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=32
-xcc4o1 g4o1 d1 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=17.55
+xcc4o1 g4o1 d1 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=25.45
 xcc3t1 g3t1 d2 sky130_fd_pr__cap_mim_m3_1 w=1.84 l=13.4
 xcc4t1 g4t1 d1 sky130_fd_pr__cap_mim_m3_1 w=1.84 l=15
 xrg3o1 so1 g3o1 vss sky130_fd_pr__res_high_po_0p35 l=19.13
@@ -92,7 +97,7 @@ xm3t2 tapn g3t2 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.16 W=6 nf=4
 xm4t2 tapp g4t2 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.16 W=6 nf=4
 + ad='int((4+1)/2)*1.5*0.29' as='int((4+2)/2)*1.5*0.29' pd='2*int((4+1)/2)*(1.5+0.29)' ps='2*int((4+2)/2)*(1.5+0.29)'
 xcc3o2 g3o2 d2 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=32
-xcc4o2 g4o2 d1 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=17.55
+xcc4o2 g4o2 d1 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=25.45
 xcc3t2 g3t2 d2 sky130_fd_pr__cap_mim_m3_1 w=1.84 l=13.4
 xcc4t2 g4t2 d1 sky130_fd_pr__cap_mim_m3_1 w=1.84 l=15
 xrg3o2 so2 g3o2 vss sky130_fd_pr__res_high_po_0p35 l=19.13
@@ -114,7 +119,7 @@ xm3t3 tapn g3t3 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.16 W=6 nf=4
 xm4t3 tapp g4t3 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.16 W=6 nf=4
 + ad='int((4+1)/2)*1.5*0.29' as='int((4+2)/2)*1.5*0.29' pd='2*int((4+1)/2)*(1.5+0.29)' ps='2*int((4+2)/2)*(1.5+0.29)'
 xcc3o3 g3o3 d2 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=32
-xcc4o3 g4o3 d1 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=17.55
+xcc4o3 g4o3 d1 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=25.45
 xcc3t3 g3t3 d2 sky130_fd_pr__cap_mim_m3_1 w=1.84 l=13.4
 xcc4t3 g4t3 d1 sky130_fd_pr__cap_mim_m3_1 w=1.84 l=15
 xrg3o3 so3 g3o3 vss sky130_fd_pr__res_high_po_0p35 l=19.13
@@ -136,7 +141,7 @@ xm3t4 tapn g3t4 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.16 W=6 nf=4
 xm4t4 tapp g4t4 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.16 W=6 nf=4
 + ad='int((4+1)/2)*1.5*0.29' as='int((4+2)/2)*1.5*0.29' pd='2*int((4+1)/2)*(1.5+0.29)' ps='2*int((4+2)/2)*(1.5+0.29)'
 xcc3o4 g3o4 d2 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=32
-xcc4o4 g4o4 d1 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=17.55
+xcc4o4 g4o4 d1 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=25.45
 xcc3t4 g3t4 d2 sky130_fd_pr__cap_mim_m3_1 w=1.84 l=13.4
 xcc4t4 g4t4 d1 sky130_fd_pr__cap_mim_m3_1 w=1.84 l=15
 xrg3o4 so4 g3o4 vss sky130_fd_pr__res_high_po_0p35 l=19.13
@@ -158,7 +163,7 @@ xm3t5 tapn g3t5 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.16 W=6 nf=4
 xm4t5 tapp g4t5 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.16 W=6 nf=4
 + ad='int((4+1)/2)*1.5*0.29' as='int((4+2)/2)*1.5*0.29' pd='2*int((4+1)/2)*(1.5+0.29)' ps='2*int((4+2)/2)*(1.5+0.29)'
 xcc3o5 g3o5 d2 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=32
-xcc4o5 g4o5 d1 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=17.55
+xcc4o5 g4o5 d1 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=25.45
 xcc3t5 g3t5 d2 sky130_fd_pr__cap_mim_m3_1 w=1.84 l=13.4
 xcc4t5 g4t5 d1 sky130_fd_pr__cap_mim_m3_1 w=1.84 l=15
 xrg3o5 so5 g3o5 vss sky130_fd_pr__res_high_po_0p35 l=19.13
@@ -180,7 +185,7 @@ xm3t6 tapn g3t6 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.16 W=6 nf=4
 xm4t6 tapp g4t6 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.16 W=6 nf=4
 + ad='int((4+1)/2)*1.5*0.29' as='int((4+2)/2)*1.5*0.29' pd='2*int((4+1)/2)*(1.5+0.29)' ps='2*int((4+2)/2)*(1.5+0.29)'
 xcc3o6 g3o6 d2 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=32
-xcc4o6 g4o6 d1 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=17.55
+xcc4o6 g4o6 d1 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=25.45
 xcc3t6 g3t6 d2 sky130_fd_pr__cap_mim_m3_1 w=1.84 l=13.4
 xcc4t6 g4t6 d1 sky130_fd_pr__cap_mim_m3_1 w=1.84 l=15
 xrg3o6 so6 g3o6 vss sky130_fd_pr__res_high_po_0p35 l=19.13
@@ -202,7 +207,7 @@ xm3t7 tapn g3t7 d1 d1 sky130_fd_pr__nfet_01v8_lvt L=0.16 W=3 nf=2
 xm4t7 tapp g4t7 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.16 W=3 nf=2
 + ad='int((2+1)/2)*1.5*0.29' as='int((2+2)/2)*1.5*0.29' pd='2*int((2+1)/2)*(1.5+0.29)' ps='2*int((2+2)/2)*(1.5+0.29)'
 xcc3o7 g3o7 d2 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=16
-xcc4o7 g4o7 d1 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=8.775
+xcc4o7 g4o7 d1 sky130_fd_pr__cap_mim_m3_1 w=1.54 l=12.725
 xcc3t7 g3t7 d2 sky130_fd_pr__cap_mim_m3_1 w=1.84 l=6.7
 xcc4t7 g4t7 d1 sky130_fd_pr__cap_mim_m3_1 w=1.84 l=7.5
 xrg3o7 so7 g3o7 vss sky130_fd_pr__res_high_po_0p35 l=19.13

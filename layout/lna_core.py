@@ -424,12 +424,15 @@ OUT_GROUPS = [("f", 10)] + [(f"o{k}", 4) for k in range(7)] + [("o7", 2)]
 TWIN_GROUPS = [(f"t{k}", 4) for k in range(7)] + [("t7", 2)]
 # C_C of each group as a capm column (w, l), the C_C3 group's: C_C3's 24.64 um2 for each 3 um of
 # device in the output row and half that in the twin row, since a twin carries signal only in
-# the steps; the C_C4 group's columns are the same width, CC4_SCALE as long in the output row
-# (C_C4 45% smaller) and TWIN_CC4_SCALE as long in the twin row (C_C4t 12% larger than C_C3t),
-# which holds the -12 dB step's phase imbalance at the cold fast crossing on the rc extraction
+# the steps; the C_C4 group's columns are the same width, CC4_SCALE as long in the output row's
+# units (C_C4 20% smaller), FIXED_CC4_SCALE in its fixed part (75% smaller), which centres the
+# -12 dB step's amplitude, and TWIN_CC4_SCALE as long in the twin row (C_C4t 12% larger than
+# C_C3t), which holds the -12 dB step's phase imbalance at the cold fast crossing on the rc
+# extraction (balancer.sp)
 CC_COLUMNS = {"f": (3.85, 32.0), "o7": (1.54, 16.0), "t7": (1.84, 6.7),
               **{f"o{k}": (1.54, 32.0) for k in range(7)}, **{f"t{k}": (1.84, 13.4) for k in range(7)}}
-CC4_SCALE = 17.55 / 32
+CC4_SCALE = 25.45 / 32
+FIXED_CC4_SCALE = 7.9 / 32
 TWIN_CC4_SCALE = 15.0 / 13.4
 # the twins' channel length: longer than the output devices' 0.15, to offset part of the
 # threshold drop that their larger drain voltage brings in the steps; a longer one leaves the
@@ -442,9 +445,11 @@ FEED_L = 19.13                                 # 20 kohm of res_high_po_0p35
 
 
 def cc_size(group, scale):
-    """The capm (w, l) of a group's C_C, rounded to the 5 nm grid as drawn."""
+    """The capm (w, l) of a group's C_C, rounded to the 5 nm grid as drawn: scale is a factor,
+    or a {group: factor} map."""
     w, l = CC_COLUMNS[group]
-    return w, round(l * scale / 0.005) * 0.005
+    factor = scale[group] if isinstance(scale, dict) else scale
+    return w, round(l * factor / 0.005) * 0.005
 
 
 def _gate_channel(d, segments, groups, first, step, row_edge, leads):
@@ -478,8 +483,9 @@ def _gate_channel(d, segments, groups, first, step, row_edge, leads):
 
 
 def _balancer_half(d, scale, twin_scale):
-    """M3 with its C_C3 group (scales 1), or M4 with its C_C4 group (scale CC4_SCALE for the
-    output row's columns and twin_scale TWIN_CC4_SCALE for the twins', drawn with d.mirror set),
+    """M3 with its C_C3 group (scales 1), or M4 with its C_C4 group (scale FIXED_CC4_SCALE and
+    CC4_SCALE for the output row's columns and twin_scale TWIN_CC4_SCALE for the twins', drawn
+    with d.mirror set),
     in the RF block's frame, from the left half's geometry.
 
     The output row (gates down, drains on outn) and the twin row above it (gates up, drains on
@@ -718,7 +724,8 @@ def draw_rf(d):
     half = _balancer_half(d, 1.0, 1.0)
     ports["feed_lines"] = half["ends"]
     d.mirror = A
-    _balancer_half(d, CC4_SCALE, TWIN_CC4_SCALE)
+    _balancer_half(d, {group: FIXED_CC4_SCALE if group == "f" else CC4_SCALE for group, _ in OUT_GROUPS},
+                   TWIN_CC4_SCALE)
     d.mirror = None
 
     # R_D: D n p n p n p n p D, legs 1.77 um apart; outputs at the bottom heads, on met4 buses
