@@ -170,12 +170,12 @@ The plan of frost-balun was reviewed before design work, and a second set of cas
    * - H1
      - The low step loses the centring of the imbalance: C_O and C_C4 centre high gain through R_D's voltage, which falls with the step.
      - high
-     - The twins' C_C4 is 12% larger than their C_C3 and the larger C_B centres the phase: 0.36 to 1.25 deg in the steps on rc. The amplitude imbalance is not centred (1.74 dB at ss_hot at -12 dB): the common-mode current at the taps meets half the primary's reactance in the uncoupled halves of "frost-balun architecture" ("What every bench shares"); three attempts are recorded.
+     - The twins' C_C4 is 12% larger than their C_C3 and the larger C_B centres the phase: 0.37 to 2.66 deg in the steps on rc. The fixed part, the only output device at -12 dB, has its own C_C4, 75% smaller than C_C3, which centres that step's amplitude as far as the corners allow, and the units' output devices' 20% smaller C_C4 gives high gain back: 1.07 dB at worst at -12 dB and 0.60 dB at -6 dB (1.74 and 0.84 dB before), both at ff_cold. The rest is not centred: the common-mode current at the taps meets half the primary's reactance in the uncoupled halves of "frost-balun architecture" ("What every bench shares"), and its rise across the band is the same whatever the core's elements; four attempts are recorded.
      - amplitude_imbalance_step (pending), phase_imbalance_step, s11_step and stability_step rows on rc at the five corners; 30 samples in the -12 dB step at ff_cold_1v62_rhigh_clow in ``make records`` (design notes)
    * - H2
      - The planned unit sizes put the low step outside its window (-13.6 dB at a = 0.2 on rc).
      - high
-     - a = 0.25 at -12 dB and 0.5 at -6 dB, sized on rc: -11.48 to -12.28 dB and -6.17 to -6.42 dB at the five corners; the twins' L of 0.16 holds the supply current within 1.1% in the steps.
+     - a = 0.25 at -12 dB and 0.5 at -6 dB, sized on rc: -11.86 to -12.61 dB and -6.28 to -6.52 dB at the five corners; the twins' L of 0.16 holds the supply current within 1.1% in the steps.
      - step_6db, step_12db, supply_current_step rows on rc; planted fault fixed_part_small (the fixed part at 6 fingers) fails step_12db
    * - H3
      - A reset in a low step switches every unit at once: about 0.3 V at the mixer gate and d1 under M1's Vdsat.

@@ -25,40 +25,40 @@ L_g and the transformer are off the core, as lumped coils with Q = 10 at 4 GHz, 
 
 ## Results
 
-The core is drawn (`layout/lna_core.py`). Every row is judged on its capacitance extraction (c) by `signoff run signoff/frost-balun.toml`, and the RF rows and the gain step's rows on its resistance-and-capacitance extraction (rc) by `signoff run signoff/lna_rc.toml`, each with the reference from its schematic, the coils of `bench/fixture.sp` and the mixer load on both outputs. The figures below are from the whole runs of those two configurations in `.ci/run` on a fresh clone of commit 2deda3c, the drawing as it now stands; each gives the worst of the five corners, or the corner named. A dash means that the row is not judged on that view.
+The core is drawn (`layout/lna_core.py`). Every row is judged on its capacitance extraction (c) by `signoff run signoff/frost-balun.toml`, and the RF rows and the gain step's rows on its resistance-and-capacitance extraction (rc) by `signoff run signoff/lna_rc.toml`, each with the reference from its schematic, the coils of `bench/fixture.sp` and the mixer load on both outputs. The figures below are from the whole runs of those two configurations in `.ci/run` on a fresh clone of commit a66c9b5, the drawing as it now stands; each gives the worst of the five corners, or the corner named. A dash means that the row is not judged on that view.
 
 | figure | limit | c | rc | corner | bench |
 |---|---|---|---|---|---|
 | differential gain, least in 3.0 to 5.0 GHz | at least 8 dB | 20.16 dB | 19.16 dB | ss_hot | sparam |
-| S11, largest in band | at most -7 dB | -7.91 dB | -8.37 dB | ss_hot | sparam |
-| S11, worst of 30 mismatch samples | at most -7 dB | -7.62 dB | -8.14 dB | ss_hot | sparam |
+| S11, largest in band | at most -7 dB | -7.90 dB | -8.36 dB | ss_hot | sparam |
+| S11, worst of 30 mismatch samples | at most -7 dB | -7.60 dB | -8.13 dB | ss_hot | sparam |
 | noise figure, largest in band | at most 5.5 dB | 4.78 dB | 5.37 dB | ss_hot | noise |
 | noise figure with 0.13 dB per ohm of drawn gate resistance (c only; the rc netlist carries the gate) | at most 5.5 dB | 5.01 dB | - | ss_hot | noise |
 | noise figure, worst of 30 mismatch samples (c with the gate's cost) | at most 5.5 dB | 5.18 dB | 5.53 dB, not met (pending) | ss_hot | noise |
-| noise figure at tt (stretch) | at most 4 dB | 3.71 dB | 4.19 dB | tt | noise |
+| noise figure at tt (stretch) | at most 4 dB | 3.72 dB | 4.19 dB | tt | noise |
 | M1's whole gate resistance, from the drawn geometry | at most 1 ohm | 0.936 ohm (M2 0.837 ohm), drawn | - | all | noise |
-| amplitude imbalance, largest in band | at most 0.5 dB | 0.43 dB (ff_cold) | 0.42 dB (ss_hot) | | sparam |
-| phase imbalance, largest in band | at most 5 deg | 2.24 deg (ff_hot) | 0.48 deg (ss_hot) | | sparam |
-| phase imbalance at 4 GHz, mean plus and minus 3 sigma, 100 samples | within 6 deg | -1.84 to -1.08 deg | - | tt | mismatch |
+| amplitude imbalance, largest in band | at most 0.5 dB | 0.45 dB (ff_cold) | 0.39 dB (ss_hot) | | sparam |
+| phase imbalance, largest in band | at most 5 deg | 2.24 deg (ff_hot) | 0.44 deg (ss_hot) | | sparam |
+| phase imbalance at 4 GHz, mean plus and minus 3 sigma, 100 samples | within 6 deg | -1.86 to -1.09 deg | - | tt | mismatch |
 | stability factor mu, 0.1 to 20 GHz | above 1 | 1.38 | 1.77 | ss_cold | sparam |
 | supply current | 7.44 to 7.74 mA on rc | 7.59 mA | 7.71 mA | tt | operating, sparam |
-| total power | at most 14 mW | 13.67 mW (13.75 mW in the -6 dB step) | - | tt | tran |
+| total power | at most 14 mW | 13.66 mW (13.75 mW in the -6 dB step) | - | tt | tran |
 | supply current, sigma over mean of 100 samples | at most 2% | 2.58%, not met (out of reach, three records) | - | tt | operating |
-| transient gain of a 4 GHz tone | at least 8 dB | 20.83 dB at tt, 20.55 dB worst (ss_hot) | - | | tran |
-| kick decay ratio (600 to 700 ns over 0 to 100 ns after the kick) | at most 0.1 | 0.073 | - | ss_hot | kick |
+| transient gain of a 4 GHz tone | at least 8 dB | 20.82 dB at tt, 20.55 dB worst (ss_hot) | - | | tran |
+| kick decay ratio (600 to 700 ns over 0 to 100 ns after the kick) | at most 0.1 | 0.072 | - | ss_hot | kick |
 | reference current after a 1 ms ramp over a 1 ns step | 0.95 to 1.05 | 0.988 to 1.002 (schematic, reference only) | - | all | startup |
 | supply current after a 1 ms ramp of the whole LNA over its operating point | 0.98 to 1.02 | 1.0001 to 1.0003 | - | all | biasstart |
 | vb3 200 us after a start from the dead cascode-bias loop, over its operating point | 0.98 to 1.02 | 1.000 | - | all | biasstart |
 | headroom across the vb3 source PMOS | at least 0.2 V | 0.347 V nominal, 0.331 V worst of 30 samples | - | ss_hot | operating |
-| IIP3 (stretch) | at least -10 dBm | -4.92 dBm (-4.37 dBm in the -12 dB step, a record) | - | tt | iip3 |
+| IIP3 (stretch) | at least -10 dBm | -4.95 dBm (-4.19 dBm in the -12 dB step, a record) | - | tt | iip3 |
 | model gain at 4 GHz less the transistors' gain | at most 1 dB | 0.32 dB (model against c; 0.30 dB in the steps) | - | ss_hot | model |
 | gain_ctrl's bench against its reference model, and unknown outputs after reset | 0 and 0 | 0 failures in 124,717 checks, 0 unknowns (RTL and synthesised netlist) | - | - | gain_ctrl |
-| the -6 dB and -12 dB steps at 4 GHz | each within 1 dB | - | -6.17 to -6.42 dB; -11.48 to -12.28 dB | all | sparam |
-| amplitude imbalance in the steps | at most 0.5 dB | - | 1.74 dB, not met (pending, three records) | ss_hot, -12 dB | sparam |
-| vb3's dip, d1 over M1's Vdsat, and the mixer's common mode through a walk to -12 dB and back | at most 10 mV; above 0; within 100 mV | 0.41 mV; 113.9 mV (ss_cold); 86.5 mV (ss_hot) | - | all | stepchange |
+| the -6 dB and -12 dB steps at 4 GHz | each within 1 dB | - | -6.28 to -6.52 dB; -11.86 to -12.61 dB | all | sparam |
+| amplitude imbalance in the steps | at most 0.5 dB | - | 1.07 dB, not met (pending, four records) | ff_cold, -12 dB | sparam |
+| vb3's dip, d1 over M1's Vdsat, and the mixer's common mode through a walk to -12 dB and back | at most 10 mV; above 0; within 100 mV | 0.41 mV; 104.1 mV (ss_cold); 84.2 mV (ss_hot) | - | all | stepchange |
 | area of the drawn core (stretch, not bound) | none | 104,270 um2, drawn | | | |
 
-On rc every specification row holds in high gain at the five corners, and in each step the step rows, S11, phase imbalance, mu, the supply current and the noise figure hold; three rows are missed and stand in `signoff/pending` with their attempts in `doc/attempts/`: the steps' amplitude imbalance (1.74 dB at ss_hot at -12 dB), one of the 30 noise samples at ss_hot (5.53 dB, from a nominal 5.37 dB), and the project's nf_margin row (0.3 dB inside the noise limit). The design notes ("The gain step") give the analysis. `signoff/lna_gatefix.toml` (`make gatefix`) simulates the rc netlist with each of M1's and M2's fingers a twelfth of its resistance, where Magic takes a quarter, and gives 5.31 dB at ss_hot. The core's own configuration, `signoff/core.toml`, passes DRC (the KLayout deck and Magic's full rules), LVS and its gain row on rc.
+On rc every specification row holds in high gain at the five corners, and in each step the step rows, S11, phase imbalance, mu, the supply current and the noise figure hold; three rows are missed and stand in `signoff/pending` with their attempts in `doc/attempts/`: the steps' amplitude imbalance (1.07 dB at ff_cold at -12 dB), three of the 30 noise samples at ss_hot (worst 5.53 dB, from a nominal 5.37 dB), and the project's nf_margin row (0.3 dB inside the noise limit), which its records show out of reach. The step costs high gain 0.11 dB of noise figure at ss_hot against 0.1 dB allowed (a project item in `signoff/pending`). The design notes ("The gain step") give the analysis. `signoff/lna_gatefix.toml` (`make gatefix`) simulates the rc netlist with each of M1's and M2's fingers a twelfth of its resistance, where Magic takes a quarter, and gives 5.31 dB at ss_hot. The core's own configuration, `signoff/core.toml`, passes DRC (the KLayout deck and Magic's full rules), LVS and its gain row on rc.
 
 ### Gain step
 
@@ -66,9 +66,9 @@ Each step on rc against high gain at the five corners (`signoff run signoff/lna_
 
 | step | gain at 4 GHz, least | step at 4 GHz | tilt across 3.0 to 5.0 GHz | NF, largest | S11, largest | amplitude / phase imbalance, worst corner | group delay, mean in band | group delay change |
 |---|---|---|---|---|---|---|---|---|
-| high gain | 19.97 dB (ss_hot) | - | - | 5.37 dB (ss_hot) | -8.37 dB (ss_hot) | 0.42 dB (ss_hot) / 0.48 deg (ss_hot) | 81.9 to 112.5 ps | - |
-| -6 dB | 13.64 dB (ss_hot) | -6.17 to -6.42 dB | 0.29 dB | 6.81 dB (ss_hot) | -10.46 dB (ss_hot) | 0.84 dB (ss_hot) / 0.97 deg (ff_hot) | 70.9 to 99.0 ps | 20.5 ps (6.2 mm), tt |
-| -12 dB | 7.79 dB (ss_cold) | -11.48 to -12.28 dB | 0.40 dB | 9.27 dB (ss_hot) | -11.39 dB (ss_hot) | 1.74 dB (ss_hot) / 1.25 deg (ff_hot) | 60.7 to 87.1 ps | 35.8 ps (10.7 mm), tt |
+| high gain | 19.96 dB (ss_hot) | - | - | 5.37 dB (ss_hot) | -8.36 dB (ss_hot) | 0.39 dB (ss_hot) / 0.44 deg (ss_hot) | 81.9 to 112.6 ps | - |
+| -6 dB | 13.55 dB (ss_cold) | -6.28 to -6.52 dB | 0.28 dB | 6.84 dB (ss_hot) | -10.47 dB (ss_hot) | 0.60 dB (ff_cold) / 1.01 deg (ff_hot) | 71.0 to 99.2 ps | 20.5 ps (6.2 mm), tt |
+| -12 dB | 7.45 dB (ss_cold) | -11.86 to -12.61 dB | 0.39 dB | 9.46 dB (ss_hot) | -11.41 dB (ss_hot) | 1.07 dB (ff_cold) / 2.66 deg (ff_hot) | 60.3 to 86.9 ps | 36.4 ps (10.9 mm), tt |
 
 A walk takes 10 clocks (80 ns) to -6 dB and 16 clocks (128 ns) to -12 dB at 125 MHz, and the output is within 0.01 dB of its final amplitude 150 ns after the walk's last clock (`make records`, tt, c). The supply current moves at most 1.1% in a step.
 

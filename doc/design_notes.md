@@ -726,13 +726,15 @@ The step sets the gain for the following VGA at 0, -6 and -12 dB against high ga
 
 ### Sizing the units on rc
 
-The plan's formula put -12 dB near a quarter of the current at the output; the fifth review round (H2) found that a fifth gives -13.6 dB on rc, because the feedback changes once the output capacitance stops taking current. A quarter (15 of 60 um) and a half (30 of 60 um) were drawn and read on the resistance extraction, five corners (`signoff sim signoff/lna_rc.toml sparam --samples 0`, the drawing as it stands): the -6 dB step at 4 GHz is -6.17 to -6.42 dB and the -12 dB step -11.48 to -12.28 dB, each within 0.41 dB of flat across 3.0 to 5.0 GHz. The -12 dB step is shallowest at ff_cold. The twins drain into the taps, about R_D's drop above the outputs, so they run at a larger drain voltage than the output devices, and their threshold falls: with L 0.15 the supply current rose 3.9% in the -12 dB step at ff_hot, and the twins now have L 0.16, which holds it within 1.1% at the five corners (supply_current_step, 0.98 to 1.02). L 0.165 left the -12 dB step at ff_cold at -11.14 dB in a copy of the rc netlist, too near its window's edge.
+The plan's formula put -12 dB near a quarter of the current at the output; the fifth review round (H2) found that a fifth gives -13.6 dB on rc, because the feedback changes once the output capacitance stops taking current. A quarter (15 of 60 um) and a half (30 of 60 um) were drawn and read on the resistance extraction, five corners (`signoff sim signoff/lna_rc.toml sparam --samples 0`, the drawing as it stands): the -6 dB step at 4 GHz is -6.28 to -6.52 dB and the -12 dB step -11.86 to -12.61 dB, each within 0.40 dB of flat across 3.0 to 5.0 GHz, on the drawing of commit a66c9b5 (-6.17 to -6.42 dB and -11.48 to -12.28 dB before the fixed part's C_C4 was made smaller, "Centring each step"). The -12 dB step is shallowest at ff_cold. The twins drain into the taps, about R_D's drop above the outputs, so they run at a larger drain voltage than the output devices, and their threshold falls: with L 0.15 the supply current rose 3.9% in the -12 dB step at ff_hot, and the twins now have L 0.16, which holds it within 1.1% at the five corners (supply_current_step, 0.98 to 1.02). L 0.165 left the -12 dB step at ff_cold at -11.14 dB in a copy of the rc netlist, too near its window's edge.
 
 ### Centring each step
 
-High gain is centred by C_C4 against C_C3 (the output devices' C_C4 is 39% smaller) and by C_O, about 6 fF across the outn side's R_D, which acts through R_D's voltage (H1). In a step R_D's voltage falls to a half or a quarter, and the twins put the rest of the current into the taps. The twins' own C_C ratio acts only while they are on: with C_C4t 12% larger than C_C3t the -12 dB step's phase imbalance at the crossing ff_cold_1v62_rhigh_clow read 4.68 deg on rc, where the output devices' ratio gave 5.85 deg (runs of the twins' L 0.155, before C_D below). On rc at the five corners the phase imbalance of the steps is now 0.36 to 1.25 deg, since the larger C_B below also centred the phase.
+High gain is centred by C_C4 against C_C3 and by C_O, about 6 fF across the outn side's R_D, which acts through R_D's voltage (H1). In a step R_D's voltage falls to a half or a quarter, and the twins put the rest of the current into the taps. The twins' own C_C ratio acts only while they are on: with C_C4t 12% larger than C_C3t the -12 dB step's phase imbalance at the crossing ff_cold_1v62_rhigh_clow read 4.68 deg on rc, where the output devices' ratio gave 5.85 deg (runs of the twins' L 0.155, before C_D below).
 
-The amplitude imbalance of the steps is not centred: 0.23 to 0.84 dB at -6 dB and 0.61 to 1.74 dB at -12 dB on rc, against 0.5 dB, worst at ss_hot and rising with frequency in every step. The primary of "frost-balun architecture" ("What every bench shares") is two uncoupled halves, so what the balancer leaves unequal in M3's and M4's whole currents meets the reactance of half the primary at the taps as common mode, and in a step the outputs carry the taps' voltage with only part of R_D's. A copy of the -12 dB schematic deck with the halves coupled (k = 0.8) halved the rise across the band. The twins' C_C ratio, C_O and capacitance at the taps moved it by less than 0.2 dB; the three attempts are in `doc/attempts/amplitude_imbalance_step_1.md` to `_3.md`, and the row stays pending (`signoff/pending`).
+The amplitude imbalance of the steps rises with frequency in every step, 1.2 to 1.3 dB from 2.8 to 4.8 GHz at ss_hot in the -12 dB step on rc. The primary of "frost-balun architecture" ("What every bench shares") is two uncoupled halves, so the common-mode current at the taps meets the reactance of half the primary (1.9 + j24.3 ohm at 5 GHz, against 3.9 + j11.5 ohm for the difference in that step). That current is about the same in high gain and in the steps; in the -12 dB step the outputs' difference is a quarter of high gain's, so the taps' common mode, which both outputs carry, is about five times as large beside it (0.085 of the outputs' difference at 5 GHz, against 0.017 in high gain). A copy of the -12 dB schematic deck with the halves coupled (k = 0.8) halved the rise across the band. The twins' C_C ratio, C_O, capacitance at the taps, every C_C twice or three times as large, the bodies held at AC ground, capacitors from d1 and d2 to the outputs and longer twins moved neither the rise nor the worst figure by more than about 0.3 dB (`doc/attempts/amplitude_imbalance_step_1.md` to `_4.md`).
+
+The fixed part is the only output device left at -12 dB, so its C_C4 shifts that step's outputs as a whole, and high gain by about a quarter as much. C_C4 is now 75% smaller than C_C3 in the fixed part and 20% smaller in the units' output devices, which give high gain back (it was 45% smaller in both). On rc at the five corners (`signoff sim signoff/lna_rc.toml sparam --samples 0 -j 4`) the -12 dB step's amplitude imbalance is 0.63 to 1.07 dB (1.74 dB before), worst at ff_cold, and the -6 dB step's 0.37 to 0.60 dB (0.84 before); high gain reads 0.39 dB at worst on rc (ss_hot) and 0.45 dB on c (ff_cold; `signoff sim signoff/frost-balun.toml sparam --samples 0 -j 4`), and the steps' phase imbalance 0.40 to 2.66 deg. With the rise fixed, no shift brings ss_hot's top and ff_cold's bottom within 0.5 dB together, so the row stays pending with its best figure (`signoff/pending`).
 
 ### What high gain pays for the step
 
@@ -754,7 +756,7 @@ C_D won back the match. The current of each output splits between R_D, into the 
 
 The noise was then taken at its largest term. At 5 GHz M2's noise reaches the output through d1, against C_B and M2's gate; with the step's capacitance on d1 the noise figure peaks at 5 GHz, where C_B now helps, though at 3 GHz it had not ("Sensitivities of the rc noise figure"). In copies of the rc netlist twice C_B took 0.09 dB off the noise figure at ss_hot and R_F in five legs 0.02 dB, for 0.23 and 0.47 dB of S11 on c; C_C4 10% smaller recentred the amplitude imbalance. C_B was drawn twice as wide over the free room left of it (3.2 pF, `circuit/cs_stages.sp`), with its bottom plate tied to d1's bar in 2 um tabs along its top edge, R_F in five legs (20.3 ohm) and C_D at about 100 fF a side. On rc at ss_hot (`signoff sim signoff/lna_rc.toml noise --corner ss_hot --samples 30`) the noise figure is now 5.365 dB and the 30 samples read 5.245 to 5.529 dB, one over 5.5. The worst sample draws 6.99 mA against 7.35 mA nominal: near this point the noise figure moves about 0.033 dB for each 1% of branch current, so the spread of the bias (the supply_current_spread row) sets the samples' reach, and the power row leaves no current to buy it back. A wider d1 riser cost 0.008 dB in a run of the drawing, its capacitance outweighing its resistance, and was not kept. S11 at ss_hot is now -7.91 dB on c (worst of 30 samples -7.62 dB) and -8.37 dB on rc, the amplitude imbalance 0.42 dB and the phase imbalance 0.48 deg on rc (`signoff sim signoff/lna_rc.toml sparam --samples 0`, `signoff sim signoff/frost-balun.toml sparam --corner ss_hot`).
 
-Against the drawing before the step (5.26 dB), high gain now costs 0.105 dB of noise figure at ss_hot on rc, 0.005 dB over the 0.1 dB allowed (`high_gain_noise_cost` in `signoff/pending`); C_B and R_F would also have lowered a drawing without the step. The nf_margin row's records (the seven wiring attempts and these four) stand in its `out_of_reach`: the row is held 0.3 dB inside the specification's 5.5 dB, which the nominal figure meets. The nf_mismatch row stays pending with its best figure, 5.529 dB in one of 30 samples, and the attempts are in `doc/attempts/nf_step_cost_1.md` to `_4.md`.
+The C_C4 of the step's centring ("Centring each step") then added 0.004 dB: in `signoff run signoff/lna_rc.toml` on the drawing of commit a66c9b5 the noise figure at ss_hot is 5.369 dB and the 30 samples read 5.249 to 5.533 dB, three over 5.5 (two of them by less than 0.001 dB). Against the drawing before the step (5.26 dB), high gain now costs 0.109 dB of noise figure at ss_hot on rc, 0.009 dB over the 0.1 dB allowed (`high_gain_noise_cost` in `signoff/pending`); C_B and R_F would also have lowered a drawing without the step. The nf_margin row's records (the seven wiring attempts and these four) stand in its `out_of_reach`: the row is held 0.3 dB inside the specification's 5.5 dB, which the nominal figure meets. The nf_mismatch row stays pending with its figure, 5.533 dB in the worst of 30 samples (5.529 dB before the centring), and the attempts are in `doc/attempts/nf_step_cost_1.md` to `_4.md`.
 
 ### The gain-step walk
 
@@ -764,33 +766,33 @@ The planted fault `gain_ctrl_twin_late` (`tests/faults/gain_ctrl_twin_late.patch
 
 ### Records of the step outside CI
 
-`make records` runs these on the drawing as it stands; each figure below is from its one run (the wall times shared the machine with a CI run).
+`make records` runs these on the drawing as it stands. The figures below are from one run of each of its four commands on the drawing of commit a66c9b5, run side by side (the crossing's with `-j 3`), with no CI run sharing the machine.
 
-Settling (`signoff sim bench/records.toml settling --corner tt`, c extraction): a -40 dBm tone at 4 GHz through a walk from high gain to -12 dB, with gain_ctrl's RTL through d_cosim. The amplitude is the tone's 4 GHz component of the differential output over 16 periods, with the time step held under 10 ps in each measuring window. 150 ns after the walk's last clock (busy falls at 172.1 ns) the output is within 0.0075 dB of its final amplitude, against 0.5 dB, and the step is -12.03 dB.
+Settling (`signoff sim bench/records.toml settling --corner tt`, c extraction): a -40 dBm tone at 4 GHz through a walk from high gain to -12 dB, with gain_ctrl's RTL through d_cosim. The amplitude is the tone's 4 GHz component of the differential output over 16 periods, with the time step held under 10 ps in each measuring window. 150 ns after the walk's last clock (busy falls at 172.1 ns) the output is within 0.0073 dB of its final amplitude, against 0.5 dB, and the step is -12.42 dB.
 
-Reset in a step (`signoff sim bench/records.toml resetstep --corner ss_cold,ss_hot`, c extraction): the same walk to -12 dB, then rst_n low at 330 ns, which clears gain_ctrl's registers and puts all eight units back at once.
+Reset in a step (`signoff sim bench/records.toml resetstep --corner ss_cold,ss_hot -j 2`, c extraction): the same walk to -12 dB, then rst_n low at 330 ns, which clears gain_ctrl's registers and puts all eight units back at once.
 
 | figure | ss_cold | ss_hot |
 |---|---|---|
-| common mode at the mixer's gates, largest move | 144.5 mV | 195.7 mV |
-| d1 less M1's Vdsat, least (194 mV and 255 mV before) | -2.4 mV | 11.1 mV |
-| vb3buf dip | 29.0 mV | 93.6 mV |
-| vb3 dip | 0.74 mV | 2.94 mV |
+| common mode at the mixer's gates, largest move | 146.1 mV | 199.3 mV |
+| d1 less M1's Vdsat, least (194 mV and 255 mV before) | 9.0 mV | 25.8 mV |
+| vb3buf dip | 29.4 mV | 100.6 mV |
+| vb3 dip | 0.76 mV | 3.33 mV |
 
-Against a walk's 100 mV at the mixer gate and d1 above M1's Vdsat, a reset in a step fails both at ss_cold, which is why reset is for power-up only (design review, H3): a return to high gain in use is code 00 with a load, which walks. The datasheet's pin table says so.
+Against a walk's 100 mV at the mixer gate, a reset in a step moves the common mode about one and a half to two times as far, and d1 keeps only 9 mV above M1's Vdsat at ss_cold (it went 2.4 mV below on the drawing before the step's centring), which is why reset is for power-up only (design review, H3): a return to high gain in use is code 00 with a load, which walks. The datasheet's pin table says so.
 
-IIP3 in the -12 dB step (`signoff sim signoff/frost-balun.toml iip3 --corner tt --at gain_step=2`, c extraction): -4.37 dBm, with an IM3 slope of 3.04. "frost-balun architecture" ("Gain step for the following VGA") expected at least 6 dB above high gain's; it is about the same, because the step acts after M1 and M2, whose third-order products set the intercept, so a step lowers the output's products and the wanted tone alike.
+IIP3 in the -12 dB step (`signoff sim signoff/frost-balun.toml iip3 --corner tt --at gain_step=2`, c extraction): -4.19 dBm, with an IM3 slope of 3.04 (-4.37 dBm before the centring). "frost-balun architecture" ("Gain step for the following VGA") expected at least 6 dB above high gain's (-4.95 dBm in the CI run); it is about the same, because the step acts after M1 and M2, whose third-order products set the intercept, so a step lowers the output's products and the wanted tone alike.
 
-Mismatch in the -12 dB step at the worst phase crossing (`signoff sim bench/crossings_rc.toml sparam --corner ff_cold_1v62_rhigh_clow --at gain_step=2 --samples 30 -j 2`, rc extraction, signoff's fixed seeds): ff, 1.62 V, -40 C, resistors high and capacitors low was the crossing with the most phase imbalance in the design review's a = 0.2 runs (4.69 deg). The figures of each sample are those its sparam post step printed (`post.log` in each sample's folder), read for the 30 samples:
+Mismatch in the -12 dB step at the worst phase crossing (`signoff sim bench/crossings_rc.toml sparam --corner ff_cold_1v62_rhigh_clow --at gain_step=2 --samples 30 -j 3`, rc extraction, signoff's fixed seeds): ff, 1.62 V, -40 C, resistors high and capacitors low was the crossing with the most phase imbalance in the design review's a = 0.2 runs (4.69 deg). The figures of each sample are those its sparam post step printed (`post.log` in each sample's folder), read for the 30 samples:
 
 | figure | nominal | least of 30 | mean | greatest of 30 | limit |
 |---|---|---|---|---|---|
-| phase imbalance, worst in band | 1.68 deg | 1.03 deg | 1.86 deg | 2.66 deg | 5 deg |
-| amplitude imbalance, worst in band | 0.87 dB | 0.66 dB | 0.88 dB | 1.02 dB | 0.5 dB |
-| step at 4 GHz | -11.75 dB | -11.79 dB | -11.74 dB | -11.65 dB | -12 +/- 1 dB |
-| S11, worst in band | -13.48 dB | -13.98 dB | -13.35 dB | -12.69 dB | -7 dB |
+| phase imbalance, worst in band | 0.81 deg | 0.14 deg | 1.01 deg | 1.95 deg | 5 deg |
+| amplitude imbalance, worst in band | 1.16 dB | 1.04 dB | 1.17 dB | 1.38 dB | 0.5 dB |
+| step at 4 GHz | -12.16 dB | -12.21 dB | -12.16 dB | -12.07 dB | -12 +/- 1 dB |
+| S11, worst in band | -13.51 dB | -14.02 dB | -13.38 dB | -12.71 dB | -7 dB |
 
-The phase holds in every sample, with 2.3 deg of room; the amplitude imbalance misses 0.5 dB in the nominal run and in all 30 samples, worst at 5 GHz, as it does at the five corners on rc (the `amplitude_imbalance_step` row, pending with its attempts). signoff judges every row of `bench/crossings_rc.toml` at the one crossing and step given, so the command exits 1: on the amplitude imbalance rows, and on the supply-current and -6 dB step rows, which are meant for tt and for the -6 dB step. `make records` runs it last for that reason.
+The phase holds in every sample, with 3 deg of room; the amplitude imbalance misses 0.5 dB in the nominal run and in all 30 samples, as it does at the five corners on rc (the `amplitude_imbalance_step` row, pending with its attempts). Before the fixed part's C_C4 was made smaller this crossing read 1.68 deg and 0.87 dB (samples 1.03 to 2.66 deg and 0.66 to 1.02 dB): the centring moved the fast cold corners' amplitude down, as at ff_cold among the five. signoff judges every row of `bench/crossings_rc.toml` at the one crossing and step given, so the command exits 1: on the amplitude imbalance rows, and on the gain, supply-current and -6 dB step rows, which are meant for high gain, for tt and for the -6 dB step (the gain row's 8 dB is high gain's least; the -12 dB step reads 7.90 dB here). `make records` runs it last for that reason.
 
 ### Planted fault in the step
 
@@ -817,4 +819,4 @@ Estimate for a whole `.ci/run` on 8 cores, from the two whole runs above at `-j 
 
 The rc noise samples were the largest part: 35 runs of about 66 s made 38 of the 67 CPU-minutes, and 31 of those were the noise post step, whose first search for names that extend other names compared every pair of the 73,737 names in the rc netlist's `.noise` listing. The listing that matches whole names (E8) reads the same file in 0.8 s (`python3 -c "from frost_balun import measure; measure.noise_ranking('build/signoff/core.sim.noise/spec/noise/ss_hot')"`, 22,346 elements adding up to F - 1 = 5.697 on the drawing of the design review), so an rc noise run now takes about 15 s.
 
-The last whole `.ci/run` (a fresh clone of commit 2deda3c, the gain step's design, with an empty home folder and the shared folder beside it; `/usr/bin/time -v` of the whole script) took 24.4 minutes of wall time and 135.7 CPU-minutes (131.4 user, 4.3 system), against 30 minutes and 150 CPU-minutes. `make records` (below, outside CI) ran on the same machine for part of that time, so the figures read high rather than low. Package installation, `make test`, `make gds`, `make logic-cosim` and `make gatefix` took 39 s together. The four configurations then ran side by side, each with its share of the 8 cores (`-j 4` for `signoff/lna_rc.toml`, 3 for `signoff/frost-balun.toml`, 1 for the others): with signoff's default of every core each, the kick bench's LNA copies (about 1.5 GB each) ran out of the machine's 23 GB of memory. `signoff/core.toml` ended after 2.3 minutes (DRC 30 s, LVS 37 s, extraction 55 s, specification rows 126 s, fault 8.5 s), `signoff/frost-balun.toml` and `signoff/lna_gatefix.toml` had ended 19.7 minutes after the start (specification rows 792 s and faults 390 s; 88 s), and `signoff/lna_rc.toml` after 23.7 minutes (specification rows 1289 s, faults 134 s). The step rows at their `.param` values, the step-change bench through d_cosim at five corners in both directions and the 30 rc noise samples are most of the added time.
+The last whole `.ci/run` (a fresh clone of commit a66c9b5, the gain step with its centring, with an empty home folder and the shared folder beside it, alone on the machine; `/usr/bin/time -v` of the whole script) took 23.4 minutes of wall time and 132.0 CPU-minutes (127.8 user, 4.2 system), against 30 minutes and 150 CPU-minutes; its largest process held 1.5 GB. Package installation, `make test`, `make gds`, `make logic-cosim` and `make gatefix` took 35 s together. The four configurations then ran side by side, each with its share of the 8 cores (`-j 4` for `signoff/lna_rc.toml`, 3 for `signoff/frost-balun.toml`, 1 for the others): with signoff's default of every core each, the kick bench's LNA copies (about 1.5 GB each) ran out of the machine's 23 GB of memory in an earlier run. `signoff/core.toml` ended 2.2 minutes after the start of the four (DRC 32 s, LVS 12 s, extraction 49 s, specification rows 123 s, fault 7 s), `signoff/frost-balun.toml` and `signoff/lna_gatefix.toml` had ended after 18.3 minutes (specification rows 734 s and faults 365 s; 90 s), and `signoff/lna_rc.toml` after 22.8 minutes (specification rows 1229 s, faults 137 s). The step rows at their `.param` values, the step-change bench through d_cosim at five corners in both directions and the 30 rc noise samples are most of the time the gain step added. The run before it, of commit 2deda3c while `make records` shared the machine, took 24.4 minutes and 135.7 CPU-minutes.
