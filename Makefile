@@ -55,8 +55,9 @@ crossings: gds
 # walk to -12 dB with a 4 GHz tone at tt, a reset in the -12 dB step at ss_cold and ss_hot, and
 # IIP3 in the -12 dB step at tt; on the resistance extraction, 30 fixed-seed mismatch samples of
 # the -12 dB step at the crossing with resistors high and MIMs low. That last run judges every row
-# of the crossings there, the supply current's band for tt and the -6 dB step's row among them, so
-# it ends in a failure even when each of its runs gives its figures.
+# of the crossings there, among them high gain's least gain, the supply current's band for tt and
+# the -6 dB step's row, and the steps' amplitude imbalance is missed, so it ends in a failure even
+# when each of its runs gives its figures.
 records: gds logic-cosim
 	signoff sim bench/records.toml settling --corner tt --out build/records/settling
 	signoff sim bench/records.toml resetstep --corner ss_cold,ss_hot -j 2 --out build/records/resetstep
