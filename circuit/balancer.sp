@@ -27,8 +27,8 @@ xm4 outp g4 d2 d2 sky130_fd_pr__nfet_01v8_lvt L=0.15 W=15 nf=10
 * notes, "Centring each step"). The outn side's offset capacitor in load.sp is balanced at the
 * same phase. A twin's C_C3 is half its output device's, since a twin carries signal only in the
 * steps; the twins' C_C4 is 12% larger than their C_C3, not smaller, which holds the -12 dB step's
-* phase imbalance on the rc extraction. The twins' L of 0.16 offsets the threshold drop that their larger drain voltage
-* brings: on the rc extraction (signoff sim signoff/lna_rc.toml sparam, five corners) the supply
+* phase imbalance on the rc extraction. The twins' L of 0.16 offsets the threshold drop that their
+* larger drain voltage brings: on the rc extraction (signoff sim signoff/lna_rc.toml sparam, five corners) the supply
 * current rose 3.9% in the -12 dB step at ff_hot at L 0.15 and 2.2% at 0.155; at 0.16 the -12 dB
 * step at ff_cold is about -11.25 dB, and 0.165 took it to -11.14 dB, near its window's edge, in
 * copies of the rc netlist.
