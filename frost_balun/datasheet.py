@@ -121,15 +121,15 @@ BENCH_NAMES = {
 }
 
 PINS = {
-    "rfin": ("in", "RF input, 50 ohm in band", "antenna pad through L_g ({lg})"),
+    "rfin": ("in", "RF input, 50 ohm in band", "antenna pad through L_g ({lg}), pad as in Operating conditions"),
     "fb": ("in", "feedback return to M1's gate through R_F", "top of the transformer secondary L2 ({l2})"),
     "vb1": ("out", "bias of M1, decoupled to vss inside the core", "other end of L2, which carries M1's bias to fb"),
     "tapp": ("out", "load of outp, through R_D", "one end of the transformer primary L1 ({l1} in all, k {k} to L2)"),
     "tapn": ("out", "load of outn, through R_D", "other end of L1, whose center tap is vdd"),
     "outp": ("out", "differential output, positive", "one gate of the mixer RF pair through a 1 pF MIM"),
     "outn": ("out", "differential output, negative", "other gate of the mixer RF pair through a 1 pF MIM"),
-    "vdd": ("supply", "{vdd_low:g} to {vdd_high:g} V", "supply, and the center tap of L1"),
-    "vss": ("ground", "the only ground, taps the substrate", "ground"),
+    "vdd": ("supply", "{vdd_low:g} to {vdd_high:g} V", "supply, and the center tap of L1, as in Operating conditions"),
+    "vss": ("ground", "the only ground, taps the substrate", "ground, as in Operating conditions"),
     "iref": ("inside", "{iref} from the reference into the mirrors' input diode at tt",
              "reference to lna_core, inside the IP"),
 }
@@ -1181,6 +1181,11 @@ def write_datasheet(options):
     lines += ["## Operating conditions", "",
               "Every row holds at each of these corners unless it names fewer. The input is driven from 50 ohm, "
               "and there is no trim.", "",
+              "Every figure takes the antenna pad with no pad or ESD capacitance, and vdd (with the center tap of L1) "
+              "and vss ideal at the core's pins, as bench/fixture.sp and the benches set them. A pad of 300 fF takes "
+              "S11 past its limit at ss_hot, and 0.5 nH in each of vdd and vss takes the phase imbalance past its "
+              "limit there, so you must absorb the pad's capacitance into the input match and keep the supply and "
+              "ground returns well below that. No bench simulates either case.", "",
               corner_table(config), ""]
 
     header = ["figure", "limit", "worst", "corner", "view", "run", "status"]

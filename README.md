@@ -25,7 +25,7 @@ L_g and the transformer are off the core, as lumped coils with Q = 10 at 4 GHz, 
 
 ## Results
 
-The core is drawn (`layout/lna_core.py`). Every row is judged on its capacitance extraction (c) by `signoff run signoff/frost-balun.toml`, and the RF rows and the gain step's rows on its resistance-and-capacitance extraction (rc) by `signoff run signoff/lna_rc.toml`, each with the reference from its schematic, the coils of `bench/fixture.sp` and the mixer load on both outputs. The figures below are from the whole runs of those two configurations in `.ci/run` on a fresh clone of commit a66c9b5, the drawing as it now stands; each gives the worst of the five corners, or the corner named. A dash means that the row is not judged on that view.
+The core is drawn (`layout/lna_core.py`). Every row is judged on its capacitance extraction (c) by `signoff run signoff/frost-balun.toml`, and the RF rows and the gain step's rows on its resistance-and-capacitance extraction (rc) by `signoff run signoff/lna_rc.toml`, each with the reference from its schematic, the coils of `bench/fixture.sp` and the mixer load on both outputs. Every figure takes the antenna pad with no pad or ESD capacitance, and vdd (with the center tap of L1) and vss ideal at the core's pins. A pad of 300 fF takes S11 past its limit at ss_hot, and 0.5 nH in each of vdd and vss takes the phase imbalance past its limit there, so you must absorb the pad's capacitance into the input match and keep the supply and ground returns well below that. No bench simulates either case. The figures below are from the whole runs of those two configurations in `.ci/run` on a fresh clone of commit a66c9b5, the drawing as it now stands; each gives the worst of the five corners, or the corner named. A dash means that the row is not judged on that view.
 
 | figure | limit | c | rc | corner | bench |
 |---|---|---|---|---|---|
